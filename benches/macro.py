@@ -1,0 +1,197 @@
+# ----------------------------------------------------------------------------
+# macro.py   Whole-macro deck writer shared by the macro benches
+# ----------------------------------------------------------------------------
+"""Deck text for the whole macro with its controller, inputs and loads."""
+
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import age  # noqa: E402
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                        "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+LIBRARY = os.path.join(ROOT, "build", "cosim", "level_ctrl.so")
+EDGE_NS = 0.1
+# Levels above the listed leaf blocks, included as they stand
+UPPER = ["row16", "replica_row", "array", "sram16x16", "level_ctrl_cosim"]
+INPUTS = ["CLK", "WE", "TM"] + [f"A{i}" for i in range(6)] + [f"D{i}" for i in range(4)]
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_SEED"]
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        raise BenchError("missing " + ", ".join(missing))
+    return {n: os.environ[n] for n in names}
+
+
+# ============================================================================
+# Stimulus
+# ============================================================================
+class Cycle:
+    def __init__(self, we=0, tm=0, address=0, data=0, check=None):
+        self.we, self.tm, self.address, self.data = we, tm, address, data
+        self.check = check  # expected Q word of a read, or None
+
+
+def pin_levels(cycle):
+    levels = {"WE": cycle.we, "TM": cycle.tm}
+    levels.update({f"A{i}": (cycle.address >> i) & 1 for i in range(6)})
+    levels.update({f"D{i}": (cycle.data >> i) & 1 for i in range(4)})
+    return levels
+
+
+def waveforms(cycles, period_ns, vdd):
+    """PWL points of every input. Inputs move 2 ns after each falling edge."""
+    points = {name: [(0.0, 0)] for name in INPUTS}
+    half = period_ns / 2
+    for k, cycle in enumerate(cycles):
+        rise = (k + 1) * period_ns
+        points["CLK"] += [(rise, 0), (rise + EDGE_NS, 1), (rise + half, 1), (rise + half + EDGE_NS, 0)]
+        change = rise - half + 2.0
+        for name, level in pin_levels(cycle).items():
+            last = points[name][-1][1]
+            if level != last:
+                points[name] += [(change, last), (change + EDGE_NS, level)]
+    # Each source drives a kit inverter, so it carries the complement.
+    return {name: " ".join(f"{t:.3f}n {vdd * (1 - level):.4g}" for t, level in pts)
+            for name, pts in points.items()}
+
+
+def end_ns(cycles, period_ns):
+    return (len(cycles) + 1) * period_ns
+
+
+def sample_ns(index, period_ns):
+    """Late in the cycle, after the Q latch has closed."""
+    return (index + 1) * period_ns + 0.9 * period_ns
+
+
+# ============================================================================
+# Deck
+# ============================================================================
+def cell_nodes(row, column):
+    return f"xmacro.xarr.q{row}_{column}", f"xmacro.xarr.qb{row}_{column}"
+
+
+def replica_nodes(column):
+    return f"xmacro.rq{column}", f"xmacro.rqb{column}"
+
+
+TOP = """\
+* supply
+VDD vdd 0 {vdd}
+
+* inputs through kit inverters
+%(drivers)s
+
+* controller
+XCTL clk tm flip code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_clr vdd 0 level_ctrl_cosim
++ seed="+verilator+seed+%(seed)d"
+
+* macro
+XMACRO clk we tm a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3
++ code0 code1 code2 code3 code4 code5 code6 flip rr_en rr_write det_clr vdd 0 sram16x16
+
+* output loads
+%(loads)s
+"""
+
+
+def top_text(seed):
+    drivers = []
+    for name in INPUTS:
+        drivers.append(f"V{name} {name.lower()}_src 0 PWL(%({name})s)")
+        drivers.append(f"XI{name} {name.lower()}_src 0 0 vdd vdd {name.lower()} sky130_fd_sc_hd__inv_2")
+    loads = [f"XL{pin} {pin} 0 0 vdd vdd {pin}_load sky130_fd_sc_hd__inv_1"
+             for pin in [f"q{i}" for i in range(4)] + [f"code{i}" for i in range(7)]]
+    return TOP % {"drivers": "\n".join(drivers), "loads": "\n".join(loads), "seed": seed,
+                  **{n: f"%({n})s" for n in INPUTS}}
+
+
+def deck(env, cycles, period_ns, initial, holds, dvt_age, measures, saves, title):
+    """Full deck text. `initial` maps node to volts for .ic, `holds` lists
+    (storage node, value) pairs that are aged by `dvt_age`."""
+    vdd = float(env["SIGNOFF_VDD"])
+    netlists = [env["SIGNOFF_NETLIST"]] + [os.path.join(ROOT, "cells", f"{u}.spice") for u in UPPER]
+    top = top_text(int(env["SIGNOFF_SEED"]))
+    fets = age.load(netlists, top % {n: "0" for n in INPUTS})
+    reads, alters = age.alter_lines(fets, holds) if holds else ([], [])
+    stop = end_ns(cycles, period_ns)
+    ic = [f".ic v({node})={volts:.4g}" for node, volts in initial.items()]
+    lines = [f"* {title}",
+             f".include {env['SIGNOFF_HEADER']}",
+             f".include {STDCELLS}",
+             *[f".include {n}" for n in netlists],
+             f".param dvt_age={dvt_age}",
+             top % waveforms(cycles, period_ns, vdd),
+             *ic,
+             "",
+             ".control",
+             "set num_threads=1",
+             "shell ln -sf %s level_ctrl.so" % LIBRARY,
+             *reads,
+             f"let dvt_age = {dvt_age}",
+             *alters,
+             "save " + " ".join(saves),
+             f"tran 0.1n {stop:.3f}n 0 1n",
+             *measures,
+             "rusage totcputime",
+             "quit",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n")
+
+
+ERRORS = re.compile(r"^(Error|.*\bfailed\b|.*could not|.*singular|.*timestep too small)", re.I)
+
+
+def run(env, text, name):
+    folder = env["SIGNOFF_DIR"]
+    if not os.path.exists(LIBRARY):
+        raise BenchError(f"{LIBRARY} is missing: run make cosim")
+    spiceinit(folder)
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as f:
+        f.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as f:
+        f.write(log)
+    bad = [line for line in log.splitlines() if ERRORS.match(line.strip())]
+    if result.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed ({result.returncode}): " + "; ".join(bad[:5]))
+    return log
+
+
+def measured(log, names):
+    """Values of named measures; every name must be present."""
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
+        if match and match.group(1).lower() in names:
+            values[match.group(1).lower()] = float(match.group(2))
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise BenchError(f"{len(missing)} measures missing, first {missing[0]}")
+    return values
+
+
+def cpu_seconds(log):
+    match = re.search(r"Total CPU time \(seconds\) = ([0-9.]+)", log)
+    if not match:
+        raise BenchError("no CPU time in the log")
+    return float(match.group(1))

@@ -1,0 +1,122 @@
+# ----------------------------------------------------------------------------
+# pattern.py   Whole-macro search, checkerboard and inverse pattern
+# ----------------------------------------------------------------------------
+"""Prints errors, bits and code of one run of the pattern bench."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(__file__))
+import macro  # noqa: E402
+from macro import Cycle  # noqa: E402
+
+PERIOD_NS = 50.0
+SEARCH_CYCLES = 17
+
+
+def checkerboard(row, column):
+    return (row + column) % 2
+
+
+def word_value(row, group, pattern):
+    """Bit b of word (row, group) sits in column 4b + group."""
+    return sum(pattern(row, 4 * bit + group) << bit for bit in range(4))
+
+
+def inverse(row, column):
+    return 1 - checkerboard(row, column)
+
+
+def schedule():
+    cycles = [Cycle(), Cycle()]
+    cycles += [Cycle(tm=1) for _ in range(SEARCH_CYCLES)]
+    cycles += [Cycle()]
+    search_end = len(cycles) - 1
+    for address in range(64):
+        cycles.append(Cycle(we=1, address=address,
+                            data=word_value(address >> 2, address & 3, checkerboard)))
+    for address in range(64):
+        cycles.append(Cycle(address=address, check=word_value(address >> 2, address & 3, checkerboard)))
+    for group in range(4):
+        address = 15 * 4 + group
+        cycles.append(Cycle(we=1, address=address, data=word_value(15, group, inverse)))
+    for group in range(4):
+        address = 15 * 4 + group
+        cycles.append(Cycle(address=address, check=word_value(15, group, inverse)))
+    return cycles, search_end
+
+
+def thermometer(levels):
+    """Integer code of seven CODE pin levels, CODE0 first."""
+    bits = [int(v) for v in levels]
+    ones = sum(bits)
+    if bits != [1] * ones + [0] * (7 - ones):
+        raise macro.BenchError(f"CODE pins are not a thermometer code: {bits}")
+    return ones
+
+
+def main():
+    env = macro.environment()
+    vdd = float(env["SIGNOFF_VDD"])
+    dvt_age = float(os.environ.get("SIGNOFF_DVT_AGE", "nan"))
+    if dvt_age != dvt_age:
+        raise macro.BenchError("SIGNOFF_DVT_AGE is not set")
+    cycles, search_end = schedule()
+
+    # Cells start in the inverse checkerboard and are aged for the
+    # checkerboard, the state they are written to. Replicas are aged for 0.
+    initial, holds = {}, []
+    for row in range(16):
+        for column in range(16):
+            q, qb = macro.cell_nodes(row, column)
+            start = inverse(row, column)
+            initial[q], initial[qb] = vdd * start, vdd * (1 - start)
+            holds.append((q, checkerboard(row, column)))
+    for column in range(16):
+        q, qb = macro.replica_nodes(column)
+        initial[q], initial[qb] = 0.0, vdd
+        holds.append((q, 0))
+
+    measures, names = [], []
+    for k, cycle in enumerate(cycles):
+        if cycle.check is None:
+            continue
+        t = macro.sample_ns(k, PERIOD_NS)
+        for bit in range(4):
+            name = f"q{k}_{bit}"
+            measures.append(f"meas tran {name} find v(q{bit}) at={t:.3f}n")
+            names.append(name)
+    t_code = macro.sample_ns(search_end, PERIOD_NS)
+    for i in range(7):
+        measures.append(f"meas tran code{i}_v find v(code{i}) at={t_code:.3f}n")
+        names.append(f"code{i}_v")
+
+    saves = [f"v(q{i})" for i in range(4)] + [f"v(code{i})" for i in range(7)]
+    text = macro.deck(env, cycles, PERIOD_NS, initial, holds, dvt_age,
+                      measures, saves, "pattern bench, whole macro")
+    log = macro.run(env, text, "pattern")
+    values = macro.measured(log, names)
+
+    code = thermometer(values[f"code{i}_v"] > vdd / 2 for i in range(7))
+    errors = bits = 0
+    for k, cycle in enumerate(cycles):
+        if cycle.check is None:
+            continue
+        for bit in range(4):
+            read = int(values[f"q{k}_{bit}"] > vdd / 2)
+            bits += 1
+            errors += read != (cycle.check >> bit) & 1
+    if bits != 272:
+        raise macro.BenchError(f"{bits} bits checked, 272 expected")
+
+    print(f"cpu_s = {macro.cpu_seconds(log):.1f}")
+    print(f"code = {code}")
+    print(f"bits = {bits}")
+    print(f"errors = {errors}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except macro.BenchError as error:
+        sys.exit(f"pattern: {error}")

@@ -1,0 +1,99 @@
+* ----------------------------------------------------------------------------
+* control.spice   Input latches, clock phases and replica forcing
+* ----------------------------------------------------------------------------
+
+.subckt control CLK WE TM A0 A1 A2 A3 A4 A5 D0 D1 D2 D3
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 RR_EN RR_WRITE DET_CLR
++ A2L A2B A3L A3B A4L A4B A5L A5B WPH RPH PCH_N QEN
++ WSEL0 WSEL1 WSEL2 WSEL3 RSEL0 RSEL1 RSEL2 RSEL3 DL0 DL1 DL2 DL3
++ LEGON0 LEGON1 LEGON2 LEGON3 LEGON4 LEGON5 LEGON6
++ RWWL_EN RLEG0 RLEG1 RLEG2 RLEG3 RLEG4 RLEG5 RLEG6 DCLR VDD VSS
+
+* ============================================================================
+* Input latches
+* ============================================================================
+* Transparent while CLK is low, so every input is held through the high phase.
+XLWE WE  CLK VSS VSS VDD VDD WEL sky130_fd_sc_hd__dlxtn_1
+XLTM TM  CLK VSS VSS VDD VDD TML sky130_fd_sc_hd__dlxtn_1
+XLA0 A0  CLK VSS VSS VDD VDD A0L sky130_fd_sc_hd__dlxtn_1
+XLA1 A1  CLK VSS VSS VDD VDD A1L sky130_fd_sc_hd__dlxtn_1
+XLA2 A2  CLK VSS VSS VDD VDD A2L sky130_fd_sc_hd__dlxtn_1
+XLA3 A3  CLK VSS VSS VDD VDD A3L sky130_fd_sc_hd__dlxtn_1
+XLA4 A4  CLK VSS VSS VDD VDD A4L sky130_fd_sc_hd__dlxtn_1
+XLA5 A5  CLK VSS VSS VDD VDD A5L sky130_fd_sc_hd__dlxtn_1
+XLD0 D0  CLK VSS VSS VDD VDD D0L sky130_fd_sc_hd__dlxtn_1
+XLD1 D1  CLK VSS VSS VDD VDD D1L sky130_fd_sc_hd__dlxtn_1
+XLD2 D2  CLK VSS VSS VDD VDD D2L sky130_fd_sc_hd__dlxtn_1
+XLD3 D3  CLK VSS VSS VDD VDD D3L sky130_fd_sc_hd__dlxtn_1
+
+* row address complements
+XIA2 A2L VSS VSS VDD VDD A2B sky130_fd_sc_hd__inv_1
+XIA3 A3L VSS VSS VDD VDD A3B sky130_fd_sc_hd__inv_1
+XIA4 A4L VSS VSS VDD VDD A4B sky130_fd_sc_hd__inv_1
+XIA5 A5L VSS VSS VDD VDD A5B sky130_fd_sc_hd__inv_1
+
+* ============================================================================
+* Clock phases
+* ============================================================================
+* TM blocks both core phases, so the tester's search never touches the core.
+XIWE WEL VSS VSS VDD VDD WELB sky130_fd_sc_hd__inv_1
+XWPH TML CLK WEL  VSS VSS VDD VDD WPH sky130_fd_sc_hd__and3b_2
+XRPH TML CLK WELB VSS VSS VDD VDD RPH sky130_fd_sc_hd__and3b_2
+XQEN RPH VSS VSS VDD VDD QEN sky130_fd_sc_hd__buf_2
+
+* precharge off in the high phase, except through a replica disturb
+XPCS RR_WRITE TML VSS VSS VDD VDD PCH_ALLOW sky130_fd_sc_hd__nand2b_1
+XPCH CLK PCH_ALLOW VSS VSS VDD VDD PCH_N sky130_fd_sc_hd__and2_4
+
+* ============================================================================
+* Column selects and data
+* ============================================================================
+XCS0 A1L A0L VSS VSS VDD VDD CS0 sky130_fd_sc_hd__nor2_1
+XCS1 A1L A0L VSS VSS VDD VDD CS1 sky130_fd_sc_hd__and2b_1
+XCS2 A0L A1L VSS VSS VDD VDD CS2 sky130_fd_sc_hd__and2b_1
+XCS3 A1L A0L VSS VSS VDD VDD CS3 sky130_fd_sc_hd__and2_1
+
+* read multiplexer selects
+XRS0 CS0 VSS VSS VDD VDD RSEL0 sky130_fd_sc_hd__buf_2
+XRS1 CS1 VSS VSS VDD VDD RSEL1 sky130_fd_sc_hd__buf_2
+XRS2 CS2 VSS VSS VDD VDD RSEL2 sky130_fd_sc_hd__buf_2
+XRS3 CS3 VSS VSS VDD VDD RSEL3 sky130_fd_sc_hd__buf_2
+
+* rewrite phase: all four columns, data 0
+XRWP CLK RR_WRITE VSS VSS VDD VDD RWP sky130_fd_sc_hd__and2_1
+XWS0 WPH CS0 RWP VSS VSS VDD VDD WSEL0 sky130_fd_sc_hd__a21o_2
+XWS1 WPH CS1 RWP VSS VSS VDD VDD WSEL1 sky130_fd_sc_hd__a21o_2
+XWS2 WPH CS2 RWP VSS VSS VDD VDD WSEL2 sky130_fd_sc_hd__a21o_2
+XWS3 WPH CS3 RWP VSS VSS VDD VDD WSEL3 sky130_fd_sc_hd__a21o_2
+XDL0 RR_WRITE D0L VSS VSS VDD VDD DL0 sky130_fd_sc_hd__and2b_1
+XDL1 RR_WRITE D1L VSS VSS VDD VDD DL1 sky130_fd_sc_hd__and2b_1
+XDL2 RR_WRITE D2L VSS VSS VDD VDD DL2 sky130_fd_sc_hd__and2b_1
+XDL3 RR_WRITE D3L VSS VSS VDD VDD DL3 sky130_fd_sc_hd__and2b_1
+
+* ============================================================================
+* Level legs
+* ============================================================================
+* A leg is on where its CODE bit is 0. The replica's legs are all off while it
+* is rewritten, so the rewrite runs at full level.
+XLG0 CODE0 VSS VSS VDD VDD LEGON0 sky130_fd_sc_hd__inv_2
+XLG1 CODE1 VSS VSS VDD VDD LEGON1 sky130_fd_sc_hd__inv_2
+XLG2 CODE2 VSS VSS VDD VDD LEGON2 sky130_fd_sc_hd__inv_2
+XLG3 CODE3 VSS VSS VDD VDD LEGON3 sky130_fd_sc_hd__inv_2
+XLG4 CODE4 VSS VSS VDD VDD LEGON4 sky130_fd_sc_hd__inv_2
+XLG5 CODE5 VSS VSS VDD VDD LEGON5 sky130_fd_sc_hd__inv_2
+XLG6 CODE6 VSS VSS VDD VDD LEGON6 sky130_fd_sc_hd__inv_2
+XRL0 CODE0 RWP VSS VSS VDD VDD RLEG0 sky130_fd_sc_hd__nor2_1
+XRL1 CODE1 RWP VSS VSS VDD VDD RLEG1 sky130_fd_sc_hd__nor2_1
+XRL2 CODE2 RWP VSS VSS VDD VDD RLEG2 sky130_fd_sc_hd__nor2_1
+XRL3 CODE3 RWP VSS VSS VDD VDD RLEG3 sky130_fd_sc_hd__nor2_1
+XRL4 CODE4 RWP VSS VSS VDD VDD RLEG4 sky130_fd_sc_hd__nor2_1
+XRL5 CODE5 RWP VSS VSS VDD VDD RLEG5 sky130_fd_sc_hd__nor2_1
+XRL6 CODE6 RWP VSS VSS VDD VDD RLEG6 sky130_fd_sc_hd__nor2_1
+
+* ============================================================================
+* Replica wordline and detector clear
+* ============================================================================
+XRWE RR_EN RWP VSS VSS VDD VDD RWWL_EN sky130_fd_sc_hd__or2_1
+XDCL CLK DET_CLR VSS VSS VDD VDD DCLR sky130_fd_sc_hd__and2_1
+
+.ends control
