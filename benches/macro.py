@@ -5,6 +5,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -26,11 +27,15 @@ class BenchError(Exception):
 
 
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_SEED"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
     missing = [n for n in names if not os.environ.get(n)]
     if missing:
         raise BenchError("missing " + ", ".join(missing))
-    return {n: os.environ[n] for n in names}
+    env = {n: os.environ[n] for n in names}
+    # Runs without mismatch have no seed; the controller's power-up draw then
+    # takes seed 1.
+    env["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED", "1")
+    return env
 
 
 # ============================================================================
@@ -144,7 +149,6 @@ def deck(env, cycles, period_ns, initial, holds, dvt_age, measures, saves, title
              "save " + " ".join(saves),
              f"tran 0.1n {stop:.3f}n 0 1n",
              *measures,
-             "rusage totcputime",
              "quit",
              ".endc",
              ".end"]
@@ -167,9 +171,17 @@ def run(env, text, name):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as f:
         f.write(text)
+    return run_deck(folder, path)
+
+
+def run_deck(folder, path):
+    """Runs ngspice on a deck; the log gains a last line with its CPU time."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as f:
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    log = result.stdout + result.stderr + f"\nngspice CPU time (seconds) = {cpu:.2f}\n"
+    with open(path[:-3] + ".log", "w") as f:
         f.write(log)
     bad = [line for line in log.splitlines() if ERRORS.match(line.strip())]
     if result.returncode != 0 or bad:
@@ -181,7 +193,7 @@ def measured(log, names):
     """Values of named measures; every name must be present."""
     values = {}
     for line in log.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
+        match = re.match(r"^\s*([\w()]+)\s*=\s*([-+0-9.eE]+)", line)
         if match and match.group(1).lower() in names:
             values[match.group(1).lower()] = float(match.group(2))
     missing = [n for n in names if n not in values]
@@ -191,7 +203,7 @@ def measured(log, names):
 
 
 def cpu_seconds(log):
-    match = re.search(r"Total CPU time \(seconds\) = ([0-9.]+)", log)
+    match = re.search(r"ngspice CPU time \(seconds\) = ([0-9.]+)", log)
     if not match:
         raise BenchError("no CPU time in the log")
     return float(match.group(1))
