@@ -34,7 +34,7 @@ def environment():
     env = {n: os.environ[n] for n in names}
     # Runs without mismatch have no seed; the controller's power-up draw then
     # takes seed 1.
-    env["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED", "1")
+    env["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED") or "1"
     return env
 
 
@@ -54,13 +54,15 @@ def pin_levels(cycle):
     return levels
 
 
-def waveforms(cycles, period_ns, vdd):
+def waveforms(cycles, period_ns, vdd, clock=True):
     """PWL points of every input. Inputs move 2 ns after each falling edge."""
     points = {name: [(0.0, 0)] for name in INPUTS}
     half = period_ns / 2
     for k, cycle in enumerate(cycles):
         rise = (k + 1) * period_ns
-        points["CLK"] += [(rise, 0), (rise + EDGE_NS, 1), (rise + half, 1), (rise + half + EDGE_NS, 0)]
+        if clock:
+            points["CLK"] += [(rise, 0), (rise + EDGE_NS, 1), (rise + half, 1),
+                              (rise + half + EDGE_NS, 0)]
         change = rise - half + 2.0
         for name, level in pin_levels(cycle).items():
             last = points[name][-1][1]
@@ -92,15 +94,14 @@ def replica_nodes(column):
 
 
 TOP = """\
-* supply
+* supplies, the macro's apart from the bench's drivers and loads
 VDD vdd 0 {vdd}
+VBENCH vbench 0 {vdd}
 
 * inputs through kit inverters
 %(drivers)s
 
-* controller
-XCTL clk tm flip code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_clr vdd 0 level_ctrl_cosim
-+ seed="+verilator+seed+%(seed)d"
+%(controller)s
 
 * macro
 XMACRO clk we tm a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3
@@ -111,23 +112,39 @@ XMACRO clk we tm a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3
 """
 
 
-def top_text(seed):
+CONTROLLER = """\
+* controller
+XCTL clk tm flip code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_clr vdd 0 level_ctrl_cosim
++ seed="+verilator+seed+%d"
+"""
+
+# The controller's outputs held through the same kit buffers that follow its
+# bridges: code 7, replica controls low.
+HELD_CONTROLLER = "\n".join(
+    ["* controller outputs held, code 7"]
+    + [f"VH{pin} {pin}_held 0 {level}\nXH{pin} {pin}_held 0 0 vdd vdd {pin} sky130_fd_sc_hd__buf_2"
+       for pin, level in [(f"code{i}", "{vdd}") for i in range(7)]
+       + [("rr_en", "0"), ("rr_write", "0"), ("det_clr", "0")]]) + "\n"
+
+
+def top_text(seed, controller=True):
     drivers = []
     for name in INPUTS:
         drivers.append(f"V{name} {name.lower()}_src 0 PWL(%({name})s)")
-        drivers.append(f"XI{name} {name.lower()}_src 0 0 vdd vdd {name.lower()} sky130_fd_sc_hd__inv_2")
-    loads = [f"XL{pin} {pin} 0 0 vdd vdd {pin}_load sky130_fd_sc_hd__inv_1"
+        drivers.append(f"XI{name} {name.lower()}_src 0 0 vbench vbench {name.lower()} sky130_fd_sc_hd__inv_2")
+    loads = [f"XL{pin} {pin} 0 0 vbench vbench {pin}_load sky130_fd_sc_hd__inv_1"
              for pin in [f"q{i}" for i in range(4)] + [f"code{i}" for i in range(7)]]
-    return TOP % {"drivers": "\n".join(drivers), "loads": "\n".join(loads), "seed": seed,
-                  **{n: f"%({n})s" for n in INPUTS}}
+    return TOP % {"drivers": "\n".join(drivers), "loads": "\n".join(loads),
+                  "controller": CONTROLLER % seed if controller else HELD_CONTROLLER}
 
 
-def deck(env, cycles, period_ns, initial, holds, dvt_age, measures, saves, title):
+def deck(env, cycles, period_ns, initial, holds, dvt_age, measures, saves, title,
+         clock=True, controller=True):
     """Full deck text. `initial` maps node to volts for .ic, `holds` lists
     (storage node, value) pairs that are aged by `dvt_age`."""
     vdd = float(env["SIGNOFF_VDD"])
     netlists = [env["SIGNOFF_NETLIST"]] + [os.path.join(ROOT, "cells", f"{u}.spice") for u in UPPER]
-    top = top_text(int(env["SIGNOFF_SEED"]))
+    top = top_text(int(env["SIGNOFF_SEED"]), controller)
     fets = age.load(netlists, top % {n: "0" for n in INPUTS})
     reads, alters = age.alter_lines(fets, holds) if holds else ([], [])
     stop = end_ns(cycles, period_ns)
@@ -137,12 +154,12 @@ def deck(env, cycles, period_ns, initial, holds, dvt_age, measures, saves, title
              f".include {STDCELLS}",
              *[f".include {n}" for n in netlists],
              f".param dvt_age={dvt_age}",
-             top % waveforms(cycles, period_ns, vdd),
+             top % waveforms(cycles, period_ns, vdd, clock),
              *ic,
              "",
              ".control",
              "set num_threads=1",
-             "shell ln -sf %s level_ctrl.so" % LIBRARY,
+             *(["shell ln -sf %s level_ctrl.so" % LIBRARY] if controller else []),
              *reads,
              f"let dvt_age = {dvt_age}",
              *alters,

@@ -42,8 +42,12 @@ XRPH TML CLK WELB VSS VSS VDD VDD RPH sky130_fd_sc_hd__and3b_2
 XQEN RPH VSS VSS VDD VDD QEN sky130_fd_sc_hd__buf_2
 
 * precharge off in the high phase, except through a replica disturb
+* PCH_N takes a delayed clock, so the precharge returns only after QEN has
+* closed the Q latch.
+XCD1 CLK  VSS VSS VDD VDD CLKD1 sky130_fd_sc_hd__buf_1
+XCD2 CLKD1 VSS VSS VDD VDD CLKD sky130_fd_sc_hd__buf_1
 XPCS RR_WRITE TML VSS VSS VDD VDD PCH_ALLOW sky130_fd_sc_hd__nand2b_1
-XPCH CLK PCH_ALLOW VSS VSS VDD VDD PCH_N sky130_fd_sc_hd__and2_4
+XPCH CLKD PCH_ALLOW VSS VSS VDD VDD PCH_N sky130_fd_sc_hd__and2_4
 
 * ============================================================================
 * Column selects and data

@@ -1,0 +1,314 @@
+# ----------------------------------------------------------------------------
+# monitor.py   Replica level search on transistors, three shifts
+# ----------------------------------------------------------------------------
+"""Prints the settling and aging response of the replica level search."""
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(__file__))
+import macro  # noqa: E402
+from macro import Cycle  # noqa: E402
+
+ROOT = macro.ROOT
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import age  # noqa: E402
+
+PERIOD_NS = 50.0
+SEARCH_EDGES = 17
+SHIFTS = [0.0, 0.025, 0.05]
+RAMP_NS = 20.0
+LEAD_CYCLES = 2
+# Pins between these fractions of VDD at a sampling instant are neither level.
+LOW_PIN, HIGH_PIN = 0.2, 0.8
+
+
+# ============================================================================
+# Code, settling and aging response
+# ============================================================================
+def decode(pins, vdd):
+    """Integer code of the seven CODE pin voltages, CODE0 first."""
+    pins = list(pins)
+    if len(pins) != 7 or any(v is None or not math.isfinite(v) for v in pins):
+        raise macro.BenchError(f"CODE pins missing: {pins}")
+    if any(LOW_PIN * vdd < v < HIGH_PIN * vdd for v in pins):
+        raise macro.BenchError(f"CODE pins between levels: {pins}")
+    bits = [int(v > vdd / 2) for v in pins]
+    ones = sum(bits)
+    if bits != [1] * ones + [0] * (7 - ones):
+        raise macro.BenchError(f"CODE pins are not a thermometer code: {bits}")
+    return ones
+
+
+def settle_edge(codes):
+    """Last edge at which the code changed. codes[n] is the code after edge
+    n, codes[0] the one before the search; the search loads its start code at
+    edge 1, so a code that never moves is final there."""
+    if len(codes) < 2 or any(c is None for c in codes):
+        raise macro.BenchError(f"codes missing: {codes}")
+    changes = [n for n in range(1, len(codes)) if codes[n] != codes[n - 1]]
+    return max(changes, default=1)
+
+
+def code_rises(codes):
+    """Steps up of the final code, codes in order of rising shift."""
+    if len(codes) < 2 or any(c is None for c in codes):
+        raise macro.BenchError(f"codes missing: {codes}")
+    return sum(1 for low, high in zip(codes, codes[1:]) if high > low)
+
+
+# ============================================================================
+# Deck
+# ============================================================================
+def edge_ns(n):
+    """Rising edge n of the search; edge 1 is the first with TM high."""
+    return (LEAD_CYCLES + n) * PERIOD_NS
+
+
+def schedule():
+    cycles = [Cycle() for _ in range(LEAD_CYCLES)]
+    cycles += [Cycle(tm=1) for _ in range(SEARCH_EDGES)]
+    cycles += [Cycle()]
+    return cycles
+
+
+def columns():
+    return range(16)
+
+
+def top_text(seed, supply, waves):
+    """Replica row, detector, control, column I/O and the core's bitline load."""
+    bitlines = " ".join(f"wbl{c} wblb{c}" for c in columns())
+    lines = ["* supply", f"VDD vdd 0 {supply}", "", "* inputs through kit inverters"]
+    for name in macro.INPUTS:
+        lines.append(f"V{name} {name.lower()}_src 0 PWL({waves[name]})")
+        lines.append(f"XI{name} {name.lower()}_src 0 0 vdd vdd {name.lower()} sky130_fd_sc_hd__inv_2")
+    lines += [
+        "",
+        "* controller",
+        "XCTL clk tm flip code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_clr vdd 0 level_ctrl_cosim",
+        f'+ seed="+verilator+seed+{seed}"',
+        "",
+        "* control",
+        "XCON clk we tm a0 a1 a2 a3 a4 a5 d0 d1 d2 d3",
+        "+ code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_clr",
+        "+ a2l a2b a3l a3b a4l a4b a5l a5b wph rph pch_n qen",
+        "+ wsel0 wsel1 wsel2 wsel3 rsel0 rsel1 rsel2 rsel3 dl0 dl1 dl2 dl3",
+        "+ legon0 legon1 legon2 legon3 legon4 legon5 legon6",
+        "+ rwwl_en rleg0 rleg1 rleg2 rleg3 rleg4 rleg5 rleg6 dclr vdd 0 control",
+        "",
+        "* replica row and detector",
+        f"XREP {bitlines}",
+        "+ rwwl_en rleg0 rleg1 rleg2 rleg3 rleg4 rleg5 rleg6 rwwl",
+        "+ " + " ".join(f"rq{c}" for c in columns()),
+        "+ " + " ".join(f"rqb{c}" for c in columns()) + " vdd 0 replica_row",
+        "XDET " + " ".join(f"rq{c}" for c in columns()) + " dclr flip vdd 0 flip_detector",
+        "",
+        "* column I/O, bit b on columns 4b to 4b+3",
+    ]
+    for bit in range(4):
+        group = [4 * bit + j for j in range(4)]
+        lines.append(f"XIO{bit} " + " ".join(f"wbl{c} wblb{c}" for c in group) + " "
+                     + " ".join(f"rbl{c}" for c in group))
+        lines.append(f"+ wsel0 wsel1 wsel2 wsel3 rsel0 rsel1 rsel2 rsel3 dl{bit} pch_n qen q{bit} vdd 0 column_io")
+    lines += ["", "* core cells on the bitlines, wordlines low"]
+    for row in range(16):
+        for c in columns():
+            lines.append(f"XC{row}_{c} wbl{c} wblb{c} rbl{c} 0 0 lq{row}_{c} lqb{row}_{c} vdd 0 bitcell8t")
+    lines += ["", "* wires"]
+    for c in columns():
+        lines += [f"CWB{c} wbl{c} 0 13f", f"CWBB{c} wblb{c} 0 13f", f"CRB{c} rbl{c} 0 13f"]
+    lines += ["CPCH pch_n 0 25f", "CQEN qen 0 10f", "CRWW rwwl 0 14f"]
+    lines += [f"CWS{j} wsel{j} 0 12f" for j in range(4)] + [f"CRS{j} rsel{j} 0 12f" for j in range(4)]
+    lines += [f"CLG{i} legon{i} 0 15f" for i in range(7)]
+    lines += ["", "* output loads"]
+    lines += [f"XL{pin} {pin} 0 0 vdd vdd {pin}_load sky130_fd_sc_hd__inv_1"
+              for pin in [f"q{i}" for i in range(4)] + [f"code{i}" for i in range(7)]]
+    return "\n".join(lines) + "\n"
+
+
+def flipped_state(vdd):
+    """Replica cells flipped and FLIP set. Core cells hold 0 on WBL's side,
+    the state whose pass gates leak most from a high bitline."""
+    initial = {}
+    for c in columns():
+        initial[f"rq{c}"], initial[f"rqb{c}"] = vdd, 0.0
+        for row in range(16):
+            initial[f"lq{row}_{c}"], initial[f"lqb{row}_{c}"] = 0.0, vdd
+    initial.update({"xdet.flip_i": vdd, "xdet.flip_n": 0.0})
+    return initial
+
+
+# ============================================================================
+# Measures
+# ============================================================================
+class Probe:
+    """Names of the measures of one transient, one shift."""
+
+    def __init__(self, tag):
+        self.tag = tag
+
+    def code(self, bit, n):
+        return f"{self.tag}_code{bit}_{n}"
+
+    def write(self, n):
+        return f"{self.tag}_write_{n}"
+
+    def replica(self, c, n):
+        return f"{self.tag}_rq{c}_{n}"
+
+    def bitline(self, c, n):
+        return f"{self.tag}_wbl{c}_{n}"
+
+    def flip(self, n):
+        return f"{self.tag}_flip_{n}"
+
+    def lines(self):
+        """Replica Q and FLIP just before edge 1; code after every edge;
+        rewrite flag and replica Q late in the high phase; WBL at mid-disturb
+        (the next rising edge); FLIP just before the edge that samples it."""
+        measures, names = [], []
+
+        def find(name, node, t):
+            measures.append(f"meas tran {name} find v({node}) at={t:.3f}n")
+            names.append(name)
+
+        for c in columns():
+            find(self.replica(c, 0), f"rq{c}", edge_ns(1) - 1.0)
+        find(self.flip(0), "flip", edge_ns(1) - 1.0)
+        for n in range(SEARCH_EDGES + 1):
+            for bit in range(7):
+                find(self.code(bit, n), f"code{bit}", edge_ns(n) + 0.9 * PERIOD_NS)
+        for n in range(1, SEARCH_EDGES + 1):
+            find(self.write(n), "rr_write", edge_ns(n) + 0.25 * PERIOD_NS)
+            for c in columns():
+                find(self.replica(c, n), f"rq{c}", edge_ns(n) + 0.45 * PERIOD_NS)
+        for n in range(1, SEARCH_EDGES - 1):
+            for c in columns():
+                find(self.bitline(c, n), f"wbl{c}", edge_ns(n + 1))
+            find(self.flip(n), "flip", edge_ns(n + 2) - 1.0)
+        return measures, names
+
+
+def saves():
+    nodes = [f"code{i}" for i in range(7)] + ["rr_write", "flip"]
+    nodes += [f"rq{c}" for c in columns()] + [f"wbl{c}" for c in columns()]
+    return [f"v({n})" for n in nodes]
+
+
+def control(reads, alters, probes, stop_ns):
+    lines = ["set num_threads=1",
+             f"shell ln -sf {macro.LIBRARY} level_ctrl.so",
+             *reads,
+             "save " + " ".join(saves())]
+    names = []
+    for dvt_age, probe in zip(SHIFTS, probes):
+        measures, found = probe.lines()
+        lines += [f"let dvt_age = {dvt_age}", *alters,
+                  f"tran 0.1n {stop_ns:.3f}n 0 1n", *measures]
+        names += found
+    return lines + ["quit"], names
+
+
+def deck_text(env, start, vdd):
+    """One session per start: a transient for each shift, the alters
+    reissued with the new shift from the base values read once."""
+    cycles = schedule()
+    waves = macro.waveforms(cycles, PERIOD_NS, vdd)
+    supply = f"PWL(0 0 {RAMP_NS}n {vdd})" if start == "ramp" else f"{vdd}"
+    top = top_text(int(env["SIGNOFF_SEED"]), supply, waves)
+    netlists = [env["SIGNOFF_NETLIST"]] + [os.path.join(ROOT, "cells", f"{u}.spice")
+                                           for u in ("replica_row", "level_ctrl_cosim")]
+    fets = age.load(netlists, top)
+    reads, alters = age.alter_lines(fets, [(f"rq{c}", 0) for c in columns()])
+    probes = [Probe(f"{start}{round(1000 * s)}") for s in SHIFTS]
+    lines, names = control(reads, alters, probes, macro.end_ns(cycles, PERIOD_NS))
+    initial = flipped_state(vdd) if start == "flipped" else {}
+    text = "\n".join([
+        f"* monitor bench, {start} start",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {macro.STDCELLS}",
+        *[f".include {n}" for n in netlists],
+        top,
+        *[f".ic v({node})={volts:.4g}" for node, volts in initial.items()],
+        "",
+        ".control", *lines, ".endc", ".end"]) + "\n"
+    return text, probes, names
+
+
+# ============================================================================
+# Evaluation
+# ============================================================================
+def evaluate(values, probe, vdd):
+    """Codes, rewrites and disturbs of one transient."""
+    codes = [decode([values[probe.code(bit, n)] for bit in range(7)], vdd)
+             for n in range(SEARCH_EDGES + 1)]
+    if codes[1] != 7 or values[probe.write(1)] < vdd / 2:
+        raise macro.BenchError(f"{probe.tag}: no search started at edge 1 (code {codes[1]})")
+    rewrites = [n for n in range(1, SEARCH_EDGES + 1) if values[probe.write(n)] > vdd / 2]
+    late = [n for n in rewrites if n > SEARCH_EDGES - 2]
+    if late:
+        raise macro.BenchError(f"{probe.tag}: rewrite at edge {late[0]}, its disturb runs past the search")
+    steps = []
+    for n in rewrites:
+        steps.append({
+            "edge": n,
+            "code": codes[n],
+            "replica": [values[probe.replica(c, n)] for c in columns()],
+            "bitline": min(values[probe.bitline(c, n)] for c in columns()),
+            "flip": int(values[probe.flip(n)] > vdd / 2),
+        })
+    first = {"replica": [values[probe.replica(c, 0)] for c in columns()],
+             "flip": int(values[probe.flip(0)] > vdd / 2)}
+    return {"codes": codes, "final": codes[-1], "settle": settle_edge(codes), "steps": steps,
+            "first": first}
+
+
+def report(start, dvt_age, run):
+    print(f"{start} start, {1000 * dvt_age:.0f} mV: final code {run['final']}, "
+          f"settled at edge {run['settle']}, codes by edge {run['codes']}")
+    print(f"  edge  1 as it arrives: flip {run['first']['flip']}, replica q (V) "
+          + " ".join(f"{q:.3f}" for q in run["first"]["replica"]))
+    for step in run["steps"]:
+        print(f"  edge {step['edge']:2d} code {step['code']}: flip {step['flip']}, "
+              f"wbl mid-disturb {step['bitline']:.4f} V, replica q after rewrite (V) "
+              + " ".join(f"{q:.3f}" for q in step["replica"]))
+
+
+def main():
+    env = macro.environment()
+    vdd = float(env["SIGNOFF_VDD"])
+    if not os.path.exists(macro.LIBRARY):
+        raise macro.BenchError(f"{macro.LIBRARY} is missing: run make cosim")
+    folder = env["SIGNOFF_DIR"]
+    macro.spiceinit(folder)
+
+    runs, cpu = {}, 0.0
+    for start in ("ramp", "flipped"):
+        text, probes, names = deck_text(env, start, vdd)
+        path = os.path.join(folder, f"monitor_{start}.sp")
+        with open(path, "w") as f:
+            f.write(text)
+        log = macro.run_deck(folder, path)
+        cpu += macro.cpu_seconds(log)
+        values = macro.measured(log, [n.lower() for n in names])
+        for dvt_age, probe in zip(SHIFTS, probes):
+            runs[start, dvt_age] = evaluate(values, probe, vdd)
+            report(start, dvt_age, runs[start, dvt_age])
+
+    steps = [step for run in runs.values() for step in run["steps"]]
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"settle_cycles = {max(run['settle'] for run in runs.values())}")
+    print(f"code_rises = {sum(code_rises([runs[s, a]['final'] for a in SHIFTS]) for s in ('ramp', 'flipped'))}")
+    for dvt_age in SHIFTS:
+        print(f"code_{1000 * dvt_age:.0f}mv = {runs['flipped', dvt_age]['final']}")
+    print(f"rewrite_q_max_v = {max(max(step['replica']) for step in steps):.4f}")
+    print(f"wbl_mid_disturb_v = {min(step['bitline'] for step in steps):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (macro.BenchError, age.NetlistError, OSError) as error:
+        sys.exit(f"monitor: {error}")

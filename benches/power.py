@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------------
+# power.py   Supply power, alternating read and write at 20 MHz
+# ----------------------------------------------------------------------------
+"""A search at the bench's aging shift sets the code, then reads and writes
+alternate. Power is averaged over the alternating cycles only."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import ctrl_estimate  # noqa: E402
+import macro  # noqa: E402
+from macro import Cycle  # noqa: E402
+from pattern import SEARCH_CYCLES, checkerboard, word_value  # noqa: E402
+
+PERIOD_NS = 50.0
+ACCESS_CYCLES = 16
+LIBERTY_CORNER = "tt_025C_1v80"
+
+
+def schedule():
+    cycles = [Cycle(), Cycle()] + [Cycle(tm=1) for _ in range(SEARCH_CYCLES)] + [Cycle()]
+    first = len(cycles)
+    for k in range(ACCESS_CYCLES // 2):
+        address = (5 * k + 3) % 64
+        cycles.append(Cycle(we=1, address=address,
+                            data=word_value(address >> 2, address & 3, checkerboard) ^ 0xF))
+        cycles.append(Cycle(address=(address + 17) % 64))
+    return cycles, first
+
+
+def main():
+    env = macro.environment()
+    vdd = float(env["SIGNOFF_VDD"])
+    dvt_age = float(os.environ.get("SIGNOFF_DVT_AGE", "nan"))
+    if dvt_age != dvt_age:
+        raise macro.BenchError("SIGNOFF_DVT_AGE is not set")
+    cycles, first = schedule()
+
+    initial, holds = {}, []
+    for row in range(16):
+        for column in range(16):
+            q, qb = macro.cell_nodes(row, column)
+            value = checkerboard(row, column)
+            initial[q], initial[qb] = vdd * value, vdd * (1 - value)
+            holds.append((q, value))
+    for column in range(16):
+        q, qb = macro.replica_nodes(column)
+        initial[q], initial[qb] = 0.0, vdd
+        holds.append((q, 0))
+
+    start = (first + 0.5) * PERIOD_NS
+    stop = start + ACCESS_CYCLES * PERIOD_NS
+    measures = [f"meas tran i_vdd avg i(vdd) from={start:.3f}n to={stop:.3f}n"]
+    text = macro.deck(env, cycles, PERIOD_NS, initial, holds, dvt_age, measures, ["i(vdd)"],
+                      "power bench, whole macro at 20 MHz")
+    log = macro.run(env, text, "power")
+    macro_mw = -vdd * macro.measured(log, ["i_vdd"])["i_vdd"] * 1e3
+    _, controller_uw = ctrl_estimate.controller(LIBERTY_CORNER, vdd, 1e3 / PERIOD_NS * 1e6)
+
+    print(f"cpu_s = {macro.cpu_seconds(log):.1f}")
+    print(f"p_macro_mw = {macro_mw:.4f}")
+    print(f"p_controller_estimate_mw = {controller_uw / 1000:.4f}")
+    print(f"p_mw = {macro_mw + controller_uw / 1000:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (macro.BenchError, ctrl_estimate.EstimateError) as error:
+        sys.exit(f"power: {error}")

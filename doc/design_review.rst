@@ -1,0 +1,201 @@
+=============================
+sram16x16 design review table
+=============================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before design by reviewers who saw only the requirements
+and the plan. Each finding below names its failing case, its severity, the fix
+and the test or run that covers it. Status is *done* where the covering test
+runs in CI, and *open* with its reason otherwise. Every open item also stands
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 20 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-1
+     - In this kit fs is slow nfet with fast pfet. A half-select corner run as
+       fs at 85 C is the easiest case, not the worst.
+     - serious
+     - The locked corners put sf at 1.4 V 85 C (half-select) and fs at
+       1.4 V 0 C (write).
+     - hs_snm at sf in ``signoff run``. The crossings run is not built.
+     - open
+   * - DR-2
+     - The replica rewrite had no path into the 12 columns that pin data does
+       not select, so their replicas stayed flipped.
+     - serious
+     - ``control`` forces all four write selects, data 0 and full level
+       (every replica leg off) while RR_WRITE and CLK are high.
+     - monitor bench prints the largest replica Q after every rewrite.
+     - done
+   * - DR-3
+     - CODE drove the legs directly, so code 7 turned every leg on.
+     - moderate
+     - ``control`` inverts CODE onto LEGON; benches set CODE, never LEGON.
+     - wwl_driver bench: code 7 within 10 mV of VDD, level monotonic, at
+       every corner (project rows).
+     - done
+   * - DR-4
+     - The ratioed level collapses at low supply on the weak pull-up corner.
+     - serious
+     - Tapered legs of at least 0.84 um width; the ladder is checked at
+       every corner. ss, not sf, turned out to bind.
+     - wwl_driver bench, largest step at most 1.5 times the mean (project
+       row).
+     - done
+   * - DR-5
+     - Floating write bitlines collapse under the replica disturb, so the
+       replica saw a milder stress than the static margin it guards.
+     - serious
+     - The write-bitline precharge stays on through a disturb (PCH_N low
+       unless CLK, TM and RR_WRITE allow).
+     - monitor bench prints WBL at mid-disturb.
+     - done
+   * - DR-6
+     - Writing delvto replaces the corner shift and the mismatch draw.
+     - serious
+     - ``tools/age.py`` reads each holding device's delvto once and adds the
+       shift; benches reapply the alters with each new shift.
+     - ``tests/test_age.py``: ss, two seeds, exactly +/-dvt_age on holding
+       devices, 0 elsewhere, different draws.
+     - done
+   * - DR-7
+     - The rewrite held the replica wordline into the precharge, and FLIP was
+       sampled at the edge that ended the disturb.
+     - serious
+     - Rewrite in the CLK-high phase (RWP = CLK and RR_WRITE), disturb from
+       falling edge to falling edge, FLIP sampled at the next rising edge.
+     - monitor bench on transistors. The logic bench that raises FLIP at the
+       last instant of a disturb is not built.
+     - open
+   * - DR-8
+     - A latched TM added a cycle, and a flip at code 0 had no exit.
+     - moderate
+     - The search starts on the first edge that sees TM after an edge with
+       TM low; a flip at code 0 ends it at code 0.
+     - ``tests/cases/level_ctrl_cosim_flip_high.sp`` ends at code 0 by
+       edge 15. The logic bench is not built.
+     - open
+   * - DR-9
+     - A code chosen at 1.95 V 0 C and used at 1.4 V 85 C can sit several
+       steps too high.
+     - serious
+     - A new search is required when supply or temperature moves; the drift
+       run that sizes the rule is not built.
+     - ``make drift`` (not built).
+     - open
+   * - DR-10
+     - CI did not fit in 30 minutes.
+     - serious
+     - hs_snm picks its code inside one ngspice session; every macro bench
+       prints its CPU time as ``cpu_s``.
+     - CI log.
+     - done
+   * - DR-11
+     - A supply ramp at t = 0 erases states set by ``.ic``.
+     - moderate
+     - The pattern, power and leakage benches start at full supply with
+       ``.ic``; the monitor runs a ramp start and a flipped start.
+     - pattern and monitor benches.
+     - done
+   * - DR-12
+     - Write margin was measured on fresh cells.
+     - moderate
+     - wm writes into the state that the shift weakened.
+     - wm at ss, 200 samples.
+     - done
+   * - DR-13
+     - Minimum devices cannot meet the margins.
+     - serious
+     - Cell nfets are 0.84 and 1.26 um wide (22 and 18 mV sigma in the
+       mismatch table of ``tools/tables.py``).
+     - hs_snm and wm at 200 samples.
+     - done
+   * - DR-14
+     - The replica's driver and a core driver differ in level, and hs_snm
+       did not say which driver set the level.
+     - moderate
+     - Each hs_snm sample takes the level from the core cell's own driver
+       instance at the picked code.
+     - hs_snm prints both levels.
+     - done
+   * - DR-15
+     - The flow's platform has typical Liberty only, and no period was
+       given.
+     - moderate
+     - Flow at 25 ns with the kit's 1.40 V slow and 1.95 V fast Liberty.
+     - flow bench (not built).
+     - open
+   * - DR-16
+     - Under d_cosim the controller draws no supply current.
+     - moderate
+     - leakage and power add the controller's Liberty leakage and switched
+       capacitance as a stated estimate until its netlist runs on
+       transistors.
+     - ``tools/ctrl_estimate.py`` and its test.
+     - open
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan raised four more cases. Each that held is kept
+below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 20 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R2-1
+     - A stuck FLIP (never or always high) ends every search at 7 or 0 and
+       still passes every row, since no figure compares the monitor's code
+       with the code picked for the same devices.
+     - serious
+     - hs_snm picks its code with the replica row, its driver and the real
+       detector over the monitor's disturb window, and the replica is skewed
+       so that searches end between codes 1 and 6 at tt and sf.
+     - hs_snm prints the picked code. A project row comparing the monitor's
+       code with that pick is not built.
+     - open
+   * - R2-2
+     - Nothing repeats the search as cells age at a steady supply and
+       temperature, so a code chosen at 0 mV is used at 50 mV.
+     - serious
+     - The datasheet procedure bounds the time between searches; the drift
+       run at a code chosen fresh is not built.
+     - ``make drift`` (not built).
+     - open
+   * - R2-3
+     - The controller has no reset. A replica wordline woken on would draw
+       shunt current in standby, and a tester starting with TM high could
+       read a random code.
+     - serious
+     - rr_en, rr_write and det_clr are gated by TM in the controller; a search
+       starts only after a rising edge with TM low; the benches seed the
+       controller's random power-up state. The datasheet requires TM low for
+       one clock edge before a search.
+     - pattern and monitor benches with random power-up state; the Icarus
+       reset test is not built.
+     - open
+   * - R2-4
+     - A read of 1 at a slow or paused clock fails: RBL floats with 15 ports
+       leaking.
+     - moderate
+     - A half keeper on every RBL (0.42/1.00 pfet, 5.6 uA at ff against
+       0.6 nA of leakage).
+     - Keeper hold of 2 us at ff 1.95 V 85 C (project row).
+     - done

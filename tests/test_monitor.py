@@ -1,0 +1,118 @@
+# ----------------------------------------------------------------------------
+# test_monitor.py   Code decoding, settling edge and code rises
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import monitor  # noqa: E402
+from macro import BenchError  # noqa: E402
+
+VDD = 1.4
+
+
+def pins(code, high=VDD, low=0.0):
+    return [high if i < code else low for i in range(7)]
+
+
+# ============================================================================
+# Decoding
+# ============================================================================
+def test_decode_every_code():
+    for code in range(8):
+        assert monitor.decode(pins(code), VDD) == code
+
+
+def test_decode_reads_code0_first():
+    # CODE0 and CODE1 high is code 2; CODE5 and CODE6 high is no code.
+    assert monitor.decode([1.39, 1.38, 0.01, 0.0, 0.0, 0.0, 0.02], VDD) == 2
+    with pytest.raises(BenchError):
+        monitor.decode([0.0] * 5 + [VDD, VDD], VDD)
+
+
+def test_decode_near_rails():
+    assert monitor.decode(pins(5, high=0.85 * VDD, low=0.15 * VDD), VDD) == 5
+
+
+def test_decode_rejects_non_thermometer():
+    with pytest.raises(BenchError):
+        monitor.decode([VDD, 0.0, VDD, 0.0, 0.0, 0.0, 0.0], VDD)
+
+
+def test_decode_rejects_pin_between_levels():
+    levels = pins(3)
+    levels[2] = 0.5 * VDD
+    with pytest.raises(BenchError):
+        monitor.decode(levels, VDD)
+
+
+def test_decode_rejects_missing_pins():
+    with pytest.raises(BenchError):
+        monitor.decode(pins(4)[:6], VDD)
+    with pytest.raises(BenchError):
+        monitor.decode(pins(4)[:6] + [float("nan")], VDD)
+    with pytest.raises(BenchError):
+        monitor.decode(pins(4)[:6] + [None], VDD)
+
+
+# ============================================================================
+# Settling edge
+# ============================================================================
+def test_settle_edge_full_search():
+    # Power-up code 2, start at 7 on edge 1, one step on each odd edge to 0.
+    codes = [2, 7, 7, 6, 6, 5, 5, 4, 4, 3, 3, 2, 2, 1, 1, 0, 0, 0]
+    assert monitor.settle_edge(codes) == 15
+
+
+def test_settle_edge_counts_from_edge_one():
+    # Flips at codes 7 and 6 only: last step on edge 5.
+    codes = [7, 7, 7, 6, 6, 5] + [5] * 12
+    assert monitor.settle_edge(codes) == 5
+    codes = [0, 7] + [7] * 16
+    assert monitor.settle_edge(codes) == 1
+
+
+def test_settle_edge_code_never_moves():
+    assert monitor.settle_edge([7] * 18) == 1
+
+
+def test_settle_edge_late_change():
+    codes = [7] * 17 + [6]
+    assert monitor.settle_edge(codes) == 17
+
+
+def test_settle_edge_missing_code():
+    with pytest.raises(BenchError):
+        monitor.settle_edge([7, 7, None, 6])
+    with pytest.raises(BenchError):
+        monitor.settle_edge([7])
+
+
+# ============================================================================
+# Code rises
+# ============================================================================
+def test_code_falling_with_shift_has_no_rise():
+    assert monitor.code_rises([7, 5, 3]) == 0
+    assert monitor.code_rises([4, 4, 4]) == 0
+
+
+def test_code_rising_with_shift():
+    assert monitor.code_rises([3, 5, 7]) == 2
+
+
+def test_code_falls_then_rises():
+    assert monitor.code_rises([6, 4, 5]) == 1
+
+
+def test_code_rises_then_falls():
+    assert monitor.code_rises([4, 6, 5]) == 1
+
+
+def test_code_rises_missing_code():
+    with pytest.raises(BenchError):
+        monitor.code_rises([5, None, 4])
+    with pytest.raises(BenchError):
+        monitor.code_rises([5])
