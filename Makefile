@@ -36,6 +36,7 @@ demo: cosim
 
 tables:
 	$(PYTHON) tools/tables.py build/tables
+	cp build/tables/delay.csv build/tables/mismatch.csv doc/tables/
 
 clean:
 	rm -rf build

@@ -1,0 +1,81 @@
+# sram16x16 datasheet
+
+## 1. Description
+
+sram16x16 is a 64-word by 4-bit static RAM on SKY130 1.8 V devices, built from
+8T cells with a decoupled read port. A write half-selects the other twelve
+cells of its row, because bit b of a word sits in column 4b + A[1:0]. Aging
+weakens the devices that hold a cell's value and shrinks its half-select
+margin, so the write wordline (WWL) level is trimmed on chip. A replica row on
+the core's write bitlines is disturbed longer and harder than any core cell, a
+flip detector reports its failure, and a level-search controller lowers every
+WWL driver by one step per flip. The tester reads the chosen level on CODE.
+
+The technique follows Low-Voltage Aging-Tolerant SRAM Designs (Lee Zhao Chuan,
+2018), sections 2.3.3 and 3.3.2.
+
+## 2. Pins
+
+The macro has the following pins.
+
+| Pin       | Dir | Function                                                        |
+|-----------|-----|-----------------------------------------------------------------|
+| CLK       | in  | inputs captured on the rising edge; bitlines precharge while low |
+| WE        | in  | 1 writes D to A, 0 reads A onto Q                               |
+| A[5:0]    | in  | A[5:2] row, A[1:0] column group                                 |
+| D[3:0]    | in  | write data                                                      |
+| Q[3:0]    | out | read data, held until the next read                             |
+| TM        | in  | 1 runs the level search; core accesses are blocked while high   |
+| CODE[6:0] | out | thermometer WWL code, all ones (code 7) is full supply          |
+| VDD, VSS  | -   | 1.4 to 1.95 V, 0 to 85 C                                        |
+
+## 3. Operating conditions
+
+The macro is specified at the following corners of the kit's models.
+
+| Corner | Process             | VDD (V) | Temperature (C) |
+|--------|---------------------|---------|-----------------|
+| tt     | typical             | 1.80    | 27              |
+| ss     | slow                | 1.40    | 0               |
+| ff     | fast                | 1.95    | 85              |
+| fs     | slow nfet, fast pfet | 1.40   | 0               |
+| sf     | fast nfet, slow pfet | 1.40   | 85              |
+
+The nominal clock is 20 MHz and the fastest is 40 MHz.
+
+## 4. Operation
+
+A read raises the selected row's read wordline in the CLK-high phase. Each
+read bitline is sensed by a skewed inverter, the column group's bit passes the
+read multiplexer, and the Q latch is transparent for the rest of the phase. A
+half keeper holds every undischarged read bitline, so a read of 1 survives a
+paused clock.
+
+A write drives the selected column of each bit and raises the selected WWL to
+the level that CODE sets, for the CLK-high phase. The other columns float at
+their precharge level.
+
+## 5. Level search (test mode)
+
+The tester runs one search after power-up and after any change of supply or
+temperature, with the following procedure.
+
+1. Hold TM low for at least one rising edge of CLK. The controller has no
+   reset, and a search starts only after it has seen TM low.
+2. Raise TM and keep CLK running at 20 MHz for 16 cycles. The search starts on
+   the first rising edge that sees TM high, at code 7.
+3. Read CODE[6:0] after the 16th cycle and lower TM. CODE holds its value
+   until the next search.
+
+| Edge      | Action                                                                 |
+|-----------|------------------------------------------------------------------------|
+| 1         | code 7, replica rewritten to 0 at full level, detector cleared          |
+| 3, 5, ... | no flip: done. Flip at code > 0: code - 1, rewrite, disturb again       |
+| any       | a flip at code 0 ends the search at code 0                              |
+
+Each disturb lasts from one falling edge to the next with the write-bitline
+precharge held on. The code is final by edge 15.
+
+A search is valid for the aging present when it ran. The interval between
+searches at a steady supply and temperature is not yet set by a measured
+drift run. Until it is, a search should also be run at every power-up.
