@@ -155,8 +155,10 @@ def deck(env, cycles, period_ns, initial, holds, dvt_age, measures, saves, title
              *[f".include {n}" for n in netlists],
              f".param dvt_age={dvt_age}",
              # KLU ran a transient of the bare array 2.5 times faster than
-             # the default sparse solver.
-             ".option klu bypass=1",
+             # the default sparse solver. The looser step control took a
+             # further quarter off the macro's transient; the benches judge
+             # logic levels and averaged currents.
+             ".option klu bypass=1 trtol=10 reltol=2e-3",
              top % waveforms(cycles, period_ns, vdd, clock),
              *ic,
              "",
@@ -167,9 +169,8 @@ def deck(env, cycles, period_ns, initial, holds, dvt_age, measures, saves, title
              f"let dvt_age = {dvt_age}",
              *alters,
              "save " + " ".join(saves),
-             f"tran 0.1n {stop:.3f}n 0 1n",
+             f"tran 0.1n {stop:.3f}n 0 5n",
              *measures,
-             "quit",
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"

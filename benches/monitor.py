@@ -20,6 +20,11 @@ SEARCH_EDGES = 17
 SHIFTS = [0.0, 0.025, 0.05]
 RAMP_NS = 20.0
 LEAD_CYCLES = 2
+# One device stands for the 16 core pass gates on a bitline (0.84/0.15 each,
+# storage node at 0): width and junctions are summed. Its capacitance and
+# leakage match the 16 to within a millivolt on the bitline, at a 16th of the
+# device evaluations.
+PASS_GATES = "sky130_fd_pr__nfet_01v8 W=13.44 L=0.15 ad=3.8976 as=3.8976 pd=36.16 ps=36.16"
 # Pins between these fractions of VDD at a sampling instant are neither level.
 LOW_PIN, HIGH_PIN = 0.2, 0.8
 
@@ -112,10 +117,10 @@ def top_text(seed, supply, waves):
         lines.append(f"XIO{bit} " + " ".join(f"wbl{c} wblb{c}" for c in group) + " "
                      + " ".join(f"rbl{c}" for c in group))
         lines.append(f"+ wsel0 wsel1 wsel2 wsel3 rsel0 rsel1 rsel2 rsel3 dl{bit} pch_n qen q{bit} vdd 0 column_io")
-    lines += ["", "* core cells on the bitlines, wordlines low"]
-    for row in range(16):
-        for c in columns():
-            lines.append(f"XC{row}_{c} wbl{c} wblb{c} rbl{c} 0 0 lq{row}_{c} lqb{row}_{c} vdd 0 bitcell8t")
+    lines += ["", "* core pass gates on the bitlines, wordlines low"]
+    for c in columns():
+        for line in (f"wbl{c}", f"wblb{c}"):
+            lines.append(f"XP{line} {line} 0 0 0 {PASS_GATES}")
     lines += ["", "* wires"]
     for c in columns():
         lines += [f"CWB{c} wbl{c} 0 13f", f"CWBB{c} wblb{c} 0 13f", f"CRB{c} rbl{c} 0 13f"]
@@ -129,13 +134,10 @@ def top_text(seed, supply, waves):
 
 
 def flipped_state(vdd):
-    """Replica cells flipped and FLIP set. Core cells hold 0 on WBL's side,
-    the state whose pass gates leak most from a high bitline."""
+    """Replica cells flipped and FLIP set."""
     initial = {}
     for c in columns():
         initial[f"rq{c}"], initial[f"rqb{c}"] = vdd, 0.0
-        for row in range(16):
-            initial[f"lq{row}_{c}"], initial[f"lqb{row}_{c}"] = 0.0, vdd
     initial.update({"xdet.flip_i": vdd, "xdet.flip_n": 0.0})
     return initial
 
@@ -198,7 +200,10 @@ def saves():
 
 
 def control(reads, alters, probes, stop_ns):
+    # The A devices drop trtol to 1 for the whole circuit, which triples the
+    # time points of the transistors; the default of 7 is restored.
     lines = ["set num_threads=1",
+             "set xtrtol=7",
              f"shell ln -sf {macro.LIBRARY} level_ctrl.so",
              *reads,
              "save " + " ".join(saves())]
@@ -206,9 +211,11 @@ def control(reads, alters, probes, stop_ns):
     for dvt_age, probe in zip(SHIFTS, probes):
         measures, found = probe.lines()
         lines += [f"let dvt_age = {dvt_age}", *alters,
-                  f"tran 0.1n {stop_ns:.3f}n 0 1n", *measures]
+                  f"tran 0.1n {stop_ns:.3f}n 0 10n", *measures]
         names += found
-    return lines + ["quit"], names
+    # No quit: with the d_cosim library loaded it frees a model string twice
+    # on the way out, and the abort loses the buffered measures.
+    return lines, names
 
 
 def deck_text(env, start, vdd):
@@ -223,7 +230,7 @@ def deck_text(env, start, vdd):
     fets = age.load(netlists, top)
     reads, alters = age.alter_lines(fets, [(f"rq{c}", 0) for c in columns()])
     probes = [Probe(f"{start}{round(1000 * s)}") for s in SHIFTS]
-    lines, names = control(reads, alters, probes, macro.end_ns(cycles, PERIOD_NS))
+    lines, names = control(reads, alters, probes, edge_ns(SEARCH_EDGES) + PERIOD_NS)
     initial = flipped_state(vdd) if start == "flipped" else {}
     text = "\n".join([
         f"* monitor bench, {start} start",
@@ -232,6 +239,7 @@ def deck_text(env, start, vdd):
         *[f".include {n}" for n in netlists],
         top,
         *[f".ic v({node})={volts:.4g}" for node, volts in initial.items()],
+        ".option klu",
         "",
         ".control", *lines, ".endc", ".end"]) + "\n"
     return text, probes, names

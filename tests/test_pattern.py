@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------------
+# test_pattern.py   Pattern schedule and code decoding
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import hs_snm  # noqa: E402
+import macro  # noqa: E402
+import pattern  # noqa: E402
+
+
+def test_word_bits_sit_in_interleaved_columns():
+    # Row 0, group 1: columns 1, 5, 9, 13 hold (0 + c) % 2 = 1 each.
+    assert pattern.word_value(0, 1, pattern.checkerboard) == 0b1111
+    assert pattern.word_value(0, 0, pattern.checkerboard) == 0b0000
+    assert pattern.word_value(3, 0, pattern.inverse) == 0b0000
+    one_column = lambda row, column: int(column == 9)  # noqa: E731
+    assert pattern.word_value(0, 1, one_column) == 0b0100
+
+
+def test_schedule_checks_every_bit_once():
+    cycles, search_end = pattern.schedule()
+    reads = [c for c in cycles if c.check is not None]
+    assert len(reads) * 4 == 272
+    assert cycles[search_end].tm == 0 and cycles[search_end - 1].tm == 1
+    assert sum(c.tm for c in cycles) == pattern.SEARCH_CYCLES
+    assert [c.address for c in reads[-4:]] == [60, 61, 62, 63]
+
+
+def test_thermometer_codes():
+    assert pattern.thermometer([1] * 7) == 7
+    assert pattern.thermometer([0] * 7) == 0
+    assert pattern.thermometer([1, 1, 1, 0, 0, 0, 0]) == 3
+    with pytest.raises(macro.BenchError):
+        pattern.thermometer([0, 1, 1, 0, 0, 0, 0])
+    with pytest.raises(macro.BenchError):
+        pattern.thermometer([1, 1, 1])
+
+
+def test_replica_pick_takes_highest_clear_code():
+    vdd = 1.8
+    flips = {7: vdd, 6: vdd, 5: 0.0}
+    assert hs_snm.pick_code(flips, vdd) == 5
+    assert hs_snm.pick_code({7: 0.0}, vdd) == 7
+    assert hs_snm.pick_code({c: vdd for c in range(8)}, vdd) == 0
+    assert hs_snm.pick_code({5: 0.0, 7: vdd, 6: vdd}, vdd) == 5
+
+
+def test_measured_values_must_all_be_present():
+    log = "flip7               =  1.0e-09\npicked = 7.000000e+00\n"
+    assert macro.measured(log, ["flip7", "picked"]) == {"flip7": 1e-9, "picked": 7.0}
+    with pytest.raises(macro.BenchError):
+        macro.measured(log, ["flip7", "flip6"])
+
+
+def test_curve_reader_rejects_garbled_files(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("0 0 0 1.8\n1e-9 0.1 1e-9 1.7\n2e-9 0.2 2e-9 1.6\n")
+    curve = hs_snm.read_curve(str(good), True)
+    assert curve.shape == (3, 2) and curve[1, 0] == pytest.approx(0.1) and curve[1, 1] == 1.7
+    swapped = hs_snm.read_curve(str(good), False)
+    assert swapped[1, 0] == 1.7 and swapped[1, 1] == pytest.approx(0.1)
+    bad = tmp_path / "bad.txt"
+    bad.write_text("0 0\n1 1\n")
+    with pytest.raises(macro.BenchError):
+        hs_snm.read_curve(str(bad), True)
+    with pytest.raises(OSError):
+        hs_snm.read_curve(str(tmp_path / "missing.txt"), True)

@@ -1,0 +1,89 @@
+# sram16x16: 8T SRAM macro with aging-aware write-wordline level (SKY130)
+
+sram16x16 is a 64-word by 4-bit SRAM macro for a wearable health monitor,
+built from 8T cells on SKY130 1.8 V devices and specified from 1.4 to 1.95 V
+and 0 to 85 C. Words are interleaved 4:1, so every write half-selects twelve
+cells of its row. Bias-temperature aging weakens the devices that hold a
+cell's value and erodes its half-select margin. A skewed replica row on the
+core's write bitlines fails first, a flip detector reports it, and a
+level-search controller in SystemVerilog lowers the write-wordline (WWL) level
+of every driver until the replica holds. A production tester reads the chosen
+thermometer code on seven CODE pins.
+
+## 1. Block diagram
+
+```
+            CLK WE A[5:0] D[3:0] TM                         CODE[6:0]
+              |    |    |     |   |                              ^
+              v    v    v     v   v                              |
+        +------------------------------+   RR_EN RR_WRITE  +------------+
+        | control: input latches,      |<------------------| level_ctrl |
+        | phases, column selects,      |   DET_CLR, CODE   | (d_cosim)  |
+        | CODE -> LEGON, replica force |                   +------------+
+        +------------------------------+                         ^ FLIP
+           |WPH/RPH      |LEGON     |RWWL_EN, RLEG               |
+           v             v          v                            |
+     +-----------+  +-----------------------+  +-------------+   |
+     |row_decoder|->| array: 16 x row16     |  | replica_row |-->flip_detector
+     | 4 -> 16   |  | (16 bitcell8t,        |  | 16 skewed   |
+     +-----------+  |  wwl_driver,          |  | cells, own  |
+                    |  rwl_driver per row)  |  | wwl_driver  |
+                    +-----------------------+  +-------------+
+                        |  WBL/WBLB/RBL (16 columns, shared)  |
+                        v                                     v
+                    +---------------------------------------------+
+                    | 4 x column_io: precharge, write drivers,    |
+                    | 4:1 multiplexer, skewed sense, keeper, Q    |
+                    +---------------------------------------------+
+                                          |
+                                          v  Q[3:0]
+```
+
+Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
+every size beside its device. The controller is `rtl/level_ctrl.sv` and runs
+inside the transient through ngspice's d_cosim with Verilator.
+
+## 2. Results
+
+The table below gives the specification's rows as measured so far. Every
+figure is from the schematic (no layout is drawn yet) and names the run that
+made it.
+
+RESULTS_TABLE
+
+Rows that are not met, and parts of the specification that are not built yet,
+are listed with their reasons in `signoff/pending`, which CI prints.
+
+## 3. Sign-off and tests
+
+The required tools are `signoff` (the sign-off command on the PATH), ngspice 45
+with d_cosim, Verilator, Yosys with `read_slang`, and Python 3 with numpy and
+pytest. The test command is
+
+```
+make test
+```
+
+which builds the controller's d_cosim library, runs the project's own tests in
+`tests/`, and then `signoff run` on each configuration in `signoff/`, whole.
+`.ci/run` installs what CI needs and calls it. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every
+failing item is on the pending list and nothing is signed off.
+
+`make demo` runs the whole-macro pattern bench at the typical corner and prints
+its result. Single benches run while designing with
+`signoff sim signoff/sram.toml BENCH --corner tt`.
+
+## 4. Contents
+
+The repository is laid out as follows.
+
+| Path                | Contents                                                      |
+|---------------------|---------------------------------------------------------------|
+| `cells/`            | leaf blocks and the levels above them (row16, array, sram16x16) |
+| `rtl/`              | level-search controller and its d_cosim wrapper                |
+| `benches/`          | ngspice decks and command benches, one per figure group        |
+| `tools/`            | aging, butterfly, netlist reader, sizing tables, Liberty estimate |
+| `tests/`            | tests of the project's own measurements; `tests/cases/` decks  |
+| `signoff/`          | configuration, locked limits (copied), pending list            |
+| `doc/`              | datasheet, design review table, failures, sizing tables        |
