@@ -18,12 +18,14 @@ import age  # noqa: E402
 PERIOD_NS = 50.0
 SEARCH_EDGES = 17
 SHIFTS = [0.0, 0.025, 0.05]
+STARTS = ["ramp", "flipped"]
+COLUMNS = range(16)
 RAMP_NS = 20.0
 LEAD_CYCLES = 2
 # One device stands for the 16 core pass gates on a bitline (0.84/0.15 each,
-# storage node at 0): width and junctions are summed. Its capacitance and
-# leakage match the 16 to within a millivolt on the bitline, at a 16th of the
-# device evaluations.
+# storage node at 0), its width and junctions summed. Against 16 separate
+# devices the bitline and replica levels agree within a millivolt at tt, for a
+# 16th of the device evaluations.
 PASS_GATES = "sky130_fd_pr__nfet_01v8 W=13.44 L=0.15 ad=3.8976 as=3.8976 pd=36.16 ps=36.16"
 # Pins between these fractions of VDD at a sampling instant are neither level.
 LOW_PIN, HIGH_PIN = 0.2, 0.8
@@ -78,13 +80,9 @@ def schedule():
     return cycles
 
 
-def columns():
-    return range(16)
-
-
 def top_text(seed, supply, waves):
     """Replica row, detector, control, column I/O and the core's bitline load."""
-    bitlines = " ".join(f"wbl{c} wblb{c}" for c in columns())
+    bitlines = " ".join(f"wbl{c} wblb{c}" for c in COLUMNS)
     lines = ["* supply", f"VDD vdd 0 {supply}", "", "* inputs through kit inverters"]
     for name in macro.INPUTS:
         lines.append(f"V{name} {name.lower()}_src 0 PWL({waves[name]})")
@@ -106,9 +104,9 @@ def top_text(seed, supply, waves):
         "* replica row and detector",
         f"XREP {bitlines}",
         "+ rwwl_en rleg0 rleg1 rleg2 rleg3 rleg4 rleg5 rleg6 rwwl",
-        "+ " + " ".join(f"rq{c}" for c in columns()),
-        "+ " + " ".join(f"rqb{c}" for c in columns()) + " vdd 0 replica_row",
-        "XDET " + " ".join(f"rq{c}" for c in columns()) + " dclr flip vdd 0 flip_detector",
+        "+ " + " ".join(f"rq{c}" for c in COLUMNS),
+        "+ " + " ".join(f"rqb{c}" for c in COLUMNS) + " vdd 0 replica_row",
+        "XDET " + " ".join(f"rq{c}" for c in COLUMNS) + " dclr flip vdd 0 flip_detector",
         "",
         "* column I/O, bit b on columns 4b to 4b+3",
     ]
@@ -118,11 +116,11 @@ def top_text(seed, supply, waves):
                      + " ".join(f"rbl{c}" for c in group))
         lines.append(f"+ wsel0 wsel1 wsel2 wsel3 rsel0 rsel1 rsel2 rsel3 dl{bit} pch_n qen q{bit} vdd 0 column_io")
     lines += ["", "* core pass gates on the bitlines, wordlines low"]
-    for c in columns():
+    for c in COLUMNS:
         for line in (f"wbl{c}", f"wblb{c}"):
             lines.append(f"XP{line} {line} 0 0 0 {PASS_GATES}")
     lines += ["", "* wires"]
-    for c in columns():
+    for c in COLUMNS:
         lines += [f"CWB{c} wbl{c} 0 13f", f"CWBB{c} wblb{c} 0 13f", f"CRB{c} rbl{c} 0 13f"]
     lines += ["CPCH pch_n 0 25f", "CQEN qen 0 10f", "CRWW rwwl 0 14f"]
     lines += [f"CWS{j} wsel{j} 0 12f" for j in range(4)] + [f"CRS{j} rsel{j} 0 12f" for j in range(4)]
@@ -136,7 +134,7 @@ def top_text(seed, supply, waves):
 def flipped_state(vdd):
     """Replica cells flipped and FLIP set."""
     initial = {}
-    for c in columns():
+    for c in COLUMNS:
         initial[f"rq{c}"], initial[f"rqb{c}"] = vdd, 0.0
     initial.update({"xdet.flip_i": vdd, "xdet.flip_n": 0.0})
     return initial
@@ -176,7 +174,7 @@ class Probe:
             measures.append(f"meas tran {name} find v({node}) at={t:.3f}n")
             names.append(name)
 
-        for c in columns():
+        for c in COLUMNS:
             find(self.replica(c, 0), f"rq{c}", edge_ns(1) - 1.0)
         find(self.flip(0), "flip", edge_ns(1) - 1.0)
         for n in range(SEARCH_EDGES + 1):
@@ -184,10 +182,10 @@ class Probe:
                 find(self.code(bit, n), f"code{bit}", edge_ns(n) + 0.9 * PERIOD_NS)
         for n in range(1, SEARCH_EDGES + 1):
             find(self.write(n), "rr_write", edge_ns(n) + 0.25 * PERIOD_NS)
-            for c in columns():
+            for c in COLUMNS:
                 find(self.replica(c, n), f"rq{c}", edge_ns(n) + 0.45 * PERIOD_NS)
         for n in range(1, SEARCH_EDGES - 1):
-            for c in columns():
+            for c in COLUMNS:
                 find(self.bitline(c, n), f"wbl{c}", edge_ns(n + 1))
             find(self.flip(n), "flip", edge_ns(n + 2) - 1.0)
         return measures, names
@@ -195,32 +193,30 @@ class Probe:
 
 def saves():
     nodes = [f"code{i}" for i in range(7)] + ["rr_write", "flip"]
-    nodes += [f"rq{c}" for c in columns()] + [f"wbl{c}" for c in columns()]
+    nodes += [f"rq{c}" for c in COLUMNS] + [f"wbl{c}" for c in COLUMNS]
     return [f"v({n})" for n in nodes]
 
 
-def control(reads, alters, probes, stop_ns):
-    # The A devices drop trtol to 1 for the whole circuit, which triples the
-    # time points of the transistors; the default of 7 is restored.
-    lines = ["set num_threads=1",
-             "set xtrtol=7",
-             f"shell ln -sf {macro.LIBRARY} level_ctrl.so",
-             *reads,
-             "save " + " ".join(saves())]
-    names = []
-    for dvt_age, probe in zip(SHIFTS, probes):
-        measures, found = probe.lines()
-        lines += [f"let dvt_age = {dvt_age}", *alters,
-                  f"tran 0.1n {stop_ns:.3f}n 0 10n", *measures]
-        names += found
-    # No quit: with the d_cosim library loaded it frees a model string twice
-    # on the way out, and the abort loses the buffered measures.
-    return lines, names
+def control(reads, alters, dvt_age, measures, stop_ns):
+    # The A devices drop trtol to 1 for the whole circuit, which costs half
+    # again as many time points; the default of 7 is restored.
+    # The session ends without quit: with the d_cosim library loaded, quit
+    # frees a model string twice and the abort loses the buffered measures.
+    return ["set num_threads=1",
+            "set xtrtol=7",
+            f"shell ln -sf {macro.LIBRARY} level_ctrl.so",
+            *reads,
+            f"let dvt_age = {dvt_age}",
+            *alters,
+            "save " + " ".join(saves()),
+            f"tran 0.1n {stop_ns:.3f}n 0 10n",
+            *measures]
 
 
-def deck_text(env, start, vdd):
-    """One session per start: a transient for each shift, the alters
-    reissued with the new shift from the base values read once."""
+def deck_text(env, start, dvt_age, vdd):
+    """One session for each start and shift. The controller's outputs are
+    stale in a second transient of a session and reset crashes it, so no
+    session runs more than one."""
     cycles = schedule()
     waves = macro.waveforms(cycles, PERIOD_NS, vdd)
     supply = f"PWL(0 0 {RAMP_NS}n {vdd})" if start == "ramp" else f"{vdd}"
@@ -228,21 +224,24 @@ def deck_text(env, start, vdd):
     netlists = [env["SIGNOFF_NETLIST"]] + [os.path.join(ROOT, "cells", f"{u}.spice")
                                            for u in ("replica_row", "level_ctrl_cosim")]
     fets = age.load(netlists, top)
-    reads, alters = age.alter_lines(fets, [(f"rq{c}", 0) for c in columns()])
-    probes = [Probe(f"{start}{round(1000 * s)}") for s in SHIFTS]
-    lines, names = control(reads, alters, probes, edge_ns(SEARCH_EDGES) + PERIOD_NS)
+    reads, alters = age.alter_lines(fets, [(f"rq{c}", 0) for c in COLUMNS])
+    probe = Probe(f"{start}{round(1000 * dvt_age)}")
+    measures, names = probe.lines()
+    lines = control(reads, alters, dvt_age, measures, edge_ns(SEARCH_EDGES) + PERIOD_NS)
     initial = flipped_state(vdd) if start == "flipped" else {}
     text = "\n".join([
-        f"* monitor bench, {start} start",
+        f"* monitor bench, {start} start, {1000 * dvt_age:.0f} mV",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {macro.STDCELLS}",
         *[f".include {n}" for n in netlists],
         top,
         *[f".ic v({node})={volts:.4g}" for node, volts in initial.items()],
-        ".option klu",
+        "* KLU and device bypass take two fifths off each run; the sampled levels",
+        "* stay within a millivolt.",
+        ".option klu bypass=1",
         "",
         ".control", *lines, ".endc", ".end"]) + "\n"
-    return text, probes, names
+    return text, probe, names
 
 
 # ============================================================================
@@ -263,11 +262,11 @@ def evaluate(values, probe, vdd):
         steps.append({
             "edge": n,
             "code": codes[n],
-            "replica": [values[probe.replica(c, n)] for c in columns()],
-            "bitline": min(values[probe.bitline(c, n)] for c in columns()),
+            "replica": [values[probe.replica(c, n)] for c in COLUMNS],
+            "bitline": min(values[probe.bitline(c, n)] for c in COLUMNS),
             "flip": int(values[probe.flip(n)] > vdd / 2),
         })
-    first = {"replica": [values[probe.replica(c, 0)] for c in columns()],
+    first = {"replica": [values[probe.replica(c, 0)] for c in COLUMNS],
              "flip": int(values[probe.flip(0)] > vdd / 2)}
     return {"codes": codes, "final": codes[-1], "settle": settle_edge(codes), "steps": steps,
             "first": first}
@@ -293,22 +292,21 @@ def main():
     macro.spiceinit(folder)
 
     runs, cpu = {}, 0.0
-    for start in ("ramp", "flipped"):
-        text, probes, names = deck_text(env, start, vdd)
-        path = os.path.join(folder, f"monitor_{start}.sp")
-        with open(path, "w") as f:
-            f.write(text)
-        log = macro.run_deck(folder, path)
-        cpu += macro.cpu_seconds(log)
-        values = macro.measured(log, [n.lower() for n in names])
-        for dvt_age, probe in zip(SHIFTS, probes):
-            runs[start, dvt_age] = evaluate(values, probe, vdd)
+    for start in STARTS:
+        for dvt_age in SHIFTS:
+            text, probe, names = deck_text(env, start, dvt_age, vdd)
+            path = os.path.join(folder, f"monitor_{probe.tag}.sp")
+            with open(path, "w") as f:
+                f.write(text)
+            log = macro.run_deck(folder, path)
+            cpu += macro.cpu_seconds(log)
+            runs[start, dvt_age] = evaluate(macro.measured(log, names), probe, vdd)
             report(start, dvt_age, runs[start, dvt_age])
 
     steps = [step for run in runs.values() for step in run["steps"]]
     print(f"cpu_s = {cpu:.1f}")
     print(f"settle_cycles = {max(run['settle'] for run in runs.values())}")
-    print(f"code_rises = {sum(code_rises([runs[s, a]['final'] for a in SHIFTS]) for s in ('ramp', 'flipped'))}")
+    print(f"code_rises = {sum(code_rises([runs[s, a]['final'] for a in SHIFTS]) for s in STARTS)}")
     for dvt_age in SHIFTS:
         print(f"code_{1000 * dvt_age:.0f}mv = {runs['flipped', dvt_age]['final']}")
     print(f"rewrite_q_max_v = {max(max(step['replica']) for step in steps):.4f}")

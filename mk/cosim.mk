@@ -34,4 +34,4 @@ $(COSIM_DIR)/level_ctrl.so: $(COSIM_RTL) $(COSIM_WORK)/src/verilator_shim.cpp
 	cd $(COSIM_WORK) && ngspice vlnggen -- $(COSIM_FLAGS) level_ctrl.v ../../../rtl/level_ctrl.sv > vlnggen.log 2>&1 \
 	    || { cat vlnggen.log; exit 1; }
 	test -f $(COSIM_WORK)/level_ctrl.so || { cat $(COSIM_WORK)/vlnggen.log; exit 1; }
-	cp $(COSIM_WORK)/level_ctrl.so $@
+	cp $(COSIM_WORK)/level_ctrl.so $@.new && mv $@.new $@

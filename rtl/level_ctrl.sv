@@ -55,9 +55,12 @@ module level_ctrl (
             code[i] = level > 3'(i);
 
     // Replica controls
-    // The flops wake up in any state, so tm gates every replica control.
+    // rr_write ends at the falling edge that starts the disturb, not at the
+    // next rising edge, so control's CLK-gated rewrite phase and detector
+    // clear cannot glitch on while the disturb runs. The flops wake up in any
+    // state, so tm gates every replica control.
     assign rr_en    = disturb & tm;
-    assign rr_write = rewrite & tm;
-    assign det_clr  = rewrite & tm;
+    assign rr_write = rewrite & ~disturb & tm;
+    assign det_clr  = rr_write;
 
 endmodule

@@ -116,3 +116,34 @@ def test_code_rises_missing_code():
         monitor.code_rises([5, None, 4])
     with pytest.raises(BenchError):
         monitor.code_rises([5])
+
+
+# ============================================================================
+# Stimulus against the measured edges
+# ============================================================================
+def points(text):
+    words = text.split()
+    return [(float(t.rstrip("n")), float(v)) for t, v in zip(words[::2], words[1::2])]
+
+
+def crossings(text, rising):
+    """Times at which the pin (the source's complement) crosses half VDD."""
+    found = []
+    pairs = points(text)
+    for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]):
+        pin0, pin1 = VDD - v0, VDD - v1
+        if (pin0 < VDD / 2 <= pin1) if rising else (pin0 > VDD / 2 >= pin1):
+            found.append((t0 + t1) / 2)
+    return found
+
+
+def test_edge_one_is_first_with_tm_high():
+    waves = monitor.macro.waveforms(monitor.schedule(), monitor.PERIOD_NS, VDD)
+    clock = crossings(waves["CLK"], rising=True)
+    tm_up, = crossings(waves["TM"], rising=True)
+    tm_down, = crossings(waves["TM"], rising=False)
+    edges = [monitor.edge_ns(n) for n in range(monitor.SEARCH_EDGES + 1)]
+    assert all(any(abs(c - e) < 0.2 for c in clock) for e in edges)
+    assert monitor.edge_ns(0) < tm_up < monitor.edge_ns(1)
+    assert monitor.edge_ns(monitor.SEARCH_EDGES) < tm_down < monitor.edge_ns(monitor.SEARCH_EDGES + 1)
+    assert sum(1 for c in clock if c < monitor.edge_ns(0) + 1) == monitor.LEAD_CYCLES
