@@ -21,8 +21,8 @@ XQBP    QENB   QEN    VDD    VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436
 * ----------------------------------------------------------------------------
 
 * precharge
-XPW0    WBL0   PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.10  ps=3.10   $ 1.26/0.15: lifts a written WBL to 90 % in 1 ns at ss
-XPWB0   WBLB0  PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.10  ps=3.10   $ 1.26/0.15: as for WBL
+XPW0    WBL0   PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62   $ 2.52/0.15: holds WBL within 5 % against a disturbed replica
+XPWB0   WBLB0  PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62   $ 2.52/0.15: as for WBL
 XPR0    RBL0   PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ 0.84/0.15: recharges a discharged RBL to 90 % in 1.4 ns at ss
 
 * write stacks and restoring pair
@@ -52,8 +52,8 @@ XMN0B   MN0    RSEL0  VSS    VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436
 * ----------------------------------------------------------------------------
 
 * precharge
-XPW1    WBL1   PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.10  ps=3.10   $ 1.26/0.15: lifts a written WBL to 90 % in 1 ns at ss
-XPWB1   WBLB1  PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.10  ps=3.10   $ 1.26/0.15: as for WBL
+XPW1    WBL1   PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62   $ 2.52/0.15: holds WBL within 5 % against a disturbed replica
+XPWB1   WBLB1  PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62   $ 2.52/0.15: as for WBL
 XPR1    RBL1   PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ 0.84/0.15: recharges a discharged RBL to 90 % in 1.4 ns at ss
 
 * write stacks and restoring pair
@@ -83,8 +83,8 @@ XMN1B   MN1    RSEL1  VSS    VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436
 * ----------------------------------------------------------------------------
 
 * precharge
-XPW2    WBL2   PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.10  ps=3.10   $ 1.26/0.15: lifts a written WBL to 90 % in 1 ns at ss
-XPWB2   WBLB2  PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.10  ps=3.10   $ 1.26/0.15: as for WBL
+XPW2    WBL2   PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62   $ 2.52/0.15: holds WBL within 5 % against a disturbed replica
+XPWB2   WBLB2  PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62   $ 2.52/0.15: as for WBL
 XPR2    RBL2   PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ 0.84/0.15: recharges a discharged RBL to 90 % in 1.4 ns at ss
 
 * write stacks and restoring pair
@@ -114,8 +114,8 @@ XMN2B   MN2    RSEL2  VSS    VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436
 * ----------------------------------------------------------------------------
 
 * precharge
-XPW3    WBL3   PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.10  ps=3.10   $ 1.26/0.15: lifts a written WBL to 90 % in 1 ns at ss
-XPWB3   WBLB3  PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.10  ps=3.10   $ 1.26/0.15: as for WBL
+XPW3    WBL3   PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62   $ 2.52/0.15: holds WBL within 5 % against a disturbed replica
+XPWB3   WBLB3  PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62   $ 2.52/0.15: as for WBL
 XPR3    RBL3   PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ 0.84/0.15: recharges a discharged RBL to 90 % in 1.4 ns at ss
 
 * write stacks and restoring pair
@@ -168,4 +168,4 @@ XHN1    HN     QENB   VSS    VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218
 XON     Q      X      VSS    VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ 0.84/0.15: a kit gate and 10 fF of wire in under 0.15 ns at ss
 XOP     Q      X      VDD    VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ 1.68/0.15: twice the nfet for even edges
 
-.ends
+.ends column_io

@@ -42,12 +42,14 @@ XRPH TML CLK WELB VSS VSS VDD VDD RPH sky130_fd_sc_hd__and3b_2
 XQEN RPH VSS VSS VDD VDD QEN sky130_fd_sc_hd__buf_2
 
 * precharge off in the high phase, except through a replica disturb
-* PCH_N takes a delayed clock, so the precharge returns only after QEN has
-* closed the Q latch.
-XCD1 CLK  VSS VSS VDD VDD CLKD1 sky130_fd_sc_hd__buf_1
-XCD2 CLKD1 VSS VSS VDD VDD CLKD sky130_fd_sc_hd__buf_1
+* The precharge turns off with CLK but returns two delay cells after it falls,
+* once QEN has closed the Q latch and every write wordline is low. A bitline
+* lifted under a wordline still high pulled written replica cells over.
+XCD1 CLK   VSS VSS VDD VDD CLKD1 sky130_fd_sc_hd__dlygate4sd3_1
+XCD2 CLKD1 VSS VSS VDD VDD CLKD  sky130_fd_sc_hd__dlygate4sd3_1
+XCDH CLK CLKD VSS VSS VDD VDD CLKH sky130_fd_sc_hd__or2_1
 XPCS RR_WRITE TML VSS VSS VDD VDD PCH_ALLOW sky130_fd_sc_hd__nand2b_1
-XPCH CLKD PCH_ALLOW VSS VSS VDD VDD PCH_N sky130_fd_sc_hd__and2_4
+XPCH CLKH PCH_ALLOW VSS VSS VDD VDD PCH_N sky130_fd_sc_hd__and2_4
 
 * ============================================================================
 * Column selects and data
@@ -97,7 +99,14 @@ XRL6 CODE6 RWP VSS VSS VDD VDD RLEG6 sky130_fd_sc_hd__nor2_1
 * ============================================================================
 * Replica wordline and detector clear
 * ============================================================================
-XRWE RR_EN RWP VSS VSS VDD VDD RWWL_EN sky130_fd_sc_hd__or2_1
+* The disturb starts two delay cells after the rewrite phase ends, so the
+* replica wordline drops while the precharge lifts the bitlines from the
+* rewrite. Held high across that edge, it let the rising bitline pull a
+* written 0 over the trip.
+XRD1 RR_EN    VSS VSS VDD VDD RR_EN_D1 sky130_fd_sc_hd__dlygate4sd3_1
+XRD2 RR_EN_D1 VSS VSS VDD VDD RR_EN_D2 sky130_fd_sc_hd__dlygate4sd3_1
+XRDA RR_EN RR_EN_D2 VSS VSS VDD VDD RR_EN_LATE sky130_fd_sc_hd__and2_1
+XRWE RR_EN_LATE RWP VSS VSS VDD VDD RWWL_EN sky130_fd_sc_hd__or2_1
 XDCL CLK DET_CLR VSS VSS VDD VDD DCLR sky130_fd_sc_hd__and2_1
 
 .ends control
