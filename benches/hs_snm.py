@@ -117,14 +117,9 @@ def pick_code(flips, vdd):
     return 0
 
 
-def main():
-    env = macro.environment()
-    vdd = float(env["SIGNOFF_VDD"])
-    dvt_age = float(os.environ.get("SIGNOFF_DVT_AGE", "nan"))
-    if dvt_age != dvt_age:
-        raise macro.BenchError("SIGNOFF_DVT_AGE is not set")
+def session(env, vdd, dvt_age, name):
+    """One ngspice session: the replica pick and the core butterfly."""
     folder = env["SIGNOFF_DIR"]
-
     top = top_text(vdd)
     fets = age.load([env["SIGNOFF_NETLIST"]], top)
     # Replicas are rewritten to 0 before a disturb. The core cell holds 1,
@@ -139,7 +134,7 @@ def main():
         f".include {env['SIGNOFF_NETLIST']}",
         top, *ic, ".control", *control(vdd, reads, alters, dvt_age), ".endc", ".end"]) + "\n"
     macro.spiceinit(folder)
-    path = os.path.join(folder, "hs_snm.sp")
+    path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as f:
         f.write(text)
     log = macro.run_deck(folder, path)
@@ -149,6 +144,17 @@ def main():
     values = macro.measured(log, names)
     if code != pick_code({c: values[f"flip{c}"] for c in range(code, 8)}, vdd):
         raise macro.BenchError(f"session picked code {code}, the flips say otherwise")
+    return log, code, values
+
+
+def main():
+    env = macro.environment()
+    vdd = float(env["SIGNOFF_VDD"])
+    dvt_age = float(os.environ.get("SIGNOFF_DVT_AGE", "nan"))
+    if dvt_age != dvt_age:
+        raise macro.BenchError("SIGNOFF_DVT_AGE is not set")
+    folder = env["SIGNOFF_DIR"]
+    log, code, values = session(env, vdd, dvt_age, "hs_snm")
     forward = read_curve(os.path.join(folder, "forward.txt"), True)
     backward = read_curve(os.path.join(folder, "backward.txt"), False)
     core_level = macro.measured(log, ["v(cwwl)"])["v(cwwl)"]

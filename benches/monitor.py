@@ -14,6 +14,7 @@ from macro import Cycle  # noqa: E402
 ROOT = macro.ROOT
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import age  # noqa: E402
+import hs_snm  # noqa: E402
 
 PERIOD_NS = 50.0
 SEARCH_EDGES = 17
@@ -303,6 +304,13 @@ def main():
             runs[start, dvt_age] = evaluate(macro.measured(log, names), probe, vdd)
             report(start, dvt_age, runs[start, dvt_age])
 
+    # The code that the replica row, its driver and the detector pick for the
+    # same corner and shift, disturbed code by code as in hs_snm
+    picks = {}
+    for dvt_age in SHIFTS:
+        log, picks[dvt_age], _ = hs_snm.session(env, vdd, dvt_age, f"pick{1000 * dvt_age:.0f}")
+        cpu += macro.cpu_seconds(log)
+
     steps = [step for run in runs.values() for step in run["steps"]]
     print(f"cpu_s = {cpu:.1f}")
     print(f"settle_cycles = {max(run['settle'] for run in runs.values())}")
@@ -311,6 +319,10 @@ def main():
         print(f"code_{1000 * dvt_age:.0f}mv = {runs['flipped', dvt_age]['final']}")
     print(f"rewrite_q_max_v = {max(max(step['replica']) for step in steps):.4f}")
     print(f"wbl_mid_disturb_v = {min(step['bitline'] for step in steps):.4f}")
+    for dvt_age in SHIFTS:
+        print(f"pick_{1000 * dvt_age:.0f}mv = {picks[dvt_age]}")
+    print(f"code_agreement_steps = "
+          f"{max(abs(runs[s, a]['final'] - picks[a]) for s in STARTS for a in SHIFTS)}")
 
 
 if __name__ == "__main__":
