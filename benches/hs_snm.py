@@ -150,9 +150,7 @@ def session(env, vdd, dvt_age, name):
 def main():
     env = macro.environment()
     vdd = float(env["SIGNOFF_VDD"])
-    dvt_age = float(os.environ.get("SIGNOFF_DVT_AGE", "nan"))
-    if dvt_age != dvt_age:
-        raise macro.BenchError("SIGNOFF_DVT_AGE is not set")
+    dvt_age = macro.aging_shift()
     folder = env["SIGNOFF_DIR"]
     log, code, values = session(env, vdd, dvt_age, "hs_snm")
     forward = read_curve(os.path.join(folder, "forward.txt"), True)

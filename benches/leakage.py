@@ -34,15 +34,7 @@ def main():
     cycles = [Cycle() for _ in range(SETTLE_CYCLES)]
     stop = macro.end_ns(cycles, PERIOD_NS)
 
-    initial = {}
-    for row in range(16):
-        for column in range(16):
-            q, qb = macro.cell_nodes(row, column)
-            value = checkerboard(row, column)
-            initial[q], initial[qb] = vdd * value, vdd * (1 - value)
-    for column in range(16):
-        q, qb = macro.replica_nodes(column)
-        initial[q], initial[qb] = 0.0, vdd
+    initial, _ = macro.cell_states(vdd, checkerboard)
 
     start = stop - PERIOD_NS
     measures = [f"meas tran i_vdd avg i(vdd) from={start:.3f}n to={stop:.3f}n"]

@@ -85,6 +85,37 @@ def sample_ns(index, period_ns):
 # ============================================================================
 # Deck
 # ============================================================================
+def aging_shift():
+    """The bench's aging shift in volts, which signoff passes as a parameter."""
+    value = os.environ.get("SIGNOFF_DVT_AGE")
+    if not value:
+        raise BenchError("SIGNOFF_DVT_AGE is not set")
+    try:
+        return float(value)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_DVT_AGE is not a number: {value!r}") from None
+
+
+def cell_states(vdd, start, aged_for=None):
+    """Initial voltages of every core and replica storage node, and the
+    (node, value) pairs to age. `start` and `aged_for` map (row, column) to
+    a cell's value; replicas start at 0 and are aged for 0."""
+    initial, holds = {}, []
+    for row in range(16):
+        for column in range(16):
+            q, qb = cell_nodes(row, column)
+            value = start(row, column)
+            initial[q], initial[qb] = vdd * value, vdd * (1 - value)
+            if aged_for:
+                holds.append((q, aged_for(row, column)))
+    for column in range(16):
+        q, qb = replica_nodes(column)
+        initial[q], initial[qb] = 0.0, vdd
+        if aged_for:
+            holds.append((q, 0))
+    return initial, holds
+
+
 def cell_nodes(row, column):
     return f"xmacro.xarr.q{row}_{column}", f"xmacro.xarr.qb{row}_{column}"
 

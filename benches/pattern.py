@@ -58,24 +58,12 @@ def thermometer(levels):
 def main():
     env = macro.environment()
     vdd = float(env["SIGNOFF_VDD"])
-    dvt_age = float(os.environ.get("SIGNOFF_DVT_AGE", "nan"))
-    if dvt_age != dvt_age:
-        raise macro.BenchError("SIGNOFF_DVT_AGE is not set")
+    dvt_age = macro.aging_shift()
     cycles, search_end = schedule()
 
     # Cells start in the inverse checkerboard and are aged for the
-    # checkerboard, the state they are written to. Replicas are aged for 0.
-    initial, holds = {}, []
-    for row in range(16):
-        for column in range(16):
-            q, qb = macro.cell_nodes(row, column)
-            start = inverse(row, column)
-            initial[q], initial[qb] = vdd * start, vdd * (1 - start)
-            holds.append((q, checkerboard(row, column)))
-    for column in range(16):
-        q, qb = macro.replica_nodes(column)
-        initial[q], initial[qb] = 0.0, vdd
-        holds.append((q, 0))
+    # checkerboard, the state they are written to.
+    initial, holds = macro.cell_states(vdd, inverse, checkerboard)
 
     measures, names = [], []
     for k, cycle in enumerate(cycles):

@@ -33,22 +33,9 @@ def schedule():
 def main():
     env = macro.environment()
     vdd = float(env["SIGNOFF_VDD"])
-    dvt_age = float(os.environ.get("SIGNOFF_DVT_AGE", "nan"))
-    if dvt_age != dvt_age:
-        raise macro.BenchError("SIGNOFF_DVT_AGE is not set")
+    dvt_age = macro.aging_shift()
     cycles, first = schedule()
-
-    initial, holds = {}, []
-    for row in range(16):
-        for column in range(16):
-            q, qb = macro.cell_nodes(row, column)
-            value = checkerboard(row, column)
-            initial[q], initial[qb] = vdd * value, vdd * (1 - value)
-            holds.append((q, value))
-    for column in range(16):
-        q, qb = macro.replica_nodes(column)
-        initial[q], initial[qb] = 0.0, vdd
-        holds.append((q, 0))
+    initial, holds = macro.cell_states(vdd, checkerboard, checkerboard)
 
     start = (first + 0.5) * PERIOD_NS
     stop = start + ACCESS_CYCLES * PERIOD_NS

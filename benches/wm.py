@@ -144,12 +144,7 @@ def read_sweep(path):
 def main():
     env = macro.environment()
     vdd = float(env["SIGNOFF_VDD"])
-    if "SIGNOFF_DVT_AGE" not in os.environ:
-        raise macro.BenchError("SIGNOFF_DVT_AGE is not set")
-    try:
-        dvt_age = float(os.environ["SIGNOFF_DVT_AGE"])
-    except ValueError:
-        raise macro.BenchError(f"SIGNOFF_DVT_AGE is not a number: {os.environ['SIGNOFF_DVT_AGE']!r}")
+    dvt_age = macro.aging_shift()
     folder = env["SIGNOFF_DIR"]
 
     fets = age.load([env["SIGNOFF_NETLIST"]], TOP)

@@ -57,9 +57,11 @@ in ``signoff/pending``.
        replica saw a milder stress than the static margin it guards.
      - serious
      - The write-bitline precharge stays on through a disturb (PCH_N low
-       unless CLK, TM and RR_WRITE allow).
-     - monitor bench prints WBL at mid-disturb.
-     - done
+       unless CLK, TM and RR_WRITE allow), with 2.52/0.15 precharge devices.
+     - monitor bench prints WBL at mid-disturb. It reads 0.90 to 0.91 VDD
+       at tt, ss and sf against the 0.95 VDD asked for, so the replica's
+       disturb is still slightly milder than the static case.
+     - open
    * - DR-6
      - Writing delvto replaces the corner shift and the mismatch draw.
      - serious
@@ -72,10 +74,13 @@ in ``signoff/pending``.
      - The rewrite held the replica wordline into the precharge, and FLIP was
        sampled at the edge that ended the disturb.
      - serious
-     - Rewrite in the CLK-high phase (RWP = CLK and RR_WRITE), disturb from
-       falling edge to falling edge, FLIP sampled at the next rising edge.
-     - monitor bench on transistors. The logic bench that raises FLIP at the
-       last instant of a disturb is not built.
+     - Rewrite in the CLK-high phase (RWP = CLK and RR_WRITE), rr_write
+       ending at the falling edge, the replica wordline low while the
+       precharge lifts the bitlines, disturb to the next falling edge, FLIP
+       sampled at the next rising edge.
+     - monitor bench on transistors, and its code within one step of the
+       hs_snm-style pick (project row monitor_agreement). The logic bench
+       that raises FLIP at the last instant of a disturb is not built.
      - open
    * - DR-8
      - A latched TM added a cycle, and a flip at code 0 had no exit.
@@ -168,9 +173,9 @@ below in the same form.
      - hs_snm picks its code with the replica row, its driver and the real
        detector over the monitor's disturb window, and the replica is skewed
        so that searches end between codes 1 and 6 at tt and sf.
-     - hs_snm prints the picked code. A project row comparing the monitor's
-       code with that pick is not built.
-     - open
+     - monitor bench: project row monitor_agreement, the monitor's final code
+       within one step of that pick for every start and shift, every corner.
+     - done
    * - R2-2
      - Nothing repeats the search as cells age at a steady supply and
        temperature, so a code chosen at 0 mV is used at 50 mV.
