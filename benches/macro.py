@@ -186,15 +186,19 @@ def deck(env, cycles, period_ns, initial, holds, dvt_age, measures, saves, title
              *[f".include {n}" for n in netlists],
              f".param dvt_age={dvt_age}",
              # KLU ran a transient of the bare array 2.5 times faster than
-             # the default sparse solver. The looser step control took a
-             # further quarter off the macro's transient; the benches judge
-             # logic levels and averaged currents.
-             ".option klu bypass=1 trtol=10 reltol=2e-3",
+             # the default sparse solver. The looser reltol took a further
+             # quarter off the macro's transient; the benches judge logic
+             # levels and averaged currents.
+             ".option klu bypass=1 reltol=2e-3",
              top % waveforms(cycles, period_ns, vdd, clock),
              *ic,
              "",
              ".control",
              "set num_threads=1",
+             # With an XSPICE device in the circuit ngspice drops trtol to 1
+             # unless xtrtol is set; 7 is its usual value and halves the
+             # time points.
+             "set xtrtol=7",
              *(["shell ln -sf %s level_ctrl.so" % LIBRARY] if controller else []),
              *reads,
              f"let dvt_age = {dvt_age}",
