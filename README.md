@@ -45,11 +45,45 @@ inside the transient through ngspice's d_cosim with Verilator.
 
 ## 2. Results
 
-The table below gives the specification's rows as measured so far. Every
-figure is from the schematic (no layout is drawn yet) and names the run that
-made it.
+The table below gives the specification's rows as measured so far. No layout
+is drawn yet, so every figure is from the schematic.
 
-RESULTS_TABLE
+All figures below come from one whole `signoff run signoff/sram.toml` of this
+revision on 8 cores (fixed seeds, 200 mismatch samples where a row asks for
+them) and are schematic figures.
+
+| Row (limit)                                   | Corner            | Result                            |
+|-----------------------------------------------|-------------------|-----------------------------------|
+| function_tt: pattern errors, fresh (0)        | tt                | 0 of 272 bits, code 4             |
+| pattern_aged: errors at 50 mV (0)             | tt, ss, ff, fs, sf | 0 at every corner, codes 3, 7, 0, 7, 4 |
+| read_access (<= 8 ns)                         | ss                | 2.93 ns                           |
+| HS-SNM mean - 4 sigma at 50 mV (>= 40 mV)     | tt, ss, ff, fs, sf | 332, 229, 308, 264, 210 mV        |
+| Write margin mean - 4 sigma, code 0 (>= 50 mV) | ss               | 135.5 mV (mean 228.7, sigma 23.3) |
+| monitor_settle (<= 16 cycles)                 | all               | 15 worst (ff)                     |
+| monitor_monotonic (0 rises)                   | all               | 0                                 |
+| standby_leakage (<= 10 uA)                    | ff                | 8.59 uA (controller 0.18 uA of it, Liberty estimate) |
+| supply_power (<= 0.25 mW)                     | tt                | 0.101 mW (controller 0.002 mW of it, Liberty estimate) |
+| model_hs_snm, vmin_tt, yield_16kbit_1v4       | -                 | not built                         |
+| logic_bench, logic_reset, flow rows           | -                 | not built                         |
+
+The project's own rows hold the WWL ladder (largest step 1.15 times the mean,
+code 7 at VDD, monotonic at every corner), the RBL keeper (Q held at 0.9999
+VDD through a 2 us paused clock at ff) and the agreement of the monitor's code
+with the replica pick for the same devices (within one step at every corner,
+shift and start).
+
+The monitor settles on these codes, from the monitor bench of the same run.
+
+| Corner | 0 mV | 25 mV | 50 mV |
+|--------|------|-------|-------|
+| tt     | 4    | 3     | 3     |
+| ss     | 7    | 7     | 7     |
+| ff     | 0    | 0     | 0     |
+| fs     | 7    | 7     | 7     |
+| sf     | 5    | 5     | 4     |
+
+The whole run took 38.7 minutes, over the 30-minute aim, because each pattern
+run needs 1170 to 1540 s of CPU.
 
 Rows that are not met, and parts of the specification that are not built yet,
 are listed with their reasons in `signoff/pending`, which CI prints.
