@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/cosim.mk
 
-.PHONY: all test unit signoff demo tables clean
+.PHONY: all test unit signoff demo tables plots clean
 
 all: cosim
 
@@ -37,6 +37,10 @@ demo: cosim
 tables:
 	$(PYTHON) tools/tables.py build/tables
 	cp build/tables/delay.csv build/tables/mismatch.csv doc/tables/
+
+# after a whole signoff run
+plots:
+	$(PYTHON) tools/plots.py
 
 clean:
 	rm -rf build

@@ -82,6 +82,9 @@ The monitor settles on these codes, from the monitor bench of the same run.
 | fs     | 7    | 7     | 7     |
 | sf     | 5    | 5     | 4     |
 
+The WWL ladder and a half-select butterfly from the same run are in
+`doc/plots/`.
+
 The whole run took 38.7 minutes, over the 30-minute aim, because each pattern
 run needs 1170 to 1540 s of CPU.
 
