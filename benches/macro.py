@@ -196,8 +196,8 @@ def deck(env, cycles, period_ns, initial, holds, dvt_age, measures, saves, title
              ".control",
              "set num_threads=1",
              # With an XSPICE device in the circuit ngspice drops trtol to 1
-             # unless xtrtol is set; 7 is its usual value and halves the
-             # time points.
+             # unless xtrtol is set. 7 is its usual value; a short macro run
+             # at 10 took half the time points of one at 1.
              "set xtrtol=7",
              *(["shell ln -sf %s level_ctrl.so" % LIBRARY] if controller else []),
              *reads,
