@@ -103,8 +103,8 @@ in ``signoff/pending``.
      - serious
      - hs_snm picks its code inside one ngspice session; every macro bench
        prints its CPU time as ``cpu_s``; the macro decks use KLU.
-     - CI log. The whole run takes 38.7 minutes on 8 cores, because a
-       pattern run needs 1170 to 1540 s of CPU against 480 s.
+     - CI log. The whole run takes 38.3 minutes on 8 cores, because a
+       pattern run needs 1167 to 1485 s of CPU against 480 s.
      - open
    * - DR-11
      - A supply ramp at t = 0 erases states set by ``.ic``.

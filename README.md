@@ -48,8 +48,8 @@ inside the transient through ngspice's d_cosim with Verilator.
 The table below gives the specification's rows as measured so far. No layout
 is drawn yet, so every figure is from the schematic.
 
-All figures below come from one whole `signoff run signoff/sram.toml` of this
-revision on 8 cores (fixed seeds, 200 mismatch samples where a row asks for
+All figures below come from the whole `signoff run signoff/sram.toml` that
+`.ci/run` makes, on 8 cores (fixed seeds, 200 mismatch samples where a row asks for
 them) and are schematic figures.
 
 | Row (limit)                                   | Corner            | Result                            |
@@ -85,8 +85,8 @@ The monitor settles on these codes, from the monitor bench of the same run.
 The WWL ladder and a half-select butterfly from the same run are in
 `doc/plots/`.
 
-The whole run took 38.7 minutes, over the 30-minute aim, because each pattern
-run needs 1170 to 1540 s of CPU.
+The whole CI run (`.ci/run` on a clean clone) took 38.3 minutes, over the
+30-minute aim, because each pattern run needs 1167 to 1485 s of CPU.
 
 Rows that are not met, and parts of the specification that are not built yet,
 are listed with their reasons in `signoff/pending`, which CI prints.

@@ -15,6 +15,6 @@ took a third more iterations.
 ## Fix
 Partly. With KLU, device bypass, a 5 ns maximum step and looser step control
 (trtol 10, reltol 2e-3) a cycle costs about 9 s of CPU, and the bench's
-time-out is 60 minutes. The pattern still needs about 23 minutes a corner,
+time-out is 60 minutes. The pattern still needs 19 to 25 minutes a corner in CI,
 so CI exceeds its 30-minute aim. The remaining options are a faster clock for
 the access cycles and fewer kit devices in the periphery.
