@@ -4,9 +4,9 @@
 """Clock stopped low, wordlines low, precharge on; the current is averaged
 from a transient, because an operating point can leave latches metastable.
 
-The controller's outputs are held by kit buffers in place of d_cosim, which
-draws no supply current and aborted ngspice when none of its inputs ever
-moved. Its leakage comes from the Liberty estimate."""
+The controller's outputs are held by the kit buffers that follow its bridges
+in place of d_cosim, which draws no supply current. Its leakage comes from
+the Liberty estimate."""
 
 import os
 import sys
@@ -37,11 +37,11 @@ def main():
     initial, _ = macro.cell_states(vdd, checkerboard)
 
     start = stop - PERIOD_NS
-    measures = [f"meas tran i_vdd avg i(vdd) from={start:.3f}n to={stop:.3f}n"]
+    measures = [macro.supply_measure(start, stop)]
     text = macro.deck(env, cycles, PERIOD_NS, initial, [], 0.0, measures, ["i(vdd)"],
                       "leakage bench, whole macro in standby", clock=False, controller=False)
     log = macro.run(env, text, "leakage")
-    macro_ua = -1e6 * macro.measured(log, ["i_vdd"])["i_vdd"]
+    macro_ua = 1e6 * macro.supply_current(log)
     controller_ua, _ = ctrl_estimate.controller(LIBERTY_CORNER[corner], vdd)
 
     print(f"cpu_s = {macro.cpu_seconds(log):.1f}")

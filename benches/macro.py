@@ -176,8 +176,10 @@ def deck(env, cycles, period_ns, initial, holds, dvt_age, measures, saves, title
     vdd = float(env["SIGNOFF_VDD"])
     netlists = [env["SIGNOFF_NETLIST"]] + [os.path.join(ROOT, "cells", f"{u}.spice") for u in UPPER]
     top = top_text(int(env["SIGNOFF_SEED"]), controller)
-    fets = age.load(netlists, top % {n: "0" for n in INPUTS})
-    reads, alters = age.alter_lines(fets, holds) if holds else ([], [])
+    reads, alters = [], []
+    if holds:
+        fets = age.load(netlists, top % {n: "0" for n in INPUTS})
+        reads, alters = age.alter_lines(fets, holds)
     stop = end_ns(cycles, period_ns)
     ic = [f".ic v({node})={volts:.4g}" for node, volts in initial.items()]
     lines = [f"* {title}",
@@ -256,6 +258,17 @@ def measured(log, names):
     if missing:
         raise BenchError(f"{len(missing)} measures missing, first {missing[0]}")
     return values
+
+
+def supply_measure(start_ns, stop_ns):
+    """Control line averaging the macro's supply current over a window."""
+    return f"meas tran i_vdd avg i(vdd) from={start_ns:.3f}n to={stop_ns:.3f}n"
+
+
+def supply_current(log):
+    """Average current drawn from VDD, in amperes. ngspice gives a source's
+    current flowing into its positive node, so a drawn current reads negative."""
+    return -measured(log, ["i_vdd"])["i_vdd"]
 
 
 def cpu_seconds(log):

@@ -39,11 +39,11 @@ def main():
 
     start = (first + 0.5) * PERIOD_NS
     stop = start + ACCESS_CYCLES * PERIOD_NS
-    measures = [f"meas tran i_vdd avg i(vdd) from={start:.3f}n to={stop:.3f}n"]
+    measures = [macro.supply_measure(start, stop)]
     text = macro.deck(env, cycles, PERIOD_NS, initial, holds, dvt_age, measures, ["i(vdd)"],
                       "power bench, whole macro at 20 MHz")
     log = macro.run(env, text, "power")
-    macro_mw = -vdd * macro.measured(log, ["i_vdd"])["i_vdd"] * 1e3
+    macro_mw = 1e3 * vdd * macro.supply_current(log)
     _, controller_uw = ctrl_estimate.controller(LIBERTY_CORNER, vdd, 1e3 / PERIOD_NS * 1e6)
 
     print(f"cpu_s = {macro.cpu_seconds(log):.1f}")

@@ -70,3 +70,12 @@ def test_curve_reader_rejects_garbled_files(tmp_path):
         hs_snm.read_curve(str(bad), True)
     with pytest.raises(OSError):
         hs_snm.read_curve(str(tmp_path / "missing.txt"), True)
+
+
+def test_supply_current_is_drawn_current():
+    log = "i_vdd               =  -8.4e-06 from=  1.5e-07 to=  2.0e-07\n"
+    assert macro.supply_current(log) == pytest.approx(8.4e-6)
+    assert macro.supply_current("i_vdd = 2.0e-06\n") == pytest.approx(-2.0e-6)
+    with pytest.raises(macro.BenchError):
+        macro.supply_current("i_vdd = \n")
+    assert macro.supply_measure(150, 200) == "meas tran i_vdd avg i(vdd) from=150.000n to=200.000n"
