@@ -69,9 +69,10 @@ def top_text(vdd):
     }
 
 
-def control(vdd, reads, alters, dvt_age):
+def control(vdd, reads, alters, dvt_age, forced=None):
     """Disturb at codes 7, 6, ... until the detector stays clear, then the
-    butterfly at that code. The search runs inside the session."""
+    butterfly at that code, or at `forced` where it is given. The search
+    runs inside the session."""
     lines = ["set num_threads=1", *reads, f"let dvt_age = {dvt_age}", *alters,
              "let picked = -1", f"let half = {vdd / 2}"]
     for code in range(7, -1, -1):
@@ -84,9 +85,10 @@ def control(vdd, reads, alters, dvt_age):
                   f"    let picked = {code}",
                   "  end",
                   "end"]
-    lines += ["if picked < 0", "  let picked = 0", "end", "print picked"]
+    lines += ["if picked < 0", "  let picked = 0", "end", "print picked",
+              f"let core = {forced}" if forced is not None else "let core = picked"]
     for code in range(8):
-        lines += [f"if picked = {code}"]
+        lines += [f"if core = {code}"]
         lines += [f"  alter vcleg{i} dc = {vdd if i >= code else 0}" for i in range(7)]
         lines += ["end"]
     lines += ["op", "print v(cwwl)",
@@ -117,7 +119,17 @@ def pick_code(flips, vdd):
     return 0
 
 
-def session(env, vdd, dvt_age, name):
+def forced_code():
+    """The core's code where a run forces it (SIGNOFF_FORCE_CODE), else None."""
+    value = os.environ.get("SIGNOFF_FORCE_CODE")
+    if value is None or value == "":
+        return None
+    if value not in [str(c) for c in range(8)]:
+        raise macro.BenchError(f"SIGNOFF_FORCE_CODE is not a code 0 to 7: {value!r}")
+    return int(value)
+
+
+def session(env, vdd, dvt_age, name, forced=None):
     """One ngspice session: the replica pick and the core butterfly."""
     folder = env["SIGNOFF_DIR"]
     top = top_text(vdd)
@@ -132,7 +144,7 @@ def session(env, vdd, dvt_age, name):
         f".include {env['SIGNOFF_HEADER']}",
         f".include {macro.STDCELLS}",
         f".include {env['SIGNOFF_NETLIST']}",
-        top, *ic, ".control", *control(vdd, reads, alters, dvt_age), ".endc", ".end"]) + "\n"
+        top, *ic, ".control", *control(vdd, reads, alters, dvt_age, forced), ".endc", ".end"]) + "\n"
     macro.spiceinit(folder)
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as f:
@@ -152,13 +164,16 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     dvt_age = macro.aging_shift()
     folder = env["SIGNOFF_DIR"]
-    log, code, values = session(env, vdd, dvt_age, "hs_snm")
+    forced = forced_code()
+    log, code, values = session(env, vdd, dvt_age, "hs_snm", forced)
     forward = read_curve(os.path.join(folder, "forward.txt"), True)
     backward = read_curve(os.path.join(folder, "backward.txt"), False)
     core_level = macro.measured(log, ["v(cwwl)"])["v(cwwl)"]
 
     print(f"cpu_s = {macro.cpu_seconds(log):.2f}")
     print(f"code = {code}")
+    if forced is not None:
+        print(f"core_code = {forced}")
     print(f"replica_level_v = {values[f'wwl{code}']:.4f}")
     print(f"core_level_v = {core_level:.4f}")
     print(f"snm_mv = {1000 * butterfly.snm(forward, backward):.2f}")
