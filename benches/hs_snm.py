@@ -124,9 +124,13 @@ def forced_code():
     value = os.environ.get("SIGNOFF_FORCE_CODE")
     if value is None or value == "":
         return None
-    if value not in [str(c) for c in range(8)]:
+    try:
+        code = float(value)
+    except ValueError:
+        code = -1.0
+    if code not in range(8):
         raise macro.BenchError(f"SIGNOFF_FORCE_CODE is not a code 0 to 7: {value!r}")
-    return int(value)
+    return int(code)
 
 
 def session(env, vdd, dvt_age, name, forced=None):

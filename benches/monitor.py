@@ -30,6 +30,13 @@ LEAD_CYCLES = 2
 PASS_GATES = "sky130_fd_pr__nfet_01v8 W=13.44 L=0.15 ad=3.8976 as=3.8976 pd=36.16 ps=36.16"
 # Pins between these fractions of VDD at a sampling instant are neither level.
 LOW_PIN, HIGH_PIN = 0.2, 0.8
+# The search decides a flip, so each search is run again with tight numerics
+# and must end at the same code. The tight run has no device bypass and a
+# 0.1 ns step limit through the whole run, disturbs included.
+NUMERICS = {
+    "loose": {"options": "klu bypass=1", "tmax_ns": 10.0},
+    "tight": {"options": "klu bypass=0 reltol=1e-4", "tmax_ns": 0.1},
+}
 
 
 # ============================================================================
@@ -64,6 +71,24 @@ def code_rises(codes):
     if len(codes) < 2 or any(c is None for c in codes):
         raise macro.BenchError(f"codes missing: {codes}")
     return sum(1 for low, high in zip(codes, codes[1:]) if high > low)
+
+
+def code_fall(finals, fresh, aged):
+    """Fewest steps by which the final code falls from the fresh shift to the
+    aged one, over both starts. `finals` maps (start, shift) to a run."""
+    starts = sorted({start for start, _ in finals})
+    if not starts or any((s, a) not in finals for s in starts for a in (fresh, aged)):
+        raise macro.BenchError("runs missing for the code fall")
+    return min(finals[s, fresh]["final"] - finals[s, aged]["final"] for s in starts)
+
+
+def numerics_steps(runs):
+    """Largest difference between the loose and tight final codes of the same
+    start and shift. `runs` maps (numerics, start, shift) to a run."""
+    pairs = {(s, a) for n, s, a in runs}
+    if not pairs or any((n, s, a) not in runs for n in NUMERICS for s, a in pairs):
+        raise macro.BenchError("a search is missing from one of the numerics")
+    return max(abs(runs["loose", s, a]["final"] - runs["tight", s, a]["final"]) for s, a in pairs)
 
 
 # ============================================================================
@@ -198,7 +223,7 @@ def saves():
     return [f"v({n})" for n in nodes]
 
 
-def control(reads, alters, dvt_age, measures, stop_ns):
+def control(reads, alters, dvt_age, measures, stop_ns, tmax_ns):
     # The A devices drop trtol to 1 for the whole circuit, which costs half
     # again as many time points; the default of 7 is restored.
     # The session ends without quit: with the d_cosim library loaded, quit
@@ -210,11 +235,11 @@ def control(reads, alters, dvt_age, measures, stop_ns):
             f"let dvt_age = {dvt_age}",
             *alters,
             "save " + " ".join(saves()),
-            f"tran 0.1n {stop_ns:.3f}n 0 10n",
+            f"tran 0.1n {stop_ns:.3f}n 0 {tmax_ns}n",
             *measures]
 
 
-def deck_text(env, start, dvt_age, vdd):
+def deck_text(env, start, dvt_age, vdd, numerics="loose"):
     """One session for each start and shift. The controller's outputs are
     stale in a second transient of a session and reset crashes it, so no
     session runs more than one."""
@@ -226,9 +251,11 @@ def deck_text(env, start, dvt_age, vdd):
                                            for u in ("replica_row", "level_ctrl_cosim")]
     fets = age.load(netlists, top)
     reads, alters = age.alter_lines(fets, [(f"rq{c}", 0) for c in COLUMNS])
-    probe = Probe(f"{start}{round(1000 * dvt_age)}")
+    setting = NUMERICS[numerics]
+    probe = Probe(f"{start}{round(1000 * dvt_age)}{'' if numerics == 'loose' else numerics}")
     measures, names = probe.lines()
-    lines = control(reads, alters, dvt_age, measures, edge_ns(SEARCH_EDGES) + PERIOD_NS)
+    lines = control(reads, alters, dvt_age, measures, edge_ns(SEARCH_EDGES) + PERIOD_NS,
+                    setting["tmax_ns"])
     initial = flipped_state(vdd) if start == "flipped" else {}
     text = "\n".join([
         f"* monitor bench, {start} start, {1000 * dvt_age:.0f} mV",
@@ -239,7 +266,7 @@ def deck_text(env, start, dvt_age, vdd):
         *[f".ic v({node})={volts:.4g}" for node, volts in initial.items()],
         "* KLU and device bypass take two fifths off each run; the sampled levels",
         "* stay within a millivolt.",
-        ".option klu bypass=1",
+        f".option {setting['options']}",
         "",
         ".control", *lines, ".endc", ".end"]) + "\n"
     return text, probe, names
@@ -293,16 +320,18 @@ def main():
     macro.spiceinit(folder)
 
     runs, cpu = {}, 0.0
-    for start in STARTS:
-        for dvt_age in SHIFTS:
-            text, probe, names = deck_text(env, start, dvt_age, vdd)
-            path = os.path.join(folder, f"monitor_{probe.tag}.sp")
-            with open(path, "w") as f:
-                f.write(text)
-            log = macro.run_deck(folder, path)
-            cpu += macro.cpu_seconds(log)
-            runs[start, dvt_age] = evaluate(macro.measured(log, names), probe, vdd)
-            report(start, dvt_age, runs[start, dvt_age])
+    for numerics in NUMERICS:
+        for start in STARTS:
+            for dvt_age in SHIFTS:
+                text, probe, names = deck_text(env, start, dvt_age, vdd, numerics)
+                path = os.path.join(folder, f"monitor_{probe.tag}.sp")
+                with open(path, "w") as f:
+                    f.write(text)
+                log = macro.run_deck(folder, path)
+                cpu += macro.cpu_seconds(log)
+                runs[numerics, start, dvt_age] = evaluate(macro.measured(log, names), probe, vdd)
+                print(f"{numerics} numerics, ", end="")
+                report(start, dvt_age, runs[numerics, start, dvt_age])
 
     # The code that the replica row, its driver and the detector pick for the
     # same corner and shift, disturbed code by code as in hs_snm
@@ -311,19 +340,23 @@ def main():
         log, picks[dvt_age], _ = hs_snm.session(env, vdd, dvt_age, f"pick{1000 * dvt_age:.0f}")
         cpu += macro.cpu_seconds(log)
 
+    loose = {(s, a): runs["loose", s, a] for s in STARTS for a in SHIFTS}
     steps = [step for run in runs.values() for step in run["steps"]]
     print(f"cpu_s = {cpu:.1f}")
     print(f"settle_cycles = {max(run['settle'] for run in runs.values())}")
-    print(f"code_rises = {sum(code_rises([runs[s, a]['final'] for a in SHIFTS]) for s in STARTS)}")
+    print(f"code_rises = {sum(code_rises([loose[s, a]['final'] for a in SHIFTS]) for s in STARTS)}")
     for dvt_age in SHIFTS:
-        print(f"code_{1000 * dvt_age:.0f}mv = {runs['flipped', dvt_age]['final']}")
+        print(f"code_{1000 * dvt_age:.0f}mv = {loose['flipped', dvt_age]['final']}")
+    print(f"code_fall_steps = {code_fall(loose, SHIFTS[0], SHIFTS[-1])}")
+    print(f"numerics_code_steps = {numerics_steps(runs)}")
     print(f"rewrite_q_max_v = {max(max(step['replica']) for step in steps):.4f}")
+    print(f"rewrite_q_max_frac = {max(max(step['replica']) for step in steps) / vdd:.4f}")
     print(f"wbl_mid_disturb_v = {min(step['bitline'] for step in steps):.4f}")
+    print(f"wbl_mid_disturb_frac = {min(step['bitline'] for step in steps) / vdd:.4f}")
     for dvt_age in SHIFTS:
         print(f"pick_{1000 * dvt_age:.0f}mv = {picks[dvt_age]}")
     print(f"code_agreement_steps = "
-          f"{max(abs(runs[s, a]['final'] - picks[a]) for s in STARTS for a in SHIFTS)}")
-
+          f"{max(abs(loose[s, a]['final'] - picks[a]) for s in STARTS for a in SHIFTS)}")
 
 if __name__ == "__main__":
     try:

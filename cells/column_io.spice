@@ -21,8 +21,8 @@ XQBP    QENB   QEN    VDD    VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436
 * ----------------------------------------------------------------------------
 
 * precharge
-XPW0    WBL0   PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62   $ 2.52/0.15: holds WBL within 5 % against a disturbed replica
-XPWB0   WBLB0  PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62   $ 2.52/0.15: as for WBL
+XPW0    WBL0   PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=5.04 L=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ 5.04/0.15: WBL 0.96 VDD under a held replica at sf
+XPWB0   WBLB0  PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=5.04 L=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ 5.04/0.15: as for WBL
 XPR0    RBL0   PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ 0.84/0.15: recharges a discharged RBL to 90 % in 1.4 ns at ss
 
 * write stacks and restoring pair
@@ -52,8 +52,8 @@ XMN0B   MN0    RSEL0  VSS    VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436
 * ----------------------------------------------------------------------------
 
 * precharge
-XPW1    WBL1   PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62   $ 2.52/0.15: holds WBL within 5 % against a disturbed replica
-XPWB1   WBLB1  PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62   $ 2.52/0.15: as for WBL
+XPW1    WBL1   PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=5.04 L=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ 5.04/0.15: WBL 0.96 VDD under a held replica at sf
+XPWB1   WBLB1  PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=5.04 L=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ 5.04/0.15: as for WBL
 XPR1    RBL1   PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ 0.84/0.15: recharges a discharged RBL to 90 % in 1.4 ns at ss
 
 * write stacks and restoring pair
@@ -83,8 +83,8 @@ XMN1B   MN1    RSEL1  VSS    VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436
 * ----------------------------------------------------------------------------
 
 * precharge
-XPW2    WBL2   PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62   $ 2.52/0.15: holds WBL within 5 % against a disturbed replica
-XPWB2   WBLB2  PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62   $ 2.52/0.15: as for WBL
+XPW2    WBL2   PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=5.04 L=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ 5.04/0.15: WBL 0.96 VDD under a held replica at sf
+XPWB2   WBLB2  PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=5.04 L=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ 5.04/0.15: as for WBL
 XPR2    RBL2   PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ 0.84/0.15: recharges a discharged RBL to 90 % in 1.4 ns at ss
 
 * write stacks and restoring pair
@@ -114,8 +114,8 @@ XMN2B   MN2    RSEL2  VSS    VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436
 * ----------------------------------------------------------------------------
 
 * precharge
-XPW3    WBL3   PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62   $ 2.52/0.15: holds WBL within 5 % against a disturbed replica
-XPWB3   WBLB3  PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62   $ 2.52/0.15: as for WBL
+XPW3    WBL3   PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=5.04 L=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ 5.04/0.15: WBL 0.96 VDD under a held replica at sf
+XPWB3   WBLB3  PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=5.04 L=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66  $ 5.04/0.15: as for WBL
 XPR3    RBL3   PCH_N  VDD    VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ 0.84/0.15: recharges a discharged RBL to 90 % in 1.4 ns at ss
 
 * write stacks and restoring pair

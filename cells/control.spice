@@ -48,7 +48,15 @@ XQEN RPH VSS VSS VDD VDD QEN sky130_fd_sc_hd__buf_2
 XCD1 CLK   VSS VSS VDD VDD CLKD1 sky130_fd_sc_hd__dlygate4sd3_1
 XCD2 CLKD1 VSS VSS VDD VDD CLKD  sky130_fd_sc_hd__dlygate4sd3_1
 XCDH CLK CLKD VSS VSS VDD VDD CLKH sky130_fd_sc_hd__or2_1
-XPCS RR_WRITE TML VSS VSS VDD VDD PCH_ALLOW sky130_fd_sc_hd__nand2b_1
+
+* In test mode the rewrite phase is stretched by the same two delay cells
+* before it may release the precharge. RR_WRITE itself falls through the
+* controller's bridge a fraction of a nanosecond after CLK, while the replica
+* wordline is still high.
+XPD1 RWP   VSS VSS VDD VDD RWPD1 sky130_fd_sc_hd__dlygate4sd3_1
+XPD2 RWPD1 VSS VSS VDD VDD RWPD  sky130_fd_sc_hd__dlygate4sd3_1
+XPDH RWP RWPD VSS VSS VDD VDD RWPH sky130_fd_sc_hd__or2_1
+XPCS RWPH TML VSS VSS VDD VDD PCH_ALLOW sky130_fd_sc_hd__nand2b_1
 XPCH CLKH PCH_ALLOW VSS VSS VDD VDD PCH_N sky130_fd_sc_hd__and2_4
 
 * ============================================================================
