@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/cosim.mk
 
-.PHONY: all test unit signoff demo tables plots clean
+.PHONY: all test unit signoff demo tables plots trim_benefit clean
 
 all: cosim
 
@@ -37,6 +37,12 @@ demo: cosim
 tables:
 	$(PYTHON) tools/tables.py build/tables
 	cp build/tables/delay.csv build/tables/mismatch.csv doc/tables/
+
+# hs_snm at sf, 50 mV, 200 samples: core at code 7, then at the replica's pick
+trim_benefit: cosim
+	$(SIGNOFF) sim signoff/sram.toml hs_snm --corner sf --at dvt_age=0.05 --at force_code=7 --out build/trim/forced
+	$(SIGNOFF) sim signoff/sram.toml hs_snm --corner sf --at dvt_age=0.05 --out build/trim/picked
+	$(PYTHON) tools/trim_benefit.py build/trim/forced/spec/values.csv build/trim/picked/spec/values.csv
 
 # after a whole signoff run
 plots:

@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import ctrl_estimate  # noqa: E402
 import macro  # noqa: E402
 from macro import Cycle  # noqa: E402
-from pattern import SEARCH_CYCLES, checkerboard, word_value  # noqa: E402
+from pattern import SEARCH_CYCLES, checkerboard, thermometer, word_value  # noqa: E402
 
 PERIOD_NS = 50.0
 ACCESS_CYCLES = 16
@@ -40,13 +40,19 @@ def main():
     start = (first + 0.5) * PERIOD_NS
     stop = start + ACCESS_CYCLES * PERIOD_NS
     measures = [macro.supply_measure(start, stop)]
-    text = macro.deck(env, cycles, PERIOD_NS, initial, holds, dvt_age, measures, ["i(vdd)"],
+    t_code = macro.sample_ns(first - 1, PERIOD_NS)
+    measures += [f"meas tran code{i}_v find v(code{i}) at={t_code:.3f}n" for i in range(7)]
+    saves = ["i(vdd)"] + [f"v(code{i})" for i in range(7)]
+    text = macro.deck(env, cycles, PERIOD_NS, initial, holds, dvt_age, measures, saves,
                       "power bench, whole macro at 20 MHz")
     log = macro.run(env, text, "power")
+    values = macro.measured(log, [f"code{i}_v" for i in range(7)])
+    code = thermometer(values[f"code{i}_v"] > vdd / 2 for i in range(7))
     macro_mw = 1e3 * vdd * macro.supply_current(log)
     _, controller_uw = ctrl_estimate.controller(LIBERTY_CORNER, vdd, 1e3 / PERIOD_NS * 1e6)
 
     print(f"cpu_s = {macro.cpu_seconds(log):.1f}")
+    print(f"code = {code}")
     print(f"p_macro_mw = {macro_mw:.4f}")
     print(f"p_controller_estimate_mw = {controller_uw / 1000:.4f}")
     print(f"p_mw = {macro_mw + controller_uw / 1000:.4f}")
