@@ -9,20 +9,25 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/cosim.mk
 
-.PHONY: all test unit signoff demo tables plots trim_benefit clean
+.PHONY: all deps test unit signoff demo tables plots trim_benefit clean
 
 all: cosim
+
+# Python packages of the benches and tests, installed where missing
+deps:
+	@$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null \
+	    || $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # ============================================================================
 # Tests
 # ============================================================================
-test: cosim unit signoff
+test: deps cosim unit signoff
 
-unit:
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
 # Each configuration whole; the last line of each run is its verdict.
-signoff: cosim
+signoff: deps cosim
 	@for config in $(CONFIGS); do \
 	    echo "=== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
@@ -31,7 +36,7 @@ signoff: cosim
 # ============================================================================
 # Designer targets
 # ============================================================================
-demo: cosim
+demo: deps cosim
 	$(SIGNOFF) sim signoff/sram.toml pattern --corner tt --at dvt_age=0.0
 
 tables:

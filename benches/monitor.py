@@ -32,10 +32,12 @@ PASS_GATES = "sky130_fd_pr__nfet_01v8 W=13.44 L=0.15 ad=3.8976 as=3.8976 pd=36.1
 LOW_PIN, HIGH_PIN = 0.2, 0.8
 # The search decides a flip, so each search is run again with tight numerics
 # and must end at the same code. The tight run has no device bypass and a
-# 0.1 ns step limit through the whole run, disturbs included.
+# 0.1 ns step limit through the whole run, disturbs included, and costs about
+# seven loose runs. Only the flipped start is run tight: from the rewrite at
+# edge 1 on, the ramp start runs the same search from the same replica state.
 NUMERICS = {
-    "loose": {"options": "klu bypass=1", "tmax_ns": 10.0},
-    "tight": {"options": "klu bypass=0 reltol=1e-4", "tmax_ns": 0.1},
+    "loose": {"options": "klu bypass=1", "tmax_ns": 10.0, "starts": STARTS},
+    "tight": {"options": "klu bypass=0 reltol=1e-4", "tmax_ns": 0.1, "starts": ["flipped"]},
 }
 
 
@@ -85,9 +87,9 @@ def code_fall(finals, fresh, aged):
 def numerics_steps(runs):
     """Largest difference between the loose and tight final codes of the same
     start and shift. `runs` maps (numerics, start, shift) to a run."""
-    pairs = {(s, a) for n, s, a in runs}
-    if not pairs or any((n, s, a) not in runs for n in NUMERICS for s, a in pairs):
-        raise macro.BenchError("a search is missing from one of the numerics")
+    pairs = {(s, a) for n, s, a in runs if n == "tight"}
+    if not pairs or any(("loose", s, a) not in runs for s, a in pairs):
+        raise macro.BenchError("a tight search has no loose twin")
     return max(abs(runs["loose", s, a]["final"] - runs["tight", s, a]["final"]) for s, a in pairs)
 
 
@@ -320,8 +322,8 @@ def main():
     macro.spiceinit(folder)
 
     runs, cpu = {}, 0.0
-    for numerics in NUMERICS:
-        for start in STARTS:
+    for numerics, setting in NUMERICS.items():
+        for start in setting["starts"]:
             for dvt_age in SHIFTS:
                 text, probe, names = deck_text(env, start, dvt_age, vdd, numerics)
                 path = os.path.join(folder, f"monitor_{probe.tag}.sp")

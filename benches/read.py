@@ -53,9 +53,11 @@ def worst(values, period_ns=PERIOD_NS):
     for name, seconds in values.items():
         if not 0 < seconds < period_ns * 1e-9:
             raise macro.BenchError(f"{name} = {seconds:g} s lies outside the read cycle")
-    rise = max(v for n, v in values.items() if n.startswith("t_rise"))
-    fall = max(v for n, v in values.items() if n.startswith("t_fall"))
-    return 1e9 * rise, 1e9 * fall
+    rise = [v for n, v in values.items() if n.startswith("t_rise")]
+    fall = [v for n, v in values.items() if n.startswith("t_fall")]
+    if len(rise) != 4 or len(fall) != 4:
+        raise macro.BenchError(f"{len(rise)} read-1 and {len(fall)} read-0 delays, 4 of each expected")
+    return 1e9 * max(rise), 1e9 * max(fall)
 
 
 def main():

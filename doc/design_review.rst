@@ -57,11 +57,11 @@ in ``signoff/pending``.
        replica saw a milder stress than the static margin it guards.
      - serious
      - The write-bitline precharge stays on through a disturb (PCH_N low
-       unless CLK, TM and RR_WRITE allow), with 2.52/0.15 precharge devices.
-     - monitor bench prints WBL at mid-disturb. It reads 0.90 to 0.91 VDD
-       at tt, ss and sf against the 0.95 VDD asked for, so the replica's
-       disturb is still slightly milder than the static case.
-     - open
+       unless CLK, TM and the rewrite phase allow), with 5.04/0.15 precharge
+       devices. With 2.52/0.15 the bitline sat at 0.90 to 0.93 VDD.
+     - monitor bench: project row monitor_bitline, WBL at mid-disturb at
+       least 0.95 VDD over every search step, every corner.
+     - done
    * - DR-6
      - Writing delvto replaces the corner shift and the mismatch draw.
      - serious
@@ -122,8 +122,8 @@ in ``signoff/pending``.
    * - DR-13
      - Minimum devices cannot meet the margins.
      - serious
-     - Cell nfets are 0.84 and 1.26 um wide (22 and 18 mV sigma in the
-       mismatch table of ``tools/tables.py``).
+     - Cell nfets are 0.84 um wide: pass gates 0.84/0.15 (22 mV sigma in the
+       mismatch table of ``tools/tables.py``) and pull-downs 0.84/0.80.
      - hs_snm and wm at 200 samples.
      - done
    * - DR-14
@@ -205,3 +205,95 @@ below in the same form.
        0.6 nA of leakage).
      - Keeper hold of 2 us at ff 1.95 V 85 C (project row).
      - done
+
+3. Findings on the first cut
+============================
+
+The first cut was reviewed in the same way, with short simulations at single
+corners. Its findings led to the resized core cell and replica.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 20 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-17
+     - The trim did no work. With a 1.26/0.15 pull-down the aged core at sf
+       held 221 mV of half-select margin at code 7, and the replica's code
+       followed process, not aging.
+     - serious
+     - Pull-down 0.84/0.80, so that code 7 misses the limit at sf when aged
+       and the picked code meets it. The replica is the core cell with both
+       pass gates five times wider.
+     - hs_snm rows at every corner; ``make trim_benefit`` (code 7 against the
+       picked code at sf, 200 samples, in the datasheet); project row
+       monitor_code_fall at tt and sf.
+     - done
+   * - DR-18
+     - The simulator's tolerance decided the code at tt.
+     - serious
+     - The monitor bench runs every search again at reltol 1e-4, with a
+       0.1 ns step limit and no device bypass; the pattern and power benches
+       must reach the monitor's code.
+     - Project row monitor_numerics (0 steps); goals pattern_code_error_*
+       and power_code_error_tt.
+     - done
+   * - DR-19
+     - The read bench was not the read path.
+     - moderate
+     - read_access is measured on the whole macro, CLK edge to Q, read 0 and
+       read 1, the worse taken.
+     - read bench (``benches/read.py``).
+     - done
+   * - DR-20
+     - In test mode the precharge returned when rr_write fell, through the
+       controller's bridge, with the replica wordline still high.
+     - minor
+     - The rewrite phase is stretched by the same two delay cells as the
+       clock before it may release the precharge.
+     - Project row monitor_rewrite: replica Q after every rewrite at most
+       0.2 VDD.
+     - done
+   * - DR-21
+     - The code is unknown at power-up, and code 7 no longer protects an
+       aged cell at sf.
+     - serious
+     - No write before the first search. The datasheet procedure says so,
+       and the pattern and power benches search before their first write.
+     - pattern and power benches. The Icarus reset test is not built.
+     - open
+   * - DR-22
+     - A narrow pull-down draws up to 56 mV of sigma(Vth).
+     - serious
+     - The pull-down is weakened by its length (0.84/0.80), chosen from
+       hs_snm mismatch runs at sf.
+     - hs_snm, 200 samples, every corner.
+     - done
+   * - DR-23
+     - A code chosen at one supply and temperature and used at another can
+       sit steps too high.
+     - serious
+     - The drift grid sets the window of supply and temperature within
+       which a code holds, and the datasheet's re-search rule.
+     - ``make drift``, recorded in ``doc/drift.md``.
+     - open
+   * - DR-24
+     - The sign-off sums about 16,000 s of CPU, past what a 2-core machine
+       finishes in 120 minutes.
+     - serious
+     - The fixed cost of a macro run is cut, and ``signoff run`` uses at
+       most six jobs.
+     - The CI log prints the summed CPU time and the peak memory.
+     - open
+   * - DR-25
+     - A tight rerun of every search would add at least 3,300 s of CPU.
+     - serious
+     - Only the monitor bench runs its searches again at the tight setting.
+     - as DR-18.
+     - done
+

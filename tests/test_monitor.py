@@ -147,3 +147,54 @@ def test_edge_one_is_first_with_tm_high():
     assert monitor.edge_ns(0) < tm_up < monitor.edge_ns(1)
     assert monitor.edge_ns(monitor.SEARCH_EDGES) < tm_down < monitor.edge_ns(monitor.SEARCH_EDGES + 1)
     assert sum(1 for c in clock if c < monitor.edge_ns(0) + 1) == monitor.LEAD_CYCLES
+
+
+# ============================================================================
+# Code fall with aging and the tight rerun
+# ============================================================================
+def finals(codes):
+    """(start, shift) -> run with that final code."""
+    return {key: {"final": code} for key, code in codes.items()}
+
+
+def test_code_fall_known_answer():
+    runs = finals({("ramp", 0.0): 5, ("ramp", 0.05): 3, ("flipped", 0.0): 5, ("flipped", 0.05): 4})
+    assert monitor.code_fall(runs, 0.0, 0.05) == 1
+
+
+def test_code_fall_takes_the_smaller_fall_in_both_orders():
+    a = finals({("ramp", 0.0): 6, ("ramp", 0.05): 3, ("flipped", 0.0): 6, ("flipped", 0.05): 5})
+    b = finals({("ramp", 0.0): 6, ("ramp", 0.05): 5, ("flipped", 0.0): 6, ("flipped", 0.05): 3})
+    assert monitor.code_fall(a, 0.0, 0.05) == 1
+    assert monitor.code_fall(b, 0.0, 0.05) == 1
+
+
+def test_code_fall_sign():
+    # a code that rises with aging is a negative fall
+    runs = finals({("flipped", 0.0): 3, ("flipped", 0.05): 5})
+    assert monitor.code_fall(runs, 0.0, 0.05) == -2
+
+
+def test_code_fall_missing_run_fails():
+    with pytest.raises(BenchError):
+        monitor.code_fall(finals({("flipped", 0.0): 3}), 0.0, 0.05)
+    with pytest.raises(BenchError):
+        monitor.code_fall({}, 0.0, 0.05)
+
+
+def test_numerics_known_answer_and_order():
+    runs = {("loose", "flipped", 0.0): {"final": 5}, ("tight", "flipped", 0.0): {"final": 5},
+            ("loose", "flipped", 0.05): {"final": 2}, ("tight", "flipped", 0.05): {"final": 4},
+            ("loose", "ramp", 0.05): {"final": 4}}
+    assert monitor.numerics_steps(runs) == 2
+    runs[("loose", "flipped", 0.05)], runs[("tight", "flipped", 0.05)] = {"final": 4}, {"final": 2}
+    assert monitor.numerics_steps(runs) == 2
+    runs[("tight", "flipped", 0.05)] = {"final": 4}
+    assert monitor.numerics_steps(runs) == 0
+
+
+def test_numerics_missing_twin_fails():
+    with pytest.raises(BenchError):
+        monitor.numerics_steps({("tight", "flipped", 0.0): {"final": 5}})
+    with pytest.raises(BenchError):
+        monitor.numerics_steps({("loose", "flipped", 0.0): {"final": 5}})
