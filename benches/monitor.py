@@ -33,8 +33,9 @@ LOW_PIN, HIGH_PIN = 0.2, 0.8
 # The search decides a flip, so each search is run again with tight numerics
 # and must end at the same code. The tight run has no device bypass and a
 # 0.1 ns step limit through the whole run, disturbs included, and costs about
-# seven loose runs. Only the flipped start is run tight: from the rewrite at
-# edge 1 on, the ramp start runs the same search from the same replica state.
+# seven loose runs of the same length. Only the flipped start is run tight:
+# from the rewrite at edge 1 on, the ramp start runs the same search from the
+# same replica state.
 NUMERICS = {
     "loose": {"options": "klu bypass=1", "tmax_ns": 10.0, "starts": STARTS},
     "tight": {"options": "klu bypass=0 reltol=1e-4", "tmax_ns": 0.1, "starts": ["flipped"]},
@@ -174,8 +175,9 @@ def flipped_state(vdd):
 class Probe:
     """Names of the measures of one transient, one shift."""
 
-    def __init__(self, tag):
+    def __init__(self, tag, edges=SEARCH_EDGES):
         self.tag = tag
+        self.edges = edges
 
     def code(self, bit, n):
         return f"{self.tag}_code{bit}_{n}"
@@ -205,14 +207,14 @@ class Probe:
         for c in COLUMNS:
             find(self.replica(c, 0), f"rq{c}", edge_ns(1) - 1.0)
         find(self.flip(0), "flip", edge_ns(1) - 1.0)
-        for n in range(SEARCH_EDGES + 1):
+        for n in range(self.edges + 1):
             for bit in range(7):
                 find(self.code(bit, n), f"code{bit}", edge_ns(n) + 0.9 * PERIOD_NS)
-        for n in range(1, SEARCH_EDGES + 1):
+        for n in range(1, self.edges + 1):
             find(self.write(n), "rr_write", edge_ns(n) + 0.25 * PERIOD_NS)
             for c in COLUMNS:
                 find(self.replica(c, n), f"rq{c}", edge_ns(n) + 0.45 * PERIOD_NS)
-        for n in range(1, SEARCH_EDGES - 1):
+        for n in range(1, self.edges - 1):
             for c in COLUMNS:
                 find(self.bitline(c, n), f"wbl{c}", edge_ns(n + 1))
             find(self.flip(n), "flip", edge_ns(n + 2) - 1.0)
@@ -241,10 +243,11 @@ def control(reads, alters, dvt_age, measures, stop_ns, tmax_ns):
             *measures]
 
 
-def deck_text(env, start, dvt_age, vdd, numerics="loose"):
+def deck_text(env, start, dvt_age, vdd, numerics="loose", edges=SEARCH_EDGES):
     """One session for each start and shift. The controller's outputs are
     stale in a second transient of a session and reset crashes it, so no
-    session runs more than one."""
+    session runs more than one. The transient ends a period after edge
+    `edges`."""
     cycles = schedule()
     waves = macro.waveforms(cycles, PERIOD_NS, vdd)
     supply = f"PWL(0 0 {RAMP_NS}n {vdd})" if start == "ramp" else f"{vdd}"
@@ -254,9 +257,9 @@ def deck_text(env, start, dvt_age, vdd, numerics="loose"):
     fets = age.load(netlists, top)
     reads, alters = age.alter_lines(fets, [(f"rq{c}", 0) for c in COLUMNS])
     setting = NUMERICS[numerics]
-    probe = Probe(f"{start}{round(1000 * dvt_age)}{'' if numerics == 'loose' else numerics}")
+    probe = Probe(f"{start}{round(1000 * dvt_age)}{'' if numerics == 'loose' else numerics}", edges)
     measures, names = probe.lines()
-    lines = control(reads, alters, dvt_age, measures, edge_ns(SEARCH_EDGES) + PERIOD_NS,
+    lines = control(reads, alters, dvt_age, measures, edge_ns(edges) + PERIOD_NS,
                     setting["tmax_ns"])
     initial = flipped_state(vdd) if start == "flipped" else {}
     text = "\n".join([
@@ -278,17 +281,21 @@ def deck_text(env, start, dvt_age, vdd, numerics="loose"):
 # Evaluation
 # ============================================================================
 def evaluate(values, probe, vdd):
-    """Codes, rewrites and disturbs of one transient."""
+    """Codes, rewrites and disturbs of one transient. A run cut short of the
+    whole search may still be searching at its last edge; its final code is
+    then the one after that edge, below the code it would end at."""
     codes = [decode([values[probe.code(bit, n)] for bit in range(7)], vdd)
-             for n in range(SEARCH_EDGES + 1)]
+             for n in range(probe.edges + 1)]
     if codes[1] != 7 or values[probe.write(1)] < vdd / 2:
         raise macro.BenchError(f"{probe.tag}: no search started at edge 1 (code {codes[1]})")
-    rewrites = [n for n in range(1, SEARCH_EDGES + 1) if values[probe.write(n)] > vdd / 2]
-    late = [n for n in rewrites if n > SEARCH_EDGES - 2]
-    if late:
+    rewrites = [n for n in range(1, probe.edges + 1) if values[probe.write(n)] > vdd / 2]
+    late = [n for n in rewrites if n > probe.edges - 2]
+    if late and probe.edges == SEARCH_EDGES:
         raise macro.BenchError(f"{probe.tag}: rewrite at edge {late[0]}, its disturb runs past the search")
     steps = []
     for n in rewrites:
+        if n in late:
+            continue
         steps.append({
             "edge": n,
             "code": codes[n],
@@ -325,7 +332,12 @@ def main():
     for numerics, setting in NUMERICS.items():
         for start in setting["starts"]:
             for dvt_age in SHIFTS:
-                text, probe, names = deck_text(env, start, dvt_age, vdd, numerics)
+                # A tight run stops two edges after the loose run settled, at
+                # the edge whose FLIP ends the search or steps the code again.
+                edges = SEARCH_EDGES
+                if numerics == "tight":
+                    edges = min(runs["loose", start, dvt_age]["settle"] + 2, SEARCH_EDGES)
+                text, probe, names = deck_text(env, start, dvt_age, vdd, numerics, edges)
                 path = os.path.join(folder, f"monitor_{probe.tag}.sp")
                 with open(path, "w") as f:
                     f.write(text)

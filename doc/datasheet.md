@@ -57,8 +57,9 @@ their precharge level.
 
 ## 5. Level search (test mode)
 
-The tester runs one search after power-up and after any change of supply or
-temperature, with the following procedure.
+The code is unknown at power-up, and at the half-select corner code 7 does not
+protect an aged cell. The tester therefore runs one search after power-up,
+before the first write, with the following procedure.
 
 1. Hold TM low for at least one rising edge of CLK. The controller has no
    reset, and a search starts only after it has seen TM low.
@@ -66,6 +67,7 @@ temperature, with the following procedure.
    the first rising edge that sees TM high, at code 7.
 3. Read CODE[6:0] after the 16th cycle and lower TM. CODE holds its value
    until the next search.
+4. Only then write the memory.
 
 | Edge      | Action                                                                 |
 |-----------|------------------------------------------------------------------------|
@@ -76,6 +78,19 @@ temperature, with the following procedure.
 Each disturb lasts from one falling edge to the next with the write-bitline
 precharge held on. The code is final by edge 15.
 
-A search is valid for the aging present when it ran. The interval between
-searches at a steady supply and temperature is not yet set by a measured
-drift run. Until it is, a search should also be run at every power-up.
+A search is valid for the supply, temperature and aging present when it ran.
+Section 7 gives the window within which a code holds and the rule for a new
+search.
+
+## 6. Trim benefit
+
+The core cell's pull-down is weak enough that full WWL level (code 7) does not
+hold an aged, half-selected cell at the half-select corner. The table gives
+the half-select noise margin at sf (1.4 V, 85 C, 50 mV shift, 200 mismatch
+samples, schematic, `make trim_benefit`), with each sample's core cell at code
+7 and at the code that its own replica row picked (codes 2 to 4).
+
+| Core code | Mean (mV) | Sigma (mV) | Mean - 4 sigma (mV) | Limit 40 mV |
+|-----------|-----------|------------|---------------------|-------------|
+| 7 (forced) | 72.0     | 16.2       | 7.2                 | missed      |
+| picked    | 146.1     | 16.2       | 81.2                | met         |
