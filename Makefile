@@ -9,20 +9,28 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/cosim.mk
 
-.PHONY: all test unit signoff demo tables plots trim_benefit clean
+.PHONY: all test unit signoff gds layout-plot demo tables plots trim_benefit clean
 
-all: cosim
+all: cosim gds
+
+# ============================================================================
+# Layout
+# ============================================================================
+gds: build/gds/row16.gds
+
+build/gds/row16.gds: layout/row16.py
+	$(PYTHON) layout/row16.py --out $@
 
 # ============================================================================
 # Tests
 # ============================================================================
-test: cosim unit signoff
+test: cosim gds unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # Each configuration whole; the last line of each run is its verdict.
-signoff: cosim
+signoff: cosim gds
 	@for config in $(CONFIGS); do \
 	    echo "=== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \

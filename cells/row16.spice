@@ -2,6 +2,11 @@
 * row16.spice   One row of 16 cells with its wordline drivers
 * ----------------------------------------------------------------------------
 
+* children, so that the row stands alone for LVS and its own benches
+.include bitcell8t.spice
+.include wwl_driver.spice
+.include rwl_driver.spice
+
 * LEGON is common to every row, so all core drivers sit at one level.
 .subckt row16 WBL0 WBLB0 WBL1 WBLB1 WBL2 WBLB2 WBL3 WBLB3 WBL4 WBLB4 WBL5 WBLB5 WBL6 WBLB6 WBL7 WBLB7 WBL8 WBLB8 WBL9 WBLB9 WBL10 WBLB10 WBL11 WBLB11 WBL12 WBLB12 WBL13 WBLB13 WBL14 WBLB14 WBL15 WBLB15
 + RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
