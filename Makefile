@@ -21,6 +21,10 @@ gds: build/gds/row16.gds
 build/gds/row16.gds: layout/row16.py
 	$(PYTHON) layout/row16.py --out $@
 
+# Pictures of the drawn row for the documents, from KLayout in batch mode
+layout-plot: build/gds/row16.gds
+	klayout -zz -r tools/layout_plot.py -rd gds=build/gds/row16.gds -rd out=doc/plots/row16_layout.png
+
 # ============================================================================
 # Tests
 # ============================================================================

@@ -8,3 +8,8 @@ They are schematic figures.
 from the wwl_driver bench. `butterfly.png` is the half-select butterfly of the
 core cell in the first sf mismatch sample of the hs_snm bench, at the code the
 replica row picked, with the 50 mV shift applied to the cell holding 1.
+
+`row16_layout.png` (the whole drawn row) and `row16_layout_pair.png` (the
+first mirrored pair of cells) are drawn by `tools/layout_plot.py`
+(`make layout-plot`) in KLayout from the GDS that `layout/row16.py` builds,
+with the kit's layer colours. They show the drawn layout, not a simulation.
