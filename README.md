@@ -107,6 +107,8 @@ which builds the controller's d_cosim library, runs the project's own tests in
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every
 failing item is on the pending list and nothing is signed off.
 
+`make gds` draws the core row into `build/gds/row16.gds`, which
+`signoff/row16.toml` checks for DRC and LVS and simulates after extraction.
 `make demo` runs the whole-macro pattern bench at the typical corner and prints
 its result. Single benches run while designing with
 `signoff sim signoff/sram.toml BENCH --corner tt`.
@@ -118,6 +120,7 @@ The repository is laid out as follows.
 | Path                | Contents                                                      |
 |---------------------|---------------------------------------------------------------|
 | `cells/`            | leaf blocks and the levels above them (row16, array, sram16x16) |
+| `layout/`           | gdstk script of the drawn row (row16), see `doc/layout.md`     |
 | `rtl/`              | level-search controller and its d_cosim wrapper                |
 | `benches/`          | ngspice decks and command benches, one per figure group        |
 | `tools/`            | aging, butterfly, netlist reader, sizing tables, Liberty estimate |
