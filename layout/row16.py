@@ -79,8 +79,8 @@ class Layout:
             gdstk.rectangle((round(x0, 4), round(y0, 4)), (round(x1, 4), round(y1, 4))))
 
     def cut(self, layer, x, y, size=CUT):
-        h = size / 2
-        self.box(layer, x - h, y - h, x + h, y + h)
+        half = size / 2
+        self.box(layer, x - half, y - half, x + half, y + half)
 
     def label(self, layer, text, x, y):
         self.labels.append((layer, text, x, y))
@@ -96,8 +96,9 @@ class Layout:
         return cell
 
 
-class Mirror:
-    """Draws in half-cell coordinates, x measured from a pair's axis."""
+class Frame:
+    """Draws in local coordinates: x from an origin such as a pair's axis,
+    pointing left when side is -1."""
 
     def __init__(self, layout, axis, side):
         self.layout, self.axis, self.side = layout, axis, side
@@ -162,7 +163,7 @@ def bitcell(layout, column):
     pair = column // 2
     axis = pair * PAIR + HALF
     side = 1 if column % 2 else -1
-    draw = Mirror(layout, axis, side)
+    draw = Frame(layout, axis, side)
     gate = 0.13
 
     # diffusion strips
@@ -278,7 +279,7 @@ DRIVER_WELL = (2.90, 5.60)
 
 def inverter(layout, x, wn, wp, output_rail=None):
     """Returns the gate-pad li centre and the output column's x."""
-    draw = Mirror(layout, x, 1)
+    draw = Frame(layout, x, 1)
     n_band = (N_BOTTOM, N_BOTTOM + wn)
     p_band = (P_BOTTOM, P_BOTTOM + wp)
     draw.box(DIFF, -0.31, n_band[0], 0.46, n_band[1])
@@ -333,7 +334,7 @@ def drivers(layout, left):
 
     # enable inputs
     for name, pad in (("REN", ren_pad), ("WEN", wen_pad)):
-        draw = Mirror(layout, pad, 1)
+        draw = Frame(layout, pad, 1)
         mcon_pad(draw, 0, GATE_PAD_Y, width=0.30, height=0.29)
         layout.label(MET1, name, pad, GATE_PAD_Y)
 
@@ -341,7 +342,7 @@ def drivers(layout, left):
     well_right = x + 6.4
     layout.box(NWELL, left + 0.5, DRIVER_WELL[0], well_right, DRIVER_WELL[1])
     tap_x = x + 5.85
-    draw = Mirror(layout, tap_x, 1)
+    draw = Frame(layout, tap_x, 1)
     draw.box(TAP, -0.145, 3.805, 0.145, 4.215)
     diffusion_contacts(draw, 0, (3.805, 4.215))
     draw.cut(MCON, 0, sum(RAIL_VDD) / 2)
@@ -364,12 +365,21 @@ def legs(layout, left):
     """Seven legs in one orientation, drains to WWL at the top and sources
     down to a shared substrate tap. Returns the VSS strap x and right edge."""
     strap = left + 0.45
-    first = left + 1.25
+    first = left + 2.2
     lowest = min(LEG_TOP - 0.62 - length for length in LEG_LENGTHS)
     last = first + (len(LEG_LENGTHS) - 1) * LEG_PITCH
+
+    # Floating poly at both ends gives the outer legs the same neighbours as
+    # the inner ones, so their gates print alike.
+    for x0, length in ((first - LEG_PITCH, LEG_LENGTHS[0]), (last + LEG_PITCH, LEG_LENGTHS[-1])):
+        draw = Frame(layout, x0, 1)
+        bottom = LEG_TOP - 0.62 - length
+        draw.box(POLY, -0.13, bottom + 0.31, LEG_WIDTH + 0.13, LEG_TOP - 0.31)
+        draw.box(POLY, -0.55, LEG_PAD_Y - 0.165, 0, LEG_PAD_Y + 0.165)
+
     for index, length in enumerate(LEG_LENGTHS):
         x0 = first + index * LEG_PITCH
-        draw = Mirror(layout, x0, 1)
+        draw = Frame(layout, x0, 1)
         bottom = LEG_TOP - 0.62 - length
         draw.box(DIFF, 0, bottom, LEG_WIDTH, LEG_TOP)
         draw.box(POLY, -0.13, bottom + 0.31, LEG_WIDTH + 0.13, LEG_TOP - 0.31)

@@ -10,7 +10,9 @@ the first pull-up, on the pair's axis. Neighbouring pairs share the VSS and
 VDD contacts of the second half at their common edge. The WWL and RWL buffers
 follow the last cell, and the seven shunt legs of the WWL driver stand beside
 them in one orientation at one pitch, with their drains under the WWL rail and
-their sources taken down to one substrate tap strip.
+their sources taken down to one substrate tap strip. A floating poly gate at
+each end of the legs gives the outer legs the same neighbours as the inner
+ones.
 
 The dimensions are given in the table below.
 
@@ -20,8 +22,8 @@ The dimensions are given in the table below.
 | Cell height                               | 6.85 um          |
 | Cell area                                 | 19.2 um2         |
 | Sixteen cells                             | 44.8 um x 6.85 um |
-| Row with buffers and legs (bounding box)  | 66.9 um x 11.3 um |
-| Row area (signoff `row16.area_um2`)       | 756 um2          |
+| Row with buffers and legs (bounding box)  | 69.5 um x 11.3 um |
+| Row area (signoff `row16.area_um2`)       | 785 um2          |
 
 ## 2. Cell
 
