@@ -17,8 +17,9 @@ STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                         "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 LIBRARY = os.path.join(ROOT, "build", "cosim", "level_ctrl.so")
 EDGE_NS = 0.1
-# Levels above the listed leaf blocks, included as they stand
-UPPER = ["row16", "replica_row", "array", "sram16x16", "level_ctrl_cosim"]
+# Levels above the listed leaf blocks, included as they stand. row16 is a
+# listed block, extracted from its layout, so it comes with SIGNOFF_NETLIST.
+UPPER = ["replica_row", "array", "sram16x16", "level_ctrl_cosim"]
 INPUTS = ["CLK", "WE", "TM"] + [f"A{i}" for i in range(6)] + [f"D{i}" for i in range(4)]
 
 

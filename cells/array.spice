@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------------
-* array.spice        Sixteen rows of the core with wire loads
+* array.spice        Sixteen rows of the core
 * ----------------------------------------------------------------------------
 
-* Wire loads are estimates for the drawn pitch: about 0.2 fF/um of first or
-* second metal over 64 um of bitline and 70 um of wordline.
+* Each drawn row carries its own wordlines and its share of every bitline,
+* so the array adds no wire load of its own.
 .subckt array WBL0 WBLB0 WBL1 WBLB1 WBL2 WBLB2 WBL3 WBLB3 WBL4 WBLB4 WBL5 WBLB5 WBL6 WBLB6 WBL7 WBLB7 WBL8 WBLB8 WBL9 WBLB9 WBL10 WBLB10 WBL11 WBLB11 WBL12 WBLB12 WBL13 WBLB13 WBL14 WBLB14 WBL15 WBLB15
 + RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
 + WEN0 WEN1 WEN2 WEN3 WEN4 WEN5 WEN6 WEN7 WEN8 WEN9 WEN10 WEN11 WEN12 WEN13 WEN14 WEN15
@@ -91,89 +91,5 @@ XR15 WBL0 WBLB0 WBL1 WBLB1 WBL2 WBLB2 WBL3 WBLB3 WBL4 WBLB4 WBL5 WBLB5 WBL6 WBLB
 + WEN15 REN15 LEGON0 LEGON1 LEGON2 LEGON3 LEGON4 LEGON5 LEGON6 WWL15 RWL15
 + Q15_0 Q15_1 Q15_2 Q15_3 Q15_4 Q15_5 Q15_6 Q15_7 Q15_8 Q15_9 Q15_10 Q15_11 Q15_12 Q15_13 Q15_14 Q15_15
 + QB15_0 QB15_1 QB15_2 QB15_3 QB15_4 QB15_5 QB15_6 QB15_7 QB15_8 QB15_9 QB15_10 QB15_11 QB15_12 QB15_13 QB15_14 QB15_15 VDD VSS row16
-
-* wordline wires
-CWW0  WWL0  VSS 14f
-CRW0  RWL0  VSS 14f
-CWW1  WWL1  VSS 14f
-CRW1  RWL1  VSS 14f
-CWW2  WWL2  VSS 14f
-CRW2  RWL2  VSS 14f
-CWW3  WWL3  VSS 14f
-CRW3  RWL3  VSS 14f
-CWW4  WWL4  VSS 14f
-CRW4  RWL4  VSS 14f
-CWW5  WWL5  VSS 14f
-CRW5  RWL5  VSS 14f
-CWW6  WWL6  VSS 14f
-CRW6  RWL6  VSS 14f
-CWW7  WWL7  VSS 14f
-CRW7  RWL7  VSS 14f
-CWW8  WWL8  VSS 14f
-CRW8  RWL8  VSS 14f
-CWW9  WWL9  VSS 14f
-CRW9  RWL9  VSS 14f
-CWW10 WWL10 VSS 14f
-CRW10 RWL10 VSS 14f
-CWW11 WWL11 VSS 14f
-CRW11 RWL11 VSS 14f
-CWW12 WWL12 VSS 14f
-CRW12 RWL12 VSS 14f
-CWW13 WWL13 VSS 14f
-CRW13 RWL13 VSS 14f
-CWW14 WWL14 VSS 14f
-CRW14 RWL14 VSS 14f
-CWW15 WWL15 VSS 14f
-CRW15 RWL15 VSS 14f
-
-* bitline wires
-CWB0   WBL0   VSS 13f
-CWBB0  WBLB0  VSS 13f
-CRB0   RBL0   VSS 13f
-CWB1   WBL1   VSS 13f
-CWBB1  WBLB1  VSS 13f
-CRB1   RBL1   VSS 13f
-CWB2   WBL2   VSS 13f
-CWBB2  WBLB2  VSS 13f
-CRB2   RBL2   VSS 13f
-CWB3   WBL3   VSS 13f
-CWBB3  WBLB3  VSS 13f
-CRB3   RBL3   VSS 13f
-CWB4   WBL4   VSS 13f
-CWBB4  WBLB4  VSS 13f
-CRB4   RBL4   VSS 13f
-CWB5   WBL5   VSS 13f
-CWBB5  WBLB5  VSS 13f
-CRB5   RBL5   VSS 13f
-CWB6   WBL6   VSS 13f
-CWBB6  WBLB6  VSS 13f
-CRB6   RBL6   VSS 13f
-CWB7   WBL7   VSS 13f
-CWBB7  WBLB7  VSS 13f
-CRB7   RBL7   VSS 13f
-CWB8   WBL8   VSS 13f
-CWBB8  WBLB8  VSS 13f
-CRB8   RBL8   VSS 13f
-CWB9   WBL9   VSS 13f
-CWBB9  WBLB9  VSS 13f
-CRB9   RBL9   VSS 13f
-CWB10  WBL10  VSS 13f
-CWBB10 WBLB10 VSS 13f
-CRB10  RBL10  VSS 13f
-CWB11  WBL11  VSS 13f
-CWBB11 WBLB11 VSS 13f
-CRB11  RBL11  VSS 13f
-CWB12  WBL12  VSS 13f
-CWBB12 WBLB12 VSS 13f
-CRB12  RBL12  VSS 13f
-CWB13  WBL13  VSS 13f
-CWBB13 WBLB13 VSS 13f
-CRB13  RBL13  VSS 13f
-CWB14  WBL14  VSS 13f
-CWBB14 WBLB14 VSS 13f
-CRB14  RBL14  VSS 13f
-CWB15  WBL15  VSS 13f
-CWBB15 WBLB15 VSS 13f
-CRB15  RBL15  VSS 13f
 
 .ends array

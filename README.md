@@ -45,8 +45,10 @@ inside the transient through ngspice's d_cosim with Verilator.
 
 ## 2. Results
 
-The table below gives the specification's rows as measured so far. No layout
-is drawn yet, so every figure is from the schematic.
+The table below gives the specification's rows as measured so far. Its
+figures come from a run made before the drawn row was put in the array, so
+every figure is from the schematic. The macro configuration now simulates the
+extracted row16 in every row of the array (see `doc/layout.md`).
 
 All figures below come from the whole `signoff run signoff/sram.toml` that
 `.ci/run` makes, on 8 cores (fixed seeds, 200 mismatch samples where a row asks for

@@ -87,3 +87,18 @@ row benches took 135 s. The planted layout fault (the shunt legs packed at
 
 The pictures `doc/plots/row16_layout.png` and `doc/plots/row16_layout_pair.png`
 show the drawn row and its first pair of cells.
+
+## 4. The row in the macro
+
+The macro configuration `signoff/sram.toml` lists row16 with its layout, so
+every row of the array is the extracted row, and the array adds no wire load
+of its own: the estimated 14 fF on each wordline and 13 fF on each bitline are
+gone, because each drawn row carries its wordlines and its share of every
+bitline (about 21 fF on WWL, 11 fF on RWL and 1.6 to 1.9 fF of bitline a row,
+from the extraction). With the extracted row in place, a read at ss 1.4 V 0 C
+took 2.49 ns from the clock edge (`signoff sim signoff/sram.toml read --corner
+ss`), and the pattern at tt with the 50 mV shift ended at code 3 with no error
+in 272 bits (`signoff sim signoff/sram.toml pattern --corner tt --at
+dvt_age=0.05`, 1108 s of CPU). Both runs used the row as drawn before the
+floating poly at the ends of the legs was added. The other corners of the
+pattern and the whole macro run were not run here.
