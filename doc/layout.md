@@ -76,13 +76,13 @@ level is the highest WWL voltage of the first write.
 |--------------------|------|-----------|------------|
 | tt, 1.8 V, 27 C    | 0    | 1.530 V   | 0 of 32    |
 | tt, 1.8 V, 27 C    | 7    | 1.820 V   | 0 of 32    |
-| ss, 1.4 V, 0 C     | 0    | 1.154 V   | 0 of 32    |
+| ss, 1.4 V, 0 C     | 0    | 1.152 V   | 0 of 32    |
 | ss, 1.4 V, 0 C     | 7    | 1.413 V   | 0 of 32    |
 | ff, 1.95 V, 85 C   | 0    | 1.705 V   | 0 of 32    |
 | ff, 1.95 V, 85 C   | 7    | 1.957 V   | 0 of 32    |
 
-The whole run took 147 s of CPU on two cores (83 s wall), of which the six
-row benches took 135 s. The planted layout fault (the shunt legs packed at
+The whole run took 191 s of CPU on two cores (103 s wall), of which the six
+row benches took 177 s. The planted layout fault (the shunt legs packed at
 1.60 um instead of 1.80 um) was caught by DRC (poly.2).
 
 The pictures `doc/plots/row16_layout.png` and `doc/plots/row16_layout_pair.png`
@@ -91,11 +91,11 @@ show the drawn row and its first pair of cells.
 ## 4. The row in the macro
 
 The macro configuration `signoff/sram.toml` lists row16 with its layout, so
-every row of the array is the extracted row, and the array adds no wire load
-of its own: the estimated 14 fF on each wordline and 13 fF on each bitline are
-gone, because each drawn row carries its wordlines and its share of every
-bitline (about 21 fF on WWL, 11 fF on RWL and 1.6 to 1.9 fF of bitline a row,
-from the extraction). With the extracted row in place, a read at ss 1.4 V 0 C
+every row of the array is the extracted row. The array's estimated wire loads
+(14 fF on each wordline and 13 fF on each bitline) are gone, because each
+drawn row carries its own wordlines and its share of every bitline. The
+extraction gives about 21 fF on WWL, 11 fF on RWL and 1.6 to 1.9 fF of each
+bitline a row. With the extracted row in place, a read at ss 1.4 V 0 C
 took 2.49 ns from the clock edge (`signoff sim signoff/sram.toml read --corner
 ss`), and the pattern at tt with the 50 mV shift ended at code 3 with no error
 in 272 bits (`signoff sim signoff/sram.toml pattern --corner tt --at
