@@ -9,9 +9,21 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/cosim.mk
 
-.PHONY: all deps test unit signoff demo tables plots trim_benefit clean
+.PHONY: all deps test unit signoff gds layout-plot demo tables plots trim_benefit clean
 
-all: cosim
+all: cosim gds
+
+# ============================================================================
+# Layout
+# ============================================================================
+gds: build/gds/row16.gds
+
+build/gds/row16.gds: layout/row16.py | deps
+	$(PYTHON) layout/row16.py --out $@
+
+# Pictures of the drawn row for the documents, from KLayout in batch mode
+layout-plot: build/gds/row16.gds
+	klayout -zz -r tools/layout_plot.py -rd gds=build/gds/row16.gds -rd out=doc/plots/row16_layout.png
 
 # Python packages of the benches and tests, installed where missing
 deps:
@@ -21,13 +33,13 @@ deps:
 # ============================================================================
 # Tests
 # ============================================================================
-test: deps cosim unit signoff
+test: deps cosim gds unit signoff
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
 # Each configuration whole; the last line of each run is its verdict.
-signoff: deps cosim
+signoff: deps cosim gds
 	@for config in $(CONFIGS); do \
 	    echo "=== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
@@ -36,7 +48,7 @@ signoff: deps cosim
 # ============================================================================
 # Designer targets
 # ============================================================================
-demo: deps cosim
+demo: deps cosim gds
 	$(SIGNOFF) sim signoff/sram.toml pattern --corner tt --at dvt_age=0.0
 
 tables:
