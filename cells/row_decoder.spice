@@ -6,6 +6,11 @@
 * Gates
 * ----------------------------------------------------------------------------
 
+* In standby every NOR output is low and the addressed row group's NAND2
+* output is low, so their pfets hold VDD across them. They have L = 0.18,
+* where a pfet leaks a fiftieth of what it does at 0.15 at ff 85 C. The NAND3
+* outputs stay high in standby, so their pfets keep L = 0.15.
+
 .subckt row_decoder_nand3 A B C Y VDD VSS
 XNA     Y      A      S1     VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.10  ps=3.10   $ 1.26/0.15: three-high stack, its fall selects four rows
 XNB     S1     B      S2     VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.10  ps=3.10   $ 1.26/0.15: as the top device
@@ -18,13 +23,13 @@ XPC     Y      C      VDD    VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436
 .subckt row_decoder_nand2 A B Y VDD VSS
 XNA     Y      A      S1     VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ 1.68/0.15: two-high stack into eight NOR inputs
 XNB     S1     B      VSS    VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ 1.68/0.15: as the top device
-XPA     Y      A      VDD    VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.10  ps=3.10   $ 1.26/0.15: rise only deselects
-XPB     Y      B      VDD    VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.10  ps=3.10   $ 1.26/0.15: as its neighbour
+XPA     Y      A      VDD    VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.18 ad=0.3654 as=0.3654 pd=3.10  ps=3.10   $ 1.26/0.18: rise only deselects, and the addressed gate holds both off in standby
+XPB     Y      B      VDD    VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.18 ad=0.3654 as=0.3654 pd=3.10  ps=3.10   $ 1.26/0.18: as its neighbour
 .ends
 
 .subckt row_decoder_nor2 A B Y VDD VSS
-XPA     Y      A      S1     VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ 1.68/0.15: series pair lifts a driver input and its wire
-XPB     S1     B      VDD    VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ 1.68/0.15: as the output device
+XPA     Y      A      S1     VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.18 ad=0.7308 as=0.7308 pd=5.62  ps=5.62   $ 2.52/0.18: series pair lifts a driver input and its wire, ss drive of 1.68/0.15
+XPB     S1     B      VDD    VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.18 ad=0.7308 as=0.7308 pd=5.62  ps=5.62   $ 2.52/0.18: as the output device
 XNA     Y      A      VSS    VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 0.42/0.15: fall only deselects
 XNB     Y      B      VSS    VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 0.42/0.15: as its neighbour
 .ends
