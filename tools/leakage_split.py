@@ -167,6 +167,7 @@ def main(argv=None):
         drawn, sunk = currents[name]
         print(f"{cell:14s} {name:10s} {1e6 * drawn:10.4f} {1e6 * sunk:10.4f}")
     print(f"{'macro':14s} {'':10s} {1e6 * sum(c[0] for c in currents.values()):10.4f}")
+    print(f"{'bench on VDD':14s} {'':10s} {1e6 * macro.supply_current(log):10.4f}")
     print()
     print(f"{'block':14s} {'kind':5s} {'W/L (um)':>11s} {'count':>5s} {'each (nA)':>10s} {'total (nA)':>11s}")
     for block, kind, w, l, count, total in device_groups(fets, values, blocks)[:args.top]:
