@@ -113,7 +113,7 @@ the sense alone, kit models).
 
 ## 5. Effect on other figures
 
-The following benches were run after the change, on the schematic.
+The following benches were run before and after the change, on the schematic.
 
 | Bench  | Corner            | Before          | After           | Limit         |
 |--------|-------------------|-----------------|-----------------|---------------|
@@ -121,10 +121,25 @@ The following benches were run after the change, on the schematic.
 | keeper | ff, 1.95 V, 85 C  | 0.99997 VDD     | 0.99996 VDD     | at least 0.9  |
 
 The read bench's transient takes steps of about 0.6 ns through the read, so
-its access time moves in steps of that order. The pattern, monitor, power,
-wm and hs_snm benches were not run after the change. The pattern, monitor and
-power benches include `column_io` and `row_decoder`, and wm includes
-`column_io`. The hs_snm bench includes neither.
+its access time moves in steps of that order. The bench's deck was therefore
+rerun with a step limit of 0.05 ns (`tran 0.01n 250n 0 0.05n`), which gives the
+following read-0 delays from the clock edge to each node at VDD/2, at ss,
+1.4 V, 0 C.
+
+| Node reached        | Before (ns) | After (ns) |
+|---------------------|-------------|------------|
+| RPH                 | 0.542       | 0.542      |
+| REN15               | 0.808       | 0.853      |
+| RWL15               | 1.140       | 1.187      |
+| RBL1                | 1.627       | 1.681      |
+| SO1                 | 1.844       | 1.958      |
+| Q0 (access)         | 2.357       | 2.532      |
+
+The decoder costs about 0.05 ns more, the sense about 0.06 ns, and the read
+merge, Q latch and Q driver together about 0.06 ns. The pattern, monitor, power,
+wm and hs_snm benches were not run after the change. The pattern and power
+benches include `column_io` and `row_decoder`, and the monitor and wm benches
+include `column_io`. The hs_snm bench includes neither.
 
 ## 6. Remaining current
 
