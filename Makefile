@@ -21,11 +21,24 @@ test: cosim unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Each configuration whole; the last line of each run is its verdict.
+# Each configuration whole; the line after each verdict gives the run's CPU
+# time, summed over every process it started, and its largest process. A
+# whole-macro run holds 3.3 GB, so at most six run at once, and no more than
+# the machine has cores.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
+
 signoff: cosim
+	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	    echo "=== signoff run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
+	    rm -f build/signoff_time.txt; \
+	    /usr/bin/time -o build/signoff_time.txt -f "%U %S %M" \
+	        $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config; \
+	    status=$$?; \
+	    tail -n 1 build/signoff_time.txt | awk -v config=$$config \
+	        'NF == 3 { printf "cpu %s: %.0f s (user %.0f, system %.0f), largest process %.2f GB\n", \
+	                   config, $$1 + $$2, $$1, $$2, $$3 / 1048576; ok = 1 } END { exit !ok }' || exit 1; \
+	    [ $$status -eq 0 ] || exit 1; \
 	done
 
 # ============================================================================
