@@ -20,6 +20,7 @@ DISTURB_NS = 50.0
 # The butterfly's curves come from slow ramps on a forced node, which
 # converge in far fewer iterations than a DC sweep of the same points.
 RAMP_NS = 200.0
+RAMP_STEP_NS = 2.0
 
 TOP = """\
 * supply and held bitlines
@@ -93,10 +94,10 @@ def control(vdd, reads, alters, dvt_age, forced=None):
         lines += ["end"]
     lines += ["op", "print v(cwwl)",
               "alter rfq = 1", "alter rfqb = 1e12",
-              f"tran 1n {RAMP_NS}n",
+              f"tran {RAMP_STEP_NS}n {RAMP_NS}n",
               "wrdata forward.txt v(fq) v(qb)",
               "alter rfq = 1e12", "alter rfqb = 1",
-              f"tran 1n {RAMP_NS}n",
+              f"tran {RAMP_STEP_NS}n {RAMP_NS}n",
               "wrdata backward.txt v(fqb) v(q)",
               "quit"]
     return lines
