@@ -1,0 +1,115 @@
+# sram16x16 sign-off CPU budget
+
+## 1. Budget
+
+The whole sign-off (`signoff run signoff/sram.toml`, with the model, the drawn
+row's configuration and the faults still to come) must stay under 11,000 s of
+CPU, so that CI fits 120 minutes on a two-core machine. The configurations
+that exist now are aimed at about 9,000 s. A whole-macro ngspice run holds
+2.9 GB resident (3.3 GB of address space), so `make signoff` runs at most six
+jobs at once on the 24 GB machine, and no more than it has cores.
+
+`make signoff` prints one line after each configuration's verdict with the
+CPU time summed over every process of the run and the resident size of its
+largest process, as measured by `/usr/bin/time`.
+
+## 2. Where a whole-macro run spends its time
+
+The split below comes from `rusage all` in a pattern deck at tt with a 50 mV
+shift (schematic, 157 cycles), run twice side by side on this machine, once
+with the old `.ic` start state and once with the switch start state of
+section 3.1.
+
+| Phase                          | `.ic` start | Switch start |
+|--------------------------------|------------:|-------------:|
+| Parse and subcircuit expansion |        12 s |         14 s |
+| Initial operating point        |        20 s |          1 s |
+| Transient                      |       745 s |        769 s |
+| Transient iterations           |      59,835 |       59,836 |
+| Accepted time points           |      11,215 |       11,222 |
+| Whole run (user and system)    |       777 s |        784 s |
+
+The transient is 97 % of the run, at 71 time points and 5.3 Newton
+iterations a 50 ns cycle. Both decks took the same iterations, so the 24 s
+difference in transient time is load on the shared machine, not the deck. The
+same bench took 682 s at one time and 766 s at another, and the first cut's
+1,170 to 1,490 s were measured with eight runs at once, so only runs made side
+by side are compared here.
+
+## 3. Changes
+
+### 3.1 Start state without `.ic`
+
+For every `.ic` node ngspice 45 probes each column of the matrix on every
+operating-point iteration. With 544 storage nodes and about 20,000 equations
+the operating point took 20 to 60 s, depending on the load. The macro decks
+now hold the same nodes through switches (1 ohm on, 1e15 ohm off) that open
+10 ps into the transient, and the operating point takes about a second.
+
+### 3.2 Butterfly ramps in 2 ns steps
+
+The hs_snm bench's two 200 ns forcing ramps now take 2 ns steps in place of
+1 ns, which halves their time points. The replica pick is not affected, since
+it is decided before the ramps.
+
+### 3.3 Jobs and the CI line
+
+`signoff run -j` is given `min(6, nproc)` in the Makefile, and the CPU line of
+section 1 follows each verdict. `.ci/run` installs `time` where it is missing.
+
+## 4. Figures before and after
+
+Each pair below was measured with `signoff sim` at one corner, the second run
+of a pair just after the first. The figures that the rows judge did not move
+beyond the stated amounts.
+
+| Bench, corner               | Runs in a sign-off | CPU before | CPU after | Figure before     | Figure after      |
+|-----------------------------|-------------------:|-----------:|----------:|-------------------|-------------------|
+| pattern, tt, 50 mV          |                  6 |      682 s |     766 s | code 3, 0 errors  | code 3, 0 errors  |
+| leakage, ff                 |                  1 |     78.7 s |    14.2 s | 8.4053 uA (macro) | 8.4053 uA (macro) |
+| power, tt, 50 mV            |                  1 |      215 s |     159 s | 0.1000 mW (macro) | 0.1000 mW (macro) |
+| hs_snm, sf, 50 mV, a sample |              1,000 |     3.21 s |    2.84 s | mean 150.7 mV     | mean 150.3 mV     |
+
+The pattern pair ran at different loads, and its side-by-side split in
+section 2 shows the 19 s that the operating point saves. The hs_snm figures
+are means over the same 20 samples, run under a load of about ten jobs on
+eight cores. Every sample kept code 3, and the SNM of each fell by 0.1 to
+1.1 mV (0.46 mV on average), while the sigma went from 17.9 to 18.0 mV. The
+leakage and power currents agree to five digits.
+
+The before runs were made on commit c599058 and the after runs on 5a64fdb,
+all on schematic netlists, with `signoff sim signoff/sram.toml BENCH --corner
+CORNER` (`--at dvt_age=0.05` where the row sets it, and `--samples 20` for
+hs_snm).
+
+## 5. Estimate for the whole sign-off
+
+At the load of these runs the whole sign-off is estimated at 8,500 to
+9,800 s. This is made up of about 4,200 to 4,700 s of pattern, 2,300 to 2,800 s
+of hs_snm, 1,250 to 1,500 s of monitor, 600 s of wm and 170 s of leakage and
+power, and the read, keeper and WWL driver decks are not counted. The estimate
+is 600 to 850 s below the same sum before these changes. It is not a
+measurement of a whole run.
+
+## 6. Tried and not kept
+
+The following settings were tried on a 36-cycle pattern deck at tt (the search
+and eight writes and reads), compared by their Newton iterations, which do
+not depend on the load.
+
+| Setting                                 | Transient iterations | Change |
+|-----------------------------------------|---------------------:|-------:|
+| As used                                  |               12,671 |      - |
+| `method=gear`                            |               15,657 |  +24 % |
+| Maximum step 12.5 ns in place of 5 ns    |               12,476 |   -2 % |
+| Input edges of 0.5 ns in place of 0.1 ns |               12,152 |   -4 % |
+| Controller outputs held (no d_cosim)     |               11,157 |  -12 % |
+
+The last row only shows what the controller costs, since the pattern needs
+it. The other gains were too small to justify changing the stimulus or the
+step control. Including only the standard cells that the decks use, in place
+of the whole library, saved no measurable parse time on the macro and about
+0.06 s on an hs_snm sample, because the kit's transistor models are most of
+what is parsed. Flattening the netlist for the aging lines takes under a
+second of Python a macro run. Looser tolerances were not tried, since the
+replica flip that decides the code depends on them.
