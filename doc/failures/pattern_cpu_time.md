@@ -18,3 +18,7 @@ Partly. With KLU, device bypass, a 5 ns maximum step and looser step control
 time-out is 60 minutes. The pattern still needs 19 to 25 minutes a corner in CI,
 so CI exceeds its 30-minute aim. The remaining options are a faster clock for
 the access cycles and fewer kit devices in the periphery.
+
+The operating point's share was cut later (see the note on the operating
+point of the macro decks). A pattern run at tt is now 97 % transient, at
+about 71 time points and 5.3 Newton iterations a cycle.
