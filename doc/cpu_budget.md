@@ -36,6 +36,10 @@ same bench took 682 s at one time and 766 s at another, and the first cut's
 1,170 to 1,490 s were measured with eight runs at once, so only runs made side
 by side are compared here.
 
+The same pair at sf with a 50 mV shift took 639 s with `.ic` and 609 s with
+switches. Both picked code 4 and read 0 errors, and their 279 sampled levels
+agree within 1 uV.
+
 ## 3. Changes
 
 ### 3.1 Start state without `.ic`
