@@ -78,7 +78,8 @@ The pattern pair ran at different loads, and its side-by-side split in
 section 2 shows the 19 s that the operating point saves. The hs_snm figures
 are means over the same 20 samples, run under a load of about ten jobs on
 eight cores. Every sample kept code 3, and the SNM of each fell by 0.1 to
-1.1 mV (0.46 mV on average), while the sigma went from 17.9 to 18.0 mV. The
+1.1 mV (0.46 mV on average), while the sigma went from 17.9 to 18.0 mV. At
+ff the same 10 samples (code 0) lost 0.1 to 0.7 mV (0.32 mV on average). The
 leakage and power currents agree to five digits.
 
 The before runs were made on commit c599058 and the after runs on 5a64fdb,
