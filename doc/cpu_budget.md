@@ -29,12 +29,12 @@ section 3.1.
 | Accepted time points           |      11,215 |       11,222 |
 | Whole run (user and system)    |       777 s |        784 s |
 
-The transient is 97 % of the run, at 71 time points and 5.3 Newton
-iterations a 50 ns cycle. Both decks took the same iterations, so the 24 s
+The transient is 97 % of the run, at 71 time points a 50 ns cycle and 5.3
+Newton iterations a time point. Both decks took the same iterations, so the 24 s
 difference in transient time is load on the shared machine, not the deck. The
 same bench took 682 s at one time and 766 s at another, and the first cut's
-1,170 to 1,490 s were measured with eight runs at once, so only runs made side
-by side are compared here.
+1,170 to 1,490 s came from a whole CI run on eight cores, so only runs made
+side by side are compared here.
 
 The same pair at sf with a 50 mV shift took 639 s with `.ic` and 609 s with
 switches. Both picked code 4 and read 0 errors, and their 279 sampled levels

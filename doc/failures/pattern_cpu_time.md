@@ -21,4 +21,4 @@ the access cycles and fewer kit devices in the periphery.
 
 The operating point's share was cut later (see the note on the operating
 point of the macro decks). A pattern run at tt is now 97 % transient, at
-about 71 time points and 5.3 Newton iterations a cycle.
+about 71 time points a cycle and 5.3 Newton iterations a time point.
