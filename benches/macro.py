@@ -170,37 +170,10 @@ def top_text(seed, controller=True):
                   "controller": CONTROLLER % seed if controller else HELD_CONTROLLER}
 
 
-# Start states are held by switches, not .ic. For each .ic node ngspice 45
-# probes every matrix column on every operating-point iteration, which cost
-# 20 to 60 s a macro run for the 544 storage nodes. The switches open 10 ps
-# into the transient and leave under 2 fA on a node.
-START_OPEN_PS = 10
-START_RON = 1
-START_ROFF = 1e15
-
-
-def start_state(initial):
-    """Deck lines that hold each node of `initial` (node to volts) through
-    the operating point and free it once the transient starts."""
-    if not initial:
-        return ""
-    levels = sorted({round(volts, 6) for volts in initial.values()} - {0.0})
-    rails = {0.0: "0"}
-    lines = ["* start state, held through the operating point",
-             f"VSTART start_hold 0 PWL(0 1 {START_OPEN_PS}p 0)",
-             f".model start_switch sw vt=0.5 vh=0 ron={START_RON} roff={START_ROFF:g}"]
-    for index, volts in enumerate(levels):
-        rails[volts] = f"start_level{index}"
-        lines.append(f"VSTATE{index} start_level{index} 0 {volts:.6g}")
-    for index, (node, volts) in enumerate(initial.items()):
-        lines.append(f"SSTART{index} {node} {rails[round(volts, 6)]} start_hold 0 start_switch")
-    return "\n".join(lines) + "\n"
-
-
 def deck(env, cycles, period_ns, initial, holds, dvt_age, measures, saves, title,
          clock=True, controller=True):
-    """Full deck text. `initial` maps node to its start voltage, `holds`
-    lists (storage node, value) pairs that are aged by `dvt_age`."""
+    """Full deck text. `initial` maps node to volts for .ic, `holds` lists
+    (storage node, value) pairs that are aged by `dvt_age`."""
     vdd = float(env["SIGNOFF_VDD"])
     netlists = [env["SIGNOFF_NETLIST"]] + [os.path.join(ROOT, "cells", f"{u}.spice") for u in UPPER]
     top = top_text(int(env["SIGNOFF_SEED"]), controller)
@@ -209,6 +182,7 @@ def deck(env, cycles, period_ns, initial, holds, dvt_age, measures, saves, title
         fets = age.load(netlists, top % {n: "0" for n in INPUTS})
         reads, alters = age.alter_lines(fets, holds)
     stop = end_ns(cycles, period_ns)
+    ic = [f".ic v({node})={volts:.4g}" for node, volts in initial.items()]
     lines = [f"* {title}",
              f".include {env['SIGNOFF_HEADER']}",
              f".include {STDCELLS}",
@@ -220,7 +194,7 @@ def deck(env, cycles, period_ns, initial, holds, dvt_age, measures, saves, title
              # levels and averaged currents.
              ".option klu bypass=1 reltol=2e-3",
              top % waveforms(cycles, period_ns, vdd, clock),
-             start_state(initial),
+             *ic,
              "",
              ".control",
              "set num_threads=1",

@@ -79,15 +79,3 @@ def test_supply_current_is_drawn_current():
     with pytest.raises(macro.BenchError):
         macro.supply_current("i_vdd = \n")
     assert macro.supply_measure(150, 200) == "meas tran i_vdd avg i(vdd) from=150.000n to=200.000n"
-
-
-def test_start_state_holds_each_node_at_its_level():
-    lines = macro.start_state({"xmacro.rq0": 0.0, "xmacro.rqb0": 1.8, "q": 0.9}).splitlines()
-    switches = [line.split() for line in lines if line.startswith("SSTART")]
-    assert len(switches) == 3
-    held = {words[1]: words[2] for words in switches}
-    assert held["xmacro.rq0"] == "0"
-    sources = {line.split()[1]: float(line.split()[3]) for line in lines if line.startswith("VSTATE")}
-    assert sources[held["xmacro.rqb0"]] == 1.8 and sources[held["q"]] == 0.9
-    assert all(words[3:] == ["start_hold", "0", "start_switch"] for words in switches)
-    assert macro.start_state({}) == ""
