@@ -42,13 +42,17 @@ agree within 1 uV.
 
 ## 3. Changes
 
-### 3.1 Start state without `.ic`
+### 3.1 Start state with `.ic`, kept
 
 For every `.ic` node ngspice 45 probes each column of the matrix on every
 operating-point iteration. With 544 storage nodes and about 20,000 equations
-the operating point took 20 to 60 s, depending on the load. The macro decks
-now hold the same nodes through switches (1 ohm on, 1e15 ohm off) that open
-10 ps into the transient, and the operating point takes about a second.
+the operating point took 20 to 60 s, depending on the load. Holding the same
+nodes through switches (1 ohm on, 1e15 ohm off) that open 10 ps into the
+transient took it to about a second, but put an ideal switch on every storage
+node of the macro, so the decks keep `.ic` (see the failure note on the
+operating point). The leakage, power and pattern figures after this change
+in section 4 were measured with the switches and are not those of the decks
+as kept.
 
 ### 3.2 Butterfly ramps in 2 ns steps
 

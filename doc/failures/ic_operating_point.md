@@ -13,7 +13,10 @@ node on every iteration by looking up every column of the matrix, about
 `.ic` is cleared the same way and took 26 s.
 
 ## Fix
-The macro decks hold each storage node through a switch (1 ohm on, 1e15 ohm
-off) to a source at its start level, and the switches open 10 ps into the
-transient. The operating point now takes about a second, and the pattern's
-code and errors, the leakage and the power are unchanged.
+None kept. Holding each storage node through a switch (1 ohm on, 1e15 ohm off)
+to a source at its start level, opened 10 ps into the transient, took the
+operating point to about a second with the pattern's code and errors, the
+leakage and the power unchanged. The decks keep `.ic`, because that puts an
+ideal switch on every storage node of the core and replica, and the benches
+place no ideal element on the macro's own nets. The cost is about 20 s of
+CPU on each whole-macro run, nine runs in a sign-off.
