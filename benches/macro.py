@@ -171,7 +171,7 @@ def top_text(seed, controller=True):
 
 
 def deck(env, cycles, period_ns, initial, holds, dvt_age, measures, saves, title,
-         clock=True, controller=True):
+         clock=True, controller=True, tmax_ns=5.0):
     """Full deck text. `initial` maps node to volts for .ic, `holds` lists
     (storage node, value) pairs that are aged by `dvt_age`."""
     vdd = float(env["SIGNOFF_VDD"])
@@ -207,7 +207,7 @@ def deck(env, cycles, period_ns, initial, holds, dvt_age, measures, saves, title
              f"let dvt_age = {dvt_age}",
              *alters,
              "save " + " ".join(saves),
-             f"tran 0.1n {stop:.3f}n 0 5n",
+             f"tran 0.1n {stop:.3f}n 0 {tmax_ns:g}n",
              *measures,
              ".endc",
              ".end"]

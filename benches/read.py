@@ -14,6 +14,9 @@ from macro import Cycle  # noqa: E402
 from pattern import checkerboard, word_value  # noqa: E402
 
 PERIOD_NS = 50.0
+# The macro decks' 5 ns step limit let the transient cross a read edge in
+# steps of about 0.6 ns, and the interpolated delay moved by as much.
+TMAX_NS = 0.1
 ONES, ZEROS = 60, 61  # row 15, column groups 0 and 1 of the checkerboard
 
 
@@ -68,7 +71,7 @@ def main():
     lines, names = measures(vdd)
     saves = ["v(clk)"] + [f"v(q{i})" for i in range(4)]
     text = macro.deck(env, cycles, PERIOD_NS, initial, [], 0.0, lines, saves,
-                      "read bench, whole macro", controller=False)
+                      "read bench, whole macro", controller=False, tmax_ns=TMAX_NS)
     log = macro.run(env, text, "read")
     read1, read0 = worst(macro.measured(log, names))
 
