@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/cosim.mk
 
-.PHONY: all test unit signoff demo tables plots clean
+.PHONY: all test unit signoff demo tables plots crossings drift clean
 
 all: cosim
 
@@ -37,6 +37,13 @@ demo: cosim
 tables:
 	$(PYTHON) tools/tables.py build/tables
 	cp build/tables/delay.csv build/tables/mismatch.csv doc/tables/
+
+# Outside CI, two cores; results in build/crossings and build/drift
+crossings: cosim
+	$(PYTHON) tools/crossings.py -j 2
+
+drift: cosim
+	$(PYTHON) tools/drift.py -j 2
 
 # after a whole signoff run
 plots:

@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# drift.py   Code hold window over supply and temperature
+# ----------------------------------------------------------------------------
+
+import argparse
+import itertools
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import runs  # noqa: E402
+
+OUT = runs.ROOT / "build" / "drift"
+CORNER = "sf"
+SUPPLIES = [1.4, 1.55, 1.7, 1.85, 1.95]
+TEMPERATURES = [0, 27, 55, 85]
+SHIFTS = [0.0, 0.05]
+USE_SHIFT = 0.05
+CODES = range(8)
+SAMPLES = 40
+GOAL = "hs_snm_m4s_sf_mv"
+# Nominal SNM may rise by this much from one code to the next before the
+# monotonic check fails. It is two orders below the 15 to 20 mV code step and
+# covers the butterfly's interpolation.
+MONOTONIC_SLACK_MV = 0.5
+
+
+class DriftError(Exception):
+    pass
+
+
+# ============================================================================
+# Reading runs
+# ============================================================================
+def settings(where):
+    """'sf dvt_age=0.05 temp=0.0 vdd=1.4' to {'dvt_age': 0.05, ...}."""
+    words = where.split()
+    if not words or "=" in words[0]:
+        raise DriftError(f"no corner in {where!r}")
+    found = {}
+    for word in words[1:]:
+        name, equals, value = word.partition("=")
+        if not equals or not re.fullmatch(r"\w+", name):
+            raise DriftError(f"unreadable setting {word!r} in {where!r}")
+        found[name] = runs.number(value, where)
+    return found
+
+
+def point_of(where):
+    """(supply, temperature) of a grid run, on the grid."""
+    found = settings(where)
+    if "vdd" not in found or "temp" not in found:
+        raise DriftError(f"{where!r} gives no supply or temperature")
+    return on_grid(found["vdd"], found["temp"])
+
+
+def on_grid(vdd, temp):
+    supply = next((v for v in SUPPLIES if abs(v - vdd) < 1e-6), None)
+    temperature = next((t for t in TEMPERATURES if abs(t - temp) < 1e-6), None)
+    if supply is None or temperature is None:
+        raise DriftError(f"{vdd} V, {temp} C is not on the grid")
+    return supply, temperature
+
+
+def grid_table(figures, name, extra=None):
+    """{point: value} of one figure over a whole grid sweep, where `figures`
+    is runs.nominal_figures output. Extra settings must match `extra`."""
+    table = {}
+    for where, values in figures.items():
+        found = settings(where)
+        if any(abs(found.get(key, float("nan")) - value) > 1e-9 for key, value in (extra or {}).items()):
+            continue
+        if name not in values:
+            raise DriftError(f"{where}: no {name}")
+        point = point_of(where)
+        if point in table:
+            raise DriftError(f"{point} appears twice")
+        table[point] = values[name]
+    missing = [p for p in grid() if p not in table]
+    if missing:
+        raise DriftError(f"{name}: no value at {missing[0][0]} V, {missing[0][1]} C")
+    return table
+
+
+def grid():
+    return list(itertools.product(SUPPLIES, TEMPERATURES))
+
+
+# ============================================================================
+# Window and re-search rule
+# ============================================================================
+def check_monotonic(nominal, slack=MONOTONIC_SLACK_MV):
+    """nominal[code][point] is the SNM with no mismatch. The SNM must not rise
+    with the code at any point, since the window leans on it."""
+    codes = sorted(nominal)
+    for point in grid():
+        for low, high in zip(codes, codes[1:]):
+            if nominal[high][point] > nominal[low][point] + slack:
+                raise DriftError(f"SNM rises from code {low} ({nominal[low][point]:.1f} mV) to code "
+                                 f"{high} ({nominal[high][point]:.1f} mV) at {point[0]} V, {point[1]} C")
+
+
+def highest_holding(measured, minimum):
+    """Highest code that holds at one point from mean - 4 sigma at some
+    codes, {code: m4s}. Codes below a holding code hold. -1 if none of
+    the measured codes holds. A failing code below a holding one is an error."""
+    if not measured:
+        raise DriftError("no code measured")
+    holding = [code for code, m4s in measured.items() if m4s >= minimum]
+    if not holding:
+        return -1
+    best = max(holding)
+    below = [code for code, m4s in measured.items() if code < best and m4s < minimum]
+    if below:
+        raise DriftError(f"code {min(below)} fails below code {best}, which holds")
+    return best
+
+
+def window(code, ceilings):
+    """Points at which a code holds, given the highest holding code at each."""
+    return sorted(point for point, ceiling in ceilings.items() if code <= ceiling)
+
+
+def box_holds(picks, ceilings, supply_step, temperature_step):
+    """Every code chosen at any search point holds at every grid point within
+    the given supply and temperature distance of it."""
+    for (supply, temperature), code in picks.items():
+        for point, ceiling in ceilings.items():
+            near = (abs(point[0] - supply) <= supply_step + 1e-9
+                    and abs(point[1] - temperature) <= temperature_step + 1e-9)
+            if near and code > ceiling:
+                return False
+    return True
+
+
+def research_rules(picks, ceilings):
+    """Largest (supply, temperature) distances, over the grid's own spacings,
+    within which no re-search is needed: every pair that holds and is not
+    covered by a larger one that holds."""
+    supply_steps = sorted({round(abs(a - b), 6) for a in SUPPLIES for b in SUPPLIES})
+    temperature_steps = sorted({abs(a - b) for a in TEMPERATURES for b in TEMPERATURES})
+    good = [(s, t) for s in supply_steps for t in temperature_steps
+            if box_holds(picks, ceilings, s, t)]
+    return [(s, t) for s, t in good
+            if not any((s2 >= s and t2 >= t) and (s2, t2) != (s, t) for s2, t2 in good)]
+
+
+def failing_pairs(picks, ceilings):
+    """(search point, used point, code) for every code that does not hold
+    where it is used."""
+    return [(search, used, code) for search, code in sorted(picks.items())
+            for used, ceiling in sorted(ceilings.items()) if code > ceiling]
+
+
+# ============================================================================
+# Runs
+# ============================================================================
+SWEEP = (("vdd", ",".join(f"{v:g}" for v in SUPPLIES)),
+         ("temp", ",".join(f"{t:g}" for t in TEMPERATURES)))
+
+
+def sweep_argv(bench, out, shifts, cores):
+    at = SWEEP + (("dvt_age", ",".join(f"{s:g}" for s in shifts)),) if shifts else SWEEP
+    return runs.command(bench, CORNER, out, at, 0, cores)
+
+
+def run_picks(cores, keep):
+    out = OUT / "picks"
+    text = runs.run(sweep_argv("hs_snm", out, SHIFTS, cores), OUT / "picks.log", keep=keep)
+    figures = runs.nominal_figures(text, "hs_snm")
+    return {shift: {p: int(c) for p, c in grid_table(figures, "code", {"dvt_age": shift}).items()}
+            for shift in SHIFTS}
+
+
+def run_nominal(code, cores, keep):
+    out = OUT / f"nominal_code{code}"
+    text = runs.run(sweep_argv("hs_snm", out, [USE_SHIFT], cores), OUT / f"nominal_code{code}.log",
+                    {"SIGNOFF_FORCE_CODE": str(code)}, keep)
+    return grid_table(runs.nominal_figures(text, "hs_snm"), "snm_mv")
+
+
+def mismatch_name(code, point):
+    return f"mismatch_code{code}_{point[0]:g}V_{point[1]:g}C"
+
+
+def run_mismatch(code, point, cores, keep):
+    name = mismatch_name(code, point)
+    at = (("vdd", f"{point[0]:g}"), ("temp", f"{point[1]:g}"), ("dvt_age", f"{USE_SHIFT:g}"))
+    argv = runs.command("hs_snm", CORNER, OUT / name, at, SAMPLES, cores)
+    runs.run(argv, OUT / f"{name}.log", {"SIGNOFF_FORCE_CODE": str(code)}, keep)
+    return runs.spread(runs.sample_values(OUT / name, "hs_snm", "snm_mv"))
+
+
+def run_monitor(cores, keep):
+    at = (("vdd", f"{SUPPLIES[0]:g},{SUPPLIES[-1]:g}"), ("temp", f"{TEMPERATURES[0]:g},{TEMPERATURES[-1]:g}"))
+    text = runs.run(runs.command("monitor", CORNER, OUT / "monitor", at, 0, cores), OUT / "monitor.log", keep=keep)
+    figures = runs.nominal_figures(text, "monitor")
+    return {point_of(where): values for where, values in figures.items()}
+
+
+def search_mismatch(codes, minimum, cores, keep):
+    """At each point, 40-sample runs from the highest chosen code down, until
+    one holds. Lower codes then hold, since the SNM falls with the code."""
+    measured = {}
+    for point in grid():
+        measured[point] = {}
+        for code in sorted(codes, reverse=True):
+            measured[point][code] = run_mismatch(code, point, cores, keep)
+            if measured[point][code]["m4s"] >= minimum:
+                break
+    return measured
+
+
+# ============================================================================
+# Report
+# ============================================================================
+def report(picks, nominal, measured, ceilings, monitor, minimum):
+    lines = ["Codes picked by the replica row (hs_snm, no mismatch), at 0 mV / 50 mV shift:", "",
+             "| Supply (V) | " + " | ".join(f"{t} C" for t in TEMPERATURES) + " |",
+             "|---|" + "---|" * len(TEMPERATURES)]
+    for v in SUPPLIES:
+        lines.append(f"| {v:g} | " + " | ".join(f"{picks[0.0][v, t]} / {picks[USE_SHIFT][v, t]}"
+                                                 for t in TEMPERATURES) + " |")
+    lines += ["", "Nominal SNM (mV) at 50 mV by forced code, no mismatch:", "",
+              "| Point | " + " | ".join(f"code {c}" for c in sorted(nominal)) + " |",
+              "|---|" + "---|" * len(nominal)]
+    for p in grid():
+        lines.append(f"| {p[0]:g} V {p[1]} C | " + " | ".join(f"{nominal[c][p]:.1f}" for c in sorted(nominal)) + " |")
+    lines += ["", f"Mismatch runs at 50 mV ({SAMPLES} samples), mean / sigma / mean - 4 sigma (mV), "
+              f"and the highest code that holds (>= {minimum:g} mV):", "",
+              "| Point | Runs | Highest holding code |", "|---|---|---|"]
+    for p in grid():
+        cells = ", ".join(f"code {c}: {s['mean']:.1f} / {s['sigma']:.1f} / {s['m4s']:.1f}"
+                          for c, s in sorted(measured[p].items(), reverse=True))
+        lines.append(f"| {p[0]:g} V {p[1]} C | {cells} | {ceilings[p]} |")
+    aged = {p: picks[0.0][p] for p in grid()}
+    lines += ["", "Code chosen at 0 mV, used at 50 mV at the same point:", "",
+              "| Point | Code | Holds |", "|---|---|---|"]
+    for p in grid():
+        lines.append(f"| {p[0]:g} V {p[1]} C | {aged[p]} | {'yes' if aged[p] <= ceilings[p] else 'no'} |")
+    for shift in SHIFTS:
+        lines += ["", f"Windows of the codes searched at {1000 * shift:.0f} mV:", ""]
+        for search, code in sorted(picks[shift].items()):
+            held = window(code, ceilings)
+            lines.append(f"- searched at {search[0]:g} V {search[1]} C, code {code}: holds at "
+                         f"{len(held)} of {len(ceilings)} points"
+                         + ("" if len(held) == len(ceilings) else ", not at "
+                            + ", ".join(f"{p[0]:g} V {p[1]} C" for p in grid() if p not in held)))
+    every = {**{(0.0,) + s: c for s, c in picks[0.0].items()},
+             **{(USE_SHIFT,) + s: c for s, c in picks[USE_SHIFT].items()}}
+    flat = {}
+    for (shift, supply, temperature), code in every.items():
+        flat[supply, temperature] = max(code, flat.get((supply, temperature), -1))
+    rules = research_rules(flat, ceilings)
+    lines += ["", "No re-search is needed within these supply and temperature distances of the search point "
+              "(every pair over the grid's spacings that holds for every search point and either shift):", ""]
+    lines += [f"- {s:g} V and {t:g} C" for s, t in rules] or ["- none"]
+    if monitor:
+        lines += ["", "Transient monitor at the grid's corners (flipped start):", "",
+                  "| Point | code 0 mV | code 25 mV | code 50 mV | replica pick 0 / 25 / 50 mV | settle | agreement |",
+                  "|---|---|---|---|---|---|---|"]
+        for p, m in sorted(monitor.items()):
+            lines.append(f"| {p[0]:g} V {p[1]} C | {m['code_0mv']:g} | {m['code_25mv']:g} | {m['code_50mv']:g} | "
+                         f"{m['pick_0mv']:g} / {m['pick_25mv']:g} / {m['pick_50mv']:g} | "
+                         f"{m['settle_cycles']:g} | {m['code_agreement_steps']:g} |")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Code hold window over supply and temperature at sf")
+    parser.add_argument("-j", "--jobs", type=int, default=2, help="cores for each signoff sim call")
+    parser.add_argument("--no-monitor", action="store_true", help="leave the transient monitor out")
+    parser.add_argument("--keep", action="store_true", help="read the logs of earlier runs in place of new runs")
+    options = parser.parse_args()
+    OUT.mkdir(parents=True, exist_ok=True)
+    minimum = runs.goal_minimum(GOAL)
+
+    picks = run_picks(options.jobs, options.keep)
+    nominal = {code: run_nominal(code, options.jobs, options.keep) for code in CODES}
+    check_monotonic(nominal)
+    chosen = sorted({c for shift in SHIFTS for c in picks[shift].values()})
+    measured = search_mismatch(chosen, minimum, options.jobs, options.keep)
+    ceilings = {p: highest_holding({c: s["m4s"] for c, s in measured[p].items()}, minimum) for p in grid()}
+    monitor = {} if options.no_monitor else run_monitor(options.jobs, options.keep)
+    text = report(picks, nominal, measured, ceilings, monitor, minimum)
+    (OUT / "report.md").write_text(text)
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (DriftError, runs.RunError) as error:
+        sys.exit(f"drift: {error}")
