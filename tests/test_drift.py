@@ -149,3 +149,38 @@ def test_failing_pairs():
     picks = {(1.4, 0): 6, (1.95, 85): 2}
     ceilings = {(1.4, 0): 7, (1.4, 85): 4}
     assert drift.failing_pairs(picks, ceilings) == [((1.4, 0), (1.4, 85), 6)]
+
+
+# ============================================================================
+# Choosing the mismatch runs
+# ============================================================================
+def test_first_code_from_nominal():
+    nominal = {0: 190.0, 1: 170.0, 2: 150.0, 3: 130.0, 4: 110.0, 5: 90.0}
+    # 40 + 4 * 16.2 = 104.8 mV
+    assert drift.first_code(list(nominal), nominal, 40) == 4
+    assert drift.first_code(list(nominal), {c: v - 100 for c, v in nominal.items()}, 40) == 0
+
+
+def walk(codes, start, ceiling):
+    ran = []
+
+    def holds(code):
+        ran.append(code)
+        return code <= ceiling
+
+    drift.bracket(codes, start, holds)
+    return ran
+
+
+def test_bracket_walks_down_and_up():
+    codes = [0, 1, 2, 3, 4, 5, 6]
+    assert walk(codes, 5, 3) == [5, 4, 3]
+    assert walk(codes, 2, 3) == [2, 3, 4]
+    assert walk(codes, 3, 3) == [3, 4]
+
+
+def test_bracket_stops_at_the_ends():
+    codes = [0, 2, 5]
+    assert walk(codes, 5, 7) == [5]
+    assert walk(codes, 0, -1) == [0]
+    assert walk(codes, 2, -1) == [2, 0]

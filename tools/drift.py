@@ -25,6 +25,9 @@ GOAL = "hs_snm_m4s_sf_mv"
 # monotonic check fails. It is two orders below the 15 to 20 mV code step and
 # covers the butterfly's interpolation.
 MONOTONIC_SLACK_MV = 0.5
+# Half-select SNM sigma at sf 1.4 V 85 C, 50 mV, 200 samples; only picks the
+# first code that the mismatch runs try.
+SIGMA_GUESS_MV = 16.2
 
 
 class DriftError(Exception):
@@ -200,16 +203,38 @@ def run_monitor(cores, keep):
     return {point_of(where): values for where, values in figures.items()}
 
 
-def search_mismatch(codes, minimum, cores, keep):
-    """At each point, 40-sample runs from the highest chosen code down, until
-    one holds. Lower codes then hold, since the SNM falls with the code."""
+def first_code(codes, nominal_at, minimum, sigma=SIGMA_GUESS_MV):
+    """Code to try first at a point: the highest whose nominal SNM clears
+    the limit by four guessed sigmas, else the lowest."""
+    clear = [code for code in codes if nominal_at[code] >= minimum + 4 * sigma]
+    return max(clear) if clear else min(codes)
+
+
+def bracket(codes, start, holds):
+    """Codes to run at one point, walking from `start` until a holding code
+    sits next to a failing one or the list ends. `holds(code)` runs one."""
+    codes = sorted(codes)
+    index = codes.index(start)
+    step = 1 if holds(codes[index]) else -1
+    while 0 <= index + step < len(codes):
+        index += step
+        if holds(codes[index]) != (step == 1):
+            break
+
+
+def search_mismatch(codes, nominal, minimum, cores, keep):
+    """40-sample runs at each point around the highest holding code. Lower
+    codes then hold and higher ones fail, since the SNM falls with the code."""
     measured = {}
     for point in grid():
         measured[point] = {}
-        for code in sorted(codes, reverse=True):
+
+        def holds(code):
             measured[point][code] = run_mismatch(code, point, cores, keep)
-            if measured[point][code]["m4s"] >= minimum:
-                break
+            return measured[point][code]["m4s"] >= minimum
+
+        start = first_code(codes, {c: nominal[c][point] for c in codes}, minimum)
+        bracket(codes, start, holds)
     return measured
 
 
@@ -281,7 +306,7 @@ def main():
     nominal = {code: run_nominal(code, options.jobs, options.keep) for code in CODES}
     check_monotonic(nominal)
     chosen = sorted({c for shift in SHIFTS for c in picks[shift].values()})
-    measured = search_mismatch(chosen, minimum, options.jobs, options.keep)
+    measured = search_mismatch(chosen, nominal, minimum, options.jobs, options.keep)
     ceilings = {p: highest_holding({c: s["m4s"] for c, s in measured[p].items()}, minimum) for p in grid()}
     monitor = {} if options.no_monitor else run_monitor(options.jobs, options.keep)
     text = report(picks, nominal, measured, ceilings, monitor, minimum)
