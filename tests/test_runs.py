@@ -22,6 +22,7 @@ row hs_snm_mean_tt, met on the schematic: 153.2075 mV (at least 40) at sf dvt_ag
 row hs_snm_sigma_tt, measured on the schematic (stretch): 14.79588 mV (no limit) at sf dvt_age=0.05, sigma of 4 samples
 row hs_snm_mean_sf, met on the schematic: 153.2075 mV (at least 40) at sf dvt_age=0.05, mean of 4 samples
 row keeper_hold, missed on the schematic: 0.85 (at least 0.9) at ff_low_supply
+row pattern_aged, met on the schematic: 0 bit errors (at most 0) at fs dvt_age=0.05
 """
 
 
@@ -59,11 +60,14 @@ def test_garbled_number_fails():
 # ============================================================================
 def test_rows_status_and_corner_suffix():
     found = runs.rows(ROWS)
-    assert set(found) == {"hs_snm_mean", "hs_snm_sigma", "keeper_hold"}
+    assert set(found) == {"hs_snm_mean", "hs_snm_sigma", "keeper_hold", "pattern_aged"}
     assert found["hs_snm_mean"]["status"] == "met"
     assert found["hs_snm_sigma"]["value"] == pytest.approx(14.79588)
     assert found["keeper_hold"]["status"] == "missed"
     assert found["keeper_hold"]["value"] == pytest.approx(0.85)
+    assert found["keeper_hold"]["unit"] == ""
+    assert found["pattern_aged"]["unit"] == "bit errors"
+    assert found["hs_snm_mean"]["unit"] == "mV"
 
 
 def test_unreadable_row_fails():

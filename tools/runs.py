@@ -18,7 +18,7 @@ SIGNOFF = os.environ.get("SIGNOFF", "signoff")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*(\S+)\s*$")
 ROW_LINE = re.compile(rf"^row (\w+), (met|missed|measured) on the (\w+)(?: \(stretch\))?: "
-                      rf"({NUMBER})(?: (\S+))? \((.*?)\) at (.*)$")
+                      rf"({NUMBER})(?: ([^()]*?))? \((.*?)\) at (.*)$")
 SAMPLE_FOLDER = re.compile(r"_sample_(\d+)$")
 CORNER_SUFFIX = re.compile(r"_(tt|ss|ff|fs|sf)$")
 
