@@ -135,14 +135,14 @@ def read_case(case):
 # Table
 # ============================================================================
 def table(results):
-    lines = ["| Run | Bench | Corner | Figures (schematic) | Verdict |",
-             "|-----|-------|--------|---------------------|---------|"]
+    lines = ["| Run | Bench | Corner | Figures | View | Verdict |",
+             "|-----|-------|--------|---------|------|---------|"]
     for case, result in results:
         figures = "; ".join(f"{name} = {value}" for name, value in result["figures"].items())
         samples = f", {case.samples} samples" if case.samples else ""
         at = "".join(f", {name} {value:g}" for name, value in case.at)
         lines.append(f"| {case.name} | {case.bench}{at}{samples} | {case.corner} | "
-                     f"{figures or '-'} | {result['verdict']} |")
+                     f"{figures or '-'} | schematic | {result['verdict']} |")
     return "\n".join(lines) + "\n"
 
 
