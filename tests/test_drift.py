@@ -184,3 +184,16 @@ def test_bracket_stops_at_the_ends():
     assert walk(codes, 5, 7) == [5]
     assert walk(codes, 0, -1) == [0]
     assert walk(codes, 2, -1) == [2, 0]
+
+
+def test_research_rules_rises_only():
+    # Code 6 searched at 1.95 V 85 C fails at 1.4 V 85 C, a supply fall,
+    # which no bound on rises can exclude.
+    picks = {p: 3 for p in POINTS}
+    picks[1.95, 85] = 6
+    assert drift.research_rules(picks, ceilings_low_hot(4)) == [(0.45, 85)]
+    assert drift.research_rules(picks, ceilings_low_hot(4), rises_only=True) == []
+    # Searched at 1.4 V 0 C, it fails after an 85 C rise.
+    picks = {p: 3 for p in POINTS}
+    picks[1.4, 0] = 6
+    assert drift.research_rules(picks, ceilings_low_hot(4), rises_only=True) == [(0.55, 58)]

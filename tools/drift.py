@@ -126,26 +126,29 @@ def window(code, ceilings):
     return sorted(point for point, ceiling in ceilings.items() if code <= ceiling)
 
 
-def box_holds(picks, ceilings, supply_step, temperature_step):
+def box_holds(picks, ceilings, supply_step, temperature_step, rises_only=False):
     """Every code chosen at any search point holds at every grid point within
-    the given supply and temperature distance of it."""
+    the given supply and temperature distance of it. With `rises_only`, the
+    distances bound rises alone and falls are unlimited."""
     for (supply, temperature), code in picks.items():
         for point, ceiling in ceilings.items():
-            near = (abs(point[0] - supply) <= supply_step + 1e-9
-                    and abs(point[1] - temperature) <= temperature_step + 1e-9)
+            supply_move, temperature_move = point[0] - supply, point[1] - temperature
+            if not rises_only:
+                supply_move, temperature_move = abs(supply_move), abs(temperature_move)
+            near = supply_move <= supply_step + 1e-9 and temperature_move <= temperature_step + 1e-9
             if near and code > ceiling:
                 return False
     return True
 
 
-def research_rules(picks, ceilings):
+def research_rules(picks, ceilings, rises_only=False):
     """Largest (supply, temperature) distances, over the grid's own spacings,
     within which no re-search is needed: every pair that holds and is not
     covered by a larger one that holds."""
     supply_steps = sorted({round(abs(a - b), 6) for a in SUPPLIES for b in SUPPLIES})
     temperature_steps = sorted({abs(a - b) for a in TEMPERATURES for b in TEMPERATURES})
     good = [(s, t) for s in supply_steps for t in temperature_steps
-            if box_holds(picks, ceilings, s, t)]
+            if box_holds(picks, ceilings, s, t, rises_only)]
     return [(s, t) for s, t in good
             if not any((s2 >= s and t2 >= t) and (s2, t2) != (s, t) for s2, t2 in good)]
 
@@ -279,9 +282,15 @@ def report(picks, nominal, measured, ceilings, monitor, minimum):
     for (shift, supply, temperature), code in every.items():
         flat[supply, temperature] = max(code, flat.get((supply, temperature), -1))
     rules = research_rules(flat, ceilings)
+    rising = research_rules(flat, ceilings, rises_only=True)
     lines += ["", "No re-search is needed within these supply and temperature distances of the search point "
               "(every pair over the grid's spacings that holds for every search point and either shift):", ""]
     lines += [f"- {s:g} V and {t:g} C" for s, t in rules] or ["- none"]
+    lines += ["", "The same, bounding rises of supply and temperature alone (falls unlimited):", ""]
+    lines += [f"- {s:g} V and {t:g} C" for s, t in rising] or ["- none"]
+    lines += ["", "Codes that do not hold where they are used (search point, used point, code):", ""]
+    lines += [f"- {a[0]:g} V {a[1]} C -> {b[0]:g} V {b[1]} C, code {c}"
+              for a, b, c in failing_pairs(flat, ceilings)] or ["- none"]
     if monitor:
         lines += ["", "Transient monitor at the grid's corners (flipped start):", "",
                   "| Point | code 0 mV | code 25 mV | code 50 mV | replica pick 0 / 25 / 50 mV | settle | agreement |",
