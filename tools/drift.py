@@ -20,6 +20,7 @@ SHIFTS = [0.0, 0.05]
 USE_SHIFT = 0.05
 CODES = range(8)
 SAMPLES = 40
+SEEDS = [1, 2]
 GOAL = "hs_snm_m4s_sf_mv"
 # Nominal SNM may rise by this much from one code to the next before the
 # monotonic check fails. It is two orders below the 15 to 20 mV code step and
@@ -192,11 +193,25 @@ def mismatch_name(code, point):
 
 
 def run_mismatch(code, point, cores, keep):
-    name = mismatch_name(code, point)
+    """40 samples at one code and point. A draw in which any sample fails to
+    simulate is drawn once more with another seed; if that fails too, the
+    code counts as not holding there and the report says why."""
     at = (("vdd", f"{point[0]:g}"), ("temp", f"{point[1]:g}"), ("dvt_age", f"{USE_SHIFT:g}"))
-    argv = runs.command("hs_snm", CORNER, OUT / name, at, SAMPLES, cores)
-    runs.run(argv, OUT / f"{name}.log", {"SIGNOFF_FORCE_CODE": str(code)}, keep)
-    return runs.spread(runs.sample_values(OUT / name, "hs_snm", "snm_mv"))
+    failures = []
+    for seed in SEEDS:
+        name = mismatch_name(code, point) + ("" if seed == SEEDS[0] else f"_seed{seed}")
+        argv = runs.command("hs_snm", CORNER, OUT / name, at, SAMPLES, cores)
+        if seed != SEEDS[0]:
+            argv += ["--seed", str(seed)]
+        try:
+            runs.run(argv, OUT / f"{name}.log", {"SIGNOFF_FORCE_CODE": str(code)}, keep)
+            found = runs.spread(runs.sample_values(OUT / name, "hs_snm", "snm_mv"))
+        except runs.RunError as error:
+            failures.append(f"seed {seed}: {str(error)[:160]}")
+            continue
+        return {**found, "seed": seed, "failures": failures}
+    return {"samples": 0, "mean": float("nan"), "sigma": float("nan"), "m4s": float("-inf"),
+            "seed": None, "failures": failures}
 
 
 def run_monitor(cores, keep):
@@ -244,6 +259,15 @@ def search_mismatch(codes, nominal, minimum, cores, keep):
 # ============================================================================
 # Report
 # ============================================================================
+def describe(code, found):
+    if found["seed"] is None:
+        return f"code {code}: no run ({len(found['failures'])} draws failed to simulate)"
+    text = f"code {code}: {found['mean']:.1f} / {found['sigma']:.1f} / {found['m4s']:.1f}"
+    if found["seed"] != SEEDS[0]:
+        text += f" (seed {found['seed']}; the first draw failed to simulate)"
+    return text
+
+
 def report(picks, nominal, measured, ceilings, monitor, minimum):
     lines = ["Codes picked by the replica row (hs_snm, no mismatch), at 0 mV / 50 mV shift:", "",
              "| Supply (V) | " + " | ".join(f"{t} C" for t in TEMPERATURES) + " |",
@@ -260,8 +284,7 @@ def report(picks, nominal, measured, ceilings, monitor, minimum):
               f"and the highest code that holds (>= {minimum:g} mV):", "",
               "| Point | Runs | Highest holding code |", "|---|---|---|"]
     for p in grid():
-        cells = ", ".join(f"code {c}: {s['mean']:.1f} / {s['sigma']:.1f} / {s['m4s']:.1f}"
-                          for c, s in sorted(measured[p].items(), reverse=True))
+        cells = ", ".join(describe(c, s) for c, s in sorted(measured[p].items(), reverse=True))
         lines.append(f"| {p[0]:g} V {p[1]} C | {cells} | {ceilings[p]} |")
     aged = {p: picks[0.0][p] for p in grid()}
     lines += ["", "Code chosen at 0 mV, used at 50 mV at the same point:", "",
