@@ -27,8 +27,9 @@ in ``signoff/pending``.
      - serious
      - The locked corners put sf at 1.4 V 85 C (half-select) and fs at
        1.4 V 0 C (write).
-     - hs_snm at sf in ``signoff run``. The crossings run is not built.
-     - open
+     - hs_snm at sf in ``signoff run``, and ``make crossings`` at sf, fs,
+       ss and ff at 1.4 V (``doc/crossings.md``).
+     - done
    * - DR-2
      - The replica rewrite had no path into the 12 columns that pin data does
        not select, so their replicas stayed flipped.
@@ -94,10 +95,13 @@ in ``signoff/pending``.
      - A code chosen at 1.95 V 0 C and used at 1.4 V 85 C can sit several
        steps too high.
      - serious
-     - A new search is required when supply or temperature moves; the drift
-       run that sizes the rule is not built.
-     - ``make drift`` (not built).
-     - open
+     - The drift run shows the reverse: the code searched at 1.95 V 0 C (2)
+       sits three steps below the highest holding code at 1.4 V 85 C (5). A
+       code fails after a rise, so the datasheet asks for a new search after
+       a supply rise of more than 0.05 V or a temperature rise of more than
+       30 C.
+     - ``make drift`` (``doc/drift.md``).
+     - done
    * - DR-10
      - CI did not fit in 30 minutes.
      - serious
@@ -181,10 +185,11 @@ below in the same form.
      - Nothing repeats the search as cells age at a steady supply and
        temperature, so a code chosen at 0 mV is used at 50 mV.
      - serious
-     - The datasheet procedure bounds the time between searches; the drift
-       run at a code chosen fresh is not built.
-     - ``make drift`` (not built).
-     - open
+     - The code searched at 0 mV holds at 50 mV at every point of the sf
+       grid, with 49.8 mV at the tightest (1.4 V 85 C), so aging alone needs
+       no new search.
+     - ``make drift`` (``doc/drift.md``).
+     - done
    * - R2-3
      - The controller has no reset. A replica wordline woken on would draw
        shunt current in standby, and a tester starting with TM high could

@@ -90,8 +90,8 @@ signoff sim tools/crossings.toml read --corner ss_passives_low --samples 0 -j 1 
 ## 3. Observations
 
 The monitor holds code 7 at ss and at ff_low_supply for every shift, and the
-replica pick agrees. At ff the strong pull-down of the 1.4 V cell keeps the
-replica from flipping even at full level, and the half-select margin there is
+replica pick agrees. At ff_low_supply the replica does not flip even at full
+level, and the half-select margin there is
 still 93.8 mV (mean - 4 sigma), so full level is safe. At sf 1.4 V 85 C the
 monitor settles on codes 5, 4 and 4 for 0, 25 and 50 mV within 7 cycles.
 

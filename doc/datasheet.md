@@ -76,6 +76,10 @@ temperature, with the following procedure.
 Each disturb lasts from one falling edge to the next with the write-bitline
 precharge held on. The code is final by edge 15.
 
-A search is valid for the aging present when it ran. The interval between
-searches at a steady supply and temperature is not yet set by a measured
-drift run. Until it is, a search should also be run at every power-up.
+A code found by a search holds through aging of up to 50 mV and through any
+fall of supply or temperature. A new search is required when the supply has
+risen by more than 0.05 V or the temperature by more than 30 C since the last
+one. A search at the highest supply and temperature of use gives a code that
+holds at every lower supply and temperature. A search is also run at every
+power-up, because the controller has no reset. The figures are in
+`doc/drift.md`.
