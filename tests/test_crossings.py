@@ -57,6 +57,12 @@ def test_mean_minus_four_sigma_fails(tmp_path):
     assert result["verdict"] == "fail (mean - 4 sigma)"
 
 
+def test_unmeasured_row_fails(tmp_path):
+    text = ("keeper ff_low_supply: q_hold_min_frac=0.99\n"
+            "row keeper_hold, not measured: the deck of bench keeper failed\n")
+    assert crossings.judge(KEEPER, text, tmp_path)["verdict"] == "fail (keeper_hold)"
+
+
 def test_failed_run_is_no_pass(tmp_path):
     text = "keeper ff_low_supply: the deck of bench keeper failed: timestep too small\n"
     with pytest.raises(RunError):

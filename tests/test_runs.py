@@ -70,6 +70,12 @@ def test_rows_status_and_corner_suffix():
     assert found["hs_snm_mean"]["unit"] == "mV"
 
 
+def test_unmeasured_row_is_kept():
+    text = ("row hs_snm_mean_sf, not measured: 1 of 40 runs gave no value: at sf temp=55.0 vdd=1.7 sample 8, "
+            "the command of bench hs_snm exited with 1\n")
+    assert runs.rows(text)["hs_snm_mean"]["status"] == "not measured"
+
+
 def test_unreadable_row_fails():
     with pytest.raises(RunError):
         runs.rows("row hs_snm_mean_tt, passed somehow\n")

@@ -101,7 +101,7 @@ def judge(case, text, out):
         figures.update({name: f"{value:g}" for name, value in next(iter(lines.values())).items()
                         if name != "cpu_s"})
         goal_met = True
-    missed = sorted(name for name, row in rows.items() if row["status"] == "missed")
+    missed = sorted(name for name, row in rows.items() if row["status"] in ("missed", "not measured"))
     verdict = "pass" if goal_met and not missed else "fail"
     if missed:
         verdict += " (" + ", ".join(missed) + ")"
@@ -111,12 +111,11 @@ def judge(case, text, out):
 
 
 def run_case(case):
-    argv = argv_of(case)
+    """Run one case; its log keeps the output, failed or not."""
     try:
-        text = runs.run(argv, log_of(case))
-        return judge(case, text, OUT / case.name)
-    except runs.RunError as error:
-        return {"figures": {}, "rows": {}, "verdict": f"fail (did not run: {error})"}
+        runs.run(argv_of(case), log_of(case))
+    except runs.RunError:
+        pass
 
 
 def read_case(case):

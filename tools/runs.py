@@ -19,6 +19,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*(\S+)\s*$")
 ROW_LINE = re.compile(rf"^row (\w+), (met|missed|measured) on the (\w+)(?: \(stretch\))?: "
                       rf"({NUMBER})(?: ([^()]*?))? \((.*?)\) at (.*)$")
+UNMEASURED_LINE = re.compile(r"^row (\w+), not measured: (.*)$")
 SAMPLE_FOLDER = re.compile(r"_sample_(\d+)$")
 CORNER_SUFFIX = re.compile(r"_(tt|ss|ff|fs|sf)$")
 
@@ -111,6 +112,12 @@ def rows(text):
     found = {}
     for line in text.splitlines():
         if not line.startswith("row "):
+            continue
+        unmeasured = UNMEASURED_LINE.match(line)
+        if unmeasured:
+            found[CORNER_SUFFIX.sub("", unmeasured[1])] = {
+                "status": "not measured", "view": "", "value": float("nan"), "unit": "",
+                "limit": "", "where": unmeasured[2]}
             continue
         match = ROW_LINE.match(line)
         if not match:
