@@ -6,10 +6,11 @@ mean - 4 sigma of 27.4 mV at 1.55 V 0 C and 38.0 mV at 1.4 V 55 C, with a 50 mV
 shift. Code 5 searched at 1.4 V 85 C falls to 31.3 mV at 1.5 V 85 C.
 
 ## Cause
-The search stops at the highest code at which the replica holds, which leaves
-the core about one code step (15 to 25 mV) above the 40 mV limit. At a fixed
-code the half-select SNM falls by 25 to 40 mV for each 0.15 V of supply and by
-about 0.4 mV/C, so a small rise uses up that step.
+The search stops at the highest code at which the replica holds. At the
+searched code the core sits 10 to 26 mV above the 40 mV limit where that code
+was measured (1.4 V 85 C and 1.4 V 0 C). At a fixed code the half-select SNM
+falls by 25 to 50 mV for each 0.15 V of supply and by about 0.4 mV/C, so a
+small rise uses up that margin.
 
 ## Fix
 No circuit change. The datasheet asks for a new search when the supply has
