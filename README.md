@@ -108,7 +108,12 @@ which builds the controller's d_cosim library, runs the project's own tests in
 failing item is on the pending list and nothing is signed off.
 
 `make demo` runs the whole-macro pattern bench at the typical corner and prints
-its result. Single benches run while designing with
+its result.
+
+`make crossings` runs each block's shortest bench at the corner crossings, and
+`make drift` sweeps the searched code over supply and temperature at sf. Both
+run outside CI on two cores and take about an hour each. Their results are in
+`doc/crossings.md` and `doc/drift.md`. Single benches run while designing with
 `signoff sim signoff/sram.toml BENCH --corner tt`.
 
 ## 4. Contents

@@ -44,7 +44,7 @@ fails to simulate is drawn once more with seed 2 (see section 7).
 ## 3. Codes searched
 
 The replica row picks the following codes (0 mV / 50 mV shift). The monitor
-bench agrees with them at the four corners (section 5).
+bench agrees with them at the four corners (section 6).
 
 | Supply (V) | 0 C   | 27 C  | 55 C  | 85 C  |
 |------------|-------|-------|-------|-------|
