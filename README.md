@@ -112,7 +112,7 @@ its result.
 
 `make crossings` runs each block's shortest bench at the corner crossings, and
 `make drift` sweeps the searched code over supply and temperature at sf. Both
-run outside CI on two cores and take about an hour each. Their results are in
+run outside CI on two cores, about 30 and 90 minutes. Their results are in
 `doc/crossings.md` and `doc/drift.md`. Single benches run while designing with
 `signoff sim signoff/sram.toml BENCH --corner tt`.
 

@@ -24,7 +24,8 @@ The crossings are listed in the following table.
 Benches that age run at a 50 mV shift (`dvt_age = 0.05`). The hs_snm and wm
 benches take 40 mismatch samples at each crossing where the locked rows take
 200, to keep the run short, so their sigma is known to about 11 %. The
-pattern bench ran once, at fs with the 50 mV shift.
+pattern bench ran once, at fs with the 50 mV shift. The command benches took about
+1,600 s of CPU, 642 s of it in the pattern run.
 
 ## 2. Results
 

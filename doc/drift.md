@@ -41,6 +41,9 @@ the SNM falls with the code at every point, so every code below the highest
 holding code holds and every code above it fails. A draw in which any sample
 fails to simulate is drawn once more with seed 2 (see section 7).
 
+The sweep took about 8,000 s of CPU, 6,600 s of it in the 45 mismatch runs
+(1,796 samples).
+
 ## 3. Codes searched
 
 The replica row picks the following codes (0 mV / 50 mV shift). The monitor
