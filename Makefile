@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/cosim.mk
 
-.PHONY: all deps test unit signoff gds layout-plot demo tables plots trim_benefit clean
+.PHONY: all deps test unit signoff gds layout-plot demo tables plots trim_benefit crossings drift clean
 
 all: cosim gds
 
@@ -69,10 +69,17 @@ tables:
 	cp build/tables/delay.csv build/tables/mismatch.csv doc/tables/
 
 # hs_snm at sf, 50 mV, 200 samples: core at code 7, then at the replica's pick
-trim_benefit: cosim
+trim_benefit: deps cosim
 	$(SIGNOFF) sim signoff/sram.toml hs_snm --corner sf --at dvt_age=0.05 --at force_code=7 --out build/trim/forced
 	$(SIGNOFF) sim signoff/sram.toml hs_snm --corner sf --at dvt_age=0.05 --out build/trim/picked
 	$(PYTHON) tools/trim_benefit.py build/trim/forced/spec/values.csv build/trim/picked/spec/values.csv
+
+# Outside CI, two cores; results in build/crossings and build/drift
+crossings: deps cosim gds
+	$(PYTHON) tools/crossings.py -j 2
+
+drift: deps cosim
+	$(PYTHON) tools/drift.py -j 2
 
 # after a whole signoff run
 plots:

@@ -114,7 +114,12 @@ failing item is on the pending list and nothing is signed off.
 `make gds` draws the core row into `build/gds/row16.gds`, which
 `signoff/row16.toml` checks for DRC and LVS and simulates after extraction.
 `make demo` runs the whole-macro pattern bench at the typical corner and prints
-its result. Single benches run while designing with
+its result.
+
+`make crossings` runs each block's shortest bench at the corner crossings, and
+`make drift` sweeps the searched code over supply and temperature at sf. Both
+run outside CI on two cores, about 30 and 90 minutes. Their results are in
+`doc/crossings.md` and `doc/drift.md`. Single benches run while designing with
 `signoff sim signoff/sram.toml BENCH --corner tt`.
 
 ## 4. Contents

@@ -78,9 +78,12 @@ before the first write, with the following procedure.
 Each disturb lasts from one falling edge to the next with the write-bitline
 precharge held on. The code is final by edge 15.
 
-A search is valid for the supply, temperature and aging present when it ran.
-Section 7 gives the window within which a code holds and the rule for a new
-search.
+A code found by a search holds through aging of up to 50 mV and through any
+fall of supply or temperature. A new search is required when the supply has
+risen by more than 0.05 V or the temperature by more than 30 C since the last
+one. A search at the highest supply and temperature of use gives a code that
+holds at every lower supply and temperature. A search is also run at every
+power-up, because the controller has no reset. Section 7 gives the figures.
 
 ## 6. Trim benefit
 
