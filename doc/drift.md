@@ -29,8 +29,7 @@ The runs are the following.
 | monitor                    | monitor | transient search with the controller at the grid's four corners      |
 
 The code is forced with `SIGNOFF_FORCE_CODE`, set in the environment of
-`signoff sim`. Passing it as `--at force_code=N` does not work because signoff
-hands the bench `N.0`, which the bench rejects.
+`signoff sim` (`--at force_code=N` sets the same variable).
 
 The mismatch runs take 40 samples a run where the locked rows take 200, so
 sigma is known to about 11 %. They are not run at every code. At each point
