@@ -283,10 +283,13 @@ corners. Its findings led to the resized core cell and replica.
      - A code chosen at one supply and temperature and used at another can
        sit steps too high.
      - serious
-     - The drift grid sets the window of supply and temperature within
-       which a code holds, and the datasheet's re-search rule.
+     - The drift grid at sf shows that a code fails only after a rise of
+       supply or temperature. The datasheet asks for a new search after a
+       supply rise of more than 0.05 V or a temperature rise of more than
+       30 C, and at every power-up. The 0.05 V bound leaves no margin at
+       1.4 V 85 C.
      - ``make drift``, recorded in ``doc/drift.md``.
-     - open
+     - done
    * - DR-24
      - The sign-off sums about 16,000 s of CPU, past what a 2-core machine
        finishes in 120 minutes.

@@ -97,3 +97,27 @@ samples, schematic, `make trim_benefit`), with each sample's core cell at code
 |-----------|-----------|------------|---------------------|-------------|
 | 7 (forced) | 72.0     | 16.2       | 7.2                 | missed      |
 | picked    | 146.1     | 16.2       | 81.2                | met         |
+
+## 7. Code window over supply and temperature
+
+A searched code holds where the supply and temperature fall after the search
+and fails where they rise, because the half-select margin at a fixed code
+falls as either rises. The drift run (`make drift`, sf, 50 mV shift, 40
+mismatch samples a point, schematic) gives the highest code that holds
+(mean - 4 sigma of at least 40 mV) at each point of the grid, in the table
+below. The replica's pick at 50 mV is given beside it.
+
+| Supply (V) | 0 C   | 27 C  | 55 C  | 85 C  |
+|------------|-------|-------|-------|-------|
+| 1.40       | 6 / 5 | 6 / 5 | 5 / 4 | 5 / 4 |
+| 1.55       | 5 / 3 | 5 / 3 | 4 / 2 | 4 / 2 |
+| 1.70       | 4 / 2 | 4 / 2 | 3 / 1 | 2 / 0 |
+| 1.85       | 4 / 2 | 3 / 1 | 2 / 0 | 1 / 0 |
+| 1.95       | 3 / 1 | 3 / 0 | 2 / 0 | 1 / 0 |
+
+The code searched at 0 mV holds at 50 mV at every point, with 49.8 mV of
+mean - 4 sigma at the tightest (1.4 V 85 C), so aging up to 50 mV needs no new
+search. The re-search rule of section 5 follows from the rises. A supply rise
+of 0.05 V is the confirmed limit at 1.4 V 85 C (40.4 mV at 1.45 V, 31.3 mV at
+1.5 V for code 5), so the bound leaves no margin there. The full record is
+`doc/drift.md`.
