@@ -107,8 +107,8 @@ in ``signoff/pending``.
      - serious
      - hs_snm picks its code inside one ngspice session; every macro bench
        prints its CPU time as ``cpu_s``; the macro decks use KLU.
-     - CI log. The whole run takes 38.3 minutes on 8 cores, because a
-       pattern run needs 1167 to 1485 s of CPU against 480 s.
+     - CI log. The CI run of commit f4170aa took 40 minutes on 8 cores,
+       because each pattern run needs 1,005 to 1,180 s of CPU under load.
      - open
    * - DR-11
      - A supply ramp at t = 0 erases states set by ``.ic``.
@@ -294,9 +294,12 @@ corners. Its findings led to the resized core cell and replica.
      - The sign-off sums about 16,000 s of CPU, past what a 2-core machine
        finishes in 120 minutes.
      - serious
-     - The fixed cost of a macro run is cut, and ``signoff run`` uses at
-       most six jobs.
-     - The CI log prints the summed CPU time and the peak memory.
+     - ``signoff run`` uses at most six jobs and no more than the cores. The
+       hs_snm butterfly ramps take 2 ns steps. The operating point of the
+       ``.ic`` decks is left as it is (``doc/failures/ic_operating_point.md``).
+     - The CI log prints the summed CPU and the largest process: 12,727 s
+       and 2.76 GB in the CI run of commit f4170aa, over the 11,000 s
+       target (about 106 minutes on 2 cores).
      - open
    * - DR-25
      - A tight rerun of every search would add at least 3,300 s of CPU.

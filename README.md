@@ -47,50 +47,61 @@ inside the transient through ngspice's d_cosim with Verilator.
 
 ## 2. Results
 
-The table below gives the specification's rows as measured so far. Its
-figures come from a run made before the drawn row was put in the array, so
-every figure is from the schematic. The macro configuration now simulates the
-extracted row16 in every row of the array (see `doc/layout.md`).
+Every figure below comes from one CI run, `.ci/run` on a clean clone of
+commit f4170aa (8 cores, fixed seeds, 200 mismatch samples where a row asks
+for them), which ended in `SIGNOFF PASS` for `signoff/row16.toml` and
+`SIGNOFF OPEN` for `signoff/sram.toml`. The pattern and read rows simulate
+the drawn row16, extracted (capacitance only), in every row of the array,
+with the other blocks as schematics. Every other figure is from the
+schematic.
 
-All figures below come from the whole `signoff run signoff/sram.toml` that
-`.ci/run` makes, on 8 cores (fixed seeds, 200 mismatch samples where a row asks for
-them) and are schematic figures.
+| Row (limit)                                    | Corner             | Result                              | View      |
+|------------------------------------------------|--------------------|-------------------------------------|-----------|
+| function_tt: pattern errors, fresh (0)         | tt                 | 0 of 272 bits, code 4               | extracted |
+| pattern_aged: errors at 50 mV (0)              | tt, ss, ff, fs, sf | 0 at each; codes 3, 7, 0, 7, 4      | extracted |
+| read_access, whole macro (<= 8 ns)             | ss                 | 2.54 ns (read 0; read 1 1.37 ns)    | extracted |
+| HS-SNM mean - 4 sigma at 50 mV (>= 40 mV)      | tt, ss, ff, fs, sf | 129.3, 139.4, 117.3, 203.1, 80.7 mV | schematic |
+| Write margin mean - 4 sigma, code 0 (>= 50 mV) | ss                 | 154.5 mV (mean 243.4, sigma 22.2)   | schematic |
+| monitor_settle (<= 16 cycles)                  | all                | 15 at worst (ff)                    | schematic |
+| monitor_monotonic (0 rises)                    | all                | 0                                   | schematic |
+| standby_leakage (<= 10 uA)                     | ff                 | 4.14 uA (0.18 uA of it a Liberty estimate for the controller) | schematic |
+| supply_power (<= 0.25 mW)                      | tt                 | 0.124 mW (with a Liberty estimate for the controller) | schematic |
+| model_hs_snm, vmin_tt, yield_16kbit_1v4        | -                  | not built                           | -         |
+| logic_bench, logic_reset, flow rows            | -                  | not built                           | -         |
 
-| Row (limit)                                   | Corner            | Result                            |
-|-----------------------------------------------|-------------------|-----------------------------------|
-| function_tt: pattern errors, fresh (0)        | tt                | 0 of 272 bits, code 4             |
-| pattern_aged: errors at 50 mV (0)             | tt, ss, ff, fs, sf | 0 at every corner, codes 3, 7, 0, 7, 4 |
-| read_access (<= 8 ns)                         | ss                | 2.93 ns                           |
-| HS-SNM mean - 4 sigma at 50 mV (>= 40 mV)     | tt, ss, ff, fs, sf | 332, 229, 308, 264, 210 mV        |
-| Write margin mean - 4 sigma, code 0 (>= 50 mV) | ss               | 135.5 mV (mean 228.7, sigma 23.3) |
-| monitor_settle (<= 16 cycles)                 | all               | 15 worst (ff)                     |
-| monitor_monotonic (0 rises)                   | all               | 0                                 |
-| standby_leakage (<= 10 uA)                    | ff                | 8.59 uA (controller 0.18 uA of it, Liberty estimate) |
-| supply_power (<= 0.25 mW)                     | tt                | 0.101 mW (controller 0.002 mW of it, Liberty estimate) |
-| model_hs_snm, vmin_tt, yield_16kbit_1v4       | -                 | not built                         |
-| logic_bench, logic_reset, flow rows           | -                 | not built                         |
+The drawn row's own configuration passes DRC (KLayout deck and Magic's full
+rules), LVS and row_pattern (0 errors at codes 0 and 7, 50 mV, at tt, ss and
+ff, extracted), and catches its planted layout fault. The row is 69.5 by
+11.3 um (`doc/layout.md`).
 
-The project's own rows hold the WWL ladder (largest step 1.15 times the mean,
-code 7 at VDD, monotonic at every corner), the RBL keeper (Q held at 0.9999
-VDD through a 2 us paused clock at ff) and the agreement of the monitor's code
-with the replica pick for the same devices (within one step at every corner,
-shift and start).
+The project's own rows, all met in the same run, hold the WWL ladder (largest
+step 1.15 times the mean, code 7 at VDD, monotonic), the RBL keeper (Q at
+0.99996 VDD after a 2 us paused clock at ff), the monitor's code against the
+replica pick (within one step), the tight-numerics rerun of every flipped-start
+search (same code), the code fall from 0 to 50 mV (one step at tt and sf), the
+write bitline at mid-disturb (0.954 VDD at worst, ss) and the replica level
+after a rewrite (0.0018 VDD at worst). The pattern and power benches reached
+the monitor's code at every corner.
 
-The monitor settles on these codes, from the monitor bench of the same run.
+The monitor settled on these codes in the same run.
 
 | Corner | 0 mV | 25 mV | 50 mV |
 |--------|------|-------|-------|
-| tt     | 4    | 3     | 3     |
+| tt     | 4    | 4     | 3     |
 | ss     | 7    | 7     | 7     |
-| ff     | 0    | 0     | 0     |
+| ff     | 1    | 0     | 0     |
 | fs     | 7    | 7     | 7     |
-| sf     | 5    | 5     | 4     |
+| sf     | 5    | 4     | 4     |
 
-The WWL ladder and a half-select butterfly from the same run are in
-`doc/plots/`.
+At sf with a 50 mV shift, full WWL level (code 7) leaves a half-select
+mean - 4 sigma of 7.2 mV, and the code that the replica picks leaves 80.7 mV
+(`make trim_benefit`, datasheet section 6). The crossings and the drift of a
+code over supply and temperature are in `doc/crossings.md` and
+`doc/drift.md`.
 
-The whole CI run (`.ci/run` on a clean clone) took 38.3 minutes, over the
-30-minute aim, because each pattern run needs 1167 to 1485 s of CPU.
+The CI run took 40 minutes on 8 cores. The sign-off summed 12,727 s of CPU
+(12,462 s for the macro, 265 s for the row), over the 11,000 s budget, with
+2.76 GB in its largest process. On a 2-core machine that is about 106 minutes.
 
 Rows that are not met, and parts of the specification that are not built yet,
 are listed with their reasons in `signoff/pending`, which CI prints.
@@ -98,15 +109,20 @@ are listed with their reasons in `signoff/pending`, which CI prints.
 ## 3. Sign-off and tests
 
 The required tools are `signoff` (the sign-off command on the PATH), ngspice 45
-with d_cosim, Verilator, Yosys with `read_slang`, and Python 3 with numpy and
-pytest. The test command is
+with d_cosim, Verilator, Yosys with `read_slang`, Magic, netgen, KLayout, GNU
+`time` and Python 3. The Python packages (numpy, pytest and gdstk, listed in
+`requirements.txt`) are installed by `make` where they are missing. The two
+commands are
 
 ```
+make demo
 make test
 ```
 
-which builds the controller's d_cosim library, runs the project's own tests in
-`tests/`, and then `signoff run` on each configuration in `signoff/`, whole.
+`make test` builds the controller's d_cosim library and the drawn row, runs
+the project's own tests in `tests/`, and then `signoff run` on each
+configuration in `signoff/`, whole, with at most six jobs. After each verdict
+it prints the run's summed CPU time and its largest process.
 `.ci/run` installs what CI needs and calls it. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every
 failing item is on the pending list and nothing is signed off.
@@ -132,7 +148,7 @@ The repository is laid out as follows.
 | `layout/`           | gdstk script of the drawn row (row16), see `doc/layout.md`     |
 | `rtl/`              | level-search controller and its d_cosim wrapper                |
 | `benches/`          | ngspice decks and command benches, one per figure group        |
-| `tools/`            | aging, butterfly, netlist reader, sizing tables, Liberty estimate |
+| `tools/`            | aging, butterfly, netlist reader, sizing tables, Liberty estimate, crossings, drift, leakage split |
 | `tests/`            | tests of the project's own measurements; `tests/cases/` decks  |
 | `signoff/`          | configuration, locked limits (copied), pending list            |
 | `doc/`              | datasheet, design review table, failures, sizing tables        |

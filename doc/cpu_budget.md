@@ -100,7 +100,32 @@ power, and the read, keeper and WWL driver decks are not counted. The estimate
 is 600 to 850 s below the same sum before these changes. It is not a
 measurement of a whole run.
 
-## 6. Tried and not kept
+## 6. Measured in CI
+
+The CI run of commit f4170aa (`.ci/run` on a clean clone, 8 cores, six jobs
+for the macro, with two more ngspice processes of the crossings run beside
+it) printed the following sums. The estimate of section 5 was made before the
+tight reruns of the monitor's searches, the whole-macro read bench with its
+0.1 ns step limit, and the drawn row's configuration were added, and at a
+lower load.
+
+| Run or bench                  | Runs  | CPU (s)        | Each                 |
+|-------------------------------|------:|---------------:|----------------------|
+| `signoff run signoff/row16.toml` | 1  | 265            | -                    |
+| `signoff run signoff/sram.toml`  | 1  | 12,462         | -                    |
+| pattern                       | 6     | 6,581          | 1,005 to 1,180 s     |
+| monitor                       | 5     | 2,180          | 292 to 646 s         |
+| hs_snm (ngspice only)         | 1,000 | 2,509          | 2.51 s (1.22 to 5.58) |
+| wm (ngspice only)             | 200   | 363            | 1.81 s               |
+| power, read, leakage          | 3     | 485            | 243, 209 and 33 s    |
+
+The sum, 12,727 s, is over the 11,000 s budget. At two cores it implies about
+106 minutes of the 120 that CI allows. The largest process held 2.76 GB. The
+pattern runs took about half as long again as the same run alone (682 s at
+tt), so a machine with fewer cores and fewer runs at once is expected to sum
+less, but no such run was made.
+
+## 7. Tried and not kept
 
 The following settings were tried on a 36-cycle pattern deck at tt (the search
 and eight writes and reads), compared by their Newton iterations, which do

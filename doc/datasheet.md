@@ -121,3 +121,44 @@ search. The re-search rule of section 5 follows from the rises. A supply rise
 of 0.05 V is the confirmed limit at 1.4 V 85 C (40.4 mV at 1.45 V, 31.3 mV at
 1.5 V for code 5), so the bound leaves no margin there. The full record is
 `doc/drift.md`.
+
+## 8. Electrical characteristics
+
+The figures below come from the CI run of commit f4170aa (`.ci/run` on a clean
+clone, `signoff run` of both configurations, fixed seeds). Rows with mismatch
+take 200 samples. The pattern and read rows simulate the drawn row, extracted
+with capacitance only, in every row of the array.
+
+| Parameter                                        | Conditions                     | Value                  | Limit     | View      |
+|--------------------------------------------------|--------------------------------|------------------------|-----------|-----------|
+| Pattern errors, fresh                            | tt                             | 0 of 272 bits, code 4  | 0         | extracted |
+| Pattern errors, 50 mV shift                      | tt, ss, ff, fs, sf             | 0 at each              | 0         | extracted |
+| Read access, CLK to Q (read 0 / read 1)          | ss, 1.4 V, 0 C                 | 2.54 / 1.37 ns         | 8 ns      | extracted |
+| Half-select SNM, mean - 4 sigma, 50 mV           | tt                             | 129.3 mV (197.8, 17.1) | 40 mV     | schematic |
+|                                                  | ss                             | 139.4 mV (201.1, 15.4) | 40 mV     | schematic |
+|                                                  | ff                             | 117.3 mV (183.9, 16.7) | 40 mV     | schematic |
+|                                                  | fs                             | 203.1 mV (265.0, 15.5) | 40 mV     | schematic |
+|                                                  | sf                             | 80.7 mV (145.7, 16.2)  | 40 mV     | schematic |
+| Write margin at code 0, mean - 4 sigma, 50 mV    | ss, 1.4 V, 0 C                 | 154.5 mV (243.4, 22.2) | 50 mV     | schematic |
+| Search settling                                  | every corner                   | 15 cycles at worst (ff) | 16       | schematic |
+| Code rises with aging                            | every corner                   | 0                      | 0         | schematic |
+| Standby current                                  | ff, 1.95 V, 85 C               | 4.14 uA                | 10 uA     | schematic |
+| Supply power, 20 MHz read and write              | tt, 1.8 V, 27 C                | 0.124 mW               | 0.25 mW   | schematic |
+
+The half-select figures give the mean and sigma in parentheses. The standby
+current and the supply power include the controller as an estimate from the
+kit's Liberty (0.18 uA at ff), since the controller runs under d_cosim and
+draws no current there. Both figures are inside the design's own targets of
+5 uA and 0.15 mW.
+
+The search ends at the following codes on the monitor bench, from the flipped
+start. The ramp start ends at the same codes, and the tight-numerics rerun of
+each flipped-start search ends at the same code.
+
+| Corner | 0 mV | 25 mV | 50 mV |
+|--------|------|-------|-------|
+| tt     | 4    | 4     | 3     |
+| ss     | 7    | 7     | 7     |
+| ff     | 1    | 0     | 0     |
+| fs     | 7    | 7     | 7     |
+| sf     | 5    | 4     | 4     |
