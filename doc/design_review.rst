@@ -242,9 +242,9 @@ corners. Its findings led to the resized core cell and replica.
    * - DR-18
      - The simulator's tolerance decided the code at tt.
      - serious
-     - The monitor bench runs every search again at reltol 1e-4, with a
-       0.1 ns step limit and no device bypass; the pattern and power benches
-       must reach the monitor's code.
+     - The monitor bench runs each flipped-start search again at reltol
+       1e-4, with a 0.1 ns step limit and no device bypass; the pattern and
+       power benches must reach the monitor's code.
      - Project row monitor_numerics (0 steps); goals pattern_code_error_*
        and power_code_error_tt.
      - done

@@ -11,9 +11,10 @@ integration error of a long disturb, and a loose reltol with device bypass
 shifts that edge by more than the margin left.
 
 ## Fix
-The monitor bench runs each of its searches twice, with its usual settings
-and again at reltol 1e-4, a 0.1 ns step limit and no device bypass, and the
-project row monitor_numerics requires the same final code. The pattern and
+The monitor bench runs each flipped-start search twice, with its usual
+settings and again at reltol 1e-4, a 0.1 ns step limit and no device bypass,
+and the project row monitor_numerics requires the same final code. The ramp
+start runs the same search from edge 1 on and is run once. The pattern and
 power benches keep their looser settings and must reach the monitor's code
 at the same corner and shift (goals pattern_code_error_* and
 power_code_error_tt). A tight run at sf, 50 mV, cost 188 s of CPU against 25 s
