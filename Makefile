@@ -82,7 +82,9 @@ drift: deps cosim
 	$(PYTHON) tools/drift.py -j 2
 
 # after a whole signoff run
-plots:
+plots: deps
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null \
+	    || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	$(PYTHON) tools/plots.py
 
 clean:
