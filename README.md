@@ -4,13 +4,13 @@ sram16x16 is a 64-word by 4-bit SRAM macro for a wearable health monitor,
 built from 8T cells on SKY130 1.8 V devices and specified from 1.4 to 1.95 V
 and 0 to 85 C. Words are interleaved 4:1, so every write half-selects twelve
 cells of its row. Bias-temperature aging weakens the devices that hold a
-cell's value and erodes its half-select margin. At full WWL level an aged
-cell would fail its half-select margin at the fast-nfet, slow-pfet corner, so
-the level is trimmed. A replica row of core cells with five-times wider pass
-gates sits on the core's write bitlines and fails first, a flip detector reports it, and a
-level-search controller in SystemVerilog lowers the write-wordline (WWL) level
-of every driver until the replica holds. A production tester reads the chosen
-thermometer code on seven CODE pins.
+cell's value and erodes its half-select margin. At full write-wordline (WWL)
+level an aged cell would miss its half-select margin at the fast-nfet,
+slow-pfet corner, so the level is trimmed. A replica row of core cells with
+pass gates five times wider sits on the core's write bitlines and fails
+first, a flip detector reports it, and a level-search controller in
+SystemVerilog lowers the WWL level of every driver until the replica holds.
+A production tester reads the chosen thermometer code on seven CODE pins.
 
 ## 1. Block diagram
 
