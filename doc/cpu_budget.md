@@ -121,9 +121,10 @@ lower load.
 
 The sum, 12,727 s, is over the 11,000 s budget. At two cores it implies about
 106 minutes of the 120 that CI allows. The largest process held 2.76 GB. The
-pattern runs took about half as long again as the same run alone (682 s at
-tt), so a machine with fewer cores and fewer runs at once is expected to sum
-less, but no such run was made.
+fresh pattern at tt, run alone afterwards in the same clone (`make demo`),
+took 935 s against 1,149 s in the CI run, so a machine running fewer
+processes at once is expected to sum somewhat less. No run on a 2-core machine
+was made.
 
 ## 7. Tried and not kept
 
