@@ -372,6 +372,7 @@ def main():
     print(f"code_agreement_steps = "
           f"{max(abs(loose[s, a]['final'] - picks[a]) for s in STARTS for a in SHIFTS)}")
 
+
 if __name__ == "__main__":
     try:
         main()

@@ -55,6 +55,20 @@ def thermometer(levels):
     return ones
 
 
+CODE_NAMES = [f"code{i}_v" for i in range(7)]
+CODE_SAVES = [f"v(code{i})" for i in range(7)]
+
+
+def code_measures(t_ns):
+    """Measures of the seven CODE pins at one instant, named CODE_NAMES."""
+    return [f"meas tran {name} find v(code{i}) at={t_ns:.3f}n" for i, name in enumerate(CODE_NAMES)]
+
+
+def searched_code(values, vdd):
+    """Code read from the CODE_NAMES measures."""
+    return thermometer(values[name] > vdd / 2 for name in CODE_NAMES)
+
+
 def main():
     env = macro.environment()
     vdd = float(env["SIGNOFF_VDD"])
@@ -74,18 +88,16 @@ def main():
             name = f"q{k}_{bit}"
             measures.append(f"meas tran {name} find v(q{bit}) at={t:.3f}n")
             names.append(name)
-    t_code = macro.sample_ns(search_end, PERIOD_NS)
-    for i in range(7):
-        measures.append(f"meas tran code{i}_v find v(code{i}) at={t_code:.3f}n")
-        names.append(f"code{i}_v")
+    measures += code_measures(macro.sample_ns(search_end, PERIOD_NS))
+    names += CODE_NAMES
 
-    saves = [f"v(q{i})" for i in range(4)] + [f"v(code{i})" for i in range(7)]
+    saves = [f"v(q{i})" for i in range(4)] + CODE_SAVES
     text = macro.deck(env, cycles, PERIOD_NS, initial, holds, dvt_age,
                       measures, saves, "pattern bench, whole macro")
     log = macro.run(env, text, "pattern")
     values = macro.measured(log, names)
 
-    code = thermometer(values[f"code{i}_v"] > vdd / 2 for i in range(7))
+    code = searched_code(values, vdd)
     errors = bits = 0
     for k, cycle in enumerate(cycles):
         if cycle.check is None:

@@ -12,7 +12,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import ctrl_estimate  # noqa: E402
 import macro  # noqa: E402
 from macro import Cycle  # noqa: E402
-from pattern import SEARCH_CYCLES, checkerboard, thermometer, word_value  # noqa: E402
+from pattern import (CODE_NAMES, CODE_SAVES, SEARCH_CYCLES, checkerboard, code_measures,  # noqa: E402
+                     searched_code, word_value)
 
 PERIOD_NS = 50.0
 ACCESS_CYCLES = 16
@@ -40,14 +41,11 @@ def main():
     start = (first + 0.5) * PERIOD_NS
     stop = start + ACCESS_CYCLES * PERIOD_NS
     measures = [macro.supply_measure(start, stop)]
-    t_code = macro.sample_ns(first - 1, PERIOD_NS)
-    measures += [f"meas tran code{i}_v find v(code{i}) at={t_code:.3f}n" for i in range(7)]
-    saves = ["i(vdd)"] + [f"v(code{i})" for i in range(7)]
-    text = macro.deck(env, cycles, PERIOD_NS, initial, holds, dvt_age, measures, saves,
-                      "power bench, whole macro at 20 MHz")
+    measures += code_measures(macro.sample_ns(first - 1, PERIOD_NS))
+    text = macro.deck(env, cycles, PERIOD_NS, initial, holds, dvt_age, measures,
+                      ["i(vdd)"] + CODE_SAVES, "power bench, whole macro at 20 MHz")
     log = macro.run(env, text, "power")
-    values = macro.measured(log, [f"code{i}_v" for i in range(7)])
-    code = thermometer(values[f"code{i}_v"] > vdd / 2 for i in range(7))
+    code = searched_code(macro.measured(log, CODE_NAMES), vdd)
     macro_mw = 1e3 * vdd * macro.supply_current(log)
     _, controller_uw = ctrl_estimate.controller(LIBERTY_CORNER, vdd, 1e3 / PERIOD_NS * 1e6)
 

@@ -79,3 +79,17 @@ def test_supply_current_is_drawn_current():
     with pytest.raises(macro.BenchError):
         macro.supply_current("i_vdd = \n")
     assert macro.supply_measure(150, 200) == "meas tran i_vdd avg i(vdd) from=150.000n to=200.000n"
+
+
+def test_code_measures_and_searched_code():
+    lines = pattern.code_measures(1234.5)
+    assert lines[0] == "meas tran code0_v find v(code0) at=1234.500n"
+    assert lines[6] == "meas tran code6_v find v(code6) at=1234.500n"
+    values = {name: (1.4 if i < 2 else 0.0) for i, name in enumerate(pattern.CODE_NAMES)}
+    assert pattern.searched_code(values, 1.4) == 2
+    values["code5_v"] = 1.4
+    with pytest.raises(macro.BenchError):
+        pattern.searched_code(values, 1.4)
+    del values["code5_v"]
+    with pytest.raises(KeyError):
+        pattern.searched_code(values, 1.4)
