@@ -298,8 +298,8 @@ corners. Its findings led to the resized core cell and replica.
        hs_snm butterfly ramps take 2 ns steps. The operating point of the
        ``.ic`` decks is left as it is (``doc/failures/ic_operating_point.md``).
      - The CI log prints the summed CPU and the largest process: 12,727 s
-       and 2.76 GB in the CI run of commit f4170aa, over the 11,000 s
-       target (about 106 minutes on 2 cores).
+       and 14,503 s in the CI runs of commits f4170aa and 56c1000, 2.76 GB,
+       over the 11,000 s target (106 to 121 minutes on 2 cores).
      - open
    * - DR-25
      - A tight rerun of every search would add at least 3,300 s of CPU.

@@ -101,7 +101,10 @@ code over supply and temperature are in `doc/crossings.md` and
 
 The CI run took 40 minutes on 8 cores. The sign-off summed 12,727 s of CPU
 (12,462 s for the macro, 265 s for the row), over the 11,000 s budget, with
-2.76 GB in its largest process. On a 2-core machine that is about 106 minutes.
+2.76 GB in its largest process. A second CI run, of commit 56c1000 (which
+changes no figure), gave the same figures in 47 minutes and summed 14,503 s
+(14,309 s and 194 s). On a 2-core machine that is 106 to 121 minutes, at or
+over the 120 minutes that CI allows.
 
 Rows that are not met, and parts of the specification that are not built yet,
 are listed with their reasons in `signoff/pending`, which CI prints.

@@ -119,12 +119,17 @@ lower load.
 | wm (ngspice only)             | 200   | 363            | 1.81 s               |
 | power, read, leakage          | 3     | 485            | 243, 209 and 33 s    |
 
-The sum, 12,727 s, is over the 11,000 s budget. At two cores it implies about
-106 minutes of the 120 that CI allows. The largest process held 2.76 GB. The
-fresh pattern at tt, run alone afterwards in the same clone (`make demo`),
-took 935 s against 1,149 s in the CI run, so a machine running fewer
-processes at once is expected to sum somewhat less. No run on a 2-core machine
-was made.
+A second CI run, of commit 56c1000 (a 4-minute power run beside it at its
+start, nothing else), gave the same figures and summed 14,503 s (14,309 s for
+the macro, 194 s for the row): pattern 7,749 s (1,204 to 1,383 s a run),
+monitor 2,541 s, hs_snm 2,727 s, wm 402 s, and power, read and leakage 503 s.
+
+Both sums are over the 11,000 s budget. At two cores they imply 106 and 121
+minutes of the 120 that CI allows. The largest process held 2.76 GB in both.
+The fresh pattern at tt, run alone in the first run's clone (`make demo`),
+took 935 s against 1,149 s in that CI run, so the CPU of a run grows with the
+number of processes beside it, and the sums moved by 14 % between two runs
+of the same benches. No run on a 2-core machine was made.
 
 ## 7. Tried and not kept
 
