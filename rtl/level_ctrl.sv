@@ -19,8 +19,11 @@ module level_ctrl (
     logic [2:0] level;
 
     // Search sequence
-    // A search needs a rising edge with tm low before its start edge, so a
-    // power-up with tm already high waits for the tester to drop tm once.
+    // A search needs a rising edge with tm low before its start edge. With tm
+    // already high at power-up, the flops finish whatever search they woke in
+    // and then wait for the tester to drop tm once. rewrite is cleared outside
+    // a search because a power-up state with rewrite set and running clear
+    // would otherwise hold the replica disturb on for as long as tm stays high.
     always_ff @(posedge clk) begin
         if (!tm) begin
             armed   <= 1'b1;
@@ -39,7 +42,8 @@ module level_ctrl (
                 level   <= level - 3'd1;
             end else
                 running <= 1'b0;
-        end
+        end else
+            rewrite <= 1'b0;
     end
 
     // Disturb window
