@@ -81,16 +81,19 @@ in ``signoff/pending``.
        sampled at the next rising edge.
      - monitor bench on transistors, and its code within one step of the
        hs_snm-style pick (project row monitor_agreement). The logic bench
-       that raises FLIP at the last instant of a disturb is not built.
-     - open
+       (row logic_bench) raises FLIP at the last tick of every disturb and
+       at the last tick before every sampling edge.
+     - done
    * - DR-8
      - A latched TM added a cycle, and a flip at code 0 had no exit.
      - moderate
      - The search starts on the first edge that sees TM after an edge with
        TM low; a flip at code 0 ends it at code 0.
      - ``tests/cases/level_ctrl_cosim_flip_high.sp`` ends at code 0 by
-       edge 15. The logic bench is not built.
-     - open
+       edge 15. The logic bench (row logic_bench) ends a search at every
+       code, and with TM held past edge 17 checks that a flip at code 0 ends
+       it there.
+     - done
    * - DR-9
      - A code chosen at 1.95 V 0 C and used at 1.4 V 85 C can sit several
        steps too high.
@@ -270,8 +273,10 @@ corners. Its findings led to the resized core cell and replica.
      - serious
      - No write before the first search. The datasheet procedure says so,
        and the pattern and power benches search before their first write.
-     - pattern and power benches. The Icarus reset test is not built.
-     - open
+     - pattern and power benches, and the Icarus reset test (row
+       logic_reset), which finds no unknown output after the datasheet's
+       start sequence from unknown flops.
+     - done
    * - DR-22
      - A narrow pull-down draws up to 56 mV of sigma(Vth).
      - serious
