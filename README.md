@@ -67,7 +67,7 @@ schematic.
 | standby_leakage (<= 10 uA)                     | ff                 | 4.14 uA (0.18 uA of it a Liberty estimate for the controller) | schematic |
 | supply_power (<= 0.25 mW)                      | tt                 | 0.124 mW (with a Liberty estimate for the controller) | schematic |
 | model_hs_snm, vmin_tt, yield_16kbit_1v4        | -                  | not built                           | -         |
-| logic_bench, logic_reset, flow rows            | -                  | not built                           | -         |
+| flow rows                                      | -                  | not built                           | -         |
 
 The drawn row's own configuration passes DRC (KLayout deck and Magic's full
 rules), LVS and row_pattern (0 errors at codes 0 and 7, 50 mV, at tt, ss and
@@ -92,6 +92,15 @@ The monitor settled on these codes in the same run.
 | ff     | 1    | 0     | 0     |
 | fs     | 7    | 7     | 7     |
 | sf     | 5    | 4     | 4     |
+
+The controller's two rows were added after that run. In RTL simulation
+(`signoff sim signoff/sram.toml logic` on commit 4eb00f9) the Verilator bench
+found 0 failures in 870 cases and 27.2 million output checks over ten
+power-up draws (logic_bench, at most 0), and the Icarus reset test found 0
+unknown outputs in 972 samples (logic_reset, at most 0). The bench led to a
+fix of the controller's power-up with TM high (failure note "Replica disturb
+held on after a power-up with TM high"). After it, the monitor bench at tt
+settled on the same codes as in that run (4, 4 and 3).
 
 At sf with a 50 mV shift, full WWL level (code 7) leaves a half-select
 mean - 4 sigma of 7.2 mV, and the code that the replica picks leaves 80.7 mV
