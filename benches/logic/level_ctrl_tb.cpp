@@ -88,9 +88,10 @@ class SearchModel {
 // ============================================================================
 // Replica stand-in
 // ============================================================================
-// Flips during a disturb at any level above `holds_from` and raises FLIP at
-// the chosen tick of that disturb; the model's det_clr clears it. holds_from
-// = -1 flips at every level, code 0 included.
+// Flips at any level above `holds_from`, raising FLIP early in the disturb,
+// at its last tick, or at the last tick before the sampling edge; the
+// model's det_clr clears it. holds_from = -1 flips at every level, code 0
+// included.
 enum class FlipTime { early, last_of_disturb, last_before_sample };
 
 struct Replica {
@@ -231,8 +232,9 @@ class Bench {
 // ============================================================================
 // Stimulus helpers
 // ============================================================================
-// TM only rises while CLK is low, as the control block's input latch expects.
-// It may fall at any tick.
+// TM rises only while CLK is low, as in the macro benches, which move every
+// input just after a falling edge. It may fall at any tick, so the gating of
+// the replica controls is checked in both phases.
 constexpr int TM_RISE = HALF + 5;
 
 void replica_only(Bench& bench, long, int tick) {
