@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/cosim.mk
 
-.PHONY: all deps test unit signoff gds layout-plot demo tables plots trim_benefit crossings drift clean
+.PHONY: all deps test unit signoff gds layout-plot demo tables plots trim_benefit crossings drift model_check clean
 
 all: cosim gds
 
@@ -27,7 +27,7 @@ layout-plot: build/gds/row16.gds
 
 # Python packages of the benches and tests, installed where missing
 deps:
-	@$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null \
+	@$(PYTHON) -c "import numpy, scipy, pytest, gdstk" 2>/dev/null \
 	    || $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # ============================================================================
@@ -80,6 +80,11 @@ crossings: deps cosim gds
 
 drift: deps cosim
 	$(PYTHON) tools/drift.py -j 2
+
+# Model against 1,000 transistor samples: hs_snm at sf, wm at ss, three
+# cores; writes doc/model_check.md
+model_check: deps cosim
+	$(PYTHON) tools/model_check.py -j 3
 
 # after a whole signoff run
 plots: deps

@@ -43,6 +43,8 @@ MISMATCH_SIZES = (
     ("nfet", 0.84, 1.00),
     ("pfet", 0.42, 0.15),
     ("pfet", 0.42, 0.30),
+    ("nfet", 0.84, 0.80),
+    ("pfet", 2.00, 0.15),
 )
 MISMATCH_STEP = 0.005
 

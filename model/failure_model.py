@@ -1,0 +1,226 @@
+# ----------------------------------------------------------------------------
+# failure_model.py   Half-select and write failure against shift and level
+# ----------------------------------------------------------------------------
+
+import csv
+import math
+
+import numpy as np
+from scipy.stats import norm
+
+HS_LIMIT_MV = 40.0
+WM_LIMIT_MV = 50.0
+GUARD_SIGMAS = 4.0
+
+
+class ModelError(ValueError):
+    pass
+
+
+def _finite(values, what):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{what} is not numeric") from None
+    if array.size == 0 or not np.all(np.isfinite(array)):
+        raise ModelError(f"{what} is empty or holds a value that is not finite")
+    return array
+
+
+# ============================================================================
+# Margin surface
+# ============================================================================
+class Surface:
+    """margin(L, s) = sum over i <= level_order, j <= shift_order of
+    c[i, j] * L^i * s^j, fitted by least squares."""
+
+    def __init__(self, coefficients, level_order, shift_order):
+        self.coefficients = np.asarray(coefficients, dtype=float)
+        self.level_order = level_order
+        self.shift_order = shift_order
+
+    def basis(self, level, shift):
+        level, shift = np.broadcast_arrays(np.asarray(level, float), np.asarray(shift, float))
+        return np.stack([level ** i * shift ** j
+                         for i in range(self.level_order + 1)
+                         for j in range(self.shift_order + 1)], axis=-1)
+
+    def __call__(self, level, shift):
+        return self.basis(level, shift) @ self.coefficients
+
+    def slope_level(self, level, shift, step=1e-4):
+        return (self(level + step, shift) - self(level - step, shift)) / (2 * step)
+
+    def slope_shift(self, level, shift, step=1e-4):
+        return (self(level, shift + step) - self(level, shift - step)) / (2 * step)
+
+
+def fit_surface(levels, shifts, margins, level_order=2, shift_order=1):
+    levels = _finite(levels, "fit levels")
+    shifts = _finite(shifts, "fit shifts")
+    margins = _finite(margins, "fit margins")
+    if not levels.shape == shifts.shape == margins.shape or levels.ndim != 1:
+        raise ModelError("fit levels, shifts and margins must be 1-D and of equal length")
+    surface = Surface(np.zeros((level_order + 1) * (shift_order + 1)), level_order, shift_order)
+    matrix = surface.basis(levels, shifts)
+    if len(np.unique(levels)) <= level_order or len(np.unique(shifts)) <= shift_order:
+        raise ModelError(f"{len(np.unique(levels))} levels and {len(np.unique(shifts))} shifts "
+                         f"cannot fix order {level_order} in level and {shift_order} in shift")
+    coefficients, _, rank, _ = np.linalg.lstsq(matrix, margins, rcond=None)
+    if rank < matrix.shape[1]:
+        raise ModelError("fit points do not fix every coefficient")
+    surface.coefficients = coefficients
+    return surface
+
+
+def fit_residual(surface, levels, shifts, margins):
+    """Largest absolute misfit at the fit points."""
+    return float(np.max(np.abs(surface(levels, shifts) - _finite(margins, "fit margins"))))
+
+
+# ============================================================================
+# Mismatch
+# ============================================================================
+def sensitivity(minus, plus, step):
+    """Central difference of a margin over a threshold step of +/- step."""
+    if not step > 0:
+        raise ModelError("threshold step must be positive")
+    return (_finite(plus, "margin with the threshold raised")
+            - _finite(minus, "margin with the threshold lowered")) / (2 * step)
+
+
+def sigma_rss(sensitivities, sigmas):
+    """sigma = sqrt(sum (dM/dVth_i * sigma_i)^2), the draws independent."""
+    sensitivities = _finite(sensitivities, "sensitivities")
+    sigmas = _finite(sigmas, "threshold sigmas")
+    if sensitivities.shape != sigmas.shape:
+        raise ModelError("one threshold sigma is needed for each sensitivity")
+    if np.any(sigmas < 0):
+        raise ModelError("a threshold sigma is negative")
+    return float(np.sqrt(np.sum((sensitivities * sigmas) ** 2)))
+
+
+def read_mismatch_table(path):
+    """(kind, W, L) -> threshold sigma in volts, from the sizing table."""
+    table = {}
+    try:
+        with open(path, newline="") as f:
+            for row in csv.DictReader(f):
+                key = (row["device"], float(row["w_um"]), float(row["l_um"]))
+                table[key] = float(row["vth_sigma_v"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"{path}: unreadable mismatch row ({error})") from None
+    if not table or not all(math.isfinite(v) and v > 0 for v in table.values()):
+        raise ModelError(f"{path}: no usable threshold sigma")
+    return table
+
+
+def sigma_vth(table, kind, width, length):
+    """The table's sigma for this size. A size it lacks is scaled by
+    Pelgrom's 1/sqrt(W L) from the row of that kind with the largest area,
+    which suits the long shunt legs."""
+    for (k, w, l), sigma in table.items():
+        if k == kind and math.isclose(w, width) and math.isclose(l, length):
+            return sigma
+    rows = [(w * l, w, l, sigma) for (k, w, l), sigma in table.items() if k == kind]
+    if not rows:
+        raise ModelError(f"the mismatch table has no {kind}")
+    area, _, _, sigma = max(rows)
+    return sigma * math.sqrt(area / (width * length))
+
+
+# ============================================================================
+# Failure and yield
+# ============================================================================
+def fail_probability(mean, sigma, limit):
+    """P(margin < limit) for a Gaussian margin."""
+    if not (math.isfinite(mean) and math.isfinite(sigma) and math.isfinite(limit)):
+        raise ModelError("margin mean, sigma and limit must be finite")
+    if sigma <= 0:
+        raise ModelError(f"margin sigma must be positive, got {sigma}")
+    return float(norm.cdf((limit - mean) / sigma))
+
+
+def quantile(mean, sigma, fraction):
+    if not 0 < fraction < 1:
+        raise ModelError("quantile fraction must lie between 0 and 1")
+    return float(mean + sigma * norm.ppf(fraction))
+
+
+def bit_failure(p_half_select, p_write):
+    """A bit fails when it loses a half-select or misses a write."""
+    for p in (p_half_select, p_write):
+        if not 0 <= p <= 1:
+            raise ModelError(f"probability {p} outside 0 to 1")
+    return 1 - (1 - p_half_select) * (1 - p_write)
+
+
+def yield_bits(p_bit, bits):
+    """(1 - p_bit)^N, through log1p so that a tiny p_bit is not lost."""
+    if not 0 <= p_bit <= 1:
+        raise ModelError(f"probability {p_bit} outside 0 to 1")
+    if bits < 1 or int(bits) != bits:
+        raise ModelError("bit count must be a positive whole number")
+    if p_bit == 1:
+        return 0.0
+    return float(math.exp(bits * math.log1p(-p_bit)))
+
+
+def guard_margin(mean, sigma, limit, sigmas=GUARD_SIGMAS):
+    """mean - 4 sigma above the limit; negative where the row's criterion fails."""
+    return mean - sigmas * sigma - limit
+
+
+def vmin(supplies, slacks):
+    """Lowest supply whose slack is at least zero, with every higher fit point
+    passing too, by linear interpolation between fit points. `slacks` holds,
+    for each supply, the worst guard margin of half-select and write."""
+    supplies = _finite(supplies, "supplies")
+    slacks = _finite(slacks, "slacks")
+    if supplies.shape != slacks.shape or supplies.size < 2:
+        raise ModelError("vmin needs at least two supplies, each with its slack")
+    order = np.argsort(supplies)
+    supplies, slacks = supplies[order], slacks[order]
+    if np.any(np.diff(supplies) <= 0):
+        raise ModelError("supplies repeat")
+    if slacks[-1] < 0:
+        raise ModelError(f"the criteria fail at the highest fit supply, {supplies[-1]:.3f} V")
+    if slacks[0] >= 0:
+        raise ModelError(f"the criteria still pass at the lowest fit supply, {supplies[0]:.3f} V")
+    k = len(slacks) - 1
+    while slacks[k - 1] >= 0:
+        k -= 1
+    low, high = supplies[k - 1], supplies[k]
+    return float(low + (high - low) * (0 - slacks[k - 1]) / (slacks[k] - slacks[k - 1]))
+
+
+# ============================================================================
+# BTI aging rate
+# ============================================================================
+# Low-Voltage Aging-Tolerant SRAM Designs, section 3.2.1, equation 3.1:
+# dVth(t) = K_DC * t^n under static stress.
+def bti_shift(time_s, k_dc, exponent):
+    if time_s < 0 or k_dc <= 0 or not 0 < exponent < 1:
+        raise ModelError("time, K_DC and the exponent are out of range")
+    return k_dc * time_s ** exponent
+
+
+def bti_k(shift_v, time_s, exponent):
+    """K_DC that gives `shift_v` after `time_s` of stress."""
+    if shift_v <= 0 or time_s <= 0 or not 0 < exponent < 1:
+        raise ModelError("shift, time and the exponent are out of range")
+    return shift_v / time_s ** exponent
+
+
+def bti_time(shift_v, k_dc, exponent):
+    """Stress time at which the shift reaches `shift_v`."""
+    if shift_v < 0 or k_dc <= 0 or not 0 < exponent < 1:
+        raise ModelError("shift, K_DC and the exponent are out of range")
+    return (shift_v / k_dc) ** (1 / exponent)
+
+
+def bti_interval(shift_v, growth_v, k_dc, exponent):
+    """Time for the shift to grow from `shift_v` by `growth_v`."""
+    if growth_v <= 0:
+        raise ModelError("growth must be positive")
+    return bti_time(shift_v + growth_v, k_dc, exponent) - bti_time(shift_v, k_dc, exponent)
