@@ -34,6 +34,7 @@ LEVEL_ORDER = 2
 SHIFT_ORDER = 1
 
 MACRO_BITS = 272
+MACRO_YIELD = 0.99
 YIELD_BITS = 16384
 # vmin is searched at typical only, over these supplies
 VMIN_CORNER = "tt"
@@ -353,6 +354,17 @@ def write_margin(cell, write, code, shift, sigmas):
     return {"mean": 1000 * (cell["levels"][code] - flip), "sigma": 1000 * sigma}
 
 
+def aging_step(cell, code):
+    """Shift that costs the held lobe one code step at `code`, in volts. The
+    step is the one to the next code down, or up from code 0."""
+    fit = cell["fit"]
+    held = fm.fit_surface(fit[:, 0], fit[:, 1], fit[:, 3], LEVEL_ORDER, SHIFT_ORDER)
+    lower, upper = (code - 1, code) if code > 0 else (0, 1)
+    levels = cell["levels"]
+    step = held(levels[lower], COMPARE_SHIFT) - held(levels[upper], COMPARE_SHIFT)
+    return fm.step_shift(step, held.slope_shift(levels[code], COMPARE_SHIFT))
+
+
 def margins_at(pick, cell, write, sigmas):
     """Half-select at the picked code and write at code 0, the lowest level
     that a search can reach, which the write-margin row also takes."""
@@ -367,9 +379,8 @@ def failure(hs, wr):
 
 
 def slack(hs, wr):
-    """Worse of the two guard margins, mV."""
-    return min(fm.guard_margin(hs["mean"], hs["sigma"], fm.HS_LIMIT_MV),
-               fm.guard_margin(wr["mean"], wr["sigma"], fm.WM_LIMIT_MV))
+    """Sigmas by which the macro's bit failure beats its budget."""
+    return fm.yield_slack(failure(hs, wr)[2], MACRO_BITS, MACRO_YIELD)
 
 
 def threshold_sigmas(env):
@@ -427,6 +438,10 @@ def main():
              f"wm_fail_per_bit = {p_wm:.3e}",
              f"yield_16kbit = {fm.yield_bits(p_bit, YIELD_BITS):.8f}"]
 
+    growth = aging_step(cell, pick["code"])
+    lines += [f"step_shift_mv = {1000 * growth:.1f}",
+              f"search_interval_years = {fm.search_interval(growth) / fm.YEAR_S:.2f}"]
+
     for code in CODES:
         at_code = half_select(cell, code, COMPARE_SHIFT, sigmas)
         lines += [f"snm_model_code{code}_mv = {at_code['mean']:.2f}",
@@ -442,7 +457,7 @@ def main():
             cpu += sum(r["cpu"] for r in runs)
             slacks.append(slack(*margins_at(runs[0], runs[1], runs[2], sigmas)))
         for other, value in zip(VMIN_SUPPLIES, slacks):
-            lines.append(f"slack_{other:.2f}v_mv = {value:.2f}".replace(".", "p", 1))
+            lines.append(f"slack_{other:.2f}v_sigma = {value:.2f}".replace(".", "p", 1))
         lines.append(f"vmin_v = {fm.vmin(VMIN_SUPPLIES, slacks):.3f}")
 
     lines.append(f"cpu_s = {cpu:.1f}")

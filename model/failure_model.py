@@ -10,7 +10,6 @@ from scipy.stats import norm
 
 HS_LIMIT_MV = 40.0
 WM_LIMIT_MV = 50.0
-GUARD_SIGMAS = 4.0
 
 
 class ModelError(ValueError):
@@ -117,16 +116,17 @@ def read_mismatch_table(path):
 
 def sigma_vth(table, kind, width, length):
     """The table's sigma for this size. A size it lacks is scaled by
-    Pelgrom's 1/sqrt(W L) from the row of that kind with the largest area,
-    which suits the long shunt legs."""
+    Pelgrom's 1/sqrt(W L) from the row of that kind whose length is nearest,
+    since the kit's short devices draw more than their area alone says."""
     for (k, w, l), sigma in table.items():
         if k == kind and math.isclose(w, width) and math.isclose(l, length):
             return sigma
-    rows = [(w * l, w, l, sigma) for (k, w, l), sigma in table.items() if k == kind]
+    rows = [(abs(math.log(l / length)), abs(math.log(w / width)), w, l, sigma)
+            for (k, w, l), sigma in table.items() if k == kind]
     if not rows:
         raise ModelError(f"the mismatch table has no {kind}")
-    area, _, _, sigma = max(rows)
-    return sigma * math.sqrt(area / (width * length))
+    _, _, w, l, sigma = min(rows)
+    return sigma * math.sqrt(w * l / (width * length))
 
 
 # ============================================================================
@@ -159,22 +159,31 @@ def yield_bits(p_bit, bits):
     """(1 - p_bit)^N, through log1p so that a tiny p_bit is not lost."""
     if not 0 <= p_bit <= 1:
         raise ModelError(f"probability {p_bit} outside 0 to 1")
-    if bits < 1 or int(bits) != bits:
-        raise ModelError("bit count must be a positive whole number")
+    bits = yield_bits_count(bits)
     if p_bit == 1:
         return 0.0
     return float(math.exp(bits * math.log1p(-p_bit)))
 
 
-def guard_margin(mean, sigma, limit, sigmas=GUARD_SIGMAS):
-    """mean - 4 sigma above the limit; negative where the row's criterion fails."""
-    return mean - sigmas * sigma - limit
+def yield_slack(p_bit, bits, target):
+    """How far, in sigmas of a Gaussian bit, a bit failure sits inside the
+    budget that gives N bits the target yield; negative where it misses. A
+    bit too good to resolve counts as 40 sigmas."""
+    if not 0 < target < 1:
+        raise ModelError("target yield must lie between 0 and 1")
+    budget = -math.expm1(math.log(target) / yield_bits_count(bits))
+    return float(min(norm.isf(p_bit), 40.0) - norm.isf(budget))
+
+
+def yield_bits_count(bits):
+    if bits < 1 or int(bits) != bits:
+        raise ModelError("bit count must be a positive whole number")
+    return int(bits)
 
 
 def vmin(supplies, slacks):
     """Lowest supply whose slack is at least zero, with every higher fit point
-    passing too, by linear interpolation between fit points. `slacks` holds,
-    for each supply, the worst guard margin of half-select and write."""
+    passing too, by linear interpolation between fit points."""
     supplies = _finite(supplies, "supplies")
     slacks = _finite(slacks, "slacks")
     if supplies.shape != slacks.shape or supplies.size < 2:
@@ -198,7 +207,15 @@ def vmin(supplies, slacks):
 # BTI aging rate
 # ============================================================================
 # Low-Voltage Aging-Tolerant SRAM Designs, section 3.2.1, equation 3.1:
-# dVth(t) = K_DC * t^n under static stress.
+# dVth(t) = K_DC * t^n under static stress. The thesis gives neither K_DC
+# nor n for this process. n = 1/6 is the reaction-diffusion exponent, and
+# K_DC is set so that the shift reaches the specification's 50 mV after ten
+# years of static stress.
+BTI_EXPONENT = 1 / 6
+LIFE_SHIFT_V = 0.05
+LIFE_S = 10 * 365.25 * 24 * 3600
+YEAR_S = 365.25 * 24 * 3600
+
 def bti_shift(time_s, k_dc, exponent):
     if time_s < 0 or k_dc <= 0 or not 0 < exponent < 1:
         raise ModelError("time, K_DC and the exponent are out of range")
@@ -224,3 +241,17 @@ def bti_interval(shift_v, growth_v, k_dc, exponent):
     if growth_v <= 0:
         raise ModelError("growth must be positive")
     return bti_time(shift_v + growth_v, k_dc, exponent) - bti_time(shift_v, k_dc, exponent)
+
+
+def step_shift(step_margin, margin_per_shift):
+    """Shift that takes away one code step of margin."""
+    if step_margin <= 0 or margin_per_shift >= 0:
+        raise ModelError("a code step must add margin and the shift must take it away")
+    return step_margin / -margin_per_shift
+
+
+def search_interval(growth_v, shift_v=0.0):
+    """Time for the shift to grow by `growth_v` from `shift_v`, under the
+    assumed power law. It is shortest from a fresh cell."""
+    k_dc = bti_k(LIFE_SHIFT_V, LIFE_S, BTI_EXPONENT)
+    return bti_interval(shift_v, growth_v, k_dc, BTI_EXPONENT)

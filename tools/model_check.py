@@ -40,13 +40,13 @@ def plan(cores):
 
 
 def run_all(cores, keep):
-    texts, commands = {}, {}
+    commands = {}
     for name, bench, corner, samples, jobs in plan(cores):
         at = [SHIFT] if samples else []
         argv = runs.command(bench, corner, OUT / name, at=at, samples=samples, cores=jobs, config=CONFIG)
         commands[name] = runs.shell_text(argv)
-        texts[name] = runs.run(argv, OUT / f"{name}.log", keep=keep)
-    return texts, commands
+        runs.run(argv, OUT / f"{name}.log", keep=keep)
+    return commands
 
 
 # ============================================================================
@@ -95,11 +95,17 @@ def mixture_quantile(per_code, weights, fraction):
     return (low + high) / 2
 
 
-def model_figures(text):
-    table = runs.nominal_figures(text, "model")
-    if len(table) != 1:
-        raise RunError(f"{len(table)} nominal model runs, one expected")
-    return next(iter(table.values()))
+def model_figures(name, corner):
+    """Every figure of one nominal model run, from its own log, since the
+    summary line of signoff sim shortens a long list."""
+    log = OUT / name / "spec" / "model" / corner / "command.log"
+    if not log.exists():
+        raise RunError(f"{log} is missing")
+    figures = runs.log_figures(log.read_text())
+    for figure in ("code", "snm_model_mv", "hs_sigma_model_mv", "wm_code0_model_mv", "wm_sigma_model_mv"):
+        if figure not in figures:
+            raise RunError(f"{log} has no {figure}")
+    return figures
 
 
 # ============================================================================
@@ -108,14 +114,22 @@ def model_figures(text):
 def row(label, stats, limit):
     below = stats["below"]
     count = f"{below:d}" if isinstance(below, int) else f"{below:.2g}"
+    # An empirical 0.1 % quantile needs about 1,000 samples.
+    empirical = isinstance(below, int)
+    quantile = f"{stats['quantile']:.1f}" if not empirical or stats["samples"] >= 1 / QUANTILE else "-"
     return (f"| {label:44s} | {stats['samples']:7d} | {stats['mean']:9.1f} | {stats['sigma']:10.1f} | "
-            f"{stats['quantile']:15.1f} | {count:>14s} |")
+            f"{quantile:>15s} | {count:>14s} |")
 
 
 def table(rows, limit):
     lines = [f"| {'Source':44s} | Samples | Mean (mV) | Sigma (mV) | 0.1 % quantile  | Below {limit:.0f} mV    |",
              f"|{'-' * 46}|---------|-----------|------------|-----------------|----------------|"]
     return lines + [row(label, stats, limit) for label, stats in rows]
+
+
+def counted(observed, expected):
+    samples = "No sample" if observed == 0 else f"{observed} sample{'s' if observed > 1 else ''}"
+    return f"{samples} fell below the limit, where the model expects {expected:.2g}."
 
 
 def commit():
@@ -127,7 +141,7 @@ def commit():
     return result.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
-def document(texts, commands, cpu):
+def document(commands, cpu):
     hs_values = runs.sample_values(OUT / "hs_snm_sf", "hs_snm", "snm_mv")
     hs_codes = [int(c) for c in runs.sample_values(OUT / "hs_snm_sf", "hs_snm", "code")]
     wm_values = runs.sample_values(OUT / "wm_ss", "wm", "margin_mv")
@@ -135,8 +149,8 @@ def document(texts, commands, cpu):
         if len(values) != SAMPLES:
             raise RunError(f"{name}: {len(values)} samples, {SAMPLES} expected")
 
-    sf = model_figures(texts["model_sf"])
-    ss = model_figures(texts["model_ss"])
+    sf = model_figures("model_sf", "sf")
+    ss = model_figures("model_ss", "ss")
     counts = {c: hs_codes.count(c) for c in sorted(set(hs_codes))}
     per_code = {c: (sf[f"snm_model_code{c}_mv"], sf[f"hs_sigma_model_code{c}_mv"])
                 for c in CODES if f"snm_model_code{c}_mv" in sf}
@@ -155,6 +169,8 @@ def document(texts, commands, cpu):
                ("Model at code 0", model(ss["wm_code0_model_mv"], ss["wm_sigma_model_mv"],
                                          fm.WM_LIMIT_MV, SAMPLES))]
     code_text = ", ".join(f"code {c} in {n}" for c, n in counts.items())
+    hs_ratio = hs_rows[2][1]["sigma"] / hs_rows[0][1]["sigma"]
+    wm_ratio = wm_rows[1][1]["sigma"] / wm_rows[0][1]["sigma"]
 
     lines = [
         "# Model check against 1,000 transistor samples",
@@ -182,7 +198,9 @@ def document(texts, commands, cpu):
         f"The transistor samples picked their codes as follows: {code_text}. Each sample's replica row "
         "has its own draw, and its weakest of 16 cells sets its pick, while the model takes the pick of "
         "nominal devices. The model weighted by the samples' own picks therefore shows how much of the "
-        "difference comes from the pick and how much from the cell.",
+        "difference comes from the pick and how much from the cell. Weighted so, the model's mean is "
+        f"{hs_rows[2][1]['mean'] - hs_rows[0][1]['mean']:+.1f} mV from the transistors' and its sigma "
+        f"{100 * (hs_ratio - 1):+.0f} %. {counted(hs_rows[0][1]['below'], hs_rows[2][1]['below'])}",
         "",
         "## 3. Write margin at ss",
         "",
@@ -190,6 +208,10 @@ def document(texts, commands, cpu):
         "the shift weakened.",
         "",
         *table(wm_rows, fm.WM_LIMIT_MV),
+        "",
+        f"The model's mean is {wm_rows[1][1]['mean'] - wm_rows[0][1]['mean']:+.1f} mV from the "
+        f"transistors' and its sigma {100 * (wm_ratio - 1):+.0f} %. "
+        f"{counted(wm_rows[0][1]['below'], wm_rows[1][1]['below'])}",
         "",
     ]
     return "\n".join(lines)
@@ -212,8 +234,8 @@ def main(argv=None):
     parser.add_argument("--keep", action="store_true", help="read the logs of an earlier run")
     options = parser.parse_args(argv)
     try:
-        texts, commands = run_all(options.jobs, options.keep)
-        DOC.write_text(document(texts, commands, cpu_seconds([name for name, *_ in plan(0)])))
+        commands = run_all(options.jobs, options.keep)
+        DOC.write_text(document(commands, cpu_seconds([name for name, *_ in plan(0)])))
     except (RunError, fm.ModelError, OSError) as error:
         sys.exit(f"model_check: {error}")
     print(f"wrote {DOC.relative_to(ROOT)}")

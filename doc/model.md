@@ -1,0 +1,139 @@
+# Failure model of half-select and write
+
+## 1. Description
+
+The model predicts the half-select static noise margin (HS-SNM) and the write
+margin of the 8T cell as functions of the write-wordline (WWL) level and the
+aging shift, their mismatch sigma, and from these the failure probability of a
+bit and the yield of a memory. It lives in `model/failure_model.py` (numpy and
+scipy) and takes every parameter from transistor runs that the `model` bench
+(`benches/model.py`) makes at the corner it is judged at. The bench then
+compares the model with a transistor butterfly at a point that no fit used.
+
+The figures below are model figures unless a table says otherwise. The
+transistor runs behind them simulate the schematic.
+
+## 2. Equations
+
+### 2.1 Margins
+
+Each lobe of the butterfly is fitted by least squares as a surface that is
+quadratic in the level L and linear in the shift s, with a cross term:
+
+    SNM_lobe(L, s) = sum over i = 0..2, j = 0..1 of c_ij * L^i * s^j
+
+The core cell holds 1 and is aged for 1, so its Q-high lobe (the held lobe)
+shrinks with the shift while the other lobe grows. The model's HS-SNM is the
+smaller of the two surfaces, as the hs_snm bench takes the smaller lobe.
+
+The write flip voltage V_flip(s) is the WWL at which the column's write driver
+flips a cell that is aged for the value written into it. It is linear between
+the fit shifts, and the write margin at a code is
+
+    WM(code, s) = L(code) - V_flip(s)
+
+where L(code) is the core driver's DC level at that code.
+
+### 2.2 Mismatch
+
+The sigma of a margin M is the root-sum-square of its sensitivities to the
+threshold of each device, each times the kit's threshold sigma for that
+device's size:
+
+    sigma_M^2 = sum over latch devices i of (dM/dVth_i * sigma_Vth,i)^2 + (dM/dL * sigma_L)^2
+    sigma_L^2 = sum over driver devices j of (dL/dVth_j * sigma_Vth,j)^2
+
+The six latch devices (two pull-ups, two pull-downs, two pass gates) are moved
+one at a time by +/-10 mV of |Vth| through their delvto, and dM/dVth_i is the
+central difference. dM/dL is the slope of the held lobe's surface for HS-SNM
+and exactly 1 for the write margin. The driver's pull-up and its seven shunt
+legs are moved the same way at every code. The threshold sigmas come from the
+project's mismatch table (`doc/tables/mismatch.csv`, 40 kit mismatch samples a
+size at tt). A size that the table lacks (the long shunt legs) is scaled by
+1/sqrt(W L) from the row of the nearest length.
+
+### 2.3 Failure and yield
+
+A half-selected cell fails below 40 mV of HS-SNM and a write fails below
+50 mV of write margin, the limits that the locked mean - 4 sigma rows guard.
+With Gaussian margins,
+
+    p_hs  = Phi((40 mV - mu_hs) / sigma_hs)
+    p_wm  = Phi((50 mV - mu_wm) / sigma_wm)
+    p_bit = 1 - (1 - p_hs) (1 - p_wm)
+    Y(N)  = (1 - p_bit)^N
+
+HS-SNM is taken at the code that the replica row picks at 50 mV. The write
+margin is taken at code 0, the lowest level that a search can reach and the
+one that the write-margin row judges. yield_16kbit is Y(16,384) at the
+corner's own supply (1.4 V at ss, fs and sf).
+
+### 2.4 Lowest supply
+
+vmin is the lowest supply at typical (tt, 27 C, 50 mV) at which the model's
+272-bit macro (256 core and 16 replica cells) still passes the pattern with a
+yield of at least 99 %, each bit judged by the criteria of section 2.3 at the
+code that the replica row picks at that supply. This leaves a bit at most
+3.7e-5 of failure, 3.96 sigmas of a Gaussian bit, close to the 4 sigmas that
+the locked rows ask of each margin. The bench repeats the replica pick and the
+fits at 1.0, 1.1, 1.2, 1.3, 1.4, 1.6 and 1.8 V, takes at each supply the
+slack of the bit in sigmas (-Phi^-1(p_bit) - 3.96), and interpolates linearly
+where the slack last crosses zero going down. Only the cell margins are
+modelled, so the periphery's own limit at low supply is not in vmin.
+
+### 2.5 Aging rate
+
+The shift of a holding device under static stress follows the power law of
+Low-Voltage Aging-Tolerant SRAM Designs, section 3.2.1 (equation 3.1):
+
+    dVth(t) = K_DC * t^n
+
+The thesis gives the form but no value of K_DC or n for this process, so
+both are assumed: n = 1/6, the reaction-diffusion exponent, and K_DC such
+that the shift reaches the specification's 50 mV after ten years of static
+stress (a cell holding one value for its life, so the prefactor of the
+thesis's equation 3.2 is 1). The shift that costs the held lobe one code step
+at the picked code is
+
+    ds_step = (SNM(L(code - 1), s) - SNM(L(code), s)) / (-dSNM/ds)
+
+and the time for the shift to grow by ds_step is shortest from a fresh cell,
+
+    t_step = 10 years * (ds_step / 50 mV)^6
+
+The bench prints both (step_shift_mv and search_interval_years).
+
+## 3. Fit plan
+
+Each corner takes three ngspice sessions, and typical repeats them at each
+supply of section 2.4. The sessions and their runs are listed below.
+
+| Session | Circuit                                   | Runs                                                              |
+|---------|-------------------------------------------|-------------------------------------------------------------------|
+| pick    | hs_snm's deck: replica row, detector, core cell and driver | DC disturbs at codes 7, 6, ... at 50 mV; butterfly of the core cell at the pick (the comparison) |
+| cell    | core cell and its driver                  | driver level at codes 0 to 7 with each driver device moved; butterflies at codes 0 to 7 at 0 and 100 mV; twelve moved-device butterflies at the pick at each shift |
+| write   | wm's deck: code-0 driver, column I/O and cell | coarse and fine DC sweeps of the flip at 0 and 100 mV; twelve moved-device WWL ramps through the flip at each shift |
+
+The 50 mV shift is never a fit point, so the comparison butterfly at the
+replica's pick and 50 mV is a point that the fit did not see. The write
+sensitivities come from 400 ns ramps over 80 mV rather than DC sweeps, which
+cost four times as much. A ramp lags the DC fold by about the same amount in
+every run, so the differences hold, and the flip itself comes from the DC
+sweeps as in the wm bench.
+
+## 4. Assumptions
+
+- Margins are Gaussian in the tail. The 1,000-sample check (section 6) tests
+  the mean, sigma and 0.1 % quantile, not the tail at 6 sigma and beyond that
+  the yield figures reach.
+- Threshold mismatch is the only mismatch, and its draws are independent. The
+  kit's mismatch also moves other parameters, which the threshold sigma of the
+  table absorbs only near threshold.
+- The column's write driver, precharge and the read port add nothing to the
+  spread of either margin.
+- HS-SNM is taken at the replica's pick with nominal devices. With mismatch,
+  the weakest of the 16 replica cells sets each sample's pick, which moves it
+  down by a code or two from the nominal one at sf, so the model's HS-SNM at
+  the nominal pick is lower than the mean over samples.
+- The aging-rate constants of section 2.5 are assumptions, not kit or
+  measured data.
