@@ -44,8 +44,14 @@ def run_all(cores, keep):
     for name, bench, corner, samples, jobs in plan(cores):
         at = [SHIFT] if samples else []
         argv = runs.command(bench, corner, OUT / name, at=at, samples=samples, cores=jobs, config=CONFIG)
-        commands[name] = runs.shell_text(argv)
-        runs.run(argv, OUT / f"{name}.log", keep=keep)
+        stamp = OUT / f"{name}.commit"
+        if not (keep and (OUT / f"{name}.log").exists()):
+            stamp.unlink(missing_ok=True)
+            runs.run(argv, OUT / f"{name}.log")
+            stamp.write_text(commit() + "\n")
+        if not stamp.exists():
+            raise RunError(f"{stamp} is missing, so the run's commit is unknown")
+        commands[name] = (runs.shell_text(argv), stamp.read_text().strip())
     return commands
 
 
@@ -177,16 +183,16 @@ def document(commands, cpu):
         "",
         "## 1. Runs",
         "",
-        f"The runs below were made by `make model_check` (`tools/model_check.py`) on commit {commit()}, "
-        "from the schematic. The model figures come from the model bench at the same corner, with nominal "
+        "The runs below were made by `make model_check` (`tools/model_check.py`) from the schematic, "
+        f"and this page was written on commit {commit()}. The model figures come from the model bench at the same corner, with nominal "
         "devices, and the transistor figures from 1,000 seeded mismatch samples of the hs_snm and wm benches "
         f"at a 50 mV shift. The runs took {cpu:,.0f} s of CPU in all.",
         "",
-        "The commands were as follows.",
+        "The commands and the commits they ran on were as follows.",
         "",
-        "```",
-        *[commands[name] for name, *_ in plan(0)],
-        "```",
+        "| Command | Commit |",
+        "|---------|--------|",
+        *[f"| `{commands[name][0]}` | {commands[name][1]} |" for name, *_ in plan(0)],
         "",
         "## 2. Half-select SNM at sf",
         "",
