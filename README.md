@@ -66,7 +66,9 @@ schematic.
 | monitor_monotonic (0 rises)                    | all                | 0                                   | schematic |
 | standby_leakage (<= 10 uA)                     | ff                 | 4.14 uA (0.18 uA of it a Liberty estimate for the controller) | schematic |
 | supply_power (<= 0.25 mW)                      | tt                 | 0.124 mW (with a Liberty estimate for the controller) | schematic |
-| model_hs_snm, vmin_tt, yield_16kbit_1v4        | -                  | not built                           | -         |
+| model_hs_snm: model against transistors (<= 15 mV) | tt, ss, ff, fs, sf | 0.59, 0.29, 0.01, 0.06, 0.20 mV | model     |
+| vmin_tt (stretch)                              | tt                 | 1.112 V                             | model     |
+| yield_16kbit_1v4 (stretch)                     | ss, fs, sf         | 1, 1, 0.99990934                    | model     |
 | logic_bench, logic_reset, flow rows            | -                  | not built                           | -         |
 
 The drawn row's own configuration passes DRC (KLayout deck and Magic's full
@@ -106,6 +108,11 @@ changes no figure), gave the same figures in 47 minutes and summed 14,503 s
 (14,309 s and 194 s). On a 2-core machine that is 106 to 121 minutes, at or
 over the 120 minutes that CI allows.
 
+The three model rows come from `signoff sim` runs of the model bench on
+commit 795b951, not from the CI run above. The bench took 15 to 17 s of CPU a
+corner, and 92 s at tt, where it also searches vmin. Its check against 1,000
+transistor samples is in `doc/model_check.md`.
+
 Rows that are not met, and parts of the specification that are not built yet,
 are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -113,7 +120,7 @@ are listed with their reasons in `signoff/pending`, which CI prints.
 
 The required tools are `signoff` (the sign-off command on the PATH), ngspice 45
 with d_cosim, Verilator, Yosys with `read_slang`, Magic, netgen, KLayout, GNU
-`time` and Python 3. The Python packages (numpy, pytest and gdstk, listed in
+`time` and Python 3. The Python packages (numpy, scipy, pytest and gdstk, listed in
 `requirements.txt`) are installed by `make` where they are missing. The two
 commands are
 
@@ -135,6 +142,10 @@ failing item is on the pending list and nothing is signed off.
 `make demo` runs the whole-macro pattern bench at the typical corner and prints
 its result.
 
+`make model_check` compares the failure model with 1,000 transistor samples
+of the hs_snm bench at sf and of the wm bench at ss, on three cores in about
+25 minutes, and writes `doc/model_check.md`.
+
 `make crossings` runs each block's shortest bench at the corner crossings, and
 `make drift` sweeps the searched code over supply and temperature at sf. Both
 run outside CI on two cores, about 30 and 90 minutes. Their results are in
@@ -151,6 +162,7 @@ The repository is laid out as follows.
 | `layout/`           | gdstk script of the drawn row (row16), see `doc/layout.md`     |
 | `rtl/`              | level-search controller and its d_cosim wrapper                |
 | `benches/`          | ngspice decks and command benches, one per figure group        |
+| `model/`            | failure model of half-select and write, see `doc/model.md`    |
 | `tools/`            | aging, butterfly, netlist reader, sizing tables, Liberty estimate, crossings, drift, leakage split |
 | `tests/`            | tests of the project's own measurements; `tests/cases/` decks  |
 | `signoff/`          | configuration, locked limits (copied), pending list            |

@@ -131,6 +131,12 @@ took 935 s against 1,149 s in that CI run, so the CPU of a run grows with the
 number of processes beside it, and the sums moved by 14 % between two runs
 of the same benches. No run on a 2-core machine was made.
 
+The model bench was added after both runs. Measured alone with `signoff sim`
+on commit 795b951 (whole command, `/usr/bin/time`), it took 92 s at tt, where
+it also searches vmin over six further supplies, and 15 to 17 s at each other
+corner, 157 s in all. A fault aimed at model_hs_snm reruns it at every
+corner, which costs the same again.
+
 ## 7. Tried and not kept
 
 The following settings were tried on a 36-cycle pattern deck at tt (the search

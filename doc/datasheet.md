@@ -83,7 +83,10 @@ fall of supply or temperature. A new search is required when the supply has
 risen by more than 0.05 V or the temperature by more than 30 C since the last
 one. A search at the highest supply and temperature of use gives a code that
 holds at every lower supply and temperature. A search is also run at every
-power-up, because the controller has no reset. Section 7 gives the figures.
+power-up, because the controller has no reset, and at least every two years
+on a part that stays powered, the time that the model's aging rate gives for
+a fresh part to lose one code step of margin at sf (section 10). Section 7
+gives the figures.
 
 ## 6. Trim benefit
 
@@ -184,3 +187,38 @@ The pattern at fs, 1.4 V 0 C, 50 mV, read 0 errors of 272 bits at code 7.
 Every WWL ladder is monotonic with its largest step at most 1.16 times the
 mean, and every keeper case holds Q above 0.9998 VDD. The full record is
 `doc/crossings.md`.
+
+## 10. Failure model
+
+The failure model predicts the half-select and write margins, their mismatch
+sigma, the failure probability of a bit and the yield of a memory from
+transistor runs at each corner (`doc/model.md`). The table gives its figures
+at a 50 mV shift from `signoff sim` runs of the model bench on commit 795b951.
+The transistor SNM is the butterfly at the replica's pick with nominal
+devices, a point that the model's fit did not use.
+
+| Corner | Code | Transistor SNM (mV) | Model SNM (mV) | Error (mV) | Limit | 16 kbit yield | View  |
+|--------|------|---------------------|----------------|------------|-------|---------------|-------|
+| tt     | 3    | 196.29              | 195.70         | 0.59       | 15 mV | 1.00000000    | model |
+| ss     | 7    | 200.71              | 200.99         | 0.29       | 15 mV | 1.00000000    | model |
+| ff     | 0    | 183.63              | 183.65         | 0.01       | 15 mV | 1.00000000    | model |
+| fs     | 7    | 264.81              | 264.87         | 0.06       | 15 mV | 1.00000000    | model |
+| sf     | 4    | 128.08              | 127.88         | 0.20       | 15 mV | 0.99990934    | model |
+
+The yield counts 16,384 bits at the corner's supply, with HS-SNM at the
+nominal pick and the write at code 0. At sf it is set by the half-select
+case. The lowest supply at which the model's 272-bit macro still reaches a
+99 % pattern yield at typical is 1.112 V, set by the write at code 0.
+
+Against 1,000 transistor samples (`make model_check`, `doc/model_check.md`)
+the model's means agree within 0.4 mV and its sigmas are 8 % (HS-SNM at sf)
+and 10 % (write margin at ss) low. The model takes the replica's pick with
+nominal devices, while most mismatch samples at sf pick one code lower, so
+its sf figures are conservative by about one step.
+
+The search interval rests on the power law of Low-Voltage Aging-Tolerant SRAM
+Designs, section 3.2.1, with an assumed exponent of 1/6 and a shift of 50 mV
+after ten years of static stress. At sf one code step of margin is lost to
+38 mV of shift, which such a part reaches 2.0 years after a search when
+fresh.
+

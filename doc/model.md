@@ -116,10 +116,12 @@ supply of section 2.4. The sessions and their runs are listed below.
 
 The 50 mV shift is never a fit point, so the comparison butterfly at the
 replica's pick and 50 mV is a point that the fit did not see. The write
-sensitivities come from 400 ns ramps over 80 mV rather than DC sweeps, which
-cost four times as much. A ramp lags the DC fold by about the same amount in
-every run, so the differences hold, and the flip itself comes from the DC
-sweeps as in the wm bench.
+sensitivities come from 400 ns ramps over 80 mV rather than fine DC sweeps. A
+ramp lags the DC fold by about the same amount in every run, so the
+differences hold, and the flip itself comes from the DC sweeps as in the wm
+bench. At sf the write session took 34 s with DC sweeps for the
+sensitivities and 9 s with ramps, and the write-margin sigma moved from 20.0
+to 19.7 mV.
 
 ## 4. Assumptions
 
@@ -137,3 +139,79 @@ sweeps as in the wm bench.
   the nominal pick is lower than the mean over samples.
 - The aging-rate constants of section 2.5 are assumptions, not kit or
   measured data.
+
+## 5. Results
+
+The figures below come from `signoff sim signoff/sram.toml model --corner X`
+on commit 795b951, one run a corner, schematic. The transistor SNM is the
+butterfly at the replica's pick with nominal devices and a 50 mV shift, and
+the model SNM is the model at the same level and shift. The CPU column is the
+whole command (`/usr/bin/time`, user and system), ngspice and Python, and at
+tt includes the six further supplies of the vmin search.
+
+| Corner | Code | Level (V) | Transistor SNM (mV) | Model SNM (mV) | hs_error_mv | HS sigma (mV) | WM code 0 (mV) | WM sigma (mV) | yield_16kbit | CPU (s) |
+|--------|------|-----------|---------------------|----------------|-------------|---------------|----------------|---------------|--------------|---------|
+| tt     | 3    | 1.635     | 196.29              | 195.70         | 0.59        | 15.96         | 514.1          | 20.1          | 1.00000000   | 92.1    |
+| ss     | 7    | 1.400     | 200.71              | 200.99         | 0.29        | 14.74         | 245.0          | 21.2          | 1.00000000   | 15.6    |
+| ff     | 0    | 1.705     | 183.63              | 183.65         | 0.01        | 16.17         | 660.1          | 20.6          | 1.00000000   | 17.4    |
+| fs     | 7    | 1.400     | 264.81              | 264.87         | 0.06        | 14.98         | 222.3          | 19.3          | 1.00000000   | 17.1    |
+| sf     | 4    | 1.309     | 128.08              | 127.88         | 0.20        | 15.38         | 421.1          | 19.9          | 0.99990934   | 14.6    |
+
+Every corner meets the 15 mV limit of model_hs_snm, with 0.59 mV at worst
+(tt), and the largest misfit of a lobe surface at its own fit points is
+0.35 mV (fs). The yield at sf is set by the half-select case (5.5e-9 a bit at
+code 4). Where the yield is printed as 1, its shortfall is below 1e-14. At ss the model's write
+margin at code 0 (245.0 mV, sigma 21.2 mV) matches the wm row's 200-sample
+figures of the CI run (243.4 mV, 22.2 mV).
+
+vmin at typical is 1.112 V. The slack of a bit, in sigmas beyond the 3.96 of
+the 99 % budget, is given below for each supply of the search. Below 1.2 V
+the write at code 0 sets it, and the half-select slack at the pick never
+comes near it.
+
+| Supply (V) | 1.0   | 1.1   | 1.2  | 1.3   | 1.4   | 1.6  | 1.8   |
+|------------|-------|-------|------|-------|-------|------|-------|
+| Slack      | -4.64 | -0.42 | 3.03 | 36.04 | 36.04 | 3.65 | 36.04 |
+
+A slack of 36.04 is a bit whose failure is too rare to resolve (40 sigmas).
+
+## 6. Check against 1,000 samples
+
+`make model_check` compares the model with 1,000 transistor samples of the
+hs_snm bench at sf and of the wm bench at ss, and its record is
+`doc/model_check.md`. Weighted by the codes that the samples' own replica rows
+picked, the model's HS-SNM mean is within 0.4 mV of the transistors' (145.5
+against 145.1 mV), and its write-margin mean within 0.1 mV (245.0 against
+244.9 mV). Both sigmas are low, by 8 % (15.8 against 17.2 mV) and 10 %
+(21.2 against 23.4 mV), so the model's tail probabilities are optimistic.
+The table's threshold sigmas come from 40 samples a size, which alone leaves
+about 11 % of uncertainty in each, and the kit's mismatch is not all in the
+threshold. No sample of either run fell below its limit.
+
+At the nominal pick (code 4) the model's mean is 17 mV below the samples'
+mean, because 958 of the 1,000 replica rows picked code 3. The model takes
+the pick of nominal devices, so its HS-SNM, failure probability and yield at
+sf are conservative by about one code step.
+
+## 7. Search interval from aging
+
+At the assumed rate of section 2.5 the shift that costs one code step, and
+the time for a fresh part to age by it, are given below for each corner.
+
+| Corner | Step shift (mV) | Time from a fresh part (years) |
+|--------|-----------------|--------------------------------|
+| tt     | 50.2            | 10.3                           |
+| ss     | 54.2            | 16.2                           |
+| ff     | 42.5            | 3.8                            |
+| fs     | 34.7            | 1.1                            |
+| sf     | 38.2            | 2.0                            |
+
+At sf, the half-select corner, one code step of margin (17.4 mV at code 4)
+is lost to 38.2 mV of shift, which the assumed law reaches 2.0 years after a
+search on a fresh part. A later step takes far longer, since the law slows
+with time (50 to 88 mV takes 290 years more). The shortest figure, 1.1 years
+at fs, belongs to a corner that keeps 203 mV of mean - 4 sigma at code 7, so
+a step there costs nothing that the rows judge. A part that stays powered
+for more than two years without a search should therefore be searched
+again. The figure rests on the assumed K_DC and n, not on kit or measured
+aging data.

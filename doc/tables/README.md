@@ -7,4 +7,7 @@ with ngspice on the kit's models and copied here unedited. The gm/ID table
 The mismatch table gives the threshold sigma at tt from 40 seeded samples per
 size. The cell's sizes were chosen from it: 0.84/0.15 nfets (22 mV) for the
 pass gates and read port, 1.26/0.15 nfets (18 mV) for the pull-downs, and
-0.42/0.15 pfets (23 mV) for the loads.
+0.42/0.15 pfets (23 mV) for the loads. The rows for the cell's present
+pull-down (0.84/0.80 nfet) and the WWL driver's pull-up (2.0/0.15 pfet) were
+added for the failure model, which takes its threshold sigmas from this
+table.
