@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/cosim.mk
 
-.PHONY: all deps test unit signoff gds layout-plot demo tables plots trim_benefit crossings drift model_check clean
+.PHONY: all deps test unit signoff gds layout-plot demo tables plots trim_benefit crossings drift model_check model-plot clean
 
 all: cosim gds
 
@@ -85,6 +85,10 @@ drift: deps cosim
 # cores; writes doc/model_check.md
 model_check: deps cosim
 	$(PYTHON) tools/model_check.py -j 3
+
+# after signoff sim signoff/sram.toml model --corner sf --out build/model_sf
+model-plot: deps
+	$(PYTHON) tools/model_plot.py --run build/model_sf/spec/model/sf
 
 # after a whole signoff run
 plots: deps

@@ -218,8 +218,12 @@ def cell_session(env, folder, supply, sensitivity_code):
         top, ".control",
         *cell_control(supply, reads, alters, latch, driver, sensitivity_code),
         ".endc", ".end"]) + "\n"
-    log = run(folder, "cell", text)
+    return read_cell(folder, run(folder, "cell", text))
 
+
+def read_cell(folder, log):
+    """Levels, level sensitivities, fit points and lobe sensitivities of a
+    cell session's log and curves."""
     names = [f"level{c}" for c in CODES]
     names += [f"level{c}_{d}_{t}" for c in CODES for d in DRIVER for t in "pm"]
     values = macro.measured(log, names)
@@ -438,9 +442,15 @@ def main():
              f"wm_fail_per_bit = {p_wm:.3e}",
              f"yield_16kbit = {fm.yield_bits(p_bit, YIELD_BITS):.8f}"]
 
-    growth = aging_step(cell, pick["code"])
-    lines += [f"step_shift_mv = {1000 * growth:.1f}",
-              f"search_interval_years = {fm.search_interval(growth) / fm.YEAR_S:.2f}"]
+    # The aging figures and vmin are the model's own arithmetic. Where it has
+    # no answer they are left out with the reason in the log, and their rows
+    # show as not measured, so that the agreement row is still judged.
+    try:
+        growth = aging_step(cell, pick["code"])
+        lines += [f"step_shift_mv = {1000 * growth:.1f}",
+                  f"search_interval_years = {fm.search_interval(growth) / fm.YEAR_S:.2f}"]
+    except fm.ModelError as error:
+        print(f"model: no aging step: {error}", file=sys.stderr)
 
     for code in CODES:
         at_code = half_select(cell, code, COMPARE_SHIFT, sigmas)
@@ -458,7 +468,10 @@ def main():
             slacks.append(slack(*margins_at(runs[0], runs[1], runs[2], sigmas)))
         for other, value in zip(VMIN_SUPPLIES, slacks):
             lines.append(f"slack_{other:.2f}v_sigma = {value:.2f}".replace(".", "p", 1))
-        lines.append(f"vmin_v = {fm.vmin(VMIN_SUPPLIES, slacks):.3f}")
+        try:
+            lines.append(f"vmin_v = {fm.vmin(VMIN_SUPPLIES, slacks):.3f}")
+        except fm.ModelError as error:
+            print(f"model: no vmin: {error}", file=sys.stderr)
 
     lines.append(f"cpu_s = {cpu:.1f}")
     print("\n".join(lines))
