@@ -17,8 +17,7 @@ with the kit's layer colours. They show the drawn layout, not a simulation.
 
 `model_hs_snm.png` is drawn by `tools/model_plot.py` from the model bench's
 run at sf (`signoff sim signoff/sram.toml model --corner sf --out
-build/model_sf`, commit cec76c2 with the bench's aging and vmin figures made
-non-fatal, which changes no figure). The dots are the held lobe of the
+build/model_sf`, commit 568013a). The dots are the held lobe of the
 schematic's butterflies at the fit points (0 and 100 mV), the lines are the
 model, and the cross is the schematic butterfly at the replica's pick and
 50 mV that the bench compares with the model.
