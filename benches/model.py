@@ -435,6 +435,7 @@ def main():
              f"snm_model_mv = {hs['mean']:.2f}",
              f"hs_error_mv = {abs(hs['mean'] - 1000 * pick['snm']):.2f}",
              f"hs_sigma_model_mv = {hs['sigma']:.2f}",
+             f"hs_m4s_model_mv = {hs['mean'] - 4 * hs['sigma']:.2f}",
              f"fit_residual_mv = {hs['residual']:.2f}",
              f"wm_code0_model_mv = {wr['mean']:.2f}",
              f"wm_sigma_model_mv = {wr['sigma']:.2f}",
