@@ -67,7 +67,8 @@ schematic.
 | standby_leakage (<= 10 uA)                     | ff                 | 4.14 uA (0.18 uA of it a Liberty estimate for the controller) | schematic |
 | supply_power (<= 0.25 mW)                      | tt                 | 0.124 mW (with a Liberty estimate for the controller) | schematic |
 | model_hs_snm, vmin_tt, yield_16kbit_1v4        | -                  | not built                           | -         |
-| logic_bench, logic_reset, flow rows            | -                  | not built                           | -         |
+| logic_bench, logic_reset                       | -                  | not built                           | -         |
+| flow_routed, flow_setup, flow_hold (0, >= 0 ns) | slow, slow_hot, fast Liberty | 0 violations; setup 3.936 ns, hold 0.291 ns | routed layout |
 
 The drawn row's own configuration passes DRC (KLayout deck and Magic's full
 rules), LVS and row_pattern (0 errors at codes 0 and 7, 50 mV, at tt, ss and
@@ -112,7 +113,8 @@ are listed with their reasons in `signoff/pending`, which CI prints.
 ## 3. Sign-off and tests
 
 The required tools are `signoff` (the sign-off command on the PATH), ngspice 45
-with d_cosim, Verilator, Yosys with `read_slang`, Magic, netgen, KLayout, GNU
+with d_cosim, Verilator, Yosys with `read_slang`, the stock OpenROAD flow (at
+`$FLOW_HOME`), Magic, netgen, KLayout, GNU
 `time` and Python 3. The Python packages (numpy, pytest and gdstk, listed in
 `requirements.txt`) are installed by `make` where they are missing. The two
 commands are
@@ -150,6 +152,7 @@ The repository is laid out as follows.
 | `cells/`            | leaf blocks and the levels above them (row16, array, sram16x16) |
 | `layout/`           | gdstk script of the drawn row (row16), see `doc/layout.md`     |
 | `rtl/`              | level-search controller and its d_cosim wrapper                |
+| `flow/`             | stock OpenROAD flow script, settings and constraints of the controller, see `doc/flow.md` |
 | `benches/`          | ngspice decks and command benches, one per figure group        |
 | `tools/`            | aging, butterfly, netlist reader, sizing tables, Liberty estimate, crossings, drift, leakage split |
 | `tests/`            | tests of the project's own measurements; `tests/cases/` decks  |
