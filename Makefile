@@ -9,9 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/cosim.mk
 
-.PHONY: all deps test unit signoff gds layout-plot demo tables plots trim_benefit crossings drift clean
+.PHONY: all deps test unit signoff gds gates gates-commit layout-plot demo tables plots trim_benefit crossings drift clean
 
-all: cosim gds
+all: cosim gds gates
 
 # ============================================================================
 # Layout
@@ -31,9 +31,29 @@ deps:
 	    || $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # ============================================================================
+# Controller on kit cells
+# ============================================================================
+# The stock flow's synthesis of level_ctrl, written as a subcircuit of kit
+# cells. The committed copy in cells/ must equal the built one, which
+# signoff checks; gates-commit refreshes it.
+GATES_NETLIST := build/gates/results/sky130hd/level_ctrl/base/1_2_yosys.v
+
+gates: build/gates/level_ctrl_gates.spice
+
+$(GATES_NETLIST): rtl/level_ctrl.sv flow/config.mk flow/constraint.sdc flow/run.sh
+	rm -rf build/gates/results build/gates/logs build/gates/objects build/gates/reports
+	flow/run.sh build/gates synth > build/gates.log 2>&1 || { tail -n 40 build/gates.log; exit 1; }
+
+build/gates/level_ctrl_gates.spice: $(GATES_NETLIST) tools/gates_spice.py
+	$(PYTHON) tools/gates_spice.py $< --out $@
+
+gates-commit: gates
+	cp build/gates/level_ctrl_gates.spice cells/level_ctrl_gates.spice
+
+# ============================================================================
 # Tests
 # ============================================================================
-test: deps cosim gds unit signoff
+test: deps cosim gds gates unit signoff
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
@@ -44,7 +64,7 @@ unit: deps
 # the machine has cores.
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 
-signoff: deps cosim gds
+signoff: deps cosim gds gates
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	    echo "=== signoff run $$config"; \

@@ -19,7 +19,10 @@ LIBRARY = os.path.join(ROOT, "build", "cosim", "level_ctrl.so")
 EDGE_NS = 0.1
 # Levels above the listed leaf blocks, included as they stand. row16 is a
 # listed block, extracted from its layout, so it comes with SIGNOFF_NETLIST.
-UPPER = ["replica_row", "array", "sram16x16", "level_ctrl_cosim"]
+UPPER = ["replica_row", "array", "sram16x16"]
+# The controller's netlist for each way of running it
+CONTROLLER_CELLS = {"cosim": ["level_ctrl_cosim"], "gates": ["level_ctrl_gates"], "held": []}
+GATES = os.path.join(ROOT, "cells", "level_ctrl_gates.spice")
 INPUTS = ["CLK", "WE", "TM"] + [f"A{i}" for i in range(6)] + [f"D{i}" for i in range(4)]
 
 
@@ -150,6 +153,14 @@ XCTL clk tm flip code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_cl
 + seed="+verilator+seed+%d"
 """
 
+# The controller's synthesized cells have a supply of their own, so that its
+# current can be told from the macro's. VCTL is at the macro's VDD.
+GATES_CONTROLLER = """\
+* controller on kit cells
+VCTL vctl 0 {vdd}
+XCTL clk tm flip code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_clr vctl 0 level_ctrl_gates
+"""
+
 # The controller's outputs held through the same kit buffers that follow its
 # bridges: code 7, replica controls low.
 HELD_CONTROLLER = "\n".join(
@@ -159,24 +170,28 @@ HELD_CONTROLLER = "\n".join(
        + [("rr_en", "0"), ("rr_write", "0"), ("det_clr", "0")]]) + "\n"
 
 
-def top_text(seed, controller=True):
+def top_text(seed, controller="cosim"):
     drivers = []
     for name in INPUTS:
         drivers.append(f"V{name} {name.lower()}_src 0 PWL(%({name})s)")
         drivers.append(f"XI{name} {name.lower()}_src 0 0 vbench vbench {name.lower()} sky130_fd_sc_hd__inv_2")
     loads = [f"XL{pin} {pin} 0 0 vbench vbench {pin}_load sky130_fd_sc_hd__inv_1"
              for pin in [f"q{i}" for i in range(4)] + [f"code{i}" for i in range(7)]]
+    text = {"cosim": CONTROLLER % seed, "gates": GATES_CONTROLLER, "held": HELD_CONTROLLER}
+    if controller not in text:
+        raise BenchError(f"unknown controller {controller!r}")
     return TOP % {"drivers": "\n".join(drivers), "loads": "\n".join(loads),
-                  "controller": CONTROLLER % seed if controller else HELD_CONTROLLER}
+                  "controller": text[controller]}
 
 
 def deck(env, cycles, period_ns, initial, holds, dvt_age, measures, saves, title,
-         clock=True, controller=True, tmax_ns=5.0):
+         clock=True, controller="cosim", tmax_ns=5.0):
     """Full deck text. `initial` maps node to volts for .ic, `holds` lists
     (storage node, value) pairs that are aged by `dvt_age`."""
     vdd = float(env["SIGNOFF_VDD"])
-    netlists = [env["SIGNOFF_NETLIST"]] + [os.path.join(ROOT, "cells", f"{u}.spice") for u in UPPER]
     top = top_text(int(env["SIGNOFF_SEED"]), controller)
+    netlists = [env["SIGNOFF_NETLIST"]] + [os.path.join(ROOT, "cells", f"{u}.spice")
+                                           for u in UPPER + CONTROLLER_CELLS[controller]]
     reads, alters = [], []
     if holds:
         fets = age.load(netlists, top % {n: "0" for n in INPUTS})
@@ -202,7 +217,7 @@ def deck(env, cycles, period_ns, initial, holds, dvt_age, measures, saves, title
              # unless xtrtol is set. 7 is its usual value; a short macro run
              # at 10 took half the time points of one at 1.
              "set xtrtol=7",
-             *(["shell ln -sf %s level_ctrl.so" % LIBRARY] if controller else []),
+             *(["shell ln -sf %s level_ctrl.so" % LIBRARY] if controller == "cosim" else []),
              *reads,
              f"let dvt_age = {dvt_age}",
              *alters,
@@ -224,7 +239,7 @@ ERRORS = re.compile(r"^(Error|.*\bfailed\b|.*could not|.*singular|.*timestep too
 
 def run(env, text, name):
     folder = env["SIGNOFF_DIR"]
-    if not os.path.exists(LIBRARY):
+    if "level_ctrl_cosim" in text and not os.path.exists(LIBRARY):
         raise BenchError(f"{LIBRARY} is missing: run make cosim")
     spiceinit(folder)
     path = os.path.join(folder, f"{name}.sp")
@@ -261,15 +276,29 @@ def measured(log, names):
     return values
 
 
-def supply_measure(start_ns, stop_ns):
-    """Control line averaging the macro's supply current over a window."""
-    return f"meas tran i_vdd avg i(vdd) from={start_ns:.3f}n to={stop_ns:.3f}n"
+def supply_measure(start_ns, stop_ns, source="vdd"):
+    """Control line averaging one supply's current over a window."""
+    return f"meas tran i_{source} avg i({source}) from={start_ns:.3f}n to={stop_ns:.3f}n"
 
 
-def supply_current(log):
-    """Average current drawn from VDD, in amperes. ngspice gives a source's
-    current flowing into its positive node, so a drawn current reads negative."""
-    return -measured(log, ["i_vdd"])["i_vdd"]
+def supply_current(log, source="vdd"):
+    """Average current drawn from a supply, in amperes. ngspice gives a
+    source's current flowing into its positive node, so a drawn current
+    reads negative."""
+    return -measured(log, [f"i_{source}"])[f"i_{source}"]
+
+
+def controller_devices():
+    """Transistor count of the controller's kit-cell netlist."""
+    try:
+        with open(GATES) as f:
+            text = f.read()
+    except OSError as error:
+        raise BenchError(f"{GATES}: {error}") from None
+    match = re.search(r"^\* (\d+) cells, (\d+) transistors", text, re.M)
+    if not match or int(match.group(2)) == 0:
+        raise BenchError(f"{GATES} states no transistor count")
+    return int(match.group(2))
 
 
 def cpu_seconds(log):

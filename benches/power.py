@@ -2,14 +2,17 @@
 # power.py   Supply power, alternating read and write at 20 MHz
 # ----------------------------------------------------------------------------
 """A search at the bench's aging shift sets the code, then reads and writes
-alternate. Power is averaged over the alternating cycles only."""
+alternate. Power is averaged over the alternating cycles only.
+
+The controller is its synthesized netlist on kit cells, on a supply of its
+own. Its flops start from whatever state the transient's start gives, and
+the two cycles with TM low ahead of the search clear the ones that the
+search does not load."""
 
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
-import ctrl_estimate  # noqa: E402
 import macro  # noqa: E402
 from macro import Cycle  # noqa: E402
 from pattern import (CODE_NAMES, CODE_SAVES, SEARCH_CYCLES, checkerboard, code_measures,  # noqa: E402
@@ -17,7 +20,10 @@ from pattern import (CODE_NAMES, CODE_SAVES, SEARCH_CYCLES, checkerboard, code_m
 
 PERIOD_NS = 50.0
 ACCESS_CYCLES = 16
-LIBERTY_CORNER = "tt_025C_1v80"
+# With 5 ns steps a kit flip-flop of the controller fell to its other state
+# in one step while its clock was low, so the search stopped at code 5 where
+# d_cosim reached 3. Steps of at most 1 ns hold it.
+TMAX_NS = 1.0
 
 
 def schedule():
@@ -40,24 +46,26 @@ def main():
 
     start = (first + 0.5) * PERIOD_NS
     stop = start + ACCESS_CYCLES * PERIOD_NS
-    measures = [macro.supply_measure(start, stop)]
+    measures = [macro.supply_measure(start, stop), macro.supply_measure(start, stop, "vctl")]
     measures += code_measures(macro.sample_ns(first - 1, PERIOD_NS))
     text = macro.deck(env, cycles, PERIOD_NS, initial, holds, dvt_age, measures,
-                      ["i(vdd)"] + CODE_SAVES, "power bench, whole macro at 20 MHz")
+                      ["i(vdd)", "i(vctl)"] + CODE_SAVES, "power bench, whole macro at 20 MHz",
+                      controller="gates", tmax_ns=TMAX_NS)
     log = macro.run(env, text, "power")
     code = searched_code(macro.measured(log, CODE_NAMES), vdd)
     macro_mw = 1e3 * vdd * macro.supply_current(log)
-    _, controller_uw = ctrl_estimate.controller(LIBERTY_CORNER, vdd, 1e3 / PERIOD_NS * 1e6)
+    controller_mw = 1e3 * vdd * macro.supply_current(log, "vctl")
 
     print(f"cpu_s = {macro.cpu_seconds(log):.1f}")
+    print(f"controller_devices = {macro.controller_devices()}")
     print(f"code = {code}")
     print(f"p_macro_mw = {macro_mw:.4f}")
-    print(f"p_controller_estimate_mw = {controller_uw / 1000:.4f}")
-    print(f"p_mw = {macro_mw + controller_uw / 1000:.4f}")
+    print(f"p_controller_mw = {controller_mw:.4f}")
+    print(f"p_mw = {macro_mw + controller_mw:.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (macro.BenchError, ctrl_estimate.EstimateError) as error:
+    except macro.BenchError as error:
         sys.exit(f"power: {error}")

@@ -71,7 +71,7 @@ def main():
     lines, names = measures(vdd)
     saves = ["v(clk)"] + [f"v(q{i})" for i in range(4)]
     text = macro.deck(env, cycles, PERIOD_NS, initial, [], 0.0, lines, saves,
-                      "read bench, whole macro", controller=False, tmax_ns=TMAX_NS)
+                      "read bench, whole macro", controller="held", tmax_ns=TMAX_NS)
     log = macro.run(env, text, "read")
     read1, read0 = worst(macro.measured(log, names))
 

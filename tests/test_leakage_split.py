@@ -62,6 +62,12 @@ def test_deck_gets_sources_measures_and_prints():
     assert "@m.xmacro.xio0.xop.msky130_fd_pr__pfet_01v8[id]" in deck
 
 
+def test_deck_keeps_its_own_saves():
+    deck = split.split_deck(DECK.replace("save i(vdd)", "save i(vdd) i(vctl) v(code0)"), "/out/split.spice",
+                            {"ctl": "control"}, [])
+    assert "save i(vdd) i(vctl) v(code0) i(vvdd_ctl) i(vvss_ctl)" in deck
+
+
 def test_other_deck_fails():
     with pytest.raises(split.SplitError):
         split.split_deck(DECK.replace("meas tran i_vdd", "meas tran i_other"), "/out/split.spice",

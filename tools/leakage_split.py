@@ -73,7 +73,8 @@ def split_deck(deck, split_path, blocks, fets):
     deck = deck.replace(include.group(0), f".include {split_path}")
     deck = deck.replace(macro_line.group(0), f"{macro_line.group(1)} {' '.join(supplies)} sram16x16_split\n"
                         + "\n".join(sources))
-    deck = re.sub(r"^save .*$", "save i(vdd) " + " ".join(f"i(v{s})" for s in supplies), deck, flags=re.M)
+    deck = re.sub(r"^save (.*)$", lambda m: f"save {m.group(1)} " + " ".join(f"i(v{s})" for s in supplies),
+                  deck, flags=re.M)
     return deck.replace(window.group(0), "\n".join([window.group(0)] + measures + prints))
 
 

@@ -131,6 +131,21 @@ took 935 s against 1,149 s in that CI run, so the CPU of a run grows with the
 number of processes beside it, and the sums moved by 14 % between two runs
 of the same benches. No run on a 2-core machine was made.
 
+### 6.1 Flow bench and controller on cells
+
+The flow bench and the controller on kit cells came after both CI runs. Each
+was run once outside CI, beside one or two other simulations, with the
+following CPU times.
+
+| Bench                          | Before (s) | After (s) | Change                                   |
+|--------------------------------|-----------:|----------:|------------------------------------------|
+| flow (stock OpenROAD flow)     |          - |        62 | new, one thread                          |
+| leakage, ff                    |         33 |        35 | controller on kit cells                  |
+| power, tt, 50 mV               |        243 |       307 | controller on kit cells, 1 ns step limit |
+
+Together they add about 130 s to the sum. The power bench's step limit is the
+larger part of its change (`doc/failures/controller_flop_time_step.md`).
+
 ## 7. Tried and not kept
 
 The following settings were tried on a 36-cycle pattern deck at tt (the search

@@ -142,14 +142,23 @@ with capacitance only, in every row of the array.
 | Write margin at code 0, mean - 4 sigma, 50 mV    | ss, 1.4 V, 0 C                 | 154.5 mV (243.4, 22.2) | 50 mV     | schematic |
 | Search settling                                  | every corner                   | 15 cycles at worst (ff) | 16       | schematic |
 | Code rises with aging                            | every corner                   | 0                      | 0         | schematic |
-| Standby current                                  | ff, 1.95 V, 85 C               | 4.14 uA                | 10 uA     | schematic |
-| Supply power, 20 MHz read and write              | tt, 1.8 V, 27 C                | 0.124 mW               | 0.25 mW   | schematic |
+| Standby current                                  | ff, 1.95 V, 85 C               | 3.96 uA                | 10 uA     | schematic |
+| Supply power, 20 MHz read and write              | tt, 1.8 V, 27 C                | 0.123 mW               | 0.25 mW   | schematic |
 
 The half-select figures give the mean and sigma in parentheses. The standby
-current and the supply power include the controller as an estimate from the
-kit's Liberty (0.18 uA at ff), since the controller runs under d_cosim and
-draws no current there. Both figures are inside the design's own targets of
-5 uA and 0.15 mW.
+current and the supply power include the controller as its synthesized
+netlist on kit cells (38 cells, 400 transistors), which draws 0.004 uA of the
+standby current and 0.0024 mW of the supply power. In the power bench it runs
+the search itself and reaches code 3, as the d_cosim controller does. Both
+figures are inside the design's own targets of 5 uA and 0.15 mW. They come
+from `signoff sim signoff/sram.toml leakage --corner ff` and
+`signoff sim signoff/sram.toml power --corner tt` outside CI. The other rows
+come from the CI run.
+
+The controller meets its timing after the stock OpenROAD flow at 25 ns with a
+5 % derate: 3.94 ns of setup slack (ss, 1.4 V, -40 C) and 0.29 ns of hold
+slack (ff, 1.95 V, -40 C) on the routed layout, with no route violation.
+`doc/flow.md` gives the corners and the run.
 
 The search ends at the following codes on the monitor bench, from the flipped
 start. The ramp start ends at the same codes, and the tight-numerics rerun of

@@ -3,8 +3,9 @@
 ## 1. Standby state
 
 In standby the clock is stopped low, every wordline is low and the bitline
-precharge is on. The level code is held at 7, so every shunt leg is off, and
-the array holds the checkerboard. The specification's limit is 10 uA for the
+precharge is on. The level code is the one that the controller's flops start
+with (7 in the runs below), and with every write wordline low the shunt legs
+carry no current. The array holds the checkerboard. The specification's limit is 10 uA for the
 whole macro at ff, 1.95 V, 85 C, and the design target is 5 uA, of which 3 uA
 is for the 272 cells and 2 uA for the periphery and the controller.
 
@@ -30,19 +31,25 @@ with VDD across, and drive at ss, 1.4 V, 0 C with the gate at VSS).
 
 The leakage bench gives the following standby current at ff, 1.95 V, 85 C.
 The periphery is simulated from its schematic and every row of the array is
-the extracted `row16`. The controller runs under d_cosim, which draws no
-supply current, so its leakage is the kit's Liberty figure for its
-synthesized cells.
+the extracted `row16`. The first two columns were made with the controller
+under d_cosim, which draws no supply current, so its leakage was the kit's
+Liberty figure for its synthesized cells. In the last column the controller
+is its synthesized netlist on kit cells (`cells/level_ctrl_gates.spice`, 38
+cells, 400 transistors) on a supply of its own, and its flops hold the state
+that the transient's start gave them.
 
-| Part                             | Before (uA) | After (uA) |
-|----------------------------------|-------------|------------|
-| Macro, simulated                 | 8.405       | 3.966      |
-| Controller, Liberty estimate     | 0.178       | 0.178      |
-| Standby current                  | 8.583       | 4.144      |
+| Part                             | Before (uA) | After (uA) | Controller on cells (uA) |
+|----------------------------------|-------------|------------|--------------------------|
+| Macro, simulated                 | 8.405       | 3.966      | 3.952                    |
+| Controller                       | 0.178 (Liberty) | 0.178 (Liberty) | 0.004 (simulated) |
+| Standby current                  | 8.583       | 4.144      | 3.956                    |
 
-Both figures were made with
-`signoff sim signoff/sram.toml leakage --corner ff --out build/leak`, before
-and after the pfet lengths of section 4 were changed.
+All three figures were made with
+`signoff sim signoff/sram.toml leakage --corner ff --out build/leak_ff`, the
+first two before and after the pfet lengths of section 4 were changed. The
+macro's own figure fell by 14 nA in the last run because the kit buffers that
+held the controller's outputs are gone. The kit's cell SPICE leaks about a
+fortieth of what its ff_100C_1v95 Liberty states for the same cells at 85 C.
 
 ## 3. Split by block and device
 
@@ -50,8 +57,8 @@ The split comes from the same deck rerun with a supply of its own for every
 block of `sram16x16`, and with the drain current and voltage of every MOSFET
 printed at the end of the transient:
 `python3 tools/leakage_split.py build/leak/spec/leakage/ff --out build/leak_split`.
-The block supplies add up to the bench's macro figure within 1 nA, which the
-bench's held controller outputs draw. The blocks draw the following currents
+The block supplies added up to the bench's macro figure within 1 nA, which the
+held controller outputs of that run drew. The blocks draw the following currents
 at ff, 1.95 V, 85 C.
 
 | Block         | Count | Each before (uA) | Each after (uA) | Total before (uA) | Total after (uA) |
