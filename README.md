@@ -139,7 +139,10 @@ failing item is on the pending list and nothing is signed off.
 `make gds` draws the core row into `build/gds/row16.gds`, which
 `signoff/row16.toml` checks for DRC and LVS and simulates after extraction.
 `make demo` runs the whole-macro pattern bench at the typical corner and prints
-its result.
+its result. `make gates` writes the controller's kit-cell netlist into
+`build/gates` from the stock flow's synthesis, and `make gates-commit` copies
+it into `cells/` after a change to the RTL or the flow settings. Sign-off fails
+while the committed and the built netlist differ.
 
 `make crossings` runs each block's shortest bench at the corner crossings, and
 `make drift` sweeps the searched code over supply and temperature at sf. Both
