@@ -42,7 +42,8 @@ gates: build/gates/level_ctrl_gates.spice
 
 $(GATES_NETLIST): rtl/level_ctrl.sv flow/config.mk flow/constraint.sdc flow/run.sh
 	rm -rf build/gates/results build/gates/logs build/gates/objects build/gates/reports
-	flow/run.sh build/gates synth > build/gates.log 2>&1 || { tail -n 40 build/gates.log; exit 1; }
+	mkdir -p build/gates
+	flow/run.sh build/gates synth > build/gates/flow.log 2>&1 || { tail -n 40 build/gates/flow.log; exit 1; }
 
 build/gates/level_ctrl_gates.spice: $(GATES_NETLIST) tools/gates_spice.py
 	$(PYTHON) tools/gates_spice.py $< --out $@
