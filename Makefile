@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/cosim.mk
 
-.PHONY: all deps test unit signoff gds gates gates-commit layout-plot demo tables plots trim_benefit crossings drift model_check model-plot clean
+.PHONY: all deps test unit signoff gds gates gates-commit layout-plot demo tables plots trim_benefit crossings drift model_check clean
 
 all: cosim gds gates
 
@@ -107,9 +107,6 @@ drift: deps cosim
 model_check: deps cosim
 	$(PYTHON) tools/model_check.py -j 3
 
-# after signoff sim signoff/sram.toml model --corner sf --out build/model_sf
-model-plot: deps
-	$(PYTHON) tools/model_plot.py --run build/model_sf/spec/model/sf
 
 # after a whole signoff run
 plots: deps

@@ -305,8 +305,11 @@ def write_session(env, folder, supply):
         f".include {env['SIGNOFF_NETLIST']}",
         top, *wm.nodesets(supply), ".control",
         *write_control(supply, reads, alters, latch), ".endc", ".end"]) + "\n"
-    log = run(folder, "write", text)
+    return read_write(folder, run(folder, "write", text))
 
+
+def read_write(folder, log):
+    """Flip levels and their device sensitivities of a write session."""
     flips, sens = [], []
     for index in range(len(FIT_SHIFTS)):
         coarse = flip_of(folder, f"flip{index}_coarse")
