@@ -208,8 +208,10 @@ below in the same form.
        controller's random power-up state. The datasheet requires TM low for
        one clock edge before a search.
      - pattern and monitor benches with random power-up state; the Icarus
-       reset test is not built.
-     - open
+       reset test (row logic_reset) from unknown flops; the logic bench (row
+       logic_bench) powers up with TM high from ten states and requires the
+       replica controls low from edge 17.
+     - done
    * - R2-4
      - A read of 1 at a slow or paused clock fails: RBL floats with 15 ports
        leaking.
