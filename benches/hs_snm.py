@@ -134,22 +134,26 @@ def forced_code():
     return int(code)
 
 
-def session(env, vdd, dvt_age, name, forced=None):
-    """One ngspice session: the replica pick and the core butterfly."""
-    folder = env["SIGNOFF_DIR"]
-    top = top_text(vdd)
+def deck_text(env, top, supply, dvt_age, title, forced=None):
+    """Deck of one session at `supply`, with `top` as its circuit."""
     fets = age.load([env["SIGNOFF_NETLIST"]], top)
     # Replicas are rewritten to 0 before a disturb. The core cell holds 1,
     # the value its aging weakened.
     holds = [(f"rq{c}", 0) for c in range(16)] + [("q", 1)]
     reads, alters = age.alter_lines(fets, holds)
-    ic = [f".ic v(rq{c})=0 v(rqb{c})={vdd}" for c in range(16)]
-    text = "\n".join([
-        "* hs_snm bench, replica pick and core butterfly",
+    ic = [f".ic v(rq{c})=0 v(rqb{c})={supply:g}" for c in range(16)]
+    return "\n".join([
+        f"* {title}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {macro.STDCELLS}",
         f".include {env['SIGNOFF_NETLIST']}",
-        top, *ic, ".control", *control(vdd, reads, alters, dvt_age, forced), ".endc", ".end"]) + "\n"
+        top, *ic, ".control", *control(supply, reads, alters, dvt_age, forced), ".endc", ".end"]) + "\n"
+
+
+def session(env, vdd, dvt_age, name, forced=None):
+    """One ngspice session: the replica pick and the core butterfly."""
+    folder = env["SIGNOFF_DIR"]
+    text = deck_text(env, top_text(vdd), vdd, dvt_age, "hs_snm bench, replica pick and core butterfly", forced)
     macro.spiceinit(folder)
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as f:

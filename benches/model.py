@@ -120,17 +120,8 @@ def moved(device, kind, variable, sign, body):
 def pick_session(env, folder, supply):
     """hs_snm's own deck and search at one supply, nominal devices."""
     top = hs_snm.top_text(supply).replace("{vdd}", f"{supply:g}")
-    fets = age.load([env["SIGNOFF_NETLIST"]], top)
-    holds = [(f"rq{c}", 0) for c in range(16)] + [("q", 1)]
-    reads, alters = age.alter_lines(fets, holds)
-    ic = [f".ic v(rq{c})=0 v(rqb{c})={supply:g}" for c in range(16)]
-    text = "\n".join([
-        "* model bench, replica pick and core butterfly at 50 mV",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {macro.STDCELLS}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        top, *ic, ".control",
-        *hs_snm.control(supply, reads, alters, COMPARE_SHIFT), ".endc", ".end"]) + "\n"
+    text = hs_snm.deck_text(env, top, supply, COMPARE_SHIFT,
+                            "model bench, replica pick and core butterfly at 50 mV")
     log = run(folder, "pick", text)
 
     code = int(macro.measured(log, ["picked"])["picked"])
