@@ -43,7 +43,29 @@ The macro is specified at the following corners of the kit's models.
 
 The nominal clock is 20 MHz and the fastest is 40 MHz.
 
-## 4. Operation
+## 4. Timing
+
+Every input is captured by a latch that is transparent while CLK is low and
+closes on the rising edge, so an input must be stable before the rising edge
+and held through the high phase. The table gives the timing at which the
+macro was simulated. Setup and hold times of the input latches were not
+characterised on their own.
+
+| Parameter                         | Value                                   | Source                       |
+|-----------------------------------|-----------------------------------------|------------------------------|
+| Clock period                      | 50 ns (20 MHz) nominal, 25 ns (40 MHz) fastest | design; benches run at 50 ns |
+| Clock duty cycle                  | 50 %                                    | every bench                  |
+| Inputs stable before CLK rises    | 23 ns as simulated                      | inputs move 2 ns after the falling edge |
+| Inputs held after CLK rises       | the whole high phase (25 ns at 20 MHz)  | latches open at the falling edge |
+| CLK rise to Q valid (read access) | 2.54 ns at ss, 1.4 V, 0 C               | read bench, extracted row    |
+| Q held                            | until the next read's access time       | Q latch                      |
+| TM to the search's first edge     | as any input                            | controller samples TM at the rising edge |
+
+The whole-macro benches run at 20 MHz. The 40 MHz figure is the design's
+fastest clock, which the controller's timing closes at (section 10), and it
+was not simulated on the whole macro.
+
+## 5. Operation
 
 A read raises the selected row's read wordline in the CLK-high phase. Each
 read bitline is sensed by a skewed inverter, the column group's bit passes the
@@ -55,7 +77,7 @@ A write drives the selected column of each bit and raises the selected WWL to
 the level that CODE sets, for the CLK-high phase. The other columns float at
 their precharge level.
 
-## 5. Level search (test mode)
+## 6. Level search (test mode)
 
 The code is unknown at power-up, and at the half-select corner code 7 does not
 protect an aged cell. The tester therefore runs one search after power-up,
@@ -69,14 +91,25 @@ before the first write, with the following procedure.
    until the next search.
 4. Only then write the memory.
 
-| Edge      | Action                                                                 |
-|-----------|------------------------------------------------------------------------|
-| 1         | code 7, replica rewritten to 0 at full level, detector cleared          |
-| 3, 5, ... | no flip: done. Flip at code > 0: code - 1, rewrite, disturb again       |
-| any       | a flip at code 0 ends the search at code 0                              |
+The controller samples TM and FLIP on rising edges of CLK. The search runs
+as follows at 20 MHz, with times from the first rising edge that sees TM high
+(edge 1).
 
-Each disturb lasts from one falling edge to the next with the write-bitline
-precharge held on. The code is final by edge 15.
+| Edge        | Time (ns) | Controller                                   | Replica row                                        |
+|-------------|-----------|----------------------------------------------|----------------------------------------------------|
+| 0           | -50       | sees TM low, arms the search                 | idle                                               |
+| 1 rise      | 0         | CODE = 7, RR_WRITE and DET_CLR high          | rewritten to 0 at full level in the high phase, detector cleared |
+| 1 fall      | 25        | RR_WRITE low, RR_EN high                     | disturb at the CODE level, write-bitline precharge held on |
+| 2 fall      | 75        | RR_EN low                                    | disturb ends                                       |
+| 3 rise      | 100       | FLIP sampled                                 | no flip: search done at CODE; a flip: CODE - 1 and rewrite as at edge 1 |
+| 5, 7, ... 15 | 200, 300, ... 700 | as edge 3                          | as edge 3                                          |
+| 16          | 750       | CODE final since edge 15 at the latest       | TM may be lowered after this edge                  |
+
+A flip seen at code 0 ends the search at code 0. The replica controls
+(RR_EN, RR_WRITE, DET_CLR) are gated by TM, so lowering TM in mid-search stops
+the disturb at once and leaves CODE at its last value, which is then not a
+valid result. Each disturb lasts a whole clock period, twice the core's write
+pulse.
 
 A code found by a search holds through aging of up to 50 mV and through any
 fall of supply or temperature. A new search is required when the supply has
@@ -85,10 +118,10 @@ one. A search at the highest supply and temperature of use gives a code that
 holds at every lower supply and temperature. A search is also run at every
 power-up, because the controller has no reset, and at least every two years
 on a part that stays powered, the time that the model's aging rate gives for
-a fresh part to lose one code step of margin at sf (section 10). Section 7
+a fresh part to lose one code step of margin at sf (section 11). Section 8
 gives the figures.
 
-## 6. Trim benefit
+## 7. Trim benefit
 
 The core cell's pull-down is weak enough that full WWL level (code 7) does not
 hold an aged, half-selected cell at the half-select corner. The table gives
@@ -101,7 +134,7 @@ samples, schematic, `make trim_benefit`), with each sample's core cell at code
 | 7 (forced) | 72.0     | 16.2       | 7.2                 | missed      |
 | picked    | 146.1     | 16.2       | 81.2                | met         |
 
-## 7. Code window over supply and temperature
+## 8. Code window over supply and temperature
 
 A searched code holds where the supply and temperature fall after the search
 and fails where they rise, because the half-select margin at a fixed code
@@ -125,43 +158,69 @@ of 0.05 V is the confirmed limit at 1.4 V 85 C (40.4 mV at 1.45 V, 31.3 mV at
 1.5 V for code 5), so the bound leaves no margin there. The full record is
 `doc/drift.md`.
 
-## 8. Electrical characteristics
+## 9. Electrical characteristics
 
-The figures below come from the CI run of commit f4170aa (`.ci/run` on a clean
-clone, `signoff run` of both configurations, fixed seeds). Rows with mismatch
-take 200 samples. The pattern and read rows simulate the drawn row, extracted
-with capacitance only, in every row of the array.
+The figures below come from the CI run of commit 458cf46 (`.ci/run` on a clean
+clone, 8 cores, six jobs, fixed seeds), which ended in `SIGNOFF PASS` for
+both configurations, `signoff/sram.toml` and `signoff/row16.toml`. Rows with
+mismatch take 200 samples. The pattern and read rows simulate the drawn row,
+extracted with capacitance only, in every row of the array, with the other
+blocks as schematics; the run's report labels them by those schematic
+netlists. The model rows come from the failure model, fitted at each corner
+to schematic runs of the same bench. The half-select and write rows give the
+mean - 4 sigma that the specification limits, with the mean and sigma in
+parentheses.
 
 | Parameter                                        | Conditions                     | Value                  | Limit     | View      |
 |--------------------------------------------------|--------------------------------|------------------------|-----------|-----------|
 | Pattern errors, fresh                            | tt                             | 0 of 272 bits, code 4  | 0         | extracted |
-| Pattern errors, 50 mV shift                      | tt, ss, ff, fs, sf             | 0 at each              | 0         | extracted |
+| Pattern errors, 50 mV shift                      | tt, ss, ff, fs, sf             | 0 at each; codes 3, 7, 0, 7, 4 | 0 | extracted |
 | Read access, CLK to Q (read 0 / read 1)          | ss, 1.4 V, 0 C                 | 2.54 / 1.37 ns         | 8 ns      | extracted |
 | Half-select SNM, mean - 4 sigma, 50 mV           | tt                             | 129.3 mV (197.8, 17.1) | 40 mV     | schematic |
 |                                                  | ss                             | 139.4 mV (201.1, 15.4) | 40 mV     | schematic |
 |                                                  | ff                             | 117.3 mV (183.9, 16.7) | 40 mV     | schematic |
 |                                                  | fs                             | 203.1 mV (265.0, 15.5) | 40 mV     | schematic |
-|                                                  | sf                             | 80.7 mV (145.7, 16.2)  | 40 mV     | schematic |
+|                                                  | sf                             | 80.7 mV (145.6, 16.2)  | 40 mV     | schematic |
 | Write margin at code 0, mean - 4 sigma, 50 mV    | ss, 1.4 V, 0 C                 | 154.5 mV (243.4, 22.2) | 50 mV     | schematic |
-| Search settling                                  | every corner                   | 15 cycles at worst (ff) | 16       | schematic |
+| Search settling                                  | every corner, 0 to 50 mV       | 15 cycles at worst (ff) | 16       | schematic |
 | Code rises with aging                            | every corner                   | 0                      | 0         | schematic |
-| Standby current                                  | ff, 1.95 V, 85 C               | 3.96 uA                | 10 uA     | schematic |
-| Supply power, 20 MHz read and write              | tt, 1.8 V, 27 C                | 0.123 mW               | 0.25 mW   | schematic |
+| Standby current                                  | ff, 1.95 V, 85 C               | 3.97 uA                | 10 uA     | schematic |
+| Supply power, 20 MHz read and write, 50 mV       | tt, 1.8 V, 27 C                | 0.123 mW, code 3       | 0.25 mW   | schematic |
+| Model against transistors, HS-SNM at the pick, 50 mV | tt, ss, ff, fs, sf         | 0.59, 0.29, 0.01, 0.06, 0.20 mV | 15 mV | model |
+| Lowest supply of the pattern (stretch)           | tt                             | 1.112 V                | -         | model     |
+| 16 kbit yield at 1.4 V (stretch)                 | ss, fs, sf                     | 1, 1, 0.99990934       | -         | model     |
+| Controller bench failures                        | RTL, 870 cases                 | 0                      | 0         | RTL       |
+| Controller unknown outputs after start           | RTL, Icarus                    | 0                      | 0         | RTL       |
+| Controller route violations                      | stock flow, sky130_fd_sc_hd    | 0                      | 0         | routed layout |
+| Controller setup / hold slack, 25 ns, 5 % derate | slow, slow_hot, fast views     | 3.639 / 0.290 ns       | 0 ns      | routed layout |
+| Drawn row pattern, alone, 50 mV                  | tt, ss, ff at codes 0 and 7    | 0 errors at each       | 0         | extracted |
 
-The half-select figures give the mean and sigma in parentheses. The standby
-current and the supply power include the controller as its synthesized
-netlist on kit cells (38 cells, 400 transistors), which draws 0.004 uA of the
-standby current and 0.0024 mW of the supply power. In the power bench it runs
-the search itself and reaches code 3, as the d_cosim controller does. Both
-figures are inside the design's own targets of 5 uA and 0.15 mW. They come
-from `signoff sim signoff/sram.toml leakage --corner ff` and
-`signoff sim signoff/sram.toml power --corner tt` outside CI. The other rows
-come from the CI run.
+The standby current and the supply power include the controller as its
+synthesized netlist on kit cells (36 cells, 400 transistors), which draws
+about 0.004 uA of the standby current and 0.0024 mW of the supply power (the
+split of `doc/leakage.md` and the power bench's own print, from single runs
+outside CI). In the power bench it runs the search itself and reaches code 3,
+as the d_cosim controller of the pattern and monitor benches does. Both
+figures are inside the design's own targets of 5 uA and 0.15 mW. The drawn
+row's configuration also passed DRC (the KLayout deck and Magic's full
+rules) and LVS in the same run.
 
-The controller meets its timing after the stock OpenROAD flow at 25 ns with a
-5 % derate: 3.94 ns of setup slack (ss, 1.4 V, -40 C) and 0.29 ns of hold
-slack (ff, 1.95 V, -40 C) on the routed layout, with no route violation.
-`doc/flow.md` gives the corners and the run.
+The project holds its own rows beside the specification's, all met in the
+same run, as given in the following table.
+
+| Project row                                      | Conditions                     | Value                  | Limit     | View      |
+|--------------------------------------------------|--------------------------------|------------------------|-----------|-----------|
+| WWL ladder, largest step over the mean step      | every corner                   | 1.147 (ff)             | 1.5       | schematic |
+| WWL code 7 below VDD                             | every corner                   | 0 mV                   | 10 mV     | schematic |
+| WWL level rises with every code                  | every corner                   | yes                    | yes       | schematic |
+| Model HS-SNM mean - 4 sigma at the nominal pick, 50 mV | tt, ss, ff, fs, sf       | 131.9, 142.0, 119.0, 204.9, 66.4 mV | 40 mV | model |
+| Read of 1 through a 2 us paused clock, Q         | ff, 1.95 V, 85 C               | 0.99996 VDD            | 0.9 VDD   | schematic |
+| Monitor code against the replica's pick          | every corner, both starts      | 1 step at worst (ff, 0 mV) | 1 step | schematic |
+| Flipped-start search rerun at tight numerics     | every corner, 0 to 50 mV       | same code at each      | 0 steps   | schematic |
+| Code fall from 0 to 50 mV                        | tt, sf                         | 1 step at each         | 1 step    | schematic |
+| Write bitline at mid-disturb                     | every corner                   | 0.954 VDD (ss)         | 0.95 VDD  | schematic |
+| Replica Q after a rewrite                        | every corner                   | 0.0018 VDD (ff)        | 0.2 VDD   | schematic |
+| Pattern and power code against the monitor's     | every corner                   | 0 steps                | 0 steps   | schematic |
 
 The search ends at the following codes on the monitor bench, from the flipped
 start. The ramp start ends at the same codes, and the tight-numerics rerun of
@@ -175,7 +234,117 @@ each flipped-start search ends at the same code.
 | fs     | 7    | 7     | 7     |
 | sf     | 5    | 4     | 4     |
 
-## 9. Corner crossings
+The same run applied four planted faults, each a patch to a copy of the
+project, and each was caught by the row that it aims at, as follows.
+
+| Fault                                               | Caught by        | Figure in the faulted copy       |
+|-----------------------------------------------------|------------------|----------------------------------|
+| WWL driver's shunt legs at 1.60 um pitch (row16)    | DRC poly.2       | 8 poly spacing errors            |
+| Cell's read stack gated by Q in place of QB         | keeper_hold      | Q at -0.0012 VDD (ff)            |
+| Core pass gates twice as wide, replica unchanged    | model_hs_m4s     | 23.75 mV at sf                   |
+| A flip at code 0 wraps the code to 7                | logic_bench      | 45,390 failures                  |
+
+## 10. Level-search controller
+
+The controller (`rtl/level_ctrl.sv`) is synthesizable SystemVerilog for
+sky130_fd_sc_hd. It holds seven flip-flops and no reset, and it wakes up in
+any state, so the search of section 6 is the only way to set CODE. The
+whole-macro pattern and monitor benches run it inside the transient through
+d_cosim with Verilator. The leakage and power benches run its synthesized
+netlist on the kit's cell transistors (`cells/level_ctrl_gates.spice`, 36
+cells, 400 transistors), so their figures include its current.
+
+The self-checking bench compares the RTL with a cycle model written from the
+search sequence, on every output at 40 points a clock period, from ten
+power-up states. Its cases cover a search ending at every code, a flip at
+code 0, FLIP rising at the last instant of a disturb, TM high at power-up,
+TM dropped at every search edge, back-to-back searches and random FLIP
+sequences. The reset test in Icarus starts every flop unknown, applies the
+start sequence of section 6 and counts any unknown output after it.
+
+The controller was placed and routed by the kit's stock OpenROAD flow at a
+25 ns clock, with a 5 % derate, timed at each Liberty view in its own corner
+(`doc/flow.md`). The table gives the figures of the CI run of commit 458cf46
+(logic and flow benches, `signoff run signoff/sram.toml`).
+
+| Figure                         | Conditions                          | Value      | Limit |
+|--------------------------------|-------------------------------------|------------|-------|
+| Bench failures                 | 870 cases, ten power-up states, 27.2 million output checks | 0 | 0 |
+| Unknown outputs after start    | Icarus, 18 start sequences, 972 samples | 0      | 0     |
+| Route violations               | routed layout                       | 0          | 0     |
+| Worst setup slack              | ss_n40C_1v40 (slow)                 | 3.639 ns   | 0 ns  |
+| Worst hold slack               | ff_n40C_1v95 (fast)                 | 0.290 ns   | 0 ns  |
+
+The worst setup path runs from the falling-edge flop that times the disturb
+to the DET_CLR output, within half a period. At each view the slacks are as
+follows.
+
+| View                  | Setup slack (ns) | Hold slack (ns) |
+|-----------------------|------------------|-----------------|
+| ss_n40C_1v40 (slow)    | 3.639            | 1.804           |
+| ss_100C_1v40 (slow_hot) | 4.721           | 1.402           |
+| ff_n40C_1v95 (fast)    | 6.803            | 0.290           |
+
+The placed controller holds 66 cells (510 um2 of standard cells) with its
+taps, port buffers and clock tree.
+
+## 11. Failure model
+
+The failure model predicts the half-select and write margins, their mismatch
+sigma, the failure probability of a bit and the yield of a memory from
+transistor runs at each corner (`doc/model.md`). The table gives its figures
+at a 50 mV shift from the model bench in the CI run of commit 458cf46.
+The transistor SNM is the butterfly at the replica's pick with nominal
+devices, a point that the model's fit did not use.
+
+| Corner | Code | Transistor SNM (mV) | Model SNM (mV) | Error (mV) | Limit | 16 kbit yield | View  |
+|--------|------|---------------------|----------------|------------|-------|---------------|-------|
+| tt     | 3    | 196.29              | 195.70         | 0.59       | 15 mV | 1.00000000    | model |
+| ss     | 7    | 200.71              | 200.99         | 0.29       | 15 mV | 1.00000000    | model |
+| ff     | 0    | 183.63              | 183.65         | 0.01       | 15 mV | 1.00000000    | model |
+| fs     | 7    | 264.81              | 264.87         | 0.06       | 15 mV | 1.00000000    | model |
+| sf     | 4    | 128.08              | 127.88         | 0.20       | 15 mV | 0.99990934    | model |
+
+The yield counts 16,384 bits at the corner's supply, with HS-SNM at the
+nominal pick and the write at code 0. At sf it is set by the half-select
+case. The lowest supply at which the model's 272-bit macro still reaches a
+99 % pattern yield at typical is 1.112 V, set by the write at code 0.
+
+![Half-select SNM against code, model and transistors](plots/model_hs_code.png)
+
+At tt and sf (above, model and schematic) the half-select SNM falls by 17
+to 24 mV a code step and by about 45 mV for 100 mV of shift. The lines are the model, the dots the transistor
+butterflies that it was fitted to, and the cross the transistor butterfly at
+the replica's pick and 50 mV, which the fit did not use.
+
+![Write margin against code](plots/model_write_margin.png)
+
+The write margin at 50 mV (above, model) rises with the code at every
+corner. It is lowest at code 0, where fs leaves the least mean - 4 sigma,
+145 mV (222.3 mV mean, 19.3 mV sigma).
+
+![Shmoo of supply against code at tt](plots/model_shmoo.png)
+
+The shmoo (above, model) marks the codes that hold both margins at each supply at
+tt with a 50 mV shift, and the code that the replica picks there. Below
+1.2 V the lowest codes fail the write, and at 1.8 V code 7 fails the
+half-select.
+
+Against 1,000 transistor samples (`make model_check`, `doc/model_check.md`)
+the model's means agree within 0.4 mV and its sigmas are 8 % (HS-SNM at sf)
+and 10 % (write margin at ss) low. The model takes the replica's pick with
+nominal devices, while most mismatch samples at sf pick one code lower, so
+its sf figures are conservative by about one step.
+
+The search interval rests on the power law of Low-Voltage Aging-Tolerant SRAM
+Designs, section 3.2.1, with an assumed exponent of 1/6 and a shift of 50 mV
+after ten years of static stress. At sf one code step of margin is lost to
+38 mV of shift, which such a part reaches 2.0 years after a search when
+fresh. At fs a step takes 1.1 years, but that corner keeps 203 mV of
+mean - 4 sigma at code 7, so the step costs nothing that the limits judge
+(`doc/model.md`, section 7).
+
+## 12. Corner crossings
 
 Each block's shortest bench was also run at the crossings that the supply and
 temperature ranges allow (`make crossings` on commit f4170aa, 40 mismatch
@@ -196,38 +365,3 @@ The pattern at fs, 1.4 V 0 C, 50 mV, read 0 errors of 272 bits at code 7.
 Every WWL ladder is monotonic with its largest step at most 1.16 times the
 mean, and every keeper case holds Q above 0.9998 VDD. The full record is
 `doc/crossings.md`.
-
-## 10. Failure model
-
-The failure model predicts the half-select and write margins, their mismatch
-sigma, the failure probability of a bit and the yield of a memory from
-transistor runs at each corner (`doc/model.md`). The table gives its figures
-at a 50 mV shift from `signoff sim` runs of the model bench on commit 795b951.
-The transistor SNM is the butterfly at the replica's pick with nominal
-devices, a point that the model's fit did not use.
-
-| Corner | Code | Transistor SNM (mV) | Model SNM (mV) | Error (mV) | Limit | 16 kbit yield | View  |
-|--------|------|---------------------|----------------|------------|-------|---------------|-------|
-| tt     | 3    | 196.29              | 195.70         | 0.59       | 15 mV | 1.00000000    | model |
-| ss     | 7    | 200.71              | 200.99         | 0.29       | 15 mV | 1.00000000    | model |
-| ff     | 0    | 183.63              | 183.65         | 0.01       | 15 mV | 1.00000000    | model |
-| fs     | 7    | 264.81              | 264.87         | 0.06       | 15 mV | 1.00000000    | model |
-| sf     | 4    | 128.08              | 127.88         | 0.20       | 15 mV | 0.99990934    | model |
-
-The yield counts 16,384 bits at the corner's supply, with HS-SNM at the
-nominal pick and the write at code 0. At sf it is set by the half-select
-case. The lowest supply at which the model's 272-bit macro still reaches a
-99 % pattern yield at typical is 1.112 V, set by the write at code 0.
-
-Against 1,000 transistor samples (`make model_check`, `doc/model_check.md`)
-the model's means agree within 0.4 mV and its sigmas are 8 % (HS-SNM at sf)
-and 10 % (write margin at ss) low. The model takes the replica's pick with
-nominal devices, while most mismatch samples at sf pick one code lower, so
-its sf figures are conservative by about one step.
-
-The search interval rests on the power law of Low-Voltage Aging-Tolerant SRAM
-Designs, section 3.2.1, with an assumed exponent of 1/6 and a shift of 50 mV
-after ten years of static stress. At sf one code step of margin is lost to
-38 mV of shift, which such a part reaches 2.0 years after a search when
-fresh.
-

@@ -53,31 +53,41 @@ detailed router's DRC errors plus the nets that break the antenna rule
 (`5_2_route.json`). The bench also checks that the flow's logs read each
 Liberty file of section 2 into its corner and no other Liberty.
 
-The following figures come from `signoff sim signoff/sram.toml flow --out
-build/flow_sim` on the routed layout.
+The following figures come from the flow bench in the CI run of commit
+458cf46 (`.ci/run` on a clean clone, `signoff run signoff/sram.toml`), on the
+routed layout.
 
 | Figure                                   | Value        | Corner   |
 |------------------------------------------|--------------|----------|
 | Route violations                         | 0            | -        |
-| Worst setup slack (rr_en output)         | 3.936 ns     | slow     |
-| Worst hold slack (running flop)          | 0.291 ns     | fast     |
-| Standard cells, taps and buffers included| 68           | -        |
-| Standard-cell area                       | 514 um2      | -        |
-| CPU time of the run                      | 62 s         | -        |
+| Worst setup slack (det_clr output)       | 3.639 ns     | slow     |
+| Worst hold slack (running flop)          | 0.290 ns     | fast     |
+| Standard cells, taps and buffers included| 66           | -        |
+| Standard-cell area                       | 510 um2      | -        |
+| CPU time of the bench                    | 70 s         | -        |
 
-The synthesized netlist holds 38 cells (369 um2), seven of them flip-flops.
-The placed design adds 16 tap cells, 12 port buffers and 5 clock-tree cells.
-The flow runs on one thread.
+The slacks at each corner are given below.
 
-The setup path runs from the falling-edge flop `disturb` to the rr_en output,
-so it has half a period. A run by hand with the period cut to 10 ns
-(`LEVEL_CTRL_PERIOD_NS=10 flow/run.sh build/flow/period10`) gave a setup
-slack of -0.081 ns at slow, 0.587 ns at slow_hot and 2.432 ns at fast, so the
-bench reads a shortened period as a failing setup row.
+| Corner   | Setup slack (ns) | Hold slack (ns) |
+|----------|------------------|-----------------|
+| slow     | 3.639            | 1.804           |
+| slow_hot | 4.721            | 1.402           |
+| fast     | 6.803            | 0.290           |
+
+The synthesized netlist holds 36 cells, seven of them flip-flops. The placed
+design adds 16 tap cells, 12 port buffers, and 3 clock buffers and 2 clock
+inverters. The flow runs on one thread.
+
+The setup path runs from the falling-edge flop `disturb` to the det_clr
+output, so it has half a period. A run by hand of the same commit with the
+period cut to 10 ns (`LEVEL_CTRL_PERIOD_NS=10 flow/run.sh
+build/flow/period10`) gave a setup slack of -0.271 ns at slow, 0.586 ns at
+slow_hot and 2.400 ns at fast, so the bench reads a shortened period as a
+failing setup row.
 
 ## 4. Fault found on the way
 
-With both slow views read into one corner, the flow reported 4.818 ns of
-setup slack, the figure of ss_100C_1v40 alone. Timed apart, ss_n40C_1v40 gave
-3.936 ns. At 10 ns the merged corner would have read +0.59 ns where the cold
+With both slow views read into one corner, the flow of commit b20a0a3
+reported 4.818 ns of setup slack, the figure of ss_100C_1v40 alone. Timed
+apart, ss_n40C_1v40 gave 3.936 ns. At 10 ns the merged corner would have read +0.59 ns where the cold
 view fails. `doc/failures/flow_merged_slow_corner.md` keeps the note.

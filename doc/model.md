@@ -142,20 +142,23 @@ to 19.7 mV.
 
 ## 5. Results
 
-The figures below come from `signoff sim signoff/sram.toml model --corner X`
-on commit 795b951, one run a corner, schematic. The transistor SNM is the
+The figures below come from the model bench in the CI run of commit 458cf46
+(`.ci/run` on a clean clone, `signoff run signoff/sram.toml`, one run a
+corner), fitted to schematic runs. The transistor SNM is the
 butterfly at the replica's pick with nominal devices and a 50 mV shift, and
 the model SNM is the model at the same level and shift. The CPU column is the
-whole command (`/usr/bin/time`, user and system), ngspice and Python, and at
-tt includes the six further supplies of the vmin search.
+bench's own `cpu_s`, the ngspice sessions that it starts, and at tt includes
+the six further supplies of the vmin search. The same figures came from
+single `signoff sim` runs of commit 795b951, at 92 s of CPU at tt and 15 to
+17 s at each other corner.
 
 | Corner | Code | Level (V) | Transistor SNM (mV) | Model SNM (mV) | hs_error_mv | HS sigma (mV) | WM code 0 (mV) | WM sigma (mV) | yield_16kbit | CPU (s) |
 |--------|------|-----------|---------------------|----------------|-------------|---------------|----------------|---------------|--------------|---------|
-| tt     | 3    | 1.635     | 196.29              | 195.70         | 0.59        | 15.96         | 514.1          | 20.1          | 1.00000000   | 92.1    |
-| ss     | 7    | 1.400     | 200.71              | 200.99         | 0.29        | 14.74         | 245.0          | 21.2          | 1.00000000   | 15.6    |
-| ff     | 0    | 1.705     | 183.63              | 183.65         | 0.01        | 16.17         | 660.1          | 20.6          | 1.00000000   | 17.4    |
-| fs     | 7    | 1.400     | 264.81              | 264.87         | 0.06        | 14.98         | 222.3          | 19.3          | 1.00000000   | 17.1    |
-| sf     | 4    | 1.309     | 128.08              | 127.88         | 0.20        | 15.38         | 421.1          | 19.9          | 0.99990934   | 14.6    |
+| tt     | 3    | 1.635     | 196.29              | 195.70         | 0.59        | 15.96         | 514.1          | 20.1          | 1.00000000   | 101.6   |
+| ss     | 7    | 1.400     | 200.71              | 200.99         | 0.29        | 14.74         | 245.0          | 21.2          | 1.00000000   | 13.2    |
+| ff     | 0    | 1.705     | 183.63              | 183.65         | 0.01        | 16.17         | 660.1          | 20.6          | 1.00000000   | 19.0    |
+| fs     | 7    | 1.400     | 264.81              | 264.87         | 0.06        | 14.98         | 222.3          | 19.3          | 1.00000000   | 13.6    |
+| sf     | 4    | 1.309     | 128.08              | 127.88         | 0.20        | 15.38         | 421.1          | 19.9          | 0.99990934   | 12.8    |
 
 Every corner meets the 15 mV limit of model_hs_snm, with 0.59 mV at worst
 (tt), and the largest misfit of a lobe surface at its own fit points is
