@@ -152,6 +152,37 @@ following CPU times.
 Together they add about 130 s to the sum. The power bench's step limit is the
 larger part of its change (`doc/failures/controller_flop_time_step.md`).
 
+### 6.2 CI run with the whole specification
+
+The CI run of commit 458cf46 (`.ci/run` on a clean clone, 8 cores, six jobs
+for the macro, nothing else running) holds every row of the specification:
+the model, the controller's logic and flow benches, the controller on kit
+cells in the leakage and power benches, and four planted faults. It took
+42.7 minutes and printed the following sums. The bench figures are each
+bench's own `cpu_s`, the ngspice sessions that it starts.
+
+| Run or bench                     | Runs  | CPU (s)        | Each                            |
+|----------------------------------|------:|---------------:|---------------------------------|
+| `signoff run signoff/row16.toml` | 1     | 130            | -                               |
+| `signoff run signoff/sram.toml`  | 1     | 13,194         | -                               |
+| pattern                          | 6     | 5,807          | 893 to 1,037 s                  |
+| monitor                          | 5     | 2,623          | 345 to 797 s                    |
+| hs_snm (ngspice only)            | 1,000 | 2,876          | 2.88 s (1.27 to 6.14)           |
+| wm (ngspice only)                | 200   | 371            | 1.85 s                          |
+| power, read, leakage             | 3     | 647            | 364, 190 and 93 s               |
+| model                            | 5     | 160            | 102 s at tt, 13 to 19 s elsewhere |
+| flow, logic                      | 2     | 82             | 70 and 12 s                     |
+
+The benches' own figures add up to 12,566 s. The other 628 s of the macro's
+sum are the WWL driver and keeper decks, the reruns of the three faulted
+copies (110 s of wall time) and the Python of the benches and of `signoff`.
+Row and macro together summed 13,324 s (user 12,895 s, system 429 s), 21 %
+over the 11,000 s budget, and the largest process held 2.96 GB. At two cores
+the same sum would take 111 of the 120 minutes that CI allows. The pattern
+runs took less than in the two earlier CI runs (893 to 1,037 s against 1,005
+to 1,383 s), with no other work on the machine, and the hs_snm samples more
+(2.88 s against 2.51 and 2.73 s). No run on a 2-core machine was made.
+
 ## 7. Tried and not kept
 
 The following settings were tried on a 36-cycle pattern deck at tt (the search
@@ -174,3 +205,32 @@ of the whole library, saved no measurable parse time on the macro and about
 what is parsed. Flattening the netlist for the aging lines takes under a
 second of Python a macro run. Looser tolerances were not tried, since the
 replica flip that decides the code depends on them.
+
+The same comparison was repeated on the present revision with a 40-cycle
+pattern deck at sf, 50 mV (the search and twenty writes), run beside the
+whole pattern deck of the same sample. The whole deck spent 14 s in parsing
+and expansion, 1 s in its operating point and 832 s in the transient, out of
+875 s, at 65 time points a cycle and 5.2 Newton iterations a time point.
+
+| Setting                                 | Accepted time points | Transient iterations | Change in iterations |
+|-----------------------------------------|---------------------:|---------------------:|---------------------:|
+| As used                                  |                2,346 |               11,986 |                    - |
+| `method=gear`                            |                2,757 |               14,583 |                +22 % |
+| Maximum step 10 ns in place of 5 ns      |                2,279 |               11,790 |                 -2 % |
+| Input edges of 0.3 ns in place of 0.1 ns |                2,169 |               11,726 |                 -2 % |
+
+The fixed cost of a macro run is now 15 s of its 875 s, so it is no longer a
+lever. What remains is the number of time points that the clock and input
+edges force in each of the 156 cycles, and the device evaluations at each.
+
+## 8. Standing of the budget
+
+Three changes were made and measured (section 3: the `.ic` start, the
+butterfly ramps and the job count), and two studies of the pattern deck's
+settings were made and not kept (section 7), together with the include of
+only the standard cells in use. None brought the sum under the budget, which
+stays open on the pending list with the figure of section 6.2. The pattern
+bench is 44 % of the sum, and its cost is the time points of its 156 cycles,
+at 5.2 Newton iterations a point and about 16 ms of device evaluation and
+solution an iteration; the monitor and the
+hs_snm samples are 20 % and 22 %.
