@@ -110,8 +110,10 @@ in ``signoff/pending``.
      - serious
      - hs_snm picks its code inside one ngspice session; every macro bench
        prints its CPU time as ``cpu_s``; the macro decks use KLU.
-     - CI log. The CI run of commit f4170aa took 40 minutes on 8 cores,
-       because each pattern run needs 1,005 to 1,180 s of CPU under load.
+     - CI log. The CI run of commit 458cf46 took 42.7 minutes on 8 cores
+       against the 30-minute aim, because six jobs share 13,194 s of CPU
+       and each pattern run needs 893 to 1,037 s (pending rows ci_time and
+       budget_cpu).
      - open
    * - DR-11
      - A supply ramp at t = 0 erases states set by ``.ic``.
@@ -309,9 +311,11 @@ corners. Its findings led to the resized core cell and replica.
      - ``signoff run`` uses at most six jobs and no more than the cores. The
        hs_snm butterfly ramps take 2 ns steps. The operating point of the
        ``.ic`` decks is left as it is (``doc/failures/ic_operating_point.md``).
-     - The CI log prints the summed CPU and the largest process: 12,727 s
-       and 14,503 s in the CI runs of commits f4170aa and 56c1000, 2.76 GB,
-       over the 11,000 s target (106 to 121 minutes on 2 cores).
+     - The CI log prints the summed CPU and the largest process: 13,324 s
+       and 2.96 GB in the CI run of commit 458cf46, with the whole
+       specification, over the 11,000 s target (111 minutes on 2 cores);
+       earlier runs summed 12,727 s and 14,503 s. The changes and studies
+       are in ``doc/cpu_budget.md`` (pending row budget_cpu).
      - open
    * - DR-25
      - A tight rerun of every search would add at least 3,300 s of CPU.
