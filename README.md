@@ -51,13 +51,14 @@ OpenROAD flow's synthesis).
 ## 2. Results
 
 Every figure below comes from one CI run, `.ci/run` on a clean clone of
-commit f4170aa (8 cores, fixed seeds, 200 mismatch samples where a row asks
-for them), which ended in `SIGNOFF PASS` for `signoff/row16.toml` and
-`SIGNOFF OPEN` for `signoff/sram.toml`. The pattern and read rows simulate
-the drawn row16, extracted (capacitance only), in every row of the array,
-with the other blocks as schematics. Every other figure is from the
-schematic. The leakage, power and flow rows come from later single runs of
-their benches (`signoff sim`), after the controller moved onto kit cells.
+commit 458cf46 (8 cores, fixed seeds, 200 mismatch samples where a row asks
+for them), which ended in `SIGNOFF PASS` for both `signoff/row16.toml` and
+`signoff/sram.toml`. The pattern and read rows simulate the drawn row16,
+extracted (capacitance only), in every row of the array, with the other
+blocks as schematics. The model rows come from the failure model, fitted to
+schematic runs at the same corner; the logic rows from RTL simulation; the
+flow rows from the controller's routed layout. Every other figure is from
+the schematic.
 
 | Row (limit)                                    | Corner             | Result                              | View      |
 |------------------------------------------------|--------------------|-------------------------------------|-----------|
@@ -68,26 +69,28 @@ their benches (`signoff sim`), after the controller moved onto kit cells.
 | Write margin mean - 4 sigma, code 0 (>= 50 mV) | ss                 | 154.5 mV (mean 243.4, sigma 22.2)   | schematic |
 | monitor_settle (<= 16 cycles)                  | all                | 15 at worst (ff)                    | schematic |
 | monitor_monotonic (0 rises)                    | all                | 0                                   | schematic |
-| standby_leakage (<= 10 uA)                     | ff                 | 3.96 uA (0.004 uA of it the controller on kit cells) | schematic |
-| supply_power (<= 0.25 mW)                      | tt                 | 0.123 mW (0.0024 mW of it the controller on kit cells, code 3) | schematic |
+| standby_leakage (<= 10 uA)                     | ff                 | 3.97 uA, with the controller on kit cells | schematic |
+| supply_power (<= 0.25 mW)                      | tt                 | 0.123 mW, code 3, with the controller on kit cells | schematic |
 | model_hs_snm: model against transistors (<= 15 mV) | tt, ss, ff, fs, sf | 0.59, 0.29, 0.01, 0.06, 0.20 mV | model     |
 | vmin_tt (stretch)                              | tt                 | 1.112 V                             | model     |
 | yield_16kbit_1v4 (stretch)                     | ss, fs, sf         | 1, 1, 0.99990934                    | model     |
-| flow_routed, flow_setup, flow_hold (0, >= 0 ns) | slow, slow_hot, fast Liberty | 0 violations; setup 3.936 ns, hold 0.291 ns | routed layout |
+| logic_bench: failures (0)                      | -                  | 0 in 870 cases, 27.2 million checks | RTL       |
+| logic_reset: unknown outputs (0)               | -                  | 0 in 972 samples, 18 start sequences | RTL      |
+| flow_routed, flow_setup, flow_hold (0, >= 0 ns) | slow, slow_hot, fast Liberty | 0 violations; setup 3.639 ns, hold 0.290 ns | routed layout |
+| row_pattern, drawn row alone (0)               | tt, ss, ff         | 0 at codes 0 and 7, 50 mV           | extracted |
 
-The drawn row's own configuration passes DRC (KLayout deck and Magic's full
-rules), LVS and row_pattern (0 errors at codes 0 and 7, 50 mV, at tt, ss and
-ff, extracted), and catches its planted layout fault. The row is 69.5 by
-11.3 um (`doc/layout.md`).
+The drawn row's configuration also passes DRC (KLayout deck and Magic's full
+rules) and LVS. The row is 69.5 by 11.3 um (`doc/layout.md`).
 
 The project's own rows, all met in the same run, hold the WWL ladder (largest
-step 1.15 times the mean, code 7 at VDD, monotonic), the RBL keeper (Q at
-0.99996 VDD after a 2 us paused clock at ff), the monitor's code against the
-replica pick (within one step), the tight-numerics rerun of every flipped-start
-search (same code), the code fall from 0 to 50 mV (one step at tt and sf), the
-write bitline at mid-disturb (0.954 VDD at worst, ss) and the replica level
-after a rewrite (0.0018 VDD at worst). The pattern and power benches reached
-the monitor's code at every corner.
+step 1.15 times the mean, code 7 at VDD, monotonic), the model's half-select
+mean - 4 sigma at the nominal pick (66.4 mV at worst, sf, against 40 mV), the
+RBL keeper (Q at 0.99996 VDD after a 2 us paused clock at ff), the monitor's
+code against the replica pick (within one step), the tight-numerics rerun of
+every flipped-start search (same code), the code fall from 0 to 50 mV (one
+step at tt and sf), the write bitline at mid-disturb (0.954 VDD at worst, ss)
+and the replica level after a rewrite (0.0018 VDD at worst). The pattern and
+power benches reached the monitor's code at every corner.
 
 The monitor settled on these codes in the same run.
 
@@ -99,35 +102,29 @@ The monitor settled on these codes in the same run.
 | fs     | 7    | 7     | 7     |
 | sf     | 5    | 4     | 4     |
 
-The controller's two rows were added after that run. In RTL simulation
-(`signoff sim signoff/sram.toml logic` on commit 4eb00f9) the Verilator bench
-found 0 failures in 870 cases and 27.2 million output checks over ten
-power-up draws (logic_bench, at most 0), and the Icarus reset test found 0
-unknown outputs in 972 samples (logic_reset, at most 0). The bench led to a
-fix of the controller's power-up with TM high (failure note "Replica disturb
-held on after a power-up with TM high"). After it, the monitor bench at tt
-settled on the same codes as in that run (4, 4 and 3).
+The same run caught each of the four planted faults: the WWL driver's legs
+drawn too close (DRC, 8 poly spacing errors), the cell's read stack gated by
+Q in place of QB (keeper_hold, Q at -0.0012 VDD), core pass gates widened
+without the replica's (model_hs_m4s, 23.75 mV at sf) and a flip at code 0
+that wraps the code to 7 (logic_bench, 45,390 failures).
 
 At sf with a 50 mV shift, full WWL level (code 7) leaves a half-select
-mean - 4 sigma of 7.2 mV, and the code that the replica picks leaves 80.7 mV
-(`make trim_benefit`, datasheet section 6). The crossings and the drift of a
+mean - 4 sigma of 7.2 mV, and the code that the replica picks leaves 81.2 mV
+(`make trim_benefit`, datasheet section 7). The crossings and the drift of a
 code over supply and temperature are in `doc/crossings.md` and
-`doc/drift.md`.
+`doc/drift.md`. The failure model's check against 1,000 transistor samples
+is in `doc/model_check.md`: means within 0.4 mV, sigmas 8 and 10 % low, and
+no sample below its limit, where the model expects 8e-8 and 2e-17 samples.
 
-The CI run took 40 minutes on 8 cores. The sign-off summed 12,727 s of CPU
-(12,462 s for the macro, 265 s for the row), over the 11,000 s budget, with
-2.76 GB in its largest process. A second CI run, of commit 56c1000 (which
-changes no figure), gave the same figures in 47 minutes and summed 14,503 s
-(14,309 s and 194 s). On a 2-core machine that is 106 to 121 minutes, at or
-over the 120 minutes that CI allows.
-
-The three model rows come from `signoff sim` runs of the model bench on
-commit 795b951, not from the CI run above. The bench took 15 to 17 s of CPU a
-corner, and 92 s at tt, where it also searches vmin. Its check against 1,000
-transistor samples is in `doc/model_check.md`.
+The CI run took 42.7 minutes on 8 cores. The sign-off summed 13,324 s of CPU
+(13,194 s for the macro, 130 s for the row), with 2.96 GB in its largest
+process. That is over the 11,000 s budget and the 30-minute aim, and on a
+2-core machine it implies 111 of the 120 minutes that CI allows
+(`doc/cpu_budget.md`).
 
 Rows that are not met, and parts of the specification that are not built yet,
-are listed with their reasons in `signoff/pending`, which CI prints.
+are listed with their reasons in `signoff/pending`, which CI prints. It holds
+the CPU budget, the 30-minute aim and the code fall at two corner crossings.
 
 ## 3. Sign-off and tests
 
