@@ -77,6 +77,20 @@ A write drives the selected column of each bit and raises the selected WWL to
 the level that CODE sets, for the CLK-high phase. The other columns float at
 their precharge level.
 
+The WWL level at each code is given below as a share of VDD at each corner
+(wwl_driver bench, schematic, CI run of commit 458cf46). Code 0 sits at 0.82
+(ss) to 0.875 (ff and fs) of VDD, each step is at most 1.15 times the mean
+step, and code 7 is VDD.
+
+![WWL level against code at each corner](plots/wwl_levels.png)
+
+Each row of the core is drawn as below (`layout/row16.py`, 69.5 by 11.3 um):
+sixteen 8T cells in mirrored pairs, then the WWL and RWL buffers and the
+seven shunt legs of the WWL driver. The picture is of the layout, not of a
+simulation, and `doc/layout.md` describes it.
+
+![Drawn core row, row16](plots/row16_layout.png)
+
 ## 6. Level search (test mode)
 
 The code is unknown at power-up, and at the half-select corner code 7 does not
@@ -194,6 +208,12 @@ parentheses.
 | Controller route violations                      | stock flow, sky130_fd_sc_hd    | 0                      | 0         | routed layout |
 | Controller setup / hold slack, 25 ns, 5 % derate | slow, slow_hot, fast views     | 3.639 / 0.290 ns       | 0 ns      | routed layout |
 | Drawn row pattern, alone, 50 mV                  | tt, ss, ff at codes 0 and 7    | 0 errors at each       | 0         | extracted |
+
+The butterfly below is the half-select of the first sf mismatch sample
+(hs_snm bench, schematic, same run), at the code its replica row picked and
+with the 50 mV shift on the cell holding 1. Its SNM is 168 mV.
+
+![Half-select butterfly at sf](plots/butterfly.png)
 
 The standby current and the supply power include the controller as its
 synthesized netlist on kit cells (36 cells, 400 transistors), which draws
