@@ -167,7 +167,7 @@ below. The replica's pick at 50 mV is given beside it.
 
 The code searched at 0 mV holds at 50 mV at every point, with 49.8 mV of
 mean - 4 sigma at the tightest (1.4 V 85 C), so aging up to 50 mV needs no new
-search. The re-search rule of section 5 follows from the rises. A supply rise
+search. The re-search rule of section 6 follows from the rises. A supply rise
 of 0.05 V is the confirmed limit at 1.4 V 85 C (40.4 mV at 1.45 V, 31.3 mV at
 1.5 V for code 5), so the bound leaves no margin there. The full record is
 `doc/drift.md`.
