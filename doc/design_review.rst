@@ -312,8 +312,9 @@ corners. Its findings led to the resized core cell and replica.
        hs_snm butterfly ramps take 2 ns steps. The operating point of the
        ``.ic`` decks is left as it is (``doc/failures/ic_operating_point.md``).
      - The CI log prints the summed CPU and the largest process: 13,324 s
-       and 2.96 GB in the CI run of commit 458cf46, with the whole
-       specification, over the 11,000 s target (111 minutes on 2 cores);
+       and 2.96 GB in the CI run of commit 458cf46 on 8 cores, and 12,097 s
+       in 102.9 minutes in the CI run of commit fbeee45 pinned to 2 cores,
+       both with the whole specification and over the 11,000 s target;
        earlier runs summed 12,727 s and 14,503 s. The changes and studies
        are in ``doc/cpu_budget.md`` (pending row budget_cpu).
      - open

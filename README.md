@@ -118,9 +118,10 @@ no sample below its limit, where the model expects 8e-8 and 2e-17 samples.
 
 The CI run took 42.7 minutes on 8 cores. The sign-off summed 13,324 s of CPU
 (13,194 s for the macro, 130 s for the row), with 2.96 GB in its largest
-process. That is over the 11,000 s budget and the 30-minute aim, and on a
-2-core machine it implies 111 of the 120 minutes that CI allows
-(`doc/cpu_budget.md`).
+process. A second CI run, of commit fbeee45 (documents only after 458cf46),
+pinned to two cores, gave the same figures in every row and caught the same
+faults in 102.9 minutes, summing 12,097 s. Both sums are over the 11,000 s
+budget, and the first is over the 30-minute aim (`doc/cpu_budget.md`).
 
 Rows that are not met, and parts of the specification that are not built yet,
 are listed with their reasons in `signoff/pending`, which CI prints. It holds

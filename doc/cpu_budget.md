@@ -183,6 +183,31 @@ runs took less than in the two earlier CI runs (893 to 1,037 s against 1,005
 to 1,383 s), with no other work on the machine, and the hs_snm samples more
 (2.88 s against 2.51 and 2.73 s). No run on a 2-core machine was made.
 
+### 6.3 CI run on two cores
+
+The same `.ci/run` was repeated on a clean clone of commit fbeee45 (which
+changes only documents after 458cf46), pinned to two of the eight cores with
+`taskset -c 0,1`, so that `nproc` gave 2 and `signoff run` two jobs. It
+printed the same figures in every row and caught the same faults. It took
+102.9 minutes, 17 minutes inside the 120 that CI allows, and summed 12,097 s
+of CPU (11,944 s for the macro, 153 s for the row), 10 % over the budget.
+The benches' own figures were as follows.
+
+| Run or bench                     | Runs  | CPU (s)        | Each                            |
+|----------------------------------|------:|---------------:|---------------------------------|
+| pattern                          | 6     | 5,924          | 897 to 1,049 s                  |
+| monitor                          | 5     | 1,913          | 221 to 584 s                    |
+| hs_snm (ngspice only)            | 1,000 | 2,571          | 2.57 s                          |
+| wm (ngspice only)                | 200   | 319            | 1.59 s                          |
+| power, read, leakage             | 3     | 536            | 291, 211 and 35 s               |
+| model                            | 5     | 126            | 77 s at tt                      |
+| flow, logic                      | 2     | 62             | 53 and 9 s                      |
+
+The pattern runs cost about the same at two jobs as at six (5,924 against
+5,807 s), while the smaller decks of the monitor, hs_snm, wm and model
+benches took 10 to 27 % less. The
+largest process held 2.96 GB, as on eight cores.
+
 ## 7. Tried and not kept
 
 The following settings were tried on a 36-cycle pattern deck at tt (the search
@@ -229,7 +254,7 @@ Three changes were made and measured (section 3: the `.ic` start, the
 butterfly ramps and the job count), and two studies of the pattern deck's
 settings were made and not kept (section 7), together with the include of
 only the standard cells in use. None brought the sum under the budget, which
-stays open on the pending list with the figure of section 6.2. The pattern
+stays open on the pending list with the figures of sections 6.2 and 6.3. The pattern
 bench is 44 % of the sum, and its cost is the time points of its 156 cycles,
 at 5.2 Newton iterations a point and about 16 ms of device evaluation and
 solution an iteration; the monitor and the

@@ -176,7 +176,8 @@ of 0.05 V is the confirmed limit at 1.4 V 85 C (40.4 mV at 1.45 V, 31.3 mV at
 
 The figures below come from the CI run of commit 458cf46 (`.ci/run` on a clean
 clone, 8 cores, six jobs, fixed seeds), which ended in `SIGNOFF PASS` for
-both configurations, `signoff/sram.toml` and `signoff/row16.toml`. Rows with
+both configurations, `signoff/sram.toml` and `signoff/row16.toml`. A second
+CI run, of commit fbeee45 on two cores, gave the same figures. Rows with
 mismatch take 200 samples. The pattern and read rows simulate the drawn row,
 extracted with capacitance only, in every row of the array, with the other
 blocks as schematics; the run's report labels them by those schematic
