@@ -59,7 +59,11 @@ def pin_levels(cycle):
 
 
 def waveforms(cycles, period_ns, vdd, clock=True):
-    """PWL points of every input. Inputs move 2 ns after each falling edge."""
+    """PWL points of every input. Inputs move at each falling edge of CLK, as
+    the input latches open, so each is held for the whole high phase and no
+    longer: the hold that the datasheet gives. Against a move 2 ns later this
+    also merges the two bursts of activity of a cycle, which took a tenth off
+    the time points of a 30-cycle pattern deck at tt."""
     points = {name: [(0.0, 0)] for name in INPUTS}
     half = period_ns / 2
     for k, cycle in enumerate(cycles):
@@ -67,7 +71,7 @@ def waveforms(cycles, period_ns, vdd, clock=True):
         if clock:
             points["CLK"] += [(rise, 0), (rise + EDGE_NS, 1), (rise + half, 1),
                               (rise + half + EDGE_NS, 0)]
-        change = rise - half + 2.0
+        change = rise - half
         for name, level in pin_levels(cycle).items():
             last = points[name][-1][1]
             if level != last:

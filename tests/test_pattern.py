@@ -93,3 +93,22 @@ def test_code_measures_and_searched_code():
     del values["code5_v"]
     with pytest.raises(KeyError):
         pattern.searched_code(values, 1.4)
+
+
+def test_inputs_move_at_the_falling_edge():
+    cycles = [macro.Cycle(), macro.Cycle(we=1, address=5, data=9), macro.Cycle(tm=1)]
+    waves = macro.waveforms(cycles, 50.0, 1.8)
+
+    def moves(text):
+        values = text.split()
+        pairs = [(float(t[:-1]), float(v)) for t, v in zip(values[::2], values[1::2])]
+        return [t0 for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]) if v0 != v1]
+
+    # CLK rises at 50, 100 and 150 ns and falls 25 ns later
+    assert moves(waves["CLK"]) == [50.0, 75.0, 100.0, 125.0, 150.0, 175.0]
+    # cycle 1 is set up at the falling edge before its rising edge (100 ns),
+    # cycle 2 at the next one
+    for name in ("WE", "A0", "A2", "D0", "D3"):
+        assert moves(waves[name]) == [75.0, 125.0], name
+    assert moves(waves["A1"]) == [] and moves(waves["D1"]) == []
+    assert moves(waves["TM"]) == [125.0]

@@ -55,8 +55,8 @@ characterised on their own.
 |-----------------------------------|-----------------------------------------|------------------------------|
 | Clock period                      | 50 ns (20 MHz) nominal, 25 ns (40 MHz) fastest | design; benches run at 50 ns |
 | Clock duty cycle                  | 50 %                                    | every bench                  |
-| Inputs stable before CLK rises    | 23 ns as simulated                      | inputs move 2 ns after the falling edge |
-| Inputs held after CLK rises       | the whole high phase (25 ns at 20 MHz)  | latches open at the falling edge |
+| Inputs stable before CLK rises    | 25 ns as simulated                      | inputs move at the falling edge |
+| Inputs held after CLK rises       | the whole high phase (25 ns at 20 MHz), no longer | latches open at the falling edge; the benches move inputs there |
 | CLK rise to Q valid (read access) | 2.54 ns at ss, 1.4 V, 0 C               | read bench, extracted row    |
 | Q held                            | until the next read's access time       | Q latch                      |
 | TM to the search's first edge     | as any input                            | controller samples TM at the rising edge |
