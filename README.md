@@ -51,14 +51,17 @@ OpenROAD flow's synthesis).
 ## 2. Results
 
 Every figure below comes from one CI run, `.ci/run` on a clean clone of
-commit 458cf46 (8 cores, fixed seeds, 200 mismatch samples where a row asks
+commit f0b5a3a (8 cores, fixed seeds, 200 mismatch samples where a row asks
 for them), which ended in `SIGNOFF PASS` for both `signoff/row16.toml` and
 `signoff/sram.toml`. The pattern and read rows simulate the drawn row16,
 extracted (capacitance only), in every row of the array, with the other
 blocks as schematics. The model rows come from the failure model, fitted to
 schematic runs at the same corner; the logic rows from RTL simulation; the
 flow rows from the controller's routed layout. Every other figure is from
-the schematic.
+the schematic. In that commit the macro benches move their inputs at the
+falling edge of CLK; the CI runs of commits 458cf46 (8 cores) and fbeee45
+(2 cores), with inputs 2 ns later, gave the same figures but 0.1229 mW of
+supply power.
 
 | Row (limit)                                    | Corner             | Result                              | View      |
 |------------------------------------------------|--------------------|-------------------------------------|-----------|
@@ -116,12 +119,12 @@ code over supply and temperature are in `doc/crossings.md` and
 is in `doc/model_check.md`: means within 0.4 mV, sigmas 8 and 10 % low, and
 no sample below its limit, where the model expects 8e-8 and 2e-17 samples.
 
-The CI run took 42.7 minutes on 8 cores. The sign-off summed 13,324 s of CPU
-(13,194 s for the macro, 130 s for the row), with 2.96 GB in its largest
-process. A second CI run, of commit fbeee45 (documents only after 458cf46),
-pinned to two cores, gave the same figures in every row and caught the same
-faults in 102.9 minutes, summing 12,097 s. Both sums are over the 11,000 s
-budget, and the first is over the 30-minute aim (`doc/cpu_budget.md`).
+The CI run took 35.6 minutes on 8 cores. The sign-off summed 11,115 s of CPU
+(10,982 s for the macro, 133 s for the row), with 2.96 GB in its largest
+process, 1 % over the 11,000 s budget; the run is over the 30-minute aim.
+Before the inputs moved to the falling edge, the CI runs of commits 458cf46
+and fbeee45 summed 13,324 s on 8 cores and 12,097 s on 2 cores, the second
+in 102.9 of the 120 minutes that CI allows (`doc/cpu_budget.md`).
 
 Rows that are not met, and parts of the specification that are not built yet,
 are listed with their reasons in `signoff/pending`, which CI prints. It holds

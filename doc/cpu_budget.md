@@ -65,6 +65,29 @@ it is decided before the ramps.
 `signoff run -j` is given `min(6, nproc)` in the Makefile, and the CPU line of
 section 1 follows each verdict. `.ci/run` installs `time` where it is missing.
 
+### 3.4 Inputs at the falling edge, kept
+
+The macro benches moved their inputs 2 ns after each falling edge of CLK, so
+each cycle had three bursts of activity: the rising edge, the falling edge
+with the precharge, and the inputs through the opening latches. The inputs
+now move at the falling edge itself, which is the hold that the datasheet
+gives (the whole high phase) with no margin beyond it, so the benches also
+test the harder case. The first 30 cycles of the pattern deck at tt, 50 mV
+(the search and the first ten writes), run side by side on commit fbeee45
+with `rusage all`, compare as follows.
+
+| Inputs move                  | Accepted time points | Transient iterations | Transient (s) | Load (s) |
+|------------------------------|---------------------:|---------------------:|--------------:|---------:|
+| 2 ns after the falling edge  |                1,838 |                9,896 |         160.8 |    113.3 |
+| at the falling edge          |                1,655 |                8,922 |         148.1 |    105.1 |
+
+The change takes 10 % off the time points and the iterations, and the saving
+falls on the cycles whose inputs move (about 18 time points each), which are
+most of the pattern's 156. Single runs on the changed benches gave the same
+figures: pattern at tt and sf (codes 3 and 4, 0 errors), read at ss
+(2.5426 ns), power at tt (0.123 mW, code 3) and monitor at tt (codes 4, 4
+and 3, the tight reruns the same).
+
 ## 4. Figures before and after
 
 Each pair below was measured with `signoff sim` at one corner, the second run
@@ -208,6 +231,30 @@ The pattern runs cost about the same at two jobs as at six (5,924 against
 benches took 10 to 27 % less. The
 largest process held 2.96 GB, as on eight cores.
 
+### 6.4 CI run with the inputs at the falling edge
+
+The CI run of commit f0b5a3a (`.ci/run` on a clean clone, 8 cores, six jobs
+for the macro, nothing else running), whose macro benches move their inputs
+at the falling edge (section 3.4), gave the same figures in every row but
+0.1229 mW of supply power, now 0.123 mW. It took 35.6 minutes and summed
+11,115 s of CPU (10,982 s for the macro, 133 s for the row), 1 % over the
+budget, with 2.96 GB in its largest process.
+
+| Run or bench                     | Runs  | CPU (s)        | Each                            |
+|----------------------------------|------:|---------------:|---------------------------------|
+| pattern                          | 6     | 4,801          | 762 to 835 s                    |
+| monitor                          | 5     | 2,089          | 272 to 641 s                    |
+| hs_snm (ngspice only)            | 1,000 | 2,522          | 2.52 s                          |
+| wm (ngspice only)                | 200   | 320            | 1.60 s                          |
+| power, read, leakage             | 3     | 534            | 306, 187 and 41 s               |
+| model                            | 5     | 136            | 83 s at tt                      |
+| flow, logic                      | 2     | 65             | 56 and 9 s                      |
+
+The pattern runs took 17 % less than in the run of commit 458cf46 (4,801
+against 5,807 s), and the other benches less again, since each ran beside
+shorter pattern runs. No run of this commit on two cores was made; the run
+of commit fbeee45 there took 9 % less CPU than on eight cores.
+
 ## 7. Tried and not kept
 
 The following settings were tried on a 36-cycle pattern deck at tt (the search
@@ -250,12 +297,12 @@ edges force in each of the 156 cycles, and the device evaluations at each.
 
 ## 8. Standing of the budget
 
-Three changes were made and measured (section 3: the `.ic` start, the
-butterfly ramps and the job count), and two studies of the pattern deck's
-settings were made and not kept (section 7), together with the include of
-only the standard cells in use. None brought the sum under the budget, which
-stays open on the pending list with the figures of sections 6.2 and 6.3. The pattern
-bench is 44 % of the sum, and its cost is the time points of its 156 cycles,
-at 5.2 Newton iterations a point and about 16 ms of device evaluation and
-solution an iteration; the monitor and the
-hs_snm samples are 20 % and 22 %.
+Four changes were made and measured (section 3: the `.ic` start, the
+butterfly ramps, the job count and the inputs at the falling edge), and two
+studies of the pattern deck's settings were made and not kept (section 7),
+together with the include of only the standard cells in use. The last change
+took the sum from 13,324 to 11,115 s on eight cores, 115 s over the budget,
+which stays open on the pending list with that figure. The pattern bench is
+43 % of the sum, and its cost is the time points of its 156 cycles, at 5
+Newton iterations a point and about 12 ms of device evaluation and solution
+an iteration; the hs_snm samples and the monitor are 23 % and 19 %.

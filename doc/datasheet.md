@@ -174,10 +174,12 @@ of 0.05 V is the confirmed limit at 1.4 V 85 C (40.4 mV at 1.45 V, 31.3 mV at
 
 ## 9. Electrical characteristics
 
-The figures below come from the CI run of commit 458cf46 (`.ci/run` on a clean
+The figures below come from the CI run of commit f0b5a3a (`.ci/run` on a clean
 clone, 8 cores, six jobs, fixed seeds), which ended in `SIGNOFF PASS` for
-both configurations, `signoff/sram.toml` and `signoff/row16.toml`. A second
-CI run, of commit fbeee45 on two cores, gave the same figures. Rows with
+both configurations, `signoff/sram.toml` and `signoff/row16.toml`. The
+earlier CI runs of commits 458cf46 (8 cores) and fbeee45 (2 cores), whose
+benches moved the inputs 2 ns after the falling edge, gave the same figures
+but 0.1229 mW of supply power. Rows with
 mismatch take 200 samples. The pattern and read rows simulate the drawn row,
 extracted with capacitance only, in every row of the array, with the other
 blocks as schematics; the run's report labels them by those schematic
@@ -211,7 +213,8 @@ parentheses.
 | Drawn row pattern, alone, 50 mV                  | tt, ss, ff at codes 0 and 7    | 0 errors at each       | 0         | extracted |
 
 The butterfly below is the half-select of the first sf mismatch sample
-(hs_snm bench, schematic, same run), at the code its replica row picked and
+(hs_snm bench, schematic, CI run of commit 458cf46, which the plots
+were drawn from), at the code its replica row picked and
 with the 50 mV shift on the cell holding 1. Its SNM is 168 mV.
 
 ![Half-select butterfly at sf](plots/butterfly.png)
@@ -285,7 +288,7 @@ start sequence of section 6 and counts any unknown output after it.
 
 The controller was placed and routed by the kit's stock OpenROAD flow at a
 25 ns clock, with a 5 % derate, timed at each Liberty view in its own corner
-(`doc/flow.md`). The table gives the figures of the CI run of commit 458cf46
+(`doc/flow.md`). The table gives the figures of the CI run of commit f0b5a3a
 (logic and flow benches, `signoff run signoff/sram.toml`).
 
 | Figure                         | Conditions                          | Value      | Limit |
@@ -314,7 +317,7 @@ taps, port buffers and clock tree.
 The failure model predicts the half-select and write margins, their mismatch
 sigma, the failure probability of a bit and the yield of a memory from
 transistor runs at each corner (`doc/model.md`). The table gives its figures
-at a 50 mV shift from the model bench in the CI run of commit 458cf46.
+at a 50 mV shift from the model bench in the CI run of commit f0b5a3a.
 The transistor SNM is the butterfly at the replica's pick with nominal
 devices, a point that the model's fit did not use.
 
