@@ -303,6 +303,6 @@ studies of the pattern deck's settings were made and not kept (section 7),
 together with the include of only the standard cells in use. The last change
 took the sum from 13,324 to 11,115 s on eight cores, 115 s over the budget,
 which stays open on the pending list with that figure. The pattern bench is
-43 % of the sum, and its cost is the time points of its 156 cycles, at 5
+44 % of the sum, and its cost is the time points of its 156 cycles, at 5
 Newton iterations a point and about 12 ms of device evaluation and solution
 an iteration; the hs_snm samples and the monitor are 23 % and 19 %.
