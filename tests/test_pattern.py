@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import hs_snm  # noqa: E402
 import macro  # noqa: E402
 import pattern  # noqa: E402
+from test_monitor import points  # noqa: E402
 
 
 def test_word_bits_sit_in_interleaved_columns():
@@ -100,8 +101,7 @@ def test_inputs_move_at_the_falling_edge():
     waves = macro.waveforms(cycles, 50.0, 1.8)
 
     def moves(text):
-        values = text.split()
-        pairs = [(float(t[:-1]), float(v)) for t, v in zip(values[::2], values[1::2])]
+        pairs = points(text)
         return [t0 for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]) if v0 != v1]
 
     # CLK rises at 50, 100 and 150 ns and falls 25 ns later
