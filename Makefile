@@ -60,13 +60,15 @@ unit: deps
 	$(PYTHON) -m pytest -q tests
 
 # Each configuration whole; the line after each verdict gives the run's CPU
-# time, summed over every process it started, and its largest process. A
+# time, summed over every process it started, and its largest process, and a
+# last line the CPU of all configurations together against the budget. A
 # whole-macro run holds 3.3 GB, so at most six run at once, and no more than
 # the machine has cores.
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 
 signoff: deps cosim gds gates
 	@mkdir -p build
+	@rm -f build/signoff_cpu.txt
 	@for config in $(CONFIGS); do \
 	    echo "=== signoff run $$config"; \
 	    rm -f build/signoff_time.txt; \
@@ -76,8 +78,12 @@ signoff: deps cosim gds gates
 	    tail -n 1 build/signoff_time.txt | awk -v config=$$config \
 	        'NF == 3 { printf "cpu %s: %.0f s (user %.0f, system %.0f), largest process %.2f GB\n", \
 	                   config, $$1 + $$2, $$1, $$2, $$3 / 1048576; ok = 1 } END { exit !ok }' || exit 1; \
+	    tail -n 1 build/signoff_time.txt | awk '{ print $$1 + $$2 }' >> build/signoff_cpu.txt; \
 	    [ $$status -eq 0 ] || exit 1; \
 	done
+	@awk '{ s += $$1; n++ } END { if (n == 0) exit 1; \
+	    printf "cpu whole sign-off: %.0f s over %d configurations (budget 11000 s)\n", s, n }' \
+	    build/signoff_cpu.txt
 
 # ============================================================================
 # Designer targets

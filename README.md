@@ -147,7 +147,8 @@ make test
 `make test` builds the controller's d_cosim library, its kit-cell netlist and the drawn row, runs
 the project's own tests in `tests/`, and then `signoff run` on each
 configuration in `signoff/`, whole, with at most six jobs. After each verdict
-it prints the run's summed CPU time and its largest process.
+it prints the run's summed CPU time and its largest process, and after the
+last the CPU of the whole sign-off against the 11,000 s budget.
 `.ci/run` installs what CI needs and calls it. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every
 failing item is on the pending list and nothing is signed off.
