@@ -22,6 +22,9 @@ POWER_UPS += [["+verilator+rand+reset+0"], ["+verilator+rand+reset+1"]]
 VERILATOR_FLAGS = ["--cc", "--exe", "--build", "-j", "2", "--x-assign", "unique",
                    "--x-initial", "unique", "--top-module", "level_ctrl"]
 
+# The controller's guard band, which the reference models take from the RTL
+GUARD_LINE = re.compile(r"^\s*localparam int GUARD_STEPS = (\d+);", re.M)
+
 
 class BenchError(Exception):
     pass
@@ -31,8 +34,8 @@ class BenchError(Exception):
 # Output parsing
 # ============================================================================
 CASE_LINE = re.compile(r"case (\S+) checks=(\d+) failures=(\d+)")
-LANE_LINE = re.compile(r"lane holds_from=(-?\d+) low_edges=(\d+) samples=(\d+) "
-                       r"unknowns=(\d+) wrong_codes=(\d+) code=([01xz]{7})")
+LANE_LINE = re.compile(r"lane (\w+) holds_from=(-?\d+) release_ns=(\d+(?:\.\d+)?) samples=(\d+) "
+                       r"unknowns=(\d+) wrong=(\d+) code=([01xz]{7})")
 TOTAL_LINE = re.compile(r"(\w+) = (\d+)")
 FINISH_LINE = re.compile(r"\S+:\d+: \$finish called at \d+ \(\S+\)")
 
@@ -86,16 +89,18 @@ def parse_bench(text):
 
 
 def parse_reset(text):
-    """Samples, unknown outputs and wrong final codes of the Icarus reset test."""
+    """Samples, unknown outputs and wrong outputs of the Icarus reset test."""
     lanes, rest = [], []
     for line in text.splitlines():
         if not line.strip() or FINISH_LINE.fullmatch(line):
             continue
-        if line.startswith("unknown ") or line.startswith("wrong_code "):
+        if line.startswith("unknown ") or line.startswith("wrong "):
             continue
         match = LANE_LINE.fullmatch(line)
         if match:
-            lanes.append([int(value) for value in match.groups()[:5]])
+            samples, unknowns, wrong = (int(value) for value in match.groups()[3:6])
+            lanes.append({"kind": match.group(1), "samples": samples, "unknowns": unknowns,
+                          "wrong": wrong})
         else:
             rest.append(line)
     result = totals(rest, ["lanes"])
@@ -103,12 +108,21 @@ def parse_reset(text):
         raise BenchError("the reset test ran no lane")
     if result["lanes"] != len(lanes):
         raise BenchError(f"{len(lanes)} lane lines against lanes = {result['lanes']}")
-    if any(lane[2] == 0 for lane in lanes):
+    if any(lane["samples"] == 0 for lane in lanes):
         raise BenchError("a lane took no sample")
-    result["samples"] = sum(lane[2] for lane in lanes)
-    result["unknowns"] = sum(lane[3] for lane in lanes)
-    result["wrong_codes"] = sum(lane[4] for lane in lanes)
+    result["samples"] = sum(lane["samples"] for lane in lanes)
+    result["unknowns"] = sum(lane["unknowns"] for lane in lanes)
+    result["wrong"] = sum(lane["wrong"] for lane in lanes)
+    result["kinds"] = sorted({lane["kind"] for lane in lanes})
     return result
+
+
+def guard_steps(text):
+    """GUARD_STEPS of the controller's RTL, which must state it once."""
+    found = GUARD_LINE.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"the RTL states GUARD_STEPS {len(found)} times, not once")
+    return int(found[0])
 
 
 # ============================================================================
@@ -133,13 +147,13 @@ def run(command, folder, log_name, quiet=False):
     return result.stdout
 
 
-def verilator_bench(folder):
+def verilator_bench(folder, guard):
     verilator = tool("verilator")
     build = os.path.join(folder, "verilator")
     shutil.rmtree(build, ignore_errors=True)
     os.makedirs(build)
-    run([verilator, *VERILATOR_FLAGS, "-Mdir", "obj", RTL, BENCH, "-o", "level_ctrl_tb"],
-        build, "build.log")
+    run([verilator, *VERILATOR_FLAGS, "-CFLAGS", f"-DGUARD_STEPS={guard}", "-Mdir", "obj",
+         RTL, BENCH, "-o", "level_ctrl_tb"], build, "build.log")
     binary = os.path.join(build, "obj", "level_ctrl_tb")
 
     summary = {"runs": 0, "cases": 0, "checks": 0, "failures": 0}
@@ -154,13 +168,13 @@ def verilator_bench(folder):
     return summary
 
 
-def icarus_reset(folder):
+def icarus_reset(folder, guard):
     iverilog, vvp = tool("iverilog"), tool("vvp")
     build = os.path.join(folder, "icarus")
     shutil.rmtree(build, ignore_errors=True)
     os.makedirs(build)
-    run([iverilog, "-g2012", "-o", "reset_tb.vvp", "-s", "reset_tb", RTL, RESET_BENCH],
-        build, "build.log")
+    run([iverilog, "-g2012", "-o", "reset_tb.vvp", "-s", "reset_tb",
+         f"-Preset_tb.GUARD_STEPS={guard}", RTL, RESET_BENCH], build, "build.log")
     return parse_reset(run([vvp, "-n", "reset_tb.vvp"], build, "run.log", quiet=True))
 
 
@@ -169,17 +183,19 @@ def main():
     folder = os.path.join(os.path.abspath(folder), "logic_build")
     os.makedirs(folder, exist_ok=True)
 
-    bench = verilator_bench(folder)
-    reset = icarus_reset(folder)
+    with open(RTL) as f:
+        guard = guard_steps(f.read())
+    bench = verilator_bench(folder, guard)
+    reset = icarus_reset(folder, guard)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"verilator: {bench['runs']} power-ups, {bench['cases']} cases, "
-          f"{bench['checks']} checks, {bench['failures']} failures")
-    print(f"icarus: {reset['lanes']} start sequences, {reset['samples']} samples, "
-          f"{reset['unknowns']} unknown, {reset['wrong_codes']} wrong final codes")
+          f"{bench['checks']} checks, {bench['failures']} failures, guard {guard} step(s)")
+    print(f"icarus: {reset['lanes']} start sequences ({', '.join(reset['kinds'])}), "
+          f"{reset['samples']} samples, {reset['unknowns']} unknown, {reset['wrong']} wrong")
     print(f"cases = {bench['cases']}")
     print(f"checks = {bench['checks']}")
-    print(f"failures = {bench['failures'] + reset['wrong_codes']}")
+    print(f"failures = {bench['failures'] + reset['wrong']}")
     print(f"reset_samples = {reset['samples']}")
     print(f"reset_unknowns = {reset['unknowns']}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")

@@ -6,18 +6,20 @@
 // controller is reached through one input vector and one output vector. Bit
 // index 0 of each XSPICE port list is the vector's most significant bit.
 module level_ctrl_cosim (
-    input  logic [2:0] din,
-    output logic [9:0] dout
+    input  logic [3:0]  din,
+    output logic [10:0] dout
 );
 
     level_ctrl controller (
-        .clk      (din[2]),
-        .tm       (din[1]),
-        .flip     (din[0]),
-        .code     (dout[9:3]),
-        .rr_en    (dout[2]),
-        .rr_write (dout[1]),
-        .det_clr  (dout[0])
+        .clk      (din[3]),
+        .tm       (din[2]),
+        .flip     (din[1]),
+        .por_n    (din[0]),
+        .code     (dout[10:4]),
+        .rr_en    (dout[3]),
+        .rr_write (dout[2]),
+        .det_clr  (dout[1]),
+        .tm_hold  (dout[0])
     );
 
 endmodule

@@ -23,11 +23,23 @@ failures = 3
 """
 
 RESET_OUTPUT = """\
-unknown lane=7_1 time=1000 edges=0 code=xxxxxxx rr_en=x rr_write=0 det_clr=0
-lane holds_from=7 low_edges=1 samples=54 unknowns=1 wrong_codes=0 code=1111111
-lane holds_from=-1 low_edges=3 samples=54 unknowns=0 wrong_codes=2 code=0000000
+unknown lane=search_7 time=1000 edges=0 code=xxxxxxx rr_en=x rr_write=0 det_clr=0 tm_hold=0
+wrong lane=tm_high_-1 time=576000 edges=12 code=1111111 rr_en=0 rr_write=1 det_clr=1 tm_hold=1
+lane search holds_from=7 release_ns=30.0 samples=97 unknowns=1 wrong=0 code=0111111
+lane tm_high holds_from=-1 release_ns=326.8 samples=95 unknowns=0 wrong=2 code=0000000
 lanes = 2
-../../benches/logic/reset_tb.sv:153: $finish called at 1350000 (1ps)
+../../benches/logic/reset_tb.sv:218: $finish called at 2400000 (1ps)
+"""
+
+RTL_HEAD = """\
+module level_ctrl (
+    input  logic       clk,
+    output logic       tm_hold
+);
+
+    localparam int GUARD_STEPS = 2;
+
+    logic [1:0] release_sync;
 """
 
 
@@ -85,24 +97,29 @@ def test_bench_empty_output_fails():
 def test_reset_known_output():
     result = logic.parse_reset(RESET_OUTPUT)
     assert result["lanes"] == 2
-    assert result["samples"] == 108
+    assert result["samples"] == 192
     assert result["unknowns"] == 1
-    assert result["wrong_codes"] == 2
+    assert result["wrong"] == 2
+    assert result["kinds"] == ["search", "tm_high"]
 
 
 def test_reset_unknown_final_code_parses():
-    text = RESET_OUTPUT.replace("wrong_codes=0 code=1111111", "wrong_codes=0 code=111x111")
+    text = RESET_OUTPUT.replace("wrong=0 code=0111111", "wrong=0 code=011x111")
     assert logic.parse_reset(text)["unknowns"] == 1
 
 
 def test_reset_garbled_line_fails():
     with pytest.raises(BenchError, match="unparsed"):
-        logic.parse_reset(RESET_OUTPUT.replace("samples=54 unknowns=1", "samples=54 unknowns=?"))
+        logic.parse_reset(RESET_OUTPUT.replace("samples=97 unknowns=1", "samples=97 unknowns=?"))
+    with pytest.raises(BenchError, match="unparsed"):
+        logic.parse_reset(RESET_OUTPUT.replace("release_ns=30.0", "release_ns=thirty"))
+    with pytest.raises(BenchError, match="unparsed"):
+        logic.parse_reset(RESET_OUTPUT + "ERROR: reset_tb.sv:200: GUARD_STEPS must be given\n")
 
 
 def test_reset_missing_lane_fails():
     text = without(RESET_OUTPUT,
-                   "lane holds_from=-1 low_edges=3 samples=54 unknowns=0 wrong_codes=2 code=0000000")
+                   "lane tm_high holds_from=-1 release_ns=326.8 samples=95 unknowns=0 wrong=2 code=0000000")
     with pytest.raises(BenchError, match="lane lines"):
         logic.parse_reset(text)
     with pytest.raises(BenchError, match="missing"):
@@ -111,7 +128,29 @@ def test_reset_missing_lane_fails():
 
 def test_reset_lane_without_samples_fails():
     with pytest.raises(BenchError, match="no sample"):
-        logic.parse_reset(RESET_OUTPUT.replace("samples=54 unknowns=1", "samples=0 unknowns=1"))
+        logic.parse_reset(RESET_OUTPUT.replace("samples=97 unknowns=1", "samples=0 unknowns=1"))
+
+
+# ============================================================================
+# Guard band from the RTL
+# ============================================================================
+def test_guard_steps_known_answer():
+    assert logic.guard_steps(RTL_HEAD) == 2
+    assert logic.guard_steps(RTL_HEAD.replace("= 2;", "= 1;")) == 1
+
+
+def test_guard_steps_missing_or_repeated_fails():
+    with pytest.raises(BenchError, match="0 times"):
+        logic.guard_steps(RTL_HEAD.replace("GUARD_STEPS", "GUARD"))
+    with pytest.raises(BenchError, match="0 times"):
+        logic.guard_steps(RTL_HEAD.replace("= 2;", "= two;"))
+    with pytest.raises(BenchError, match="2 times"):
+        logic.guard_steps(RTL_HEAD + "    localparam int GUARD_STEPS = 1;\n")
+
+
+def test_guard_steps_of_the_controller():
+    with open(logic.RTL) as f:
+        assert logic.guard_steps(f.read()) >= 0
 
 
 # ============================================================================

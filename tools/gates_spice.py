@@ -18,9 +18,10 @@ KIT_SPICE = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
 CELL_PREFIX = "sky130_fd_sc_hd__"
 SUBCKT = "level_ctrl_gates"
 # Ports in the order of level_ctrl_cosim, and the Verilog bit of each
-PORTS = ["CLK", "TM", "FLIP"] + [f"CODE{i}" for i in range(7)] + ["RR_EN", "RR_WRITE", "DET_CLR"]
-VERILOG_PORTS = {"clk": "CLK", "tm": "TM", "flip": "FLIP", "rr_en": "RR_EN",
-                 "rr_write": "RR_WRITE", "det_clr": "DET_CLR",
+PORTS = (["CLK", "TM", "FLIP", "POR_N"] + [f"CODE{i}" for i in range(7)]
+         + ["RR_EN", "RR_WRITE", "DET_CLR", "TM_HOLD"])
+VERILOG_PORTS = {"clk": "CLK", "tm": "TM", "flip": "FLIP", "por_n": "POR_N", "rr_en": "RR_EN",
+                 "rr_write": "RR_WRITE", "det_clr": "DET_CLR", "tm_hold": "TM_HOLD",
                  **{f"code[{i}]": f"CODE{i}" for i in range(7)}}
 SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 CONSTANTS = {"1'b0": "VSS", "1'h0": "VSS", "1'b1": "VDD", "1'h1": "VDD"}
@@ -167,8 +168,8 @@ def write(lines, devices, cell_count, source):
               f"* {cell_count} cells, {devices} transistors. Supplies: VPWR and VPB on VDD,",
               "* VGND and VNB on VSS.",
               "",
-              f".subckt {SUBCKT} {' '.join(PORTS[:7])}",
-              f"+ {' '.join(PORTS[7:])} VDD VSS"]
+              f".subckt {SUBCKT} {' '.join(PORTS[:8])}",
+              f"+ {' '.join(PORTS[8:])} VDD VSS"]
     return "\n".join(header + lines + [f".ends {SUBCKT}", ""])
 
 

@@ -1,6 +1,6 @@
-level_ctrl_cosim: search with flips at codes 7, 6 and 5
+level_ctrl_cosim: search with flips at codes 7, 6 and 5, guard step to code 3
 * ----------------------------------------------------------------------------
-* level_ctrl_cosim.sp   Controller search ending at code 4
+* level_ctrl_cosim.sp   Controller search ending at code 3
 * ----------------------------------------------------------------------------
 
 .param vdd=1.8
@@ -15,27 +15,31 @@ level_ctrl_cosim: search with flips at codes 7, 6 and 5
 Vdd vdd 0 {vdd}
 
 * Each source drives the controller through a kit inverter, so its levels are
-* inverted. CLK rises every 50 ns from 50 ns, TM rises at 120 ns, and the
-* search starts on the CLK edge at 150 ns. FLIP rises in each of the first
-* three disturbs and falls 5 ns after the edge that samples it, as the
-* detector does once it is cleared.
+* inverted. CLK rises every 50 ns from 50 ns. POR_N rises at 60 ns, so the
+* reset is released at the CLK edge at 150 ns and the edge at 200 ns arms the
+* search. TM rises at 220 ns, and the search starts on the CLK edge at 250 ns.
+* FLIP rises in each of the first three disturbs and falls 5 ns after the edge
+* that samples it, as the detector does once it is cleared. The replica holds
+* at code 4, and the guard step leaves code 3.
 Vclk  clk_n  0 pulse({vdd} 0 50n 100p 100p 24.9n 50n)
-Vtm   tm_n   0 pwl(0 {vdd} 120n {vdd} 120.1n 0)
+Vpor  por_nn 0 pwl(0 {vdd} 60n {vdd} 60.1n 0)
+Vtm   tm_n   0 pwl(0 {vdd} 220n {vdd} 220.1n 0)
 Vflip flip_n 0 pwl(0 {vdd}
-+                  200n {vdd} 200.1n 0 255n 0 255.1n {vdd}
 +                  300n {vdd} 300.1n 0 355n 0 355.1n {vdd}
-+                  400n {vdd} 400.1n 0 455n 0 455.1n {vdd})
++                  400n {vdd} 400.1n 0 455n 0 455.1n {vdd}
++                  500n {vdd} 500.1n 0 555n 0 555.1n {vdd})
 
-Xclk  clk_n  0 0 vdd vdd clk  sky130_fd_sc_hd__inv_2
-Xtm   tm_n   0 0 vdd vdd tm   sky130_fd_sc_hd__inv_2
-Xflip flip_n 0 0 vdd vdd flip sky130_fd_sc_hd__inv_2
+Xclk  clk_n  0 0 vdd vdd clk   sky130_fd_sc_hd__inv_2
+Xpor  por_nn 0 0 vdd vdd por_n sky130_fd_sc_hd__inv_2
+Xtm   tm_n   0 0 vdd vdd tm    sky130_fd_sc_hd__inv_2
+Xflip flip_n 0 0 vdd vdd flip  sky130_fd_sc_hd__inv_2
 
 * ----------------------------------------------------------------------------
 * Controller and loads
 * ----------------------------------------------------------------------------
 
-Xdut clk tm flip code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_clr vdd 0
-+ level_ctrl_cosim
+Xdut clk tm flip por_n code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_clr tm_hold
++ vdd 0 level_ctrl_cosim
 
 Xload0 code0    0 0 vdd vdd load0 sky130_fd_sc_hd__inv_1
 Xload1 code1    0 0 vdd vdd load1 sky130_fd_sc_hd__inv_1
@@ -47,6 +51,7 @@ Xload6 code6    0 0 vdd vdd load6 sky130_fd_sc_hd__inv_1
 Xload7 rr_en    0 0 vdd vdd load7 sky130_fd_sc_hd__inv_1
 Xload8 rr_write 0 0 vdd vdd load8 sky130_fd_sc_hd__inv_1
 Xload9 det_clr  0 0 vdd vdd load9 sky130_fd_sc_hd__inv_1
+Xloada tm_hold  0 0 vdd vdd loada sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
 * Run and measurements
@@ -62,7 +67,7 @@ set num_threads=1
 * the repository, filled in by signoff or taken from the environment.
 shell ln -sf $ROOT/build/cosim/level_ctrl.so level_ctrl.so
 save clk tm vdd code0 code1 code2 code3 code4 code5 code6 rr_write
-tran 1n 700n
+tran 1n 800n
 
 * search start and clock period
 let half = v(vdd)[0] / 2

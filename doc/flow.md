@@ -34,12 +34,20 @@ Liberty, as the stock flow does.
 |-------------------------------------|---------------------------|
 | Clock period (clk)                  | 25 ns                     |
 | Input delay (tm, flip)              | 20 % of the period        |
+| Reset input (por_n)                 | false path                |
 | Output delay (every output)         | 20 % of the period        |
 | Input driver                        | sky130_fd_sc_hd__inv_2    |
 | Output load                         | 10 fF                     |
 | Derate, late and early              | 1.05 and 0.95             |
 | Hold repair margin                  | 0.1 ns                    |
 | Die and core                        | 60 x 60 um, 40 x 40 um    |
+
+The power-on reset input por_n is asynchronous to clk. It clears the two-flop
+synchroniser and gates the outputs at once, and its release reaches the other
+flops only through the synchroniser, so no path from the port is timed. The
+synchroniser's output drives the reset pins of the other nine flops as an
+ordinary path, which OpenSTA times as recovery (late) and removal (early)
+checks in the asynchronous path group of each corner.
 
 ## 3. Figures
 
@@ -53,37 +61,42 @@ detailed router's DRC errors plus the nets that break the antenna rule
 (`5_2_route.json`). The bench also checks that the flow's logs read each
 Liberty file of section 2 into its corner and no other Liberty.
 
-The following figures come from the flow bench in the CI run of commit
-458cf46 (`.ci/run` on a clean clone, `signoff run signoff/sram.toml`), on the
-routed layout.
+The following figures come from the flow bench run alone on the controller
+with its power-on reset, guard step and access hold (`signoff sim
+signoff/sram.toml flow --out build/rtl_work/flow`), on the routed layout. The
+whole sign-off has not been rerun on this controller.
 
 | Figure                                   | Value        | Corner   |
 |------------------------------------------|--------------|----------|
 | Route violations                         | 0            | -        |
-| Worst setup slack (det_clr output)       | 3.639 ns     | slow     |
-| Worst hold slack (running flop)          | 0.290 ns     | fast     |
-| Standard cells, taps and buffers included| 66           | -        |
-| Standard-cell area                       | 510 um2      | -        |
-| CPU time of the bench                    | 70 s         | -        |
+| Worst setup slack (rr_write output)      | 2.209 ns     | slow     |
+| Worst hold slack (release_sync[1] flop)  | 0.215 ns     | fast     |
+| Standard cells, taps and buffers included| 81           | -        |
+| Standard-cell area                       | 674 um2      | -        |
+| CPU time of the bench                    | 84 s         | -        |
 
-The slacks at each corner are given below.
+The slacks at each corner are given below. Recovery and removal are the
+checks on the flops' reset pins.
 
-| Corner   | Setup slack (ns) | Hold slack (ns) |
-|----------|------------------|-----------------|
-| slow     | 3.639            | 1.804           |
-| slow_hot | 4.721            | 1.402           |
-| fast     | 6.803            | 0.290           |
+| Corner   | Setup (ns) | Hold (ns) | Recovery (ns) | Removal (ns) |
+|----------|------------|-----------|---------------|--------------|
+| slow     | 2.209      | 1.250     | 11.891        | 2.163        |
+| slow_hot | 4.004      | 1.012     | 12.036        | 1.861        |
+| fast     | 6.711      | 0.215     | 12.376        | 0.507        |
 
-The synthesized netlist holds 36 cells, seven of them flip-flops. The placed
-design adds 16 tap cells, 12 port buffers, and 3 clock buffers and 2 clock
-inverters. The flow runs on one thread.
+The synthesized netlist holds 51 cells: 11 flip-flops with an asynchronous
+reset (nine on the rising edge, and `disturb` and `tm_held` on the falling
+edge), a tie cell for the synchroniser's input, and 39 gates and buffers. The
+placed design holds 81 cells: 16 tap cells, 15 port and repair buffers, 4
+clock buffers, 2 inverters, the 11 flip-flops and 33 gates. The flow runs on
+one thread.
 
-The setup path runs from the falling-edge flop `disturb` to the det_clr
-output, so it has half a period. A run by hand of the same commit with the
+The setup path runs from the falling-edge flop `disturb` to the rr_write
+output, so it has half a period. A run by hand of the same tree with the
 period cut to 10 ns (`LEVEL_CTRL_PERIOD_NS=10 flow/run.sh
-build/flow/period10`) gave a setup slack of -0.271 ns at slow, 0.586 ns at
-slow_hot and 2.400 ns at fast, so the bench reads a shortened period as a
-failing setup row.
+build/rtl_work/period10`) gave a setup slack of -1.155 ns at slow, 0.055 ns
+at slow_hot and 2.312 ns at fast (det_clr output), so the bench reads a
+shortened period as a failing setup row.
 
 ## 4. Fault found on the way
 
