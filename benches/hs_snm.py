@@ -2,10 +2,13 @@
 # hs_snm.py   Replica code pick and core half-select SNM
 # ----------------------------------------------------------------------------
 """One mismatch sample: the code that the replica row picks, and the core
-cell's half-select noise margin at the level of its own driver at that code."""
+cell's half-select noise margin at the level of its own driver at that code
+less the controller's guard step."""
 
+import math
 import os
 import sys
+from collections import namedtuple
 
 import numpy as np
 
@@ -17,10 +20,19 @@ import butterfly  # noqa: E402
 import macro  # noqa: E402
 
 DISTURB_NS = 50.0
+# The disturbs step at most 1 ns. Against 0.5 ns, 70 samples at tt, ff and sf
+# kept their picks and SNMs to 0.01 mV for a sixth less CPU; 2 ns saved no
+# more.
+DISTURB_STEP_NS = 1.0
 # The butterfly's curves come from slow ramps on a forced node, which
 # converge in far fewer iterations than a DC sweep of the same points.
 RAMP_NS = 200.0
 RAMP_STEP_NS = 2.0
+# Code steps that the controller takes off the replica's pick, floored at
+# code 0. It must equal GUARD_STEPS in rtl/level_ctrl.sv.
+GUARD_STEPS = 1
+Point = namedtuple("Point", "vdd temp dvt_age")
+SEARCH_KEYS = ("SIGNOFF_SEARCH_VDD", "SIGNOFF_SEARCH_TEMP", "SIGNOFF_SEARCH_DVT_AGE")
 
 TOP = """\
 * supply and held bitlines
@@ -70,29 +82,40 @@ def top_text(vdd):
     }
 
 
-def control(vdd, reads, alters, dvt_age, forced=None):
+def control(vdd, reads, alters, dvt_age, forced=None, guard=0, temp=None, use=None):
     """Disturb at codes 7, 6, ... until the detector stays clear, then the
-    butterfly at that code, or at `forced` where it is given. The search
-    runs inside the session."""
-    lines = ["set num_threads=1", *reads, f"let dvt_age = {dvt_age}", *alters,
-             "let picked = -1", f"let half = {vdd / 2}"]
+    butterfly at that code less `guard` steps (floored at 0), or at `forced`
+    where it is given. The search runs inside the session, at `temp` where
+    it is given; with `use`, the butterfly runs at that point."""
+    lines = ["set num_threads=1", *reads]
+    if temp is not None:
+        lines += [f"option temp={temp:g}"]
+    lines += [f"let dvt_age = {dvt_age}", *alters, "let picked = -1", f"let half = {vdd / 2}"]
     for code in range(7, -1, -1):
         lines += ["if picked < 0"]
         lines += [f"  alter vrleg{i} dc = {vdd if i >= code else 0}" for i in range(7)]
-        lines += [f"  tran 0.5n {DISTURB_NS + 1:.1f}n",
+        lines += [f"  tran {DISTURB_STEP_NS:g}n {DISTURB_NS + 1:.1f}n",
                   f"  meas tran flip{code} find v(flip) at={DISTURB_NS + 1:.1f}n",
                   f"  meas tran wwl{code} find v(rwwl) at={DISTURB_NS:.1f}n",
                   f"  if flip{code} < half",
                   f"    let picked = {code}",
                   "  end",
                   "end"]
-    lines += ["if picked < 0", "  let picked = 0", "end", "print picked",
-              f"let core = {forced}" if forced is not None else "let core = picked"]
+    lines += ["if picked < 0", "  let picked = 0", "end", "print picked"]
+    if forced is not None:
+        lines += [f"let core = {forced}"]
+    elif guard:
+        lines += [f"let core = picked - {guard}", "if core < 0", "  let core = 0", "end"]
+    else:
+        lines += ["let core = picked"]
+    if use is not None:
+        lines += move_lines(use, reads, alters)
+        vdd = use.vdd
     for code in range(8):
         lines += [f"if core = {code}"]
         lines += [f"  alter vcleg{i} dc = {vdd if i >= code else 0}" for i in range(7)]
         lines += ["end"]
-    lines += ["op", "print v(cwwl)",
+    lines += ["print core", "op", "print v(cwwl)",
               "alter rfq = 1", "alter rfqb = 1e12",
               f"tran {RAMP_STEP_NS}n {RAMP_NS}n",
               "wrdata forward.txt v(fq) v(qb)",
@@ -101,6 +124,26 @@ def control(vdd, reads, alters, dvt_age, forced=None):
               "wrdata backward.txt v(fqb) v(q)",
               "quit"]
     return lines
+
+
+def move_lines(use, reads, alters):
+    """Control lines that take a session from its search point to `use`:
+    temperature, every source that follows the supply, and the aging shift.
+    The shift is added to the delvto values read before the search, so the
+    search's own shift is not counted twice."""
+    supply = f"{use.vdd:g}"
+    ramp = f"{RAMP_NS * 1e-9:g}"
+    lines = [f"option temp={use.temp:g}",
+             *(f"alter {source} dc = {supply}" for source in ("vdd", "vbl", "vcen", "vrbl")),
+             f"alter @ven[pwl] = [ 0 {supply} 1e-09 {supply} 1.1e-09 0 ]",
+             f"alter @vclr[pwl] = [ 0 0 5e-10 0 6e-10 {supply} ]",
+             f"alter @vfq[pwl] = [ 0 0 {ramp} {supply} ]",
+             f"alter @vfqb[pwl] = [ 0 0 {ramp} {supply} ]"]
+    for code in range(8):
+        lines += [f"if picked = {code}"]
+        lines += [f"  alter vrleg{i} dc = {use.vdd if i >= code else 0}" for i in range(7)]
+        lines += ["end"]
+    return lines + [f"let dvt_age = {use.dvt_age}", *alters]
 
 
 def read_curve(path, forced_first):
@@ -120,6 +163,11 @@ def pick_code(flips, vdd):
     return 0
 
 
+def guarded(pick):
+    """The core's code for a replica pick: GUARD_STEPS lower, at least 0."""
+    return max(pick - GUARD_STEPS, 0)
+
+
 def forced_code():
     """The core's code where a run forces it (SIGNOFF_FORCE_CODE), else None."""
     value = os.environ.get("SIGNOFF_FORCE_CODE")
@@ -134,8 +182,35 @@ def forced_code():
     return int(code)
 
 
-def deck_text(env, top, supply, dvt_age, title, forced=None):
-    """Deck of one session at `supply`, with `top` as its circuit."""
+def setting(name):
+    value = os.environ.get(name)
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise macro.BenchError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise macro.BenchError(f"{name} is not finite: {value!r}")
+    return number
+
+
+def search_point():
+    """The point at which the replica searches where a run sets one apart
+    from the use point (SIGNOFF_SEARCH_VDD, _TEMP and _DVT_AGE, all three or
+    none), else None."""
+    given = [key for key in SEARCH_KEYS if os.environ.get(key)]
+    if not given:
+        return None
+    if len(given) != len(SEARCH_KEYS):
+        missing = [key for key in SEARCH_KEYS if key not in given]
+        raise macro.BenchError(f"search point incomplete: {', '.join(missing)} not set")
+    vdd, temp, dvt_age = (setting(key) for key in SEARCH_KEYS)
+    if vdd <= 0:
+        raise macro.BenchError(f"SIGNOFF_SEARCH_VDD is not a supply: {vdd:g}")
+    return Point(vdd, temp, dvt_age)
+
+
+def deck_text(env, top, supply, dvt_age, title, forced=None, guard=0, temp=None, use=None):
+    """Deck of one session searching at `supply`, with `top` as its circuit."""
     fets = age.load([env["SIGNOFF_NETLIST"]], top)
     # Replicas are rewritten to 0 before a disturb. The core cell holds 1,
     # the value its aging weakened.
@@ -147,13 +222,27 @@ def deck_text(env, top, supply, dvt_age, title, forced=None):
         f".include {env['SIGNOFF_HEADER']}",
         f".include {macro.STDCELLS}",
         f".include {env['SIGNOFF_NETLIST']}",
-        top, *ic, ".control", *control(supply, reads, alters, dvt_age, forced), ".endc", ".end"]) + "\n"
+        top, *ic, ".control", *control(supply, reads, alters, dvt_age, forced, guard, temp, use),
+        ".endc", ".end"]) + "\n"
 
 
-def session(env, vdd, dvt_age, name, forced=None):
-    """One ngspice session: the replica pick and the core butterfly."""
+def session(env, vdd, dvt_age, name, forced=None, search=None, temp=None):
+    """One ngspice session: the replica pick and the core butterfly at the
+    guarded pick. With `search`, the pick runs there and the butterfly at
+    `vdd`, `temp` and `dvt_age`, with the same mismatch draw."""
     folder = env["SIGNOFF_DIR"]
-    text = deck_text(env, top_text(vdd), vdd, dvt_age, "hs_snm bench, replica pick and core butterfly", forced)
+    title = "hs_snm bench, replica pick and core butterfly"
+    if search is None:
+        text = deck_text(env, top_text(vdd), vdd, dvt_age, title, forced, GUARD_STEPS)
+        supply = vdd
+    else:
+        if temp is None:
+            raise macro.BenchError("a search point needs the use temperature")
+        # Sources start at the search supply; the session moves them.
+        top = top_text(vdd).replace("{vdd}", f"{search.vdd:g}")
+        text = deck_text(env, top, search.vdd, search.dvt_age, title + " at two points", forced,
+                         GUARD_STEPS, search.temp, Point(vdd, temp, dvt_age))
+        supply = search.vdd
     macro.spiceinit(folder)
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as f:
@@ -161,10 +250,13 @@ def session(env, vdd, dvt_age, name, forced=None):
     log = macro.run_deck(folder, path)
 
     code = int(macro.measured(log, ["picked"])["picked"])
-    names = [f"flip{c}" for c in range(code, 8)] + [f"wwl{code}"]
+    names = [f"flip{c}" for c in range(code, 8)] + [f"wwl{code}", "core"]
     values = macro.measured(log, names)
-    if code != pick_code({c: values[f"flip{c}"] for c in range(code, 8)}, vdd):
+    if code != pick_code({c: values[f"flip{c}"] for c in range(code, 8)}, supply):
         raise macro.BenchError(f"session picked code {code}, the flips say otherwise")
+    core = guarded(code) if forced is None else forced
+    if values["core"] != core:
+        raise macro.BenchError(f"session set the core to code {values['core']:g}, not {core}")
     return log, code, values
 
 
@@ -174,16 +266,17 @@ def main():
     dvt_age = macro.aging_shift()
     folder = env["SIGNOFF_DIR"]
     forced = forced_code()
-    log, code, values = session(env, vdd, dvt_age, "hs_snm", forced)
+    search = search_point()
+    temp = setting("SIGNOFF_TEMP") if search is not None else None
+    log, pick, values = session(env, vdd, dvt_age, "hs_snm", forced, search, temp)
     forward = read_curve(os.path.join(folder, "forward.txt"), True)
     backward = read_curve(os.path.join(folder, "backward.txt"), False)
     core_level = macro.measured(log, ["v(cwwl)"])["v(cwwl)"]
 
     print(f"cpu_s = {macro.cpu_seconds(log):.2f}")
-    print(f"code = {code}")
-    if forced is not None:
-        print(f"core_code = {forced}")
-    print(f"replica_level_v = {values[f'wwl{code}']:.4f}")
+    print(f"pick = {pick}")
+    print(f"code = {int(values['core'])}")
+    print(f"replica_level_v = {values[f'wwl{pick}']:.4f}")
     print(f"core_level_v = {core_level:.4f}")
     print(f"snm_mv = {1000 * butterfly.snm(forward, backward):.2f}")
 

@@ -23,6 +23,10 @@ UPPER = ["replica_row", "array", "sram16x16"]
 # The controller's netlist for each way of running it
 CONTROLLER_CELLS = {"cosim": ["level_ctrl_cosim"], "gates": ["level_ctrl_gates"], "held": []}
 GATES = os.path.join(ROOT, "cells", "level_ctrl_gates.spice")
+# The controller's reset is released two edges after POR_N rises, and a
+# search needs an edge with TM low after that, so three idle cycles lead
+# every search.
+LEAD_CYCLES = 3
 INPUTS = ["CLK", "WE", "TM"] + [f"A{i}" for i in range(6)] + [f"D{i}" for i in range(4)]
 
 
@@ -46,9 +50,10 @@ def environment():
 # Stimulus
 # ============================================================================
 class Cycle:
-    def __init__(self, we=0, tm=0, address=0, data=0, check=None):
+    def __init__(self, we=0, tm=0, address=0, data=0, check=None, period=None):
         self.we, self.tm, self.address, self.data = we, tm, address, data
         self.check = check  # expected Q word of a read, or None
+        self.period = period  # ns, where it differs from the bench's clock
 
 
 def pin_levels(cycle):
@@ -65,13 +70,9 @@ def waveforms(cycles, period_ns, vdd, clock=True):
     also merges the two bursts of activity of a cycle, which took a tenth off
     the time points of a 30-cycle pattern deck at tt."""
     points = {name: [(0.0, 0)] for name in INPUTS}
-    half = period_ns / 2
-    for k, cycle in enumerate(cycles):
-        rise = (k + 1) * period_ns
+    for cycle, (change, rise, fall) in zip(cycles, cycle_times(cycles, period_ns)):
         if clock:
-            points["CLK"] += [(rise, 0), (rise + EDGE_NS, 1), (rise + half, 1),
-                              (rise + half + EDGE_NS, 0)]
-        change = rise - half
+            points["CLK"] += [(rise, 0), (rise + EDGE_NS, 1), (fall, 1), (fall + EDGE_NS, 0)]
         for name, level in pin_levels(cycle).items():
             last = points[name][-1][1]
             if level != last:
@@ -79,6 +80,23 @@ def waveforms(cycles, period_ns, vdd, clock=True):
     # Each source drives a kit inverter, so it carries the complement.
     return {name: " ".join(f"{t:.3f}n {vdd * (1 - level):.4g}" for t, level in pts)
             for name, pts in points.items()}
+
+
+def cycle_times(cycles, period_ns):
+    """(input change, rising edge, falling edge) of each cycle in ns. A cycle
+    is a low phase, from the falling edge at which its inputs move, and a
+    high phase, each half of its own period or of `period_ns`. The first
+    cycle's inputs move half its period after the start."""
+    times, start = [], None
+    for cycle in cycles:
+        length = cycle.period or period_ns
+        if length <= 0:
+            raise BenchError(f"cycle period {length} ns is not positive")
+        if start is None:
+            start = length / 2
+        times.append((start, start + length / 2, start + length))
+        start += length
+    return times
 
 
 def end_ns(cycles, period_ns):
@@ -144,7 +162,7 @@ VBENCH vbench 0 {vdd}
 
 * macro
 XMACRO clk we tm a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3
-+ code0 code1 code2 code3 code4 code5 code6 flip rr_en rr_write det_clr vdd 0 sram16x16
++ code0 code1 code2 code3 code4 code5 code6 flip rr_en rr_write det_clr por_n tm_hold vdd 0 sram16x16
 
 * output loads
 %(loads)s
@@ -153,7 +171,8 @@ XMACRO clk we tm a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3
 
 CONTROLLER = """\
 * controller
-XCTL clk tm flip code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_clr vdd 0 level_ctrl_cosim
+XCTL clk tm flip por_n code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_clr tm_hold vdd 0
++ level_ctrl_cosim
 + seed="+verilator+seed+%d"
 """
 
@@ -162,16 +181,17 @@ XCTL clk tm flip code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_cl
 GATES_CONTROLLER = """\
 * controller on kit cells
 VCTL vctl 0 {vdd}
-XCTL clk tm flip code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_clr vctl 0 level_ctrl_gates
+XCTL clk tm flip por_n code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_clr tm_hold vctl 0
++ level_ctrl_gates
 """
 
 # The controller's outputs held through the same kit buffers that follow its
-# bridges: code 7, replica controls low.
+# bridges: code 7, replica controls and access hold low.
 HELD_CONTROLLER = "\n".join(
     ["* controller outputs held, code 7"]
     + [f"VH{pin} {pin}_held 0 {level}\nXH{pin} {pin}_held 0 0 vdd vdd {pin} sky130_fd_sc_hd__buf_2"
        for pin, level in [(f"code{i}", "{vdd}") for i in range(7)]
-       + [("rr_en", "0"), ("rr_write", "0"), ("det_clr", "0")]]) + "\n"
+       + [("rr_en", "0"), ("rr_write", "0"), ("det_clr", "0"), ("tm_hold", "0")]]) + "\n"
 
 
 def top_text(seed, controller="cosim"):

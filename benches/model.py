@@ -118,22 +118,27 @@ def moved(device, kind, variable, sign, body):
 # Session 1: replica pick and the transistor butterfly at 50 mV
 # ============================================================================
 def pick_session(env, folder, supply):
-    """hs_snm's own deck and search at one supply, nominal devices."""
+    """hs_snm's own deck and search at one supply, nominal devices, with the
+    core cell at the code that the controller's guard band leaves."""
     top = hs_snm.top_text(supply).replace("{vdd}", f"{supply:g}")
     text = hs_snm.deck_text(env, top, supply, COMPARE_SHIFT,
-                            "model bench, replica pick and core butterfly at 50 mV")
+                            "model bench, replica pick and core butterfly at 50 mV",
+                            guard=hs_snm.GUARD_STEPS)
     log = run(folder, "pick", text)
 
-    code = int(macro.measured(log, ["picked"])["picked"])
-    if code not in CODES:
-        raise macro.BenchError(f"replica pick {code} is no code")
-    flips = macro.measured(log, [f"flip{c}" for c in range(code, 8)])
-    if code != hs_snm.pick_code({c: flips[f"flip{c}"] for c in range(code, 8)}, supply):
-        raise macro.BenchError(f"session picked code {code}, the flips say otherwise")
+    picked = int(macro.measured(log, ["picked"])["picked"])
+    if picked not in CODES:
+        raise macro.BenchError(f"replica pick {picked} is no code")
+    flips = macro.measured(log, [f"flip{c}" for c in range(picked, 8)])
+    if picked != hs_snm.pick_code({c: flips[f"flip{c}"] for c in range(picked, 8)}, supply):
+        raise macro.BenchError(f"session picked code {picked}, the flips say otherwise")
+    code = hs_snm.guarded(picked)
+    if macro.measured(log, ["core"])["core"] != code:
+        raise macro.BenchError(f"session set the core to another code than {code}")
     forward = hs_snm.read_curve(os.path.join(folder, "forward.txt"), True)
     backward = hs_snm.read_curve(os.path.join(folder, "backward.txt"), False)
     level = macro.measured(log, ["v(cwwl)"])["v(cwwl)"]
-    return {"code": code, "level": level, "snm": butterfly.snm(forward, backward),
+    return {"code": code, "pick": picked, "level": level, "snm": butterfly.snm(forward, backward),
             "cpu": macro.cpu_seconds(log)}
 
 
@@ -423,7 +428,8 @@ def main():
     hs, wr = margins_at(pick, cell, write, sigmas)
     p_hs, p_wm, p_bit = failure(hs, wr)
 
-    lines = [f"code = {pick['code']}",
+    lines = [f"pick = {pick['pick']}",
+             f"code = {pick['code']}",
              f"level_v = {hs['level']:.4f}",
              f"snm_transistor_mv = {1000 * pick['snm']:.2f}",
              f"snm_model_mv = {hs['mean']:.2f}",

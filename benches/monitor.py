@@ -22,7 +22,8 @@ SHIFTS = [0.0, 0.025, 0.05]
 STARTS = ["ramp", "flipped"]
 COLUMNS = range(16)
 RAMP_NS = 20.0
-LEAD_CYCLES = 2
+LEAD_CYCLES = macro.LEAD_CYCLES
+LEAD_PERIOD_NS = 25.0
 # One device stands for the 16 core pass gates on a bitline (0.84/0.15 each,
 # storage node at 0), its width and junctions summed. Against 16 separate
 # devices the bitline and replica levels agree within a millivolt at tt, for a
@@ -87,26 +88,45 @@ def code_fall(finals, fresh, aged):
 
 def numerics_steps(runs):
     """Largest difference between the loose and tight final codes of the same
-    start and shift. `runs` maps (numerics, start, shift) to a run."""
+    start and shift. `runs` maps (numerics, start, shift) to a run. The guard
+    step makes the code after the edge that ends a search equal to the code
+    after one more step, so two runs whose rewrites differ up to the tight
+    run's last edge count as at least one step apart."""
     pairs = {(s, a) for n, s, a in runs if n == "tight"}
     if not pairs or any(("loose", s, a) not in runs for s, a in pairs):
         raise macro.BenchError("a tight search has no loose twin")
-    return max(abs(runs["loose", s, a]["final"] - runs["tight", s, a]["final"]) for s, a in pairs)
+    worst = 0
+    for start, shift in pairs:
+        loose, tight = runs["loose", start, shift], runs["tight", start, shift]
+        steps = abs(loose["final"] - tight["final"])
+        if [n for n in loose["rewrites"] if n <= tight["edges"]] != tight["rewrites"]:
+            steps = max(steps, 1)
+        worst = max(worst, steps)
+    return worst
 
 
 # ============================================================================
 # Deck
 # ============================================================================
 def edge_ns(n):
-    """Rising edge n of the search; edge 1 is the first with TM high."""
-    return (LEAD_CYCLES + n) * PERIOD_NS
+    """Rising edge n of the search; edge 1 is the first with TM high and
+    edge 0 the last of the lead."""
+    if not 0 <= n <= SEARCH_EDGES + 1:
+        raise macro.BenchError(f"the schedule has no search edge {n}")
+    return EDGES[LEAD_CYCLES - 1 + n]
 
 
 def schedule():
-    cycles = [Cycle() for _ in range(LEAD_CYCLES)]
+    # The lead runs at the fastest clock of the datasheet. It only releases
+    # the controller's reset and arms the search, and in the tight reruns,
+    # whose step limit covers the whole run, it cost a third of the points.
+    cycles = [Cycle(period=LEAD_PERIOD_NS) for _ in range(LEAD_CYCLES)]
     cycles += [Cycle(tm=1) for _ in range(SEARCH_EDGES)]
     cycles += [Cycle()]
     return cycles
+
+
+EDGES = [rise for _, rise, _ in macro.cycle_times(schedule(), PERIOD_NS)]
 
 
 def top_text(seed, supply, waves):
@@ -119,12 +139,14 @@ def top_text(seed, supply, waves):
     lines += [
         "",
         "* controller",
-        "XCTL clk tm flip code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_clr vdd 0 level_ctrl_cosim",
-        f'+ seed="+verilator+seed+{seed}"',
+        "* Its reset input is tied to the supply, so on the ramp start it is",
+        "* released as the supply rises. The power-on reset itself has its own bench.",
+        "XCTL clk tm flip vdd code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_clr tm_hold vdd 0",
+        f'+ level_ctrl_cosim seed="+verilator+seed+{seed}"',
         "",
         "* control",
         "XCON clk we tm a0 a1 a2 a3 a4 a5 d0 d1 d2 d3",
-        "+ code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_clr",
+        "+ code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_clr tm_hold",
         "+ a2l a2b a3l a3b a4l a4b a5l a5b wph rph pch_n qen",
         "+ wsel0 wsel1 wsel2 wsel3 rsel0 rsel1 rsel2 rsel3 dl0 dl1 dl2 dl3",
         "+ legon0 legon1 legon2 legon3 legon4 legon5 legon6",
@@ -209,7 +231,7 @@ class Probe:
         find(self.flip(0), "flip", edge_ns(1) - 1.0)
         for n in range(self.edges + 1):
             for bit in range(7):
-                find(self.code(bit, n), f"code{bit}", edge_ns(n) + 0.9 * PERIOD_NS)
+                find(self.code(bit, n), f"code{bit}", edge_ns(n + 1) - 0.1 * PERIOD_NS)
         for n in range(1, self.edges + 1):
             find(self.write(n), "rr_write", edge_ns(n) + 0.25 * PERIOD_NS)
             for c in COLUMNS:
@@ -306,7 +328,7 @@ def evaluate(values, probe, vdd):
     first = {"replica": [values[probe.replica(c, 0)] for c in COLUMNS],
              "flip": int(values[probe.flip(0)] > vdd / 2)}
     return {"codes": codes, "final": codes[-1], "settle": settle_edge(codes), "steps": steps,
-            "first": first}
+            "first": first, "rewrites": rewrites, "edges": probe.edges}
 
 
 def report(start, dvt_age, run):
@@ -332,11 +354,13 @@ def main():
     for numerics, setting in NUMERICS.items():
         for start in setting["starts"]:
             for dvt_age in SHIFTS:
-                # A tight run stops two edges after the loose run settled, at
-                # the edge whose FLIP ends the search or steps the code again.
+                # A tight run stops a period after the edge at which the loose
+                # run settled: the edge whose FLIP ended the search and
+                # applied the guard step, or the step to code 0. Its rewrites
+                # show whether it ended there too.
                 edges = SEARCH_EDGES
                 if numerics == "tight":
-                    edges = min(runs["loose", start, dvt_age]["settle"] + 2, SEARCH_EDGES)
+                    edges = runs["loose", start, dvt_age]["settle"]
                 text, probe, names = deck_text(env, start, dvt_age, vdd, numerics, edges)
                 path = os.path.join(folder, f"monitor_{probe.tag}.sp")
                 with open(path, "w") as f:
@@ -348,10 +372,12 @@ def main():
                 report(start, dvt_age, runs[numerics, start, dvt_age])
 
     # The code that the replica row, its driver and the detector pick for the
-    # same corner and shift, disturbed code by code as in hs_snm
-    picks = {}
+    # same corner and shift, disturbed code by code as in hs_snm, and the
+    # code that the controller's guard band makes of it
+    replica, picks = {}, {}
     for dvt_age in SHIFTS:
-        log, picks[dvt_age], _ = hs_snm.session(env, vdd, dvt_age, f"pick{1000 * dvt_age:.0f}")
+        log, replica[dvt_age], _ = hs_snm.session(env, vdd, dvt_age, f"pick{1000 * dvt_age:.0f}")
+        picks[dvt_age] = hs_snm.guarded(replica[dvt_age])
         cpu += macro.cpu_seconds(log)
 
     loose = {(s, a): runs["loose", s, a] for s in STARTS for a in SHIFTS}
@@ -368,6 +394,7 @@ def main():
     print(f"wbl_mid_disturb_v = {min(step['bitline'] for step in steps):.4f}")
     print(f"wbl_mid_disturb_frac = {min(step['bitline'] for step in steps) / vdd:.4f}")
     for dvt_age in SHIFTS:
+        print(f"replica_pick_{1000 * dvt_age:.0f}mv = {replica[dvt_age]}")
         print(f"pick_{1000 * dvt_age:.0f}mv = {picks[dvt_age]}")
     print(f"code_agreement_steps = "
           f"{max(abs(loose[s, a]['final'] - picks[a]) for s in STARTS for a in SHIFTS)}")

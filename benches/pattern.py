@@ -28,7 +28,7 @@ def inverse(row, column):
 
 
 def schedule():
-    cycles = [Cycle(), Cycle()]
+    cycles = [Cycle() for _ in range(macro.LEAD_CYCLES)]
     cycles += [Cycle(tm=1) for _ in range(SEARCH_CYCLES)]
     cycles += [Cycle()]
     search_end = len(cycles) - 1

@@ -6,8 +6,8 @@ alternate. Power is averaged over the alternating cycles only.
 
 The controller is its synthesized netlist on kit cells, on a supply of its
 own. Its flops start from whatever state the transient's start gives, and
-the two cycles with TM low ahead of the search clear the ones that the
-search does not load."""
+the cycles with TM low ahead of the search release its reset synchroniser
+and clear the ones that the search does not load."""
 
 import os
 import sys
@@ -27,7 +27,7 @@ TMAX_NS = 1.0
 
 
 def schedule():
-    cycles = [Cycle(), Cycle()] + [Cycle(tm=1) for _ in range(SEARCH_CYCLES)] + [Cycle()]
+    cycles = [Cycle() for _ in range(macro.LEAD_CYCLES)] + [Cycle(tm=1) for _ in range(SEARCH_CYCLES)] + [Cycle()]
     first = len(cycles)
     for k in range(ACCESS_CYCLES // 2):
         address = (5 * k + 3) % 64

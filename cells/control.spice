@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt control CLK WE TM A0 A1 A2 A3 A4 A5 D0 D1 D2 D3
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 RR_EN RR_WRITE DET_CLR
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 RR_EN RR_WRITE DET_CLR TM_HOLD
 + A2L A2B A3L A3B A4L A4B A5L A5B WPH RPH PCH_N QEN
 + WSEL0 WSEL1 WSEL2 WSEL3 RSEL0 RSEL1 RSEL2 RSEL3 DL0 DL1 DL2 DL3
 + LEGON0 LEGON1 LEGON2 LEGON3 LEGON4 LEGON5 LEGON6
@@ -36,9 +36,13 @@ XIA5 A5L VSS VSS VDD VDD A5B sky130_fd_sc_hd__inv_1
 * Clock phases
 * ============================================================================
 * TM blocks both core phases, so the tester's search never touches the core.
+* TM_HOLD extends the block over the cycle after TM falls, while the last
+* replica disturb may still hold the write-bitline precharge on. It moves only
+* at falling edges, so the OR settles long before CLK rises.
 XIWE WEL VSS VSS VDD VDD WELB sky130_fd_sc_hd__inv_1
-XWPH TML CLK WEL  VSS VSS VDD VDD WPH sky130_fd_sc_hd__and3b_2
-XRPH TML CLK WELB VSS VSS VDD VDD RPH sky130_fd_sc_hd__and3b_2
+XTMB TML TM_HOLD VSS VSS VDD VDD TMB sky130_fd_sc_hd__or2_1
+XWPH TMB CLK WEL  VSS VSS VDD VDD WPH sky130_fd_sc_hd__and3b_2
+XRPH TMB CLK WELB VSS VSS VDD VDD RPH sky130_fd_sc_hd__and3b_2
 XQEN RPH VSS VSS VDD VDD QEN sky130_fd_sc_hd__buf_2
 
 * precharge off in the high phase, except through a replica disturb

@@ -3,13 +3,17 @@
 * ----------------------------------------------------------------------------
 
 * The level-search controller sits outside this netlist, because it runs
-* under d_cosim. CODE, FLIP and the replica controls are its pins here.
+* under d_cosim. CODE, FLIP, the replica controls, the access hold and the
+* power-on reset are its pins here.
 .subckt sram16x16 CLK WE TM A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 FLIP RR_EN RR_WRITE DET_CLR VDD VSS
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 FLIP RR_EN RR_WRITE DET_CLR POR_N TM_HOLD VDD VSS
+
+* power-on reset
+XPOR POR_N VDD VSS por
 
 * control
 XCTL CLK WE TM A0 A1 A2 A3 A4 A5 D0 D1 D2 D3
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 RR_EN RR_WRITE DET_CLR
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 RR_EN RR_WRITE DET_CLR TM_HOLD
 + A2L A2B A3L A3B A4L A4B A5L A5B WPH RPH PCH_N QEN
 + WSEL0 WSEL1 WSEL2 WSEL3 RSEL0 RSEL1 RSEL2 RSEL3 DL0 DL1 DL2 DL3
 + LEGON0 LEGON1 LEGON2 LEGON3 LEGON4 LEGON5 LEGON6
@@ -63,5 +67,7 @@ CLG4 LEGON4 VSS 15f
 CLG5 LEGON5 VSS 15f
 CLG6 LEGON6 VSS 15f
 CRWW RWWL VSS 14f
+CPOR POR_N VSS 5f
+CTMH TM_HOLD VSS 5f
 
 .ends sram16x16

@@ -197,3 +197,62 @@ def test_research_rules_rises_only():
     picks = {p: 3 for p in POINTS}
     picks[1.4, 0] = 6
     assert drift.research_rules(picks, ceilings_low_hot(4), rises_only=True) == [(0.55, 58)]
+
+
+# ============================================================================
+# Joint moves
+# ============================================================================
+def found(m4s):
+    return {"samples": 40, "mean": m4s + 64.0, "sigma": 16.0, "m4s": m4s,
+            "picks": {5: 40}, "codes": {4: 40}, "seed": 1, "failures": []}
+
+
+def test_joint_pairs_known_answer():
+    pairs = drift.joint_pairs()
+    assert len(pairs) == 36
+    assert ((1.4, 0), (1.45, 30)) in pairs and ((1.4, 0), (1.5, 30)) in pairs
+    assert ((1.4, 85), (1.5, 85)) in pairs
+    # Capped at the grid's top: one use point, listed once
+    assert [use for search, use in pairs if search == (1.95, 0)] == [(1.95, 30)]
+    assert [use for search, use in pairs if search == (1.85, 55)] == [(1.9, 85), (1.95, 85)]
+
+
+def test_joint_settings():
+    at = dict(drift.joint_at((1.4, 0), (1.5, 30)))
+    assert at == {"vdd": "1.5", "temp": "30", "dvt_age": "0.05", "search_vdd": "1.4", "search_temp": "0",
+                  "search_dvt_age": "0"}
+
+
+def test_worst_joint_in_either_order():
+    low, high = ((1.4, 0), (1.5, 30)), ((1.55, 55), (1.65, 85))
+    assert drift.worst_joint({low: found(45.0), high: found(60.0)}) == low
+    assert drift.worst_joint({high: found(60.0), low: found(45.0)}) == low
+    assert drift.worst_joint({low: found(60.0), high: found(45.0)}) == high
+    failed = {**found(float("-inf")), "seed": None}
+    assert drift.worst_joint({low: found(45.0), high: failed}) == high
+    with pytest.raises(DriftError):
+        drift.worst_joint({})
+
+
+def test_joint_window():
+    small, large = ((1.4, 0), (1.45, 30)), ((1.4, 0), (1.5, 30))
+    hot = ((1.85, 85), (1.95, 85))
+    assert drift.joint_window({small: found(45.0), large: found(41.0), hot: found(50.0)}, 40) == [(0.1, 30)]
+    assert drift.joint_window({small: found(45.0), large: found(39.0), hot: found(50.0)}, 40) == [
+        (0.05, 30), (0.1, 0)]
+    assert drift.joint_window({small: found(39.0), large: found(45.0)}, 40) == []
+
+
+def test_counts_of_codes():
+    assert drift.counts([5.0, 4.0, 5.0]) == {4: 1, 5: 2}
+    for bad in ([4.5], [8.0], [-1.0]):
+        with pytest.raises(DriftError):
+            drift.counts(bad)
+
+
+def test_joint_report_names_the_worst():
+    joint = {((1.4, 0), (1.5, 30)): found(42.0), ((1.55, 0), (1.65, 30)): found(70.0)}
+    text = drift.joint_report(joint, 40)
+    assert "Worst joint point: searched at 1.4 V 0 C, used at 1.5 V 30 C, mean - 4 sigma 42.0 mV" in text
+    assert "yes, under the 50 mV target" in text
+    assert "- 0.1 V and 30 C" in text

@@ -182,19 +182,33 @@ def test_code_fall_missing_run_fails():
         monitor.code_fall({}, 0.0, 0.05)
 
 
+def searched(final, rewrites, edges=17):
+    return {"final": final, "rewrites": rewrites, "edges": edges}
+
+
 def test_numerics_known_answer_and_order():
-    runs = {("loose", "flipped", 0.0): {"final": 5}, ("tight", "flipped", 0.0): {"final": 5},
-            ("loose", "flipped", 0.05): {"final": 2}, ("tight", "flipped", 0.05): {"final": 4},
-            ("loose", "ramp", 0.05): {"final": 4}}
+    runs = {("loose", "flipped", 0.0): searched(5, [1, 3, 5]), ("tight", "flipped", 0.0): searched(5, [1, 3, 5], 7),
+            ("loose", "flipped", 0.05): searched(2, [1, 3, 5, 7, 9, 11]),
+            ("tight", "flipped", 0.05): searched(4, [1, 3, 5, 7], 9),
+            ("loose", "ramp", 0.05): searched(4, [1])}
     assert monitor.numerics_steps(runs) == 2
-    runs[("loose", "flipped", 0.05)], runs[("tight", "flipped", 0.05)] = {"final": 4}, {"final": 2}
+    runs[("loose", "flipped", 0.05)], runs[("tight", "flipped", 0.05)] = (
+        searched(4, [1, 3, 5, 7]), searched(2, [1, 3, 5, 7, 9, 11], 13))
     assert monitor.numerics_steps(runs) == 2
-    runs[("tight", "flipped", 0.05)] = {"final": 4}
+    runs[("tight", "flipped", 0.05)] = searched(4, [1, 3, 5, 7], 9)
     assert monitor.numerics_steps(runs) == 0
+
+
+def test_numerics_same_code_other_decision():
+    # The loose run ends at edge 7 with the guard step (5 to 4); the tight run
+    # steps to 4 at the same edge and would search on.
+    runs = {("loose", "flipped", 0.0): searched(4, [1, 3, 5]),
+            ("tight", "flipped", 0.0): searched(4, [1, 3, 5, 7], 7)}
+    assert monitor.numerics_steps(runs) == 1
 
 
 def test_numerics_missing_twin_fails():
     with pytest.raises(BenchError):
-        monitor.numerics_steps({("tight", "flipped", 0.0): {"final": 5}})
+        monitor.numerics_steps({("tight", "flipped", 0.0): searched(5, [1, 3], 5)})
     with pytest.raises(BenchError):
-        monitor.numerics_steps({("loose", "flipped", 0.0): {"final": 5}})
+        monitor.numerics_steps({("loose", "flipped", 0.0): searched(5, [1, 3])})

@@ -4,13 +4,16 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import collections
 import itertools
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import runs  # noqa: E402
+from hs_snm import GUARD_STEPS  # noqa: E402
 
 OUT = runs.ROOT / "build" / "drift"
 CORNER = "sf"
@@ -29,6 +32,12 @@ MONOTONIC_SLACK_MV = 0.5
 # Half-select SNM sigma at sf 1.4 V 85 C, 50 mV, 200 samples; only picks the
 # first code that the mismatch runs try.
 SIGMA_GUESS_MV = 16.2
+# Joint moves after a search at 0 mV: each supply rise together with the
+# temperature rise, capped at the top of the grid
+SEARCH_SHIFT = 0.0
+JOINT_SUPPLY_RISES = [0.05, 0.10]
+JOINT_TEMPERATURE_RISE = 30
+DESIGN_TARGET_MV = 50.0
 
 
 class DriftError(Exception):
@@ -177,7 +186,7 @@ def run_picks(cores, keep):
     out = OUT / "picks"
     text = runs.run(sweep_argv("hs_snm", out, SHIFTS, cores), OUT / "picks.log", keep=keep)
     figures = runs.nominal_figures(text, "hs_snm")
-    return {shift: {p: int(c) for p, c in grid_table(figures, "code", {"dvt_age": shift}).items()}
+    return {shift: {p: int(c) for p, c in grid_table(figures, "pick", {"dvt_age": shift}).items()}
             for shift in SHIFTS}
 
 
@@ -257,6 +266,124 @@ def search_mismatch(codes, nominal, minimum, cores, keep):
 
 
 # ============================================================================
+# Joint moves
+# ============================================================================
+def joint_pairs():
+    """(search point, use point) for every searched grid point: supply up by
+    each joint rise and temperature up by 30 C, capped at the grid's top.
+    A capped use point that repeats another is listed once."""
+    pairs = []
+    for search in grid():
+        uses = []
+        for rise in JOINT_SUPPLY_RISES:
+            use = (round(min(search[0] + rise, SUPPLIES[-1]), 6),
+                   min(search[1] + JOINT_TEMPERATURE_RISE, TEMPERATURES[-1]))
+            if use not in uses:
+                uses.append(use)
+        pairs += [(search, use) for use in uses]
+    return pairs
+
+
+def joint_name(search, use):
+    return f"joint_{search[0]:g}V_{search[1]:g}C_to_{use[0]:g}V_{use[1]:g}C"
+
+
+def joint_at(search, use):
+    return (("vdd", f"{use[0]:g}"), ("temp", f"{use[1]:g}"), ("dvt_age", f"{USE_SHIFT:g}"),
+            ("search_vdd", f"{search[0]:g}"), ("search_temp", f"{search[1]:g}"),
+            ("search_dvt_age", f"{SEARCH_SHIFT:g}"))
+
+
+def counts(values):
+    """{code: samples} of per-sample codes, which must be whole codes 0 to 7."""
+    found = collections.Counter()
+    for value in values:
+        if value != int(value) or int(value) not in CODES:
+            raise DriftError(f"{value!r} is not a code")
+        found[int(value)] += 1
+    return dict(sorted(found.items()))
+
+
+def run_joint(search, use, cores, keep):
+    """40 samples searched at `search` and used at `use`, each at its own
+    pick less the guard. A draw in which any sample fails to simulate is
+    drawn once more with another seed, as the grid's runs are."""
+    failures = []
+    for seed in SEEDS:
+        name = joint_name(search, use) + ("" if seed == SEEDS[0] else f"_seed{seed}")
+        argv = runs.command("hs_snm", CORNER, OUT / name, joint_at(search, use), SAMPLES, cores)
+        if seed != SEEDS[0]:
+            argv += ["--seed", str(seed)]
+        try:
+            runs.run(argv, OUT / f"{name}.log", keep=keep)
+            found = runs.spread(runs.sample_values(OUT / name, "hs_snm", "snm_mv"))
+            picks = counts(runs.sample_values(OUT / name, "hs_snm", "pick"))
+            codes = counts(runs.sample_values(OUT / name, "hs_snm", "code"))
+        except runs.RunError as error:
+            failures.append(f"seed {seed}: {str(error)[:160]}")
+            continue
+        return {**found, "picks": picks, "codes": codes, "seed": seed, "failures": failures}
+    return {"samples": 0, "mean": float("nan"), "sigma": float("nan"), "m4s": float("-inf"),
+            "picks": {}, "codes": {}, "seed": None, "failures": failures}
+
+
+def worst_joint(joint):
+    """The pair with the lowest mean - 4 sigma. A pair that gave no figure
+    counts as the worst, since it was not shown to hold."""
+    if not joint:
+        raise DriftError("no joint point run")
+    return min(joint, key=lambda pair: (joint[pair]["m4s"], pair))
+
+
+def joint_window(joint, minimum):
+    """Largest (supply, temperature) rises, from the rises that were run,
+    at which every pair with no larger rise holds: each such pair that no
+    larger one covers. Empty where the smallest rise already fails."""
+    def rise(pair):
+        search, use = pair
+        return round(use[0] - search[0], 6), use[1] - search[1]
+
+    rises = sorted({rise(pair) for pair in joint})
+    held = [(s, t) for s, t in rises
+            if all(found["m4s"] >= minimum for pair, found in joint.items()
+                   if rise(pair)[0] <= s + 1e-9 and rise(pair)[1] <= t + 1e-9)]
+    return [(s, t) for s, t in held
+            if not any(s2 >= s and t2 >= t and (s2, t2) != (s, t) for s2, t2 in held)]
+
+
+def codes_text(table):
+    return ", ".join(f"{code}: {n}" for code, n in table.items()) or "none"
+
+
+def joint_report(joint, minimum):
+    lines = [f"Joint moves, searched at {1000 * SEARCH_SHIFT:.0f} mV and used at {1000 * USE_SHIFT:.0f} mV, "
+             f"{SAMPLES} samples each at its own pick less {GUARD_STEPS} guard step "
+             f"(schematic), mean / sigma / mean - 4 sigma (mV):", "",
+             "| Searched | Used | Picks (code: samples) | Core codes | Mean | Sigma | Mean - 4 sigma | Holds |",
+             "|---|---|---|---|---|---|---|---|"]
+    for (search, use), found in sorted(joint.items()):
+        if found["seed"] is None:
+            figures = f"no run ({len(found['failures'])} draws failed to simulate) | | |"
+        else:
+            figures = f"{found['mean']:.1f} | {found['sigma']:.1f} | {found['m4s']:.1f}"
+            if found["seed"] != SEEDS[0]:
+                figures += f" (seed {found['seed']})"
+        holds = "yes" if found["m4s"] >= minimum else "no"
+        if found["m4s"] >= minimum and found["m4s"] < DESIGN_TARGET_MV:
+            holds += f", under the {DESIGN_TARGET_MV:g} mV target"
+        lines.append(f"| {search[0]:g} V {search[1]} C | {use[0]:g} V {use[1]} C | {codes_text(found['picks'])} | "
+                     f"{codes_text(found['codes'])} | {figures} | {holds} |")
+    search, use = worst_joint(joint)
+    lines += ["", f"Worst joint point: searched at {search[0]:g} V {search[1]} C, used at {use[0]:g} V {use[1]} C, "
+              f"mean - 4 sigma {joint[search, use]['m4s']:.1f} mV (limit {minimum:g} mV)."]
+    windows = joint_window(joint, minimum)
+    lines += ["", "Rises after which every code searched on the grid still holds (every pair run with no "
+              "larger rise of either holds):", ""]
+    lines += [f"- {s:g} V and {t:g} C" for s, t in windows] or ["- none"]
+    return "\n".join(lines) + "\n"
+
+
+# ============================================================================
 # Report
 # ============================================================================
 def describe(code, found):
@@ -330,9 +457,16 @@ def main():
     parser.add_argument("-j", "--jobs", type=int, default=2, help="cores for each signoff sim call")
     parser.add_argument("--no-monitor", action="store_true", help="leave the transient monitor out")
     parser.add_argument("--keep", action="store_true", help="read the logs of earlier runs in place of new runs")
+    parser.add_argument("--joint-only", action="store_true", help="only the joint moves, reported in joint.md")
     options = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
     minimum = runs.goal_minimum(GOAL)
+    joint = {pair: run_joint(*pair, options.jobs, options.keep) for pair in joint_pairs()}
+    if options.joint_only:
+        text = joint_report(joint, minimum)
+        (OUT / "joint.md").write_text(text)
+        print(text, end="")
+        return 0
 
     picks = run_picks(options.jobs, options.keep)
     nominal = {code: run_nominal(code, options.jobs, options.keep) for code in CODES}
@@ -341,7 +475,7 @@ def main():
     measured = search_mismatch(chosen, nominal, minimum, options.jobs, options.keep)
     ceilings = {p: highest_holding({c: s["m4s"] for c, s in measured[p].items()}, minimum) for p in grid()}
     monitor = {} if options.no_monitor else run_monitor(options.jobs, options.keep)
-    text = report(picks, nominal, measured, ceilings, monitor, minimum)
+    text = report(picks, nominal, measured, ceilings, monitor, minimum) + "\n" + joint_report(joint, minimum)
     (OUT / "report.md").write_text(text)
     print(text, end="")
     return 0

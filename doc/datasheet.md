@@ -25,8 +25,8 @@ The macro has the following pins.
 | A[5:0]    | in  | A[5:2] row, A[1:0] column group                                 |
 | D[3:0]    | in  | write data                                                      |
 | Q[3:0]    | out | read data, held until the next read                             |
-| TM        | in  | 1 runs the level search; core accesses are blocked while high   |
-| CODE[6:0] | out | thermometer WWL code, all ones (code 7) is full supply          |
+| TM        | in  | 1 runs the level search; core accesses are blocked while high and in the cycle after it falls |
+| CODE[6:0] | out | thermometer WWL code, all ones (code 7) is full supply; 0 from power-up until a search ends |
 | VDD, VSS  | -   | 1.4 to 1.95 V, 0 to 85 C                                        |
 
 ## 3. Operating conditions
@@ -91,19 +91,40 @@ simulation, and `doc/layout.md` describes it.
 
 ![Drawn core row, row16](plots/row16_layout.png)
 
-## 6. Level search (test mode)
+## 6. Power-up and level search (test mode)
 
-The code is unknown at power-up, and at the half-select corner code 7 does not
-protect an aged cell. The tester therefore runs one search after power-up,
-before the first write, with the following procedure.
+### 6.1 Power-up
 
-1. Hold TM low for at least one rising edge of CLK. The controller has no
-   reset, and a search starts only after it has seen TM low.
-2. Raise TM and keep CLK running at 20 MHz for 16 cycles. The search starts on
+A power-on reset inside the macro (`cells/por.spice`) holds the level-search
+controller at code 0, the lowest WWL level, from power-up until VDD has passed
+the reset's release threshold and for a delay after it, and again after any
+brown-out that takes VDD below the threshold. Code 0 meets every row of
+section 9: it gives the highest half-select margin, and the write-margin row
+is set at code 0. The memory may therefore be written and read as soon as the
+reset has let go, with no search. The reset's figures are in section 9.
+
+The controller leaves reset two rising edges of CLK after the reset lets go.
+CODE reads 0 while the reset is held, whatever state the controller's flops
+woke in.
+
+### 6.2 Search procedure
+
+A search raises the code to the highest level at which the replica row holds,
+less one guard step, which gives the selected cells more write margin and
+draws less WWL leg current than code 0. The tester runs it with the following
+procedure.
+
+1. Bring VDD inside 1.4 to 1.95 V with CLK running. TM may be high only while
+   VDD is in that range.
+2. Hold TM low for at least one rising edge of CLK after the reset has let go
+   and the controller has left reset (section 6.1). A search starts only on a
+   TM rise seen after that, so TM held high through power-up starts none.
+3. Raise TM and keep CLK running at 20 MHz for 16 cycles. The search starts on
    the first rising edge that sees TM high, at code 7.
-3. Read CODE[6:0] after the 16th cycle and lower TM. CODE holds its value
-   until the next search.
-4. Only then write the memory.
+4. Read CODE[6:0] after the 16th cycle and lower TM. CODE holds its value
+   until the next search, a TM fall in mid-search, or a reset.
+5. The core ignores any read or write in the cycle after TM falls (the first
+   rising edge that sees TM low). Normal accesses resume at the next edge.
 
 The controller samples TM and FLIP on rising edges of CLK. The search runs
 as follows at 20 MHz, with times from the first rising edge that sees TM high
@@ -115,25 +136,26 @@ as follows at 20 MHz, with times from the first rising edge that sees TM high
 | 1 rise      | 0         | CODE = 7, RR_WRITE and DET_CLR high          | rewritten to 0 at full level in the high phase, detector cleared |
 | 1 fall      | 25        | RR_WRITE low, RR_EN high                     | disturb at the CODE level, write-bitline precharge held on |
 | 2 fall      | 75        | RR_EN low                                    | disturb ends                                       |
-| 3 rise      | 100       | FLIP sampled                                 | no flip: search done at CODE; a flip: CODE - 1 and rewrite as at edge 1 |
+| 3 rise      | 100       | FLIP sampled                                 | no flip: search done, CODE one step lower (not below 0); a flip: CODE - 1 and rewrite as at edge 1 |
 | 5, 7, ... 15 | 200, 300, ... 700 | as edge 3                          | as edge 3                                          |
 | 16          | 750       | CODE final since edge 15 at the latest       | TM may be lowered after this edge                  |
 
 A flip seen at code 0 ends the search at code 0. The replica controls
 (RR_EN, RR_WRITE, DET_CLR) are gated by TM, so lowering TM in mid-search stops
-the disturb at once and leaves CODE at its last value, which is then not a
-valid result. Each disturb lasts a whole clock period, twice the core's write
-pulse.
+the disturb at once, and the controller then returns CODE to 0. Each disturb
+lasts a whole clock period, twice the core's write pulse.
 
-A code found by a search holds through aging of up to 50 mV and through any
-fall of supply or temperature. A new search is required when the supply has
-risen by more than 0.05 V or the temperature by more than 30 C since the last
-one. A search at the highest supply and temperature of use gives a code that
-holds at every lower supply and temperature. A search is also run at every
-power-up, because the controller has no reset, and at least every two years
-on a part that stays powered, the time that the model's aging rate gives for
-a fresh part to lose one code step of margin at sf (section 11). Section 8
-gives the figures.
+### 6.3 When to search again
+
+A code found by a search holds through aging of up to 50 mV, through any fall
+of supply or temperature, and through a rise of the supply by up to 0.10 V
+together with a rise of the temperature by up to 30 C (section 8). A new
+search is required when the supply has risen by more than 0.10 V or the
+temperature by more than 30 C since the last one. A search at the highest
+supply and temperature of use gives a code that holds at every lower supply
+and temperature. On a part that stays powered, a search is also required at
+least every two years, the time that the model's aging rate gives for a fresh
+part to lose one code step of margin at sf (section 11).
 
 ## 7. Trim benefit
 
@@ -151,25 +173,28 @@ samples, schematic, `make trim_benefit`), with each sample's core cell at code
 ## 8. Code window over supply and temperature
 
 A searched code holds where the supply and temperature fall after the search
-and fails where they rise, because the half-select margin at a fixed code
-falls as either rises. The drift run (`make drift`, sf, 50 mV shift, 40
-mismatch samples a point, schematic) gives the highest code that holds
-(mean - 4 sigma of at least 40 mV) at each point of the grid, in the table
-below. The replica's pick at 50 mV is given beside it.
+and loses margin where they rise, because the half-select margin at a fixed
+code falls as either rises. The controller therefore takes one guard step off
+the replica's pick. The window was set from joint moves at the half-select
+corner (`make drift`, sf, schematic): from every point of a grid of 1.4 to
+1.95 V and 0 to 85 C, each mismatch sample searched fresh (0 mV) and was used
+aged (50 mV) at 0.05 V and at 0.10 V higher supply, each 30 C warmer (capped
+at 1.95 V and 85 C), at its own pick less the guard step. All 36 moves held.
+The table gives the lowest ones, rerun with 200 samples.
 
-| Supply (V) | 0 C   | 27 C  | 55 C  | 85 C  |
-|------------|-------|-------|-------|-------|
-| 1.40       | 6 / 5 | 6 / 5 | 5 / 4 | 5 / 4 |
-| 1.55       | 5 / 3 | 5 / 3 | 4 / 2 | 4 / 2 |
-| 1.70       | 4 / 2 | 4 / 2 | 3 / 1 | 2 / 0 |
-| 1.85       | 4 / 2 | 3 / 1 | 2 / 0 | 1 / 0 |
-| 1.95       | 3 / 1 | 3 / 0 | 2 / 0 | 1 / 0 |
+| Searched    | Used        | Mean (mV) | Sigma (mV) | Mean - 4 sigma (mV) | Limit |
+|-------------|-------------|-----------|------------|---------------------|-------|
+| 1.40 V 55 C | 1.50 V 85 C | 125.3     | 18.9       | 49.8                | 40 mV |
+| 1.40 V 27 C | 1.50 V 57 C | 123.6     | 17.6       | 53.3                | 40 mV |
+| 1.55 V 55 C | 1.65 V 85 C | 130.7     | 17.9       | 59.3                | 40 mV |
+| 1.40 V 85 C | 1.50 V 85 C | 130.0     | 16.6       | 63.7                | 40 mV |
+| 1.40 V 0 C  | 1.50 V 30 C | 134.4     | 16.1       | 70.0                | 40 mV |
 
-The code searched at 0 mV holds at 50 mV at every point, with 49.8 mV of
-mean - 4 sigma at the tightest (1.4 V 85 C), so aging up to 50 mV needs no new
-search. The re-search rule of section 6 follows from the rises. A supply rise
-of 0.05 V is the confirmed limit at 1.4 V 85 C (40.4 mV at 1.45 V, 31.3 mV at
-1.5 V for code 5), so the bound leaves no margin there. The full record is
+The worst move, searched at 1.4 V 55 C and used at 1.5 V 85 C, is a CI row
+(section 9). Without the guard step the same samples leave 30.4 mV there, and
+code 6, the pick of a fresh search at 1.4 V 0 C without mismatch, leaves
+31.0 mV at 1.45 V 30 C. The window of section 6.3 (0.10 V and 30 C of rise,
+together or apart) is the largest rise that was run. The full record is
 `doc/drift.md`.
 
 ## 9. Electrical characteristics

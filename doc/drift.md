@@ -3,18 +3,30 @@
 ## 1. Design
 
 The level search picks the highest WWL code at which the replica row holds,
-at the supply, temperature and aging present while it runs. The code then
-stays on the CODE pins while the supply, the temperature and the aging move.
-This record gives the half-select margin of every searched code at every other
-operating point, at the half-select corner (sf), and from it the window
+at the supply, temperature and aging present while it runs. The controller
+then takes one guard step off that pick (GUARD_STEPS = 1 in
+`rtl/level_ctrl.sv`, floored at code 0) and holds the result on the CODE
+pins while the supply, the temperature and the aging move. A step is the
+same size at every corner and leaves the replica's ratio, its tracking and
+the monitor's agreement as they were, where a replica that flipped earlier
+would move every pick and need every flip result run again.
+
+This record gives the half-select margin of the searched codes at other
+operating points at the half-select corner (sf), and from it the window
 within which a code holds and the rule for a new search. A code holds at a
 point when the core cell's half-select SNM at that code, with a 50 mV aging
 shift, has mean - 4 sigma of at least 40 mV (the locked goal
-`hs_snm_m4s_sf_mv`).
+`hs_snm_m4s_sf_mv`). The design target is 50 mV.
 
-Every figure here is from the schematic and was made by `make drift`
-(`tools/drift.py`), whose runs are kept in `build/drift/`. Figures taken by
-interpolation between grid points say so.
+Every figure here is from the schematic. The grid runs of sections 3, 4 and
+6 were made by `make drift` before the guard step was added. Sections 3 and
+4 do not depend on it, because they give the replica's own pick and the SNM
+at forced codes. The joint runs of section 5 were made with the guard by
+`python3 tools/drift.py -j 3 --joint-only`, the joint part of `make drift`.
+Both keep their runs in `build/drift/`. Figures taken by interpolation
+between grid points say so. The joint runs stepped each replica disturb by
+0.5 ns. The bench now steps it by 1 ns, which left the pick and the SNM of
+70 samples at tt, ff and sf unchanged to 0.01 mV (`doc/cpu_budget.md`).
 
 ## 2. Method
 
@@ -27,9 +39,16 @@ The runs are the following.
 | nominal_code0 to 7         | hs_snm  | core SNM at 50 mV with the code forced, every code, no mismatch      |
 | mismatch_codeC_VV_TC       | hs_snm  | core SNM at 50 mV with code C forced, 40 samples                     |
 | monitor                    | monitor | transient search with the controller at the grid's four corners      |
+| joint_SV_SC_to_UV_UC       | hs_snm  | searched at one grid point at 0 mV, used at a joint use point, 40 samples |
 
 The code is forced with `SIGNOFF_FORCE_CODE`, set in the environment of
-`signoff sim` (`--at force_code=N` sets the same variable).
+`signoff sim` (`--at force_code=N` sets the same variable). The bench prints
+the replica's raw pick as `pick` and the core's code as `code`, which is the
+forced code where one is set and the pick less the guard step otherwise. A
+joint run sets the search point with `--at search_vdd=V --at search_temp=T
+--at search_dvt_age=S`. The pick then runs there, and the same session, with
+the same mismatch draw, moves its temperature (`option temp`), its supply
+sources and the aging shift to the use point before the butterfly.
 
 The mismatch runs take 40 samples a run where the locked rows take 200, so
 sigma is known to about 11 %. They are not run at every code. At each point
@@ -40,13 +59,15 @@ the SNM falls with the code at every point, so every code below the highest
 holding code holds and every code above it fails. A draw in which any sample
 fails to simulate is drawn once more with seed 2 (see section 7).
 
-The sweep took about 8,000 s of CPU, 6,600 s of it in the 45 mismatch runs
-(1,796 samples).
+The grid sweep took about 8,000 s of CPU, 6,600 s of it in the 45 mismatch
+runs (1,796 samples). The joint sweep took 4,154 s of CPU (1,440 samples,
+1,463 s on three cores).
 
 ## 3. Codes searched
 
-The replica row picks the following codes (0 mV / 50 mV shift). The monitor
-bench agrees with them at the four corners (section 6).
+The replica row picks the following codes (0 mV / 50 mV shift, no
+mismatch, run `picks`). The monitor bench agreed with them at the four
+corners before the guard step was added (section 6).
 
 | Supply (V) | 0 C   | 27 C  | 55 C  | 85 C  |
 |------------|-------|-------|-------|-------|
@@ -57,7 +78,12 @@ bench agrees with them at the four corners (section 6).
 | 1.95       | 2 / 1 | 1 / 0 | 0 / 0 | 0 / 0 |
 
 The code falls by one to two steps for each 0.15 V of supply, by one to two
-steps from 0 to 85 C, and by up to one step from 0 to 50 mV of aging.
+steps from 0 to 85 C, and by up to one step from 0 to 50 mV of aging. These
+are the picks of devices without mismatch, and the core's code is one step
+lower (code 0 stays at 0). With mismatch the pick is often a step lower still,
+because the detector reports the first of 16 replicas to flip. At 1.4 V 0 C
+and 0 mV every one of 200 samples picked code 5 where the nominal pick is 6
+(run `joint_row`, section 5.3). Section 5 gives the picks of every joint run.
 
 ## 4. Highest holding code
 
@@ -79,60 +105,189 @@ the runs stop there. At 1.7 V 55 C both figures come from the seed-2 draw. At
 counts as failing there. Its nominal SNM is 91.2 mV, which would leave about
 30 mV.
 
-A code searched at one point holds at another when it is no higher than the
-highest holding code there. A search costs about one code step of margin.
-The code searched at 0 mV still holds at 50 mV at every point of the grid, so
-aging up to 50 mV after a search needs no new search while the supply and
-temperature stay where they were. The smallest margin after aging is at
-1.4 V 85 C, where the code searched fresh (5) has 49.8 mV at 50 mV.
+A code holds at a point when it is no higher than the highest holding code
+there. The highest holding code never rises with supply or temperature, so
+a code that holds at a point holds at every lower supply and temperature.
+Without the guard, the code searched at 0 mV held at 50 mV at every point of
+the grid, with 49.8 mV at the tightest (code 5 at 1.4 V 85 C). With the
+guard the core sits one step lower, at a code that holds with more margin.
 
-## 5. Window and re-search rule
+## 5. Guard step and joint moves
 
-A code holds where the supply and temperature fall after the search, because
-the SNM at a fixed code rises as either falls. It fails where they rise. The
-code searched at 1.4 V 0 C (code 6) holds only at 1.4 V 0 C and 1.4 V 27 C.
-The code searched at 1.95 V 0 C (code 2) holds at 1.4 V 85 C and everywhere
-else except 1.85 V 85 C and 1.95 V 85 C.
+### 5.1 Joint runs
 
-Over the grid's own spacings, every code searched at either shift holds at
-every point within 0.1 V and 30 C of its search point, and the same bound on
-rises alone leaves falls unlimited. The 0.1 V step exists only between 1.85
-and 1.95 V. Elsewhere the supply step is 0.15 V, and a 0.15 V rise fails at
-1.4, 1.55 and 1.7 V. Between grid points, linear interpolation of the
-measured mean - 4 sigma puts the limit of a supply rise at about 0.05 V for
-code 5 searched at 1.4 V 85 C (49.8 mV at 1.4 V, 21.9 mV at 1.55 V) and
-0.10 V for code 6 searched at 1.4 V 0 C. For temperature, the limit is about
-50 C for code 6 searched at 1.4 V 0 C (48.9 mV at 27 C, 38.0 mV at 55 C).
+A code is used after the supply and the temperature have both moved, so the
+window is set from joint moves. From every grid point, searched at 0 mV,
+each sample was used at 50 mV at two points, 0.05 V and 0.10 V up in supply
+and each 30 C up in temperature, capped at 1.95 V and 85 C (36 pairs, 40
+samples each, every sample at its own pick less the guard step). The table
+gives the picks and the SNM (mV, schematic) of the joint part of
+`make drift` (`python3 tools/drift.py -j 3 --joint-only`).
 
-Two further runs off the grid confirm the supply limit. With code 5 forced at
-85 C and 50 mV, mean - 4 sigma is 40.4 mV at 1.45 V and 31.3 mV at 1.5 V
-(40 samples each, sigma 15.9 mV). They are kept as
-`build/drift/check_code5_1.45V_85C` and `check_code5_1.5V_85C` and were made
-outside `make drift` with the following command (and `vdd=1.5`).
+| Searched    | Used        | Picks (code: samples) | Mean  | Sigma | Mean - 4 sigma |
+|-------------|-------------|-----------------------|-------|-------|----------------|
+| 1.40 V 0 C  | 1.45 V 30 C | 5: 40                 | 145.9 | 15.6  | 83.6           |
+| 1.40 V 0 C  | 1.50 V 30 C | 5: 40                 | 136.9 | 15.7  | 74.1           |
+| 1.40 V 27 C | 1.45 V 57 C | 4: 3, 5: 37           | 133.6 | 15.3  | 72.3           |
+| 1.40 V 27 C | 1.50 V 57 C | 4: 3, 5: 37           | 125.3 | 15.4  | 63.6           |
+| 1.40 V 55 C | 1.45 V 85 C | 4: 32, 5: 8           | 136.5 | 16.7  | 69.8           |
+| 1.40 V 55 C | 1.50 V 85 C | 4: 32, 5: 8           | 128.8 | 16.9  | 61.3           |
+| 1.40 V 85 C | 1.45 V 85 C | 4: 38, 5: 2           | 139.2 | 16.7  | 72.3           |
+| 1.40 V 85 C | 1.50 V 85 C | 4: 38, 5: 2           | 131.5 | 16.9  | 64.0           |
+| 1.55 V 0 C  | 1.60 V 30 C | 3: 5, 4: 35           | 149.7 | 16.2  | 84.9           |
+| 1.55 V 0 C  | 1.65 V 30 C | 3: 5, 4: 35           | 143.2 | 16.6  | 76.9           |
+| 1.55 V 27 C | 1.60 V 57 C | 3: 39, 4: 1           | 151.6 | 15.5  | 89.5           |
+| 1.55 V 27 C | 1.65 V 57 C | 3: 39, 4: 1           | 145.3 | 15.4  | 83.7           |
+| 1.55 V 55 C | 1.60 V 85 C | 2: 7, 3: 33           | 139.5 | 16.1  | 75.3           |
+| 1.55 V 55 C | 1.65 V 85 C | 2: 7, 3: 33           | 132.9 | 16.2  | 68.2           |
+| 1.55 V 85 C | 1.60 V 85 C | 2: 38, 3: 2           | 153.6 | 17.0  | 85.7           |
+| 1.55 V 85 C | 1.65 V 85 C | 2: 38, 3: 2           | 147.4 | 17.2  | 78.7           |
+| 1.70 V 0 C  | 1.75 V 30 C | 2: 14, 3: 26          | 164.0 | 19.0  | 88.0           |
+| 1.70 V 0 C  | 1.80 V 30 C | 2: 14, 3: 26          | 159.0 | 19.2  | 82.3           |
+| 1.70 V 27 C | 1.75 V 57 C | 2: 40                 | 156.6 | 16.3  | 91.4           |
+| 1.70 V 27 C | 1.80 V 57 C | 2: 40                 | 151.4 | 16.2  | 86.4           |
+| 1.70 V 55 C | 1.75 V 85 C | 1: 37, 2: 3           | 153.7 | 17.3  | 84.6           |
+| 1.70 V 55 C | 1.80 V 85 C | 1: 37, 2: 3           | 148.6 | 17.6  | 78.3           |
+| 1.70 V 85 C | 1.75 V 85 C | 0: 30, 1: 10          | 154.9 | 16.3  | 89.6           |
+| 1.70 V 85 C | 1.80 V 85 C | 0: 30, 1: 10          | 149.9 | 16.4  | 84.4           |
+| 1.85 V 0 C  | 1.90 V 30 C | 1: 2, 2: 38           | 170.2 | 16.7  | 103.4          |
+| 1.85 V 0 C  | 1.95 V 30 C | 1: 2, 2: 38           | 166.7 | 16.8  | 99.6           |
+| 1.85 V 27 C | 1.90 V 57 C | 1: 40                 | 165.8 | 16.4  | 100.3          |
+| 1.85 V 27 C | 1.95 V 57 C | 1: 40                 | 162.4 | 16.4  | 96.6           |
+| 1.85 V 55 C | 1.90 V 85 C | 0: 40                 | 140.7 | 16.6  | 74.4           |
+| 1.85 V 55 C | 1.95 V 85 C | 0: 40                 | 136.2 | 16.7  | 69.4           |
+| 1.85 V 85 C | 1.90 V 85 C | 0: 40                 | 140.7 | 16.6  | 74.4           |
+| 1.85 V 85 C | 1.95 V 85 C | 0: 40                 | 136.2 | 16.7  | 69.4           |
+| 1.95 V 0 C  | 1.95 V 30 C | 1: 39, 2: 1           | 193.6 | 16.1  | 129.4          |
+| 1.95 V 27 C | 1.95 V 57 C | 0: 35, 1: 5           | 162.4 | 16.6  | 95.9           |
+| 1.95 V 55 C | 1.95 V 85 C | 0: 40                 | 136.2 | 16.7  | 69.4           |
+| 1.95 V 85 C | 1.95 V 85 C | 0: 40                 | 136.2 | 16.7  | 69.4           |
+
+Every pair holds. The core's code is the pick less one, except that a pick
+of 0 stays at 0 (1.7 V 85 C and above). Where every sample sits at code 0
+the use point alone sets the SNM, so pairs that share a use point repeat
+their figures. Searched and used at 1.95 V 85 C is aging alone.
+
+### 5.2 Worst joint point
+
+The lowest mean - 4 sigma of the sweep is the search at 1.4 V 55 C used at
+1.5 V 85 C (61.3 mV over 40 samples). Forty samples give sigma to about
+11 %, and the low-supply pairs mix two codes. The four lowest pairs and the
+point first chosen for the CI row were therefore run again with 200 samples
+each, with commands of the following form (runs kept under
+`build/drift_work/`).
+
+```
+signoff sim signoff/sram.toml hs_snm --corner sf --samples 200 -j 3 --at vdd=1.5 --at temp=85 \
+    --at dvt_age=0.05 --at search_vdd=1.4 --at search_temp=55 --at search_dvt_age=0 \
+    --out build/drift_work/joint_row_55C
+```
+
+The table gives the 200-sample figures (mV, schematic).
+
+| Searched    | Used        | Picks (code: samples) | Mean  | Sigma | Mean - 4 sigma |
+|-------------|-------------|-----------------------|-------|-------|----------------|
+| 1.40 V 0 C  | 1.50 V 30 C | 5: 200                | 134.4 | 16.1  | 70.0           |
+| 1.40 V 27 C | 1.50 V 57 C | 4: 20, 5: 180         | 123.6 | 17.6  | 53.3           |
+| 1.40 V 55 C | 1.50 V 85 C | 4: 148, 5: 52         | 125.3 | 18.9  | 49.8           |
+| 1.40 V 85 C | 1.50 V 85 C | 3: 4, 4: 191, 5: 5    | 130.0 | 16.6  | 63.7           |
+| 1.55 V 55 C | 1.65 V 85 C | 2: 38, 3: 162         | 130.7 | 17.9  | 59.3           |
+
+The worst joint point is the search at 1.4 V 55 C used at 1.5 V 85 C, with
+49.8 mV. It meets the 40 mV limit and falls 0.2 mV short of the 50 mV design
+target. Its sigma is the highest of the sweep, because about a quarter of
+the samples pick one code lower than the rest. This point is the CI row
+`hs_snm_mean_joint_sf` with `hs_snm_sigma_joint_sf` and the goal
+`hs_snm_m4s_joint_sf_mv` in `signoff/sram.toml`, which
+`signoff sim signoff/sram.toml hs_snm --corner sf -j 3` reproduced
+(125.28 mV mean, 18.87 mV sigma, 200 samples, 2.2 s of ngspice CPU a sample,
+494 s for the row). Without the guard step the same samples give 106.5 mV
+mean, 19.0 mV sigma and 30.4 mV of mean - 4 sigma (a copy of the bench with
+the guard set to 0, `build/drift_work/joint_row_55C_noguard`).
+
+### 5.3 Moving inside a session
+
+The signoff header sets the temperature with `.temp` and the supply with
+`.param vdd`. A joint session starts its sources at the search supply, sets
+the search temperature with `option temp` before the first disturb, and after
+the pick sets `option temp` to the use temperature, alters every supply source
+and forcing ramp to the use supply, and adds the use shift to the delvto
+values read before the search. The check runs below are kept under
+`build/drift_work/` (schematic, same seeds in each pair). With the code
+forced, a session moved from 1.55 V 0 C to 1.5 V 30 C at 50 mV
+(`proof_a_moved`) gave the SNM of a plain run at 1.5 V 30 C (`proof_plain`) to
+within 0.01 mV in each of 6 samples. A session moved from 1.55 V 0 C at 0 mV
+to 1.4 V 55 C at 50 mV (`proof_b_moved` against `proof_b_plain`) did the same
+in the 4 of 6 samples whose replica picked the same code as the plain run. The
+search half of a session moved from 1.4 V 0 C gave the picks and replica
+levels of a plain run at 1.4 V 0 C in each of 6 samples (`proof_moved` against
+`proof_search`). A different pick leaves the replica driver at another level
+during the butterfly, whose transients start with the replica's enable edge,
+and moves the SNM by 0.05 to 0.8 mV through the time steps (`proof_moved`
+against `proof_plain`). With the replica's enable held off during the
+butterfly, in copies of the decks of sample 3, the difference fell from 0.79
+mV to 0.03 mV. The plain bench keeps its deck as it was, so up to 0.8 mV of
+this numerical spread is in every hs_snm figure.
+
+The point first chosen for the CI row, the search at 1.4 V 0 C used at 1.5 V
+30 C, gave (schematic) 134.4 mV mean, 16.1 mV sigma and 70.0 mV of mean - 4
+sigma with 200 samples (run `joint_row`), and 109.8 mV, 16.1 mV and 45.4 mV
+without the guard. With code 6, the nominal pick at 1.4 V 0 C fresh, forced at
+1.45 V 30 C and 50 mV, the core has 94.8 mV mean, 16.0 mV sigma and 31.0 mV of
+mean - 4 sigma (run `code6_1.45V_30C`, 200 samples).
+
+### 5.4 Window and re-search rule
+
+Every joint pair holds, so a code searched at any grid point at 0 mV holds
+after the supply has risen by up to 0.10 V and the temperature by up to
+30 C, together or apart, with aging up to 50 mV. A rise of one alone is
+covered because the SNM at a fixed code falls as either rises (section 4).
+A code searched aged holds at least as well, because the pick falls with
+aging (section 3). A fall of supply or temperature raises the SNM at the
+held code. The tester must therefore search again when either of the
+following has happened since the last search:
+
+- the supply has risen by more than 0.10 V;
+- the temperature has risen by more than 30 C.
+
+A fall of supply or temperature and aging up to 50 mV need no new search. A
+search at the highest supply and temperature of use gives a code that holds
+at every lower supply and temperature.
+Both bounds are the largest rises run. Searches were run at the grid's
+points only, and a search between them is covered by the smooth change of
+the pick and the margin, which was not run. The tightest margin, 49.8 mV at
+1.4 V 55 C to 1.5 V 85 C, leaves no room for a wider window.
+
+### 5.5 One axis at a time, before the guard
+
+Before the guard the window was read from the grid one axis at a time. Over
+the grid's own spacings every code held within 0.1 V and 30 C of its search
+point, but the supply step is 0.15 V everywhere except between 1.85 and
+1.95 V, so a 0.1 V window never reached another grid supply. Linear
+interpolation of the measured mean - 4 sigma put the limit of a supply rise
+at about 0.05 V for code 5 searched at 1.4 V 85 C (49.8 mV at 1.4 V, 21.9 mV
+at 1.55 V). Two runs off the grid with code 5 forced at 85 C and 50 mV
+confirmed it, with 40.4 mV at 1.45 V and 31.3 mV at 1.5 V (schematic, 40
+samples each, sigma 15.9 mV), made with the following command (and `vdd=1.5`).
 
 ```
 SIGNOFF_FORCE_CODE=5 signoff sim tools/crossings.toml hs_snm --corner sf --samples 40 -j 1 \
     --out build/drift/check_code5_1.45V_85C --at vdd=1.45 --at temp=85 --at dvt_age=0.05
 ```
 
-The tester must therefore search again when either of the following has
-happened since the last search:
-
-- the supply has risen by more than 0.05 V;
-- the temperature has risen by more than 30 C.
-
-A fall of supply or temperature and aging up to 50 mV need no new search.
-The temperature bound is the largest rise tested on the grid. The supply
-bound is the confirmed limit at 1.4 V 85 C and leaves no margin there, so a
-tester with a coarser supply setting should search at each supply it uses. Where the application allows it, a
-search at the highest supply and temperature of use gives a code that holds at
-every lower supply and temperature.
+That rule asked for a new search after a supply rise of 0.05 V or a
+temperature rise of 30 C. It rested on the nominal pick at each point and on
+one axis at a time. A joint move inside it fails with the nominal pick (code
+6 from 1.4 V 0 C used at 1.45 V 30 C, 31.0 mV in section 5.3). The guard step
+and the joint runs replace it.
 
 ## 6. Monitor at the grid's corners
 
 The transient monitor (`monitor` bench, with the d_cosim controller) ran at
-the four corners of the grid. Its final codes agree with the replica picks of
-section 3 at every corner and shift.
+the four corners of the grid before the guard step was added. Its final
+codes agree with the replica picks of section 3 at every corner and shift.
+With the guard the controller's final code is the pick less one step,
+floored at 0. The monitor was not run again for this record.
 
 | Point       | Code 0 mV | Code 25 mV | Code 50 mV | Replica pick 0 / 25 / 50 mV | Settled by edge |
 |-------------|-----------|------------|------------|-----------------------------|-----------------|
@@ -147,11 +302,12 @@ Sample 8 of the first draw at 1.7 V 55 C (codes 3 and 4) and samples of both
 draws of code 4 at 1.95 V 0 C gave no figure. The hs_snm bench rejects a
 session in which ngspice falls back from dynamic to true gmin stepping, even
 though true gmin stepping completed. These runs are listed in section 4 and
-in `doc/failures/hs_snm_gmin_fallback.md`.
+in the failure note "hs_snm sample rejected after a gmin fallback". No
+sample of the joint runs failed to simulate.
 
 The grid covers sf only. The other corners pick codes 7 (ss, fs), 0 (ff) and
 3 (tt) in the sign-off run, and were not swept. The write margin was not
 rerun over the grid, because it is set at code 0, which every search can
 reach, and holds at ss, fs and ff at 1.4 V (see `doc/crossings.md`).
 Supplies between grid points were not simulated except as stated in
-section 5.
+section 5, and no search was run between grid points.

@@ -16,3 +16,7 @@ small rise uses up that margin.
 No circuit change. The datasheet asks for a new search when the supply has
 risen by more than 0.05 V or the temperature by more than 30 C since the last
 one. Falls of supply or temperature, and aging up to 50 mV, need none.
+
+The controller has since taken one guard step off every pick, and the
+re-search bounds are set from joint rises of supply and temperature (see
+"Searched code fails after a joint rise of supply and temperature").
