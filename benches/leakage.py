@@ -26,6 +26,7 @@ def main():
     stop = macro.end_ns(cycles, PERIOD_NS)
 
     initial, _ = macro.cell_states(vdd, checkerboard)
+    initial.update(macro.por_state(vdd))
 
     start = stop - PERIOD_NS
     measures = [macro.supply_measure(start, stop), macro.supply_measure(start, stop, "vctl")]

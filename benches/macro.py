@@ -142,6 +142,31 @@ def cell_states(vdd, start, aged_for=None):
     return initial, holds
 
 
+# The power-on reset's delay capacitor just below its Schmitt trigger's
+# upper level at 1.4 V, by process: POR_N then rises about 150 ns into the
+# transient.
+POR_DELAY_NEAR_END_V = {"tt": 0.930, "ss": 0.983, "ff": 0.873, "fs": 1.000, "sf": 0.855}
+
+
+def por_state(vdd, released=True, process=None):
+    """Initial voltages of the power-on reset's nodes: released, or in reset
+    with its delay about to end (at 1.4 V)."""
+    high = ["rst_b", "low_b", "dly", "sense", "por_n"]
+    low = ["rst", "rst_d", "low", "sense_b", "start"]
+    if not released:
+        high, low = ["rst", "rst_d", "low_b", "sense"], ["rst_b", "low", "sense_b", "start", "por_n"]
+    state = {node: vdd for node in high}
+    state.update({node: 0.0 for node in low})
+    state.update({"pbias": vdd - 0.45, "nbias": 0.55, "refg": 0.77, "refx": 0.09})
+    if not released:
+        process = process or os.environ.get("SIGNOFF_PROCESS", "")
+        if process not in POR_DELAY_NEAR_END_V:
+            raise BenchError(f"no reset delay state for process {process!r}")
+        state["dly"] = POR_DELAY_NEAR_END_V[process]
+    # POR_N is a pin of the reset, so it is set at the macro's level.
+    return {("por_n" if node == "por_n" else f"xmacro.xpor.{node}"): volts for node, volts in state.items()}
+
+
 def cell_nodes(row, column):
     return f"xmacro.xarr.q{row}_{column}", f"xmacro.xarr.qb{row}_{column}"
 

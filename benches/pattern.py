@@ -78,6 +78,7 @@ def main():
     # Cells start in the inverse checkerboard and are aged for the
     # checkerboard, the state they are written to.
     initial, holds = macro.cell_states(vdd, inverse, checkerboard)
+    initial.update(macro.por_state(vdd))
 
     measures, names = [], []
     for k, cycle in enumerate(cycles):

@@ -43,6 +43,7 @@ def main():
     dvt_age = macro.aging_shift()
     cycles, first = schedule()
     initial, holds = macro.cell_states(vdd, checkerboard, checkerboard)
+    initial.update(macro.por_state(vdd))
 
     start = (first + 0.5) * PERIOD_NS
     stop = start + ACCESS_CYCLES * PERIOD_NS

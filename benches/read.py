@@ -68,6 +68,7 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     cycles = schedule()
     initial, _ = macro.cell_states(vdd, checkerboard)
+    initial.update(macro.por_state(vdd))
     lines, names = measures(vdd)
     saves = ["v(clk)"] + [f"v(q{i})" for i in range(4)]
     text = macro.deck(env, cycles, PERIOD_NS, initial, [], 0.0, lines, saves,

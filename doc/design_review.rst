@@ -325,3 +325,87 @@ corners. Its findings led to the resized core cell and replica.
      - as DR-18.
      - done
 
+
+4. Findings on the signed-off macro
+===================================
+
+The signed-off macro was reviewed again for what happens between searches:
+at power-up, after a TM fall, and after the supply and temperature move from
+where the code was searched. Each finding below is covered in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 20 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-26
+     - A search at sf 1.4 V 0 C on fresh cells picks code 6 without
+       mismatch; used aged (50 mV) at 1.45 V 30 C, inside both bounds of the
+       window then given, it leaves 31.0 mV of half-select mean - 4 sigma
+       (200 samples). The window had been set one axis at a time.
+     - serious
+     - The controller takes one guard step off the pick, floored at code 0
+       (``GUARD_STEPS`` in ``rtl/level_ctrl.sv``). The window is set from
+       joint moves of supply (up to 0.10 V) and temperature (up to 30 C),
+       with every sample at its own pick.
+     - ``make drift`` with joint use points (``doc/drift.md``, section 5);
+       CI rows ``hs_snm_mean_joint_sf``, ``hs_snm_sigma_joint_sf`` and goal
+       ``hs_snm_m4s_joint_sf_mv`` at the worst joint move (searched at sf
+       1.4 V 55 C, used at 1.5 V 85 C, 200 samples).
+     - done
+   * - DR-27
+     - The drift grid steps the supply by 0.15 V, so a 0.1 V window never
+       reaches another grid supply and every move passes on the grid.
+     - serious
+     - Use points at +0.05 V and +0.10 V, each 30 C warmer, from every
+       searched grid point.
+     - as DR-26.
+     - done
+   * - DR-28
+     - The controller has no reset: CODE wakes in any state, and a TM fall
+       in mid-search leaves the level it was passing through. At sf 1.4 V
+       85 C, 50 mV, code 7 leaves 7.2 mV of mean - 4 sigma.
+     - serious
+     - A power-on reset (``cells/por.spice``) holds the controller at code 0
+       until a threshold release and a delay after it, and again after a
+       brown-out; the outputs are gated by the reset; an early TM fall
+       returns code 0.
+     - ``por`` bench at every corner (both ramps and a brown-out, clock
+       stopped); logic bench and Icarus reset test; ``early_write`` macro
+       bench at sf, 50 mV (a row written and read back under the reset,
+       CODE 0 before any search and after an aborted one).
+     - done
+   * - DR-29
+     - With TM held high from power-up and the reset released into a slow
+       ramp, a search runs wholly below 1.4 V; an asynchronous release can
+       split the flops on the start edge.
+     - serious
+     - The release is synchronised to CLK by two flops, and a search starts
+       only on a TM rise seen after the release. The datasheet allows TM high
+       only with VDD in range.
+     - Icarus reset test and logic bench with TM high from power-up: code 0
+       until TM toggles.
+     - done
+   * - DR-34
+     - If TM falls just before a rising edge, a core write can start while
+       the last replica disturb, with its precharge held on, runs to the next
+       falling edge.
+     - moderate
+     - The controller's TM_HOLD output blocks the core's phases for the
+       cycle after TM falls.
+     - logic bench (TM_HOLD timing); ``early_write`` bench (a write in that
+       cycle leaves the word unchanged).
+     - done
+
+The guard step changed one planted fault. With the core's pass gates doubled
+and the replica's unchanged, the core at the guarded pick at sf keeps
+71.5 mV of half-select mean - 4 sigma on transistors (40 samples, schematic),
+so the slip no longer breaks a row, while the model gives 43.0 mV. The
+patch now widens the core's pass gates four times (3.36 um), which leaves
+35.5 mV on transistors (40 samples) and 8.3 mV in the model. These runs were
+made with ``signoff sim`` on copies of the project with the patch applied.

@@ -58,6 +58,22 @@ def test_node_without_latch_fails():
         age.holding_devices(fets(), "wbl", 0)
 
 
+def test_threshold_variants_and_passives():
+    text = """\
+.subckt bias OUT VDD VSS
+XP1 OUT OUT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8
+XN1 OUT VDD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20
+XR1 VDD OUT VSS sky130_fd_pr__res_high_po W=0.35 L=19.4
+XC1 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+.ends bias
+"""
+    found = flatten(read_subckts(text), [["XB", "out", "vdd", "0", "bias"]])
+    assert [(f.path, f.kind, f.drain) for f in found] == [("xb.xp1", "pfet", "out"), ("xb.xn1", "nfet", "out")]
+    assert found[0].device == "m.xb.xp1.msky130_fd_pr__pfet_01v8_lvt"
+    with pytest.raises(NetlistError):
+        flatten(read_subckts(text.replace("res_high_po", "nokit_resistor")), [["XB", "out", "vdd", "0", "bias"]])
+
+
 def test_garbled_netlist_fails():
     with pytest.raises(NetlistError):
         read_subckts(".subckt half A B\nXM1 A B 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15\n")

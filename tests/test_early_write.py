@@ -59,3 +59,18 @@ def test_missing_read_fails():
     del values[f"q{marks['before']}_2"]
     with pytest.raises(macro.BenchError):
         early_write.errors_of(values, cycles, 1.4)
+
+
+def test_reset_state_released_and_in_reset():
+    released = macro.por_state(1.4)
+    assert released["por_n"] == 1.4 and released["xmacro.xpor.rst"] == 0.0
+    assert released["xmacro.xpor.dly"] == 1.4
+    held = macro.por_state(1.4, released=False, process="sf")
+    assert held["por_n"] == 0.0 and held["xmacro.xpor.rst"] == 1.4
+    assert held["xmacro.xpor.dly"] == pytest.approx(0.855)
+    assert macro.por_state(1.4, released=False, process="ss")["xmacro.xpor.dly"] > held["xmacro.xpor.dly"]
+
+
+def test_reset_state_unknown_process_fails():
+    with pytest.raises(macro.BenchError):
+        macro.por_state(1.4, released=False, process="nokit")

@@ -51,6 +51,7 @@ CASES = [
     Case("ff_low_supply", "hs_snm", AGED, SAMPLES, "snm_mv", "hs_snm_m4s_ff_mv"),
     Case("ff_low_supply", "wm", AGED, SAMPLES, "margin_mv", "wm_m4s_ss_mv"),
     Case("ff_low_supply", "monitor"),
+    Case("ff_low_supply", "por"),
 
     # half-select and write corners at low supply
     Case("sf", "hs_snm", AGED, SAMPLES, "snm_mv", "hs_snm_m4s_sf_mv"),
@@ -65,6 +66,8 @@ CASES = [
     Case("ss_passives_low", "wwl_driver"),
     Case("ss_passives_low", "keeper"),
     Case("ss_passives_low", "read"),
+    Case("ff_passives_high", "por"),
+    Case("ss_passives_low", "por"),
 ]
 
 

@@ -6,7 +6,10 @@
 import re
 from dataclasses import dataclass
 
-KIT_FETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+KIT_FETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
+            "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt")
+# Kit cells and passives, which hold no MOSFET of interest
+OPAQUE = ("sky130_fd_sc_hd__", "sky130_fd_pr__res_", "sky130_fd_pr__cap_")
 
 
 class NetlistError(Exception):
@@ -77,7 +80,7 @@ def read_subckts(text):
     return subckts
 
 
-def flatten(subckts, top_lines, opaque=("sky130_fd_sc_hd__",)):
+def flatten(subckts, top_lines, opaque=OPAQUE):
     """Kit MOSFETs under the top-level X lines, with their nets' full names."""
     fets = []
 

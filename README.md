@@ -9,8 +9,11 @@ level an aged cell would miss its half-select margin at the fast-nfet,
 slow-pfet corner, so the level is trimmed. A replica row of core cells with
 pass gates five times wider sits on the core's write bitlines and fails
 first, a flip detector reports it, and a level-search controller in
-SystemVerilog lowers the WWL level of every driver until the replica holds.
-A production tester reads the chosen thermometer code on seven CODE pins.
+SystemVerilog lowers the WWL level of every driver until the replica holds,
+then one guard step more. A production tester reads the chosen thermometer
+code on seven CODE pins. From power-up until the first search, a power-on
+reset inside the macro holds the controller at code 0, the lowest level,
+which meets every row without a search.
 
 ## 1. Block diagram
 
@@ -18,10 +21,10 @@ A production tester reads the chosen thermometer code on seven CODE pins.
             CLK WE A[5:0] D[3:0] TM                         CODE[6:0]
               |    |    |     |   |                              ^
               v    v    v     v   v                              |
-        +------------------------------+   RR_EN RR_WRITE  +------------+
-        | control: input latches,      |<------------------| level_ctrl |
-        | phases, column selects,      |   DET_CLR, CODE   | (d_cosim)  |
-        | CODE -> LEGON, replica force |                   +------------+
+        +------------------------------+   RR_EN RR_WRITE  +------------+  POR_N  +-----+
+        | control: input latches,      |<------------------| level_ctrl |<--------| por |
+        | phases, column selects,      |   DET_CLR, CODE,  | (d_cosim)  |         +-----+
+        | CODE -> LEGON, replica force |   TM_HOLD         +------------+
         +------------------------------+                         ^ FLIP
            |WPH/RPH      |LEGON     |RWWL_EN, RLEG               |
            v             v          v                            |

@@ -18,3 +18,7 @@ the falling edge, and the control block ORs it with the latched TM in front
 of the write and read phases. Core accesses are blocked for the cycle after
 TM falls. The logic bench checks TM_HOLD's timing, and the `early_write`
 macro bench issues a write in that cycle and reads back the word unchanged.
+In a copy of the project whose control block left TM_HOLD out of the OR, the
+same bench read back the word as written in the blocked cycle, 4 bit errors
+at sf, 50 mV (`signoff sim signoff/sram.toml early_write --corner sf`, a
+run outside CI).
