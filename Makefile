@@ -95,7 +95,8 @@ tables:
 	$(PYTHON) tools/tables.py build/tables
 	cp build/tables/delay.csv build/tables/mismatch.csv doc/tables/
 
-# hs_snm at sf, 50 mV, 200 samples: core at code 7, then at the replica's pick
+# hs_snm at sf, 50 mV, 200 samples: core at code 7, then at the replica's
+# pick less the guard step
 trim_benefit: deps cosim
 	$(SIGNOFF) sim signoff/sram.toml hs_snm --corner sf --at dvt_age=0.05 --at force_code=7 --out build/trim/forced
 	$(SIGNOFF) sim signoff/sram.toml hs_snm --corner sf --at dvt_age=0.05 --out build/trim/picked

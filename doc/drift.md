@@ -199,7 +199,8 @@ target. Its sigma is the highest of the sweep, because about a quarter of
 the samples pick one code lower than the rest. This point is the CI row
 `hs_snm_mean_joint_sf` with `hs_snm_sigma_joint_sf` and the goal
 `hs_snm_m4s_joint_sf_mv` in `signoff/sram.toml`, which
-`signoff sim signoff/sram.toml hs_snm --corner sf -j 3` reproduced
+`signoff sim signoff/sram.toml hs_snm --corner sf -j 3` reproduced (the rows
+now belong to the bench `joint_drift`, the same command under its own name)
 (125.28 mV mean, 18.87 mV sigma, 200 samples, 2.2 s of ngspice CPU a sample,
 494 s for the row). Without the guard step the same samples give 106.5 mV
 mean, 19.0 mV sigma and 30.4 mV of mean - 4 sigma (a copy of the bench with
