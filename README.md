@@ -115,8 +115,9 @@ without the replica's (model_hs_m4s, 23.75 mV at sf) and a flip at code 0
 that wraps the code to 7 (logic_bench, 45,390 failures).
 
 At sf with a 50 mV shift, full WWL level (code 7) leaves a half-select
-mean - 4 sigma of 7.2 mV, and the code that the replica picks leaves 81.2 mV
-(`make trim_benefit`, datasheet section 7). The crossings and the drift of a
+mean - 4 sigma of 6.7 mV, and the code that the controller sets from the
+replica's pick leaves 97.5 mV (`make trim_benefit` on commit b8531fc,
+schematic, datasheet section 7). The crossings and the drift of a
 code over supply and temperature are in `doc/crossings.md` and
 `doc/drift.md`. The failure model's check against 1,000 transistor samples
 is in `doc/model_check.md`: means within 0.4 mV, sigmas 8 and 10 % low, and

@@ -162,13 +162,15 @@ part to lose one code step of margin at sf (section 11).
 The core cell's pull-down is weak enough that full WWL level (code 7) does not
 hold an aged, half-selected cell at the half-select corner. The table gives
 the half-select noise margin at sf (1.4 V, 85 C, 50 mV shift, 200 mismatch
-samples, schematic, `make trim_benefit`), with each sample's core cell at code
-7 and at the code that its own replica row picked (codes 2 to 4).
+samples, schematic, `make trim_benefit` on commit b8531fc), with each
+sample's core cell at code 7 and at the code that the controller sets from
+its own replica row's pick (the pick less one guard step: code 2 in 193
+samples, 1 in 5 and 3 in 2).
 
-| Core code | Mean (mV) | Sigma (mV) | Mean - 4 sigma (mV) | Limit 40 mV |
-|-----------|-----------|------------|---------------------|-------------|
-| 7 (forced) | 72.0     | 16.2       | 7.2                 | missed      |
-| picked    | 146.1     | 16.2       | 81.2                | met         |
+| Core code  | Mean (mV) | Sigma (mV) | Mean - 4 sigma (mV) | Limit 40 mV |
+|------------|-----------|------------|---------------------|-------------|
+| 7 (forced) | 71.6      | 16.2       | 6.7                 | missed      |
+| searched   | 162.3     | 16.2       | 97.5                | met         |
 
 ## 8. Code window over supply and temperature
 

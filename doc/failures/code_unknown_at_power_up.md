@@ -4,8 +4,9 @@
 The controller had no reset. Its flops woke in any state, so CODE could read
 any value from power-up until the first search ended, and a search cut short
 by a TM fall left the level it was passing through. At sf, 1.4 V, 85 C and a
-50 mV shift, code 7 leaves a half-selected cell 7.2 mV of mean - 4 sigma
-against the specification's 40 mV (`make trim_benefit`, schematic). A
+50 mV shift, code 7 leaves a half-selected cell 6.7 mV of mean - 4 sigma
+against the specification's 40 mV (`make trim_benefit` on commit b8531fc,
+schematic, 200 samples). A
 wearable powers up in the field with no tester to run a search, so the first
 writes could disturb half-selected cells at that level.
 
