@@ -46,21 +46,6 @@ def schedule():
     return cycles, {"before": before, "searching": searching, "after": after}
 
 
-def errors_of(values, cycles, vdd):
-    """Bits checked and bits read wrong, from the q{k}_{bit} measures."""
-    bits = errors = 0
-    for k, cycle in enumerate(cycles):
-        if cycle.check is None:
-            continue
-        for bit in range(4):
-            name = f"q{k}_{bit}"
-            if name not in values:
-                raise macro.BenchError(f"no measure {name}")
-            bits += 1
-            errors += int(values[name] > vdd / 2) != (cycle.check >> bit) & 1
-    return bits, errors
-
-
 def main():
     env = macro.environment()
     vdd = float(env["SIGNOFF_VDD"])
@@ -71,14 +56,7 @@ def main():
     initial, holds = macro.cell_states(vdd, inverse, checkerboard)
     initial.update(macro.por_state(vdd, released=False))
 
-    measures, names = [], []
-    for k, cycle in enumerate(cycles):
-        if cycle.check is None:
-            continue
-        t = macro.sample_ns(k, PERIOD_NS)
-        for bit in range(4):
-            measures.append(f"meas tran q{k}_{bit} find v(q{bit}) at={t:.3f}n")
-            names.append(f"q{k}_{bit}")
+    measures, names = macro.read_measures(cycles, PERIOD_NS)
     for mark, k in marks.items():
         for bit in range(7):
             measures.append(f"meas tran {mark}_code{bit} find v(code{bit}) "
@@ -92,7 +70,7 @@ def main():
                       "early write bench, whole macro from reset")
     log = macro.run(env, text, "early_write")
     values = macro.measured(log, names)
-    bits, errors = errors_of(values, cycles, vdd)
+    bits, errors = macro.read_errors(values, cycles, vdd)
     found = {mark: thermometer(values[f"{mark}_code{bit}"] > vdd / 2 for bit in range(7))
              for mark in marks}
 

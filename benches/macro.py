@@ -108,6 +108,36 @@ def sample_ns(index, period_ns):
     return (index + 1) * period_ns + 0.9 * period_ns
 
 
+def read_measures(cycles, period_ns):
+    """Measures of Q late in every cycle that checks a read, named
+    q{cycle}_{bit}."""
+    measures, names = [], []
+    for k, cycle in enumerate(cycles):
+        if cycle.check is None:
+            continue
+        t = sample_ns(k, period_ns)
+        for bit in range(4):
+            name = f"q{k}_{bit}"
+            measures.append(f"meas tran {name} find v(q{bit}) at={t:.3f}n")
+            names.append(name)
+    return measures, names
+
+
+def read_errors(values, cycles, vdd):
+    """Bits checked and bits read wrong, from the read_measures values."""
+    bits = errors = 0
+    for k, cycle in enumerate(cycles):
+        if cycle.check is None:
+            continue
+        for bit in range(4):
+            name = f"q{k}_{bit}"
+            if name not in values:
+                raise BenchError(f"no measure {name}")
+            bits += 1
+            errors += int(values[name] > vdd / 2) != (cycle.check >> bit) & 1
+    return bits, errors
+
+
 # ============================================================================
 # Deck
 # ============================================================================

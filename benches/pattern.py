@@ -80,15 +80,7 @@ def main():
     initial, holds = macro.cell_states(vdd, inverse, checkerboard)
     initial.update(macro.por_state(vdd))
 
-    measures, names = [], []
-    for k, cycle in enumerate(cycles):
-        if cycle.check is None:
-            continue
-        t = macro.sample_ns(k, PERIOD_NS)
-        for bit in range(4):
-            name = f"q{k}_{bit}"
-            measures.append(f"meas tran {name} find v(q{bit}) at={t:.3f}n")
-            names.append(name)
+    measures, names = macro.read_measures(cycles, PERIOD_NS)
     measures += code_measures(macro.sample_ns(search_end, PERIOD_NS))
     names += CODE_NAMES
 
@@ -99,14 +91,7 @@ def main():
     values = macro.measured(log, names)
 
     code = searched_code(values, vdd)
-    errors = bits = 0
-    for k, cycle in enumerate(cycles):
-        if cycle.check is None:
-            continue
-        for bit in range(4):
-            read = int(values[f"q{k}_{bit}"] > vdd / 2)
-            bits += 1
-            errors += read != (cycle.check >> bit) & 1
+    bits, errors = macro.read_errors(values, cycles, vdd)
     if bits != 272:
         raise macro.BenchError(f"{bits} bits checked, 272 expected")
 

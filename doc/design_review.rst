@@ -110,9 +110,9 @@ in ``signoff/pending``.
      - serious
      - hs_snm picks its code inside one ngspice session; every macro bench
        prints its CPU time as ``cpu_s``; the macro decks use KLU.
-     - CI log. The CI run of commit f0b5a3a took 35.6 minutes on 8 cores
-       against the 30-minute aim, because six jobs share 10,982 s of CPU
-       and each pattern run needs 762 to 835 s (pending rows ci_time and
+     - CI log. The CI run of commit b8531fc took 36.6 minutes on 8 cores
+       against the 30-minute aim, because six jobs share 11,790 s of CPU
+       and each pattern run needs 850 to 924 s (pending rows ci_time and
        budget_cpu).
      - open
    * - DR-11
@@ -309,14 +309,16 @@ corners. Its findings led to the resized core cell and replica.
        finishes in 120 minutes.
      - serious
      - ``signoff run`` uses at most six jobs and no more than the cores. The
-       hs_snm butterfly ramps take 2 ns steps. The operating point of the
-       ``.ic`` decks is left as it is (``doc/failures/ic_operating_point.md``).
-     - The CI log prints the summed CPU and the largest process: 11,115 s
-       and 2.96 GB in the CI run of commit f0b5a3a on 8 cores, with the
-       whole specification, 115 s over the 11,000 s target, after the
-       benches' inputs moved to the falling edge; before it, 13,324 s on
-       8 cores and 12,097 s in 102.9 minutes on 2 cores. The changes and
-       studies are in ``doc/cpu_budget.md`` (pending row budget_cpu).
+       hs_snm butterfly ramps take 2 ns steps and its replica disturbs 1 ns
+       steps; the monitor's tight reruns stop at the settling edge. The
+       operating point of the ``.ic`` decks is left as it is
+       (``doc/failures/ic_operating_point.md``).
+     - The CI log prints the summed CPU and the largest process: 11,974 s
+       and 3.10 GB in the CI run of commit b8531fc on 8 cores, with the
+       power-on reset, the joint-drift and early-write rows, 974 s over the
+       11,000 s target; before them, 11,115 s (commit f0b5a3a), and
+       12,097 s in 102.9 minutes on 2 cores (commit fbeee45). The changes
+       and studies are in ``doc/cpu_budget.md`` (pending row budget_cpu).
      - open
    * - DR-25
      - A tight rerun of every search would add at least 3,300 s of CPU.

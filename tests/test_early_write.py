@@ -48,9 +48,9 @@ def values_for(cycles, vdd, flipped=()):
 def test_errors_known_answer():
     cycles, marks = early_write.schedule()
     vdd = 1.4
-    assert early_write.errors_of(values_for(cycles, vdd), cycles, vdd) == (24, 0)
+    assert macro.read_errors(values_for(cycles, vdd), cycles, vdd) == (24, 0)
     wrong = {(marks["after"], 0), (marks["after"], 3)}
-    assert early_write.errors_of(values_for(cycles, vdd, wrong), cycles, vdd) == (24, 2)
+    assert macro.read_errors(values_for(cycles, vdd, wrong), cycles, vdd) == (24, 2)
 
 
 def test_missing_read_fails():
@@ -58,7 +58,7 @@ def test_missing_read_fails():
     values = values_for(cycles, 1.4)
     del values[f"q{marks['before']}_2"]
     with pytest.raises(macro.BenchError):
-        early_write.errors_of(values, cycles, 1.4)
+        macro.read_errors(values, cycles, 1.4)
 
 
 def test_reset_state_released_and_in_reset():

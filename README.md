@@ -54,81 +54,93 @@ OpenROAD flow's synthesis).
 ## 2. Results
 
 Every figure below comes from one CI run, `.ci/run` on a clean clone of
-commit f0b5a3a (8 cores, fixed seeds, 200 mismatch samples where a row asks
+commit b8531fc (8 cores, fixed seeds, 200 mismatch samples where a row asks
 for them), which ended in `SIGNOFF PASS` for both `signoff/row16.toml` and
-`signoff/sram.toml`. The pattern and read rows simulate the drawn row16,
-extracted (capacitance only), in every row of the array, with the other
-blocks as schematics. The model rows come from the failure model, fitted to
+`signoff/sram.toml`. The pattern, read and early-write rows simulate the
+drawn row16, extracted (capacitance only), in every row of the array, with
+the other blocks as schematics; the run's report labels them by those
+schematic netlists. The model rows come from the failure model, fitted to
 schematic runs at the same corner; the logic rows from RTL simulation; the
 flow rows from the controller's routed layout. Every other figure is from
-the schematic. In that commit the macro benches move their inputs at the
-falling edge of CLK; the CI runs of commits 458cf46 (8 cores) and fbeee45
-(2 cores), with inputs 2 ns later, gave the same figures but 0.1229 mW of
-supply power.
+the schematic.
 
 | Row (limit)                                    | Corner             | Result                              | View      |
 |------------------------------------------------|--------------------|-------------------------------------|-----------|
-| function_tt: pattern errors, fresh (0)         | tt                 | 0 of 272 bits, code 4               | extracted |
-| pattern_aged: errors at 50 mV (0)              | tt, ss, ff, fs, sf | 0 at each; codes 3, 7, 0, 7, 4      | extracted |
+| function_tt: pattern errors, fresh (0)         | tt                 | 0 of 272 bits, code 3               | extracted |
+| pattern_aged: errors at 50 mV (0)              | tt, ss, ff, fs, sf | 0 at each; codes 2, 6, 0, 6, 3      | extracted |
 | read_access, whole macro (<= 8 ns)             | ss                 | 2.54 ns (read 0; read 1 1.37 ns)    | extracted |
-| HS-SNM mean - 4 sigma at 50 mV (>= 40 mV)      | tt, ss, ff, fs, sf | 129.3, 139.4, 117.3, 203.1, 80.7 mV | schematic |
+| HS-SNM mean - 4 sigma at 50 mV (>= 40 mV)      | tt, ss, ff, fs, sf | 152.9, 161.6, 117.3, 220.3, 97.5 mV | schematic |
 | Write margin mean - 4 sigma, code 0 (>= 50 mV) | ss                 | 154.5 mV (mean 243.4, sigma 22.2)   | schematic |
 | monitor_settle (<= 16 cycles)                  | all                | 15 at worst (ff)                    | schematic |
 | monitor_monotonic (0 rises)                    | all                | 0                                   | schematic |
-| standby_leakage (<= 10 uA)                     | ff                 | 3.97 uA, with the controller on kit cells | schematic |
-| supply_power (<= 0.25 mW)                      | tt                 | 0.123 mW, code 3, with the controller on kit cells | schematic |
-| model_hs_snm: model against transistors (<= 15 mV) | tt, ss, ff, fs, sf | 0.59, 0.29, 0.01, 0.06, 0.20 mV | model     |
+| standby_leakage (<= 10 uA)                     | ff                 | 4.21 uA, with the controller on kit cells and the power-on reset | schematic |
+| supply_power (<= 0.25 mW)                      | tt                 | 0.131 mW, code 2, with the controller on kit cells | schematic |
+| model_hs_snm: model against transistors (<= 15 mV) | tt, ss, ff, fs, sf | 0.53, 0.37, 0.01, 0.01, 0.25 mV | model     |
 | vmin_tt (stretch)                              | tt                 | 1.112 V                             | model     |
-| yield_16kbit_1v4 (stretch)                     | ss, fs, sf         | 1, 1, 0.99990934                    | model     |
-| logic_bench: failures (0)                      | -                  | 0 in 870 cases, 27.2 million checks | RTL       |
-| logic_reset: unknown outputs (0)               | -                  | 0 in 972 samples, 18 start sequences | RTL      |
-| flow_routed, flow_setup, flow_hold (0, >= 0 ns) | slow, slow_hot, fast Liberty | 0 violations; setup 3.639 ns, hold 0.290 ns | routed layout |
+| yield_16kbit_1v4 (stretch)                     | ss, fs, sf         | 1, 1, 0.99999994                    | model     |
+| logic_bench: failures (0)                      | -                  | 0 in 2,430 cases, 29.2 million checks | RTL     |
+| logic_reset: unknown outputs (0)               | -                  | 0 in 2,637 samples, 27 start sequences | RTL    |
+| flow_routed, flow_setup, flow_hold (0, >= 0 ns) | slow, slow_hot, fast Liberty | 0 violations; setup 2.209 ns, hold 0.215 ns | routed layout |
 | row_pattern, drawn row alone (0)               | tt, ss, ff         | 0 at codes 0 and 7, 50 mV           | extracted |
 
 The drawn row's configuration also passes DRC (KLayout deck and Magic's full
 rules) and LVS. The row is 69.5 by 11.3 um (`doc/layout.md`).
 
-The project's own rows, all met in the same run, hold the WWL ladder (largest
-step 1.15 times the mean, code 7 at VDD, monotonic), the model's half-select
-mean - 4 sigma at the nominal pick (66.4 mV at worst, sf, against 40 mV), the
-RBL keeper (Q at 0.99996 VDD after a 2 us paused clock at ff), the monitor's
-code against the replica pick (within one step), the tight-numerics rerun of
-every flipped-start search (same code), the code fall from 0 to 50 mV (one
-step at tt and sf), the write bitline at mid-disturb (0.954 VDD at worst, ss)
-and the replica level after a rewrite (0.0018 VDD at worst). The pattern and
-power benches reached the monitor's code at every corner.
+The project's own rows, all met in the same run, are listed below.
 
-The monitor settled on these codes in the same run.
+| Project row (limit)                             | Corner             | Result                              | View      |
+|-------------------------------------------------|--------------------|-------------------------------------|-----------|
+| Joint drift: searched at 1.4 V 55 C fresh, used at 1.5 V 85 C, 50 mV, mean - 4 sigma (>= 40 mV) | sf | 49.8 mV (mean 125.3, sigma 18.9) | schematic |
+| Early write under the reset: errors (0), CODE before a search and after an aborted one (0) | sf, 50 mV | 0 of 24 bits; CODE 0 and 0, 6 in the search | extracted |
+| Power-on reset release level (1.0 to 1.35 V)    | every corner       | 1.081 (ff) to 1.234 V (ss)          | schematic |
+| Power-on reset delay (1 to 10 us), after a brown-out too (>= 1 us) | every corner | 1.38 (ff) to 5.04 us (ss); 1.42 us after a dip | schematic |
+| Power-on reset POR_N before release (<= 0.1 VDD), in a 0.5 V dip (low) | every corner | 0.0069 VDD at worst (ss); low at each | schematic |
+| Power-on reset current, released (<= 0.5 uA)    | every corner       | 0.072 uA at worst (ff)              | schematic |
+| WWL ladder: largest step over the mean (<= 1.5), code 7 below VDD (<= 10 mV), monotonic | every corner | 1.147 (ff); 0 mV; yes | schematic |
+| Model HS-SNM mean - 4 sigma at the nominal pick, 50 mV (>= 40 mV) | every corner | 83.9 mV at worst (sf) | model |
+| RBL keeper: Q after a 2 us paused clock (>= 0.9 VDD) | ff           | 0.99996 VDD                         | schematic |
+| Monitor against the replica's pick less the guard (<= 1 step) | every corner | 0 steps                 | schematic |
+| Flipped-start searches rerun at tight numerics (0 steps) | every corner | 0 steps                         | schematic |
+| Code fall from 0 to 50 mV (>= 1 step)           | tt, sf             | 1 step at each                      | schematic |
+| Write bitline at mid-disturb (>= 0.95 VDD), replica Q after a rewrite (<= 0.2 VDD) | every corner | 0.954 VDD (ss); 0.0017 VDD (ff) | schematic |
+| Pattern and power code against the monitor's (0 steps) | every corner | 0 steps                       | schematic |
+
+The monitor settled on these codes in the same run, each one guard step
+below its replica's pick.
 
 | Corner | 0 mV | 25 mV | 50 mV |
 |--------|------|-------|-------|
-| tt     | 4    | 4     | 3     |
-| ss     | 7    | 7     | 7     |
-| ff     | 1    | 0     | 0     |
-| fs     | 7    | 7     | 7     |
-| sf     | 5    | 4     | 4     |
+| tt     | 3    | 3     | 2     |
+| ss     | 6    | 6     | 6     |
+| ff     | 0    | 0     | 0     |
+| fs     | 6    | 6     | 6     |
+| sf     | 4    | 3     | 3     |
 
 The same run caught each of the four planted faults: the WWL driver's legs
 drawn too close (DRC, 8 poly spacing errors), the cell's read stack gated by
 Q in place of QB (keeper_hold, Q at -0.0012 VDD), core pass gates widened
-without the replica's (model_hs_m4s, 23.75 mV at sf) and a flip at code 0
-that wraps the code to 7 (logic_bench, 45,390 failures).
+four times without the replica's (model_hs_m4s, -21.7 mV at ff, three
+corners below 40 mV) and a flip at code 0 that wraps the code to 7
+(logic_bench, 16,090 failures). With the guard step, the same slip at twice
+the width no longer breaks a row on transistors (`doc/design_review.rst`,
+section 4).
 
 At sf with a 50 mV shift, full WWL level (code 7) leaves a half-select
 mean - 4 sigma of 6.7 mV, and the code that the controller sets from the
 replica's pick leaves 97.5 mV (`make trim_benefit` on commit b8531fc,
 schematic, datasheet section 7). The crossings and the drift of a
 code over supply and temperature are in `doc/crossings.md` and
-`doc/drift.md`. The failure model's check against 1,000 transistor samples
-is in `doc/model_check.md`: means within 0.4 mV, sigmas 8 and 10 % low, and
-no sample below its limit, where the model expects 8e-8 and 2e-17 samples.
+`doc/drift.md`, the power-on reset in `doc/por.md`. The failure model's
+check against 1,000 transistor samples, made before the guard step, is in
+`doc/model_check.md`: means within 0.4 mV, sigmas 8 and 10 % low, and no
+sample below its limit, where the model expects 8e-8 and 2e-17 samples.
 
-The CI run took 35.6 minutes on 8 cores. The sign-off summed 11,115 s of CPU
-(10,982 s for the macro, 133 s for the row), with 2.96 GB in its largest
-process, 1 % over the 11,000 s budget; the run is over the 30-minute aim.
-Before the inputs moved to the falling edge, the CI runs of commits 458cf46
-and fbeee45 summed 13,324 s on 8 cores and 12,097 s on 2 cores, the second
-in 102.9 of the 120 minutes that CI allows (`doc/cpu_budget.md`).
+The CI run took 36.6 minutes on 8 cores. The sign-off summed 11,974 s of CPU
+(11,790 s for the macro, 183 s for the row), with 3.10 GB in its largest
+process, 9 % over the 11,000 s budget; the run is over the 30-minute aim. At
+the 117 s of CPU a minute that a 2-core machine gives, the sum implies about
+102 of the 120 minutes that CI allows; the last run on 2 cores, of commit
+fbeee45, summed 12,097 s in 102.9 minutes (`doc/cpu_budget.md`).
 
 Rows that are not met, and parts of the specification that are not built yet,
 are listed with their reasons in `signoff/pending`, which CI prints. It holds
@@ -170,8 +182,10 @@ of the hs_snm bench at sf and of the wm bench at ss, on three cores in about
 25 minutes, and writes `doc/model_check.md`.
 
 `make crossings` runs each block's shortest bench at the corner crossings, and
-`make drift` sweeps the searched code over supply and temperature at sf. Both
-run outside CI on two cores, about 30 and 90 minutes. Their results are in
+`make drift` sweeps the searched code over supply and temperature at sf and
+uses each code after joint rises of both. Both run outside CI on two cores,
+about 30 minutes for the crossings and 90 and 35 minutes for the drift's grid
+and joint parts (the joint part took 24 minutes on three cores). Their results are in
 `doc/crossings.md` and `doc/drift.md`. Single benches run while designing with
 `signoff sim signoff/sram.toml BENCH --corner tt`.
 

@@ -88,6 +88,40 @@ figures: pattern at tt and sf (codes 3 and 4, 0 errors), read at ss
 (2.5426 ns), power at tt (0.123 mW, code 3) and monitor at tt (codes 4, 4
 and 3, the tight reruns the same).
 
+### 3.5 Replica disturbs in 1 ns steps, kept
+
+Each hs_snm sample disturbs its replica row for 51 ns at every code from 7
+down to its pick, and those transients took most of a sample's time points
+at a 0.5 ns step. With a 1 ns step, 70 samples (30 at sf, 20 at ff and 20 at
+tt, 50 mV, `signoff sim ... hs_snm --samples N -j 1`, run side by side with
+the 0.5 ns bench in copies of commit e6c4e04) kept every pick and every SNM to
+0.01 mV, and a sample took 2.02 in place of 2.52 s at sf and 2.84 in place of
+3.48 s at ff. A 2 ns step, run the same way on 50 samples, gave the same
+figures and no further saving, so the step stays at 1 ns.
+
+### 3.6 Monitor reruns cut to the settling edge, lead at 40 MHz, kept
+
+The tight rerun of each flipped-start search holds a 0.1 ns step limit over
+its whole length, so every nanosecond of the run costs ten time points. It
+ran two edges past the edge at which the loose run settled, and its lead of
+idle cycles ran at 20 MHz. With the guard step the settling edge is the one
+whose FLIP ends the search, so the rerun now stops a period after it and
+compares its rewrites with the loose run's up to that edge (a guard step and
+one more search step leave the same code). The three lead cycles, which only
+release the controller's reset and arm the search, run at 40 MHz, the
+fastest clock of the datasheet. At sf the monitor bench took 350 s against
+422 s with the same controller before both changes (`signoff sim ... monitor
+--corner sf`, one after the other on a loaded machine), with the same codes
+and rows.
+
+### 3.7 Device bypass in the butterfly ramps, not kept
+
+During the butterfly ramps the replica row is idle, so ngspice's device
+bypass (`option bypass=1` before the ramps) should skip its evaluations. On
+one sf sample run three times each way, the session took 2.05, 2.02 and
+1.99 s against 2.11, 1.98 and 2.07 s, within the spread of the runs, and at
+ff it moved single SNMs by up to 0.45 mV. It was not kept.
+
 ## 4. Figures before and after
 
 Each pair below was measured with `signoff sim` at one corner, the second run
@@ -255,6 +289,39 @@ against 5,807 s), and the other benches less again, since each ran beside
 shorter pattern runs. No run of this commit on two cores was made; the run
 of commit fbeee45 there took 9 % less CPU than on eight cores.
 
+### 6.5 CI run with the power-on reset and the guard step
+
+The CI run of commit b8531fc (`.ci/run` on a clean clone, 8 cores, six jobs
+for the macro, nothing else running) adds the power-on reset's bench at five
+corners, the joint-drift row (200 hs_snm samples), the early-write macro run
+at sf, a larger logic bench and the controller with its reset in the flow,
+and has the changes of sections 3.5 and 3.6. It took 36.6 minutes and summed
+11,974 s of CPU (11,790 s for the macro, 183 s for the row), 9 % over the
+budget, with 3.10 GB in its largest process.
+
+| Run or bench                     | Runs  | CPU (s)        | Each                            |
+|----------------------------------|------:|---------------:|---------------------------------|
+| pattern                          | 6     | 5,328          | 850 to 924 s                    |
+| monitor                          | 5     | 1,977          | 233 to 657 s                    |
+| hs_snm (ngspice only)            | 1,000 | 2,184          | 2.18 s                          |
+| joint_drift (ngspice only)       | 200   | 405            | 2.02 s                          |
+| wm (ngspice only)                | 200   | 328            | 1.64 s                          |
+| power, read, leakage             | 3     | 522            | 297, 186 and 40 s               |
+| early_write                      | 1     | 136            | -                               |
+| model                            | 5     | 129            | 81 s at tt                      |
+| flow, logic                      | 2     | 93             | 83 and 9 s                      |
+
+The hs_snm samples took 13 % less than in the run of commit f0b5a3a (2.18
+against 2.52 s) and the monitor 5 % less, with a lead cycle more and the
+reruns of section 3.6. The pattern runs took 11 % more (5,328 against
+4,801 s). A 30-cycle cut of the tt pattern deck of this run, run with and
+without the power-on reset in the macro (`rusage all`), took the same 8,895
+iterations and 1,666 time points, so the reset adds no work to the deck, and
+the rest of the rise is the run's load and the lead cycle that each search
+now needs for the reset's synchroniser. The power-on reset's decks and the
+keeper and WWL driver decks print no `cpu_s` and are in the remainder of the
+sum with the faults' reruns and the Python of the benches and of `signoff`.
+
 ## 7. Tried and not kept
 
 The following settings were tried on a 36-cycle pattern deck at tt (the search
@@ -297,12 +364,17 @@ edges force in each of the 156 cycles, and the device evaluations at each.
 
 ## 8. Standing of the budget
 
-Four changes were made and measured (section 3: the `.ic` start, the
-butterfly ramps, the job count and the inputs at the falling edge), and two
-studies of the pattern deck's settings were made and not kept (section 7),
-together with the include of only the standard cells in use. The last change
-took the sum from 13,324 to 11,115 s on eight cores, 115 s over the budget,
-which stays open on the pending list with that figure. The pattern bench is
-44 % of the sum, and its cost is the time points of its 156 cycles, at 5
-Newton iterations a point and about 12 ms of device evaluation and solution
-an iteration; the hs_snm samples and the monitor are 23 % and 19 %.
+Six changes were made and measured (section 3: the `.ic` start, the
+butterfly ramps, the job count, the inputs at the falling edge, the replica
+disturbs in 1 ns steps and the monitor's shorter reruns), and three studies
+were made and not kept (section 7 and section 3.7), together with the
+include of only the standard cells in use. The new rows of the power-on
+reset, the joint drift and the early write cost about 1,000 s, and the sum
+of the CI run of commit b8531fc is 11,974 s on eight cores, 974 s over the
+budget, which stays open on the pending list with that figure. At the 117 s
+of CPU a minute that a two-core machine gives, the sum implies about 102 of
+the 120 minutes that CI allows, as the run of commit fbeee45 with 12,097 s
+took 102.9 minutes there. The pattern bench is 45 % of the sum, and its cost
+is the time points of its 157 cycles, at 5 Newton iterations a point and
+about 12 ms of device evaluation and solution an iteration; the hs_snm and
+joint-drift samples and the monitor are 22 % and 17 %.

@@ -60,6 +60,8 @@ characterised on their own.
 | CLK rise to Q valid (read access) | 2.54 ns at ss, 1.4 V, 0 C               | read bench, extracted row    |
 | Q held                            | until the next read's access time       | Q latch                      |
 | TM to the search's first edge     | as any input                            | controller samples TM at the rising edge |
+| Reset release to a search         | two rising edges, then one with TM low  | reset synchroniser, section 6 |
+| TM fall to the next core access   | one cycle ignored                       | TM_HOLD, section 6.2 |
 
 The whole-macro benches run at 20 MHz. The 40 MHz figure is the design's
 fastest clock, which the controller's timing closes at (section 10), and it
@@ -101,7 +103,10 @@ the reset's release threshold and for a delay after it, and again after any
 brown-out that takes VDD below the threshold. Code 0 meets every row of
 section 9: it gives the highest half-select margin, and the write-margin row
 is set at code 0. The memory may therefore be written and read as soon as the
-reset has let go, with no search. The reset's figures are in section 9.
+reset has let go, with no search. The release level lies between 1.08 and
+1.23 V and the delay between 1.4 and 5.0 us at the five corners (section 9,
+schematic), and a supply that falls below 0.63 to 0.91 V re-arms the reset
+(`doc/por.md`).
 
 The controller leaves reset two rising edges of CLK after the reset lets go.
 CODE reads 0 while the reset is held, whatever state the controller's flops
@@ -154,8 +159,8 @@ search is required when the supply has risen by more than 0.10 V or the
 temperature by more than 30 C since the last one. A search at the highest
 supply and temperature of use gives a code that holds at every lower supply
 and temperature. On a part that stays powered, a search is also required at
-least every two years, the time that the model's aging rate gives for a fresh
-part to lose one code step of margin at sf (section 11).
+least every 18 months, inside the 1.57 years that the model's aging rate
+gives for a fresh part to lose one code step of margin at sf (section 11).
 
 ## 7. Trim benefit
 
@@ -201,89 +206,107 @@ together or apart) is the largest rise that was run. The full record is
 
 ## 9. Electrical characteristics
 
-The figures below come from the CI run of commit f0b5a3a (`.ci/run` on a clean
+The figures below come from the CI run of commit b8531fc (`.ci/run` on a clean
 clone, 8 cores, six jobs, fixed seeds), which ended in `SIGNOFF PASS` for
-both configurations, `signoff/sram.toml` and `signoff/row16.toml`. The
-earlier CI runs of commits 458cf46 (8 cores) and fbeee45 (2 cores), whose
-benches moved the inputs 2 ns after the falling edge, gave the same figures
-but 0.1229 mW of supply power. Rows with
-mismatch take 200 samples. The pattern and read rows simulate the drawn row,
-extracted with capacitance only, in every row of the array, with the other
-blocks as schematics; the run's report labels them by those schematic
-netlists. The model rows come from the failure model, fitted at each corner
-to schematic runs of the same bench. The half-select and write rows give the
-mean - 4 sigma that the specification limits, with the mean and sigma in
-parentheses.
+both configurations, `signoff/sram.toml` and `signoff/row16.toml`. Rows with
+mismatch take 200 samples. The pattern, read and early-write rows simulate
+the drawn row, extracted with capacitance only, in every row of the array,
+with the other blocks as schematics; the run's report labels them by those
+schematic netlists. The model rows come from the failure model, fitted at
+each corner to schematic runs of the same bench. The half-select and write
+rows give the mean - 4 sigma that the specification limits, with the mean
+and sigma in parentheses. Every code is the controller's, one guard step
+below its replica's pick.
 
 | Parameter                                        | Conditions                     | Value                  | Limit     | View      |
 |--------------------------------------------------|--------------------------------|------------------------|-----------|-----------|
-| Pattern errors, fresh                            | tt                             | 0 of 272 bits, code 4  | 0         | extracted |
-| Pattern errors, 50 mV shift                      | tt, ss, ff, fs, sf             | 0 at each; codes 3, 7, 0, 7, 4 | 0 | extracted |
+| Pattern errors, fresh                            | tt                             | 0 of 272 bits, code 3  | 0         | extracted |
+| Pattern errors, 50 mV shift                      | tt, ss, ff, fs, sf             | 0 at each; codes 2, 6, 0, 6, 3 | 0 | extracted |
 | Read access, CLK to Q (read 0 / read 1)          | ss, 1.4 V, 0 C                 | 2.54 / 1.37 ns         | 8 ns      | extracted |
-| Half-select SNM, mean - 4 sigma, 50 mV           | tt                             | 129.3 mV (197.8, 17.1) | 40 mV     | schematic |
-|                                                  | ss                             | 139.4 mV (201.1, 15.4) | 40 mV     | schematic |
+| Half-select SNM, mean - 4 sigma, 50 mV           | tt                             | 152.9 mV (221.1, 17.1) | 40 mV     | schematic |
+|                                                  | ss                             | 161.6 mV (223.0, 15.3) | 40 mV     | schematic |
 |                                                  | ff                             | 117.3 mV (183.9, 16.7) | 40 mV     | schematic |
-|                                                  | fs                             | 203.1 mV (265.0, 15.5) | 40 mV     | schematic |
-|                                                  | sf                             | 80.7 mV (145.6, 16.2)  | 40 mV     | schematic |
+|                                                  | fs                             | 220.3 mV (281.9, 15.4) | 40 mV     | schematic |
+|                                                  | sf                             | 97.5 mV (162.3, 16.2)  | 40 mV     | schematic |
 | Write margin at code 0, mean - 4 sigma, 50 mV    | ss, 1.4 V, 0 C                 | 154.5 mV (243.4, 22.2) | 50 mV     | schematic |
 | Search settling                                  | every corner, 0 to 50 mV       | 15 cycles at worst (ff) | 16       | schematic |
 | Code rises with aging                            | every corner                   | 0                      | 0         | schematic |
-| Standby current                                  | ff, 1.95 V, 85 C               | 3.97 uA                | 10 uA     | schematic |
-| Supply power, 20 MHz read and write, 50 mV       | tt, 1.8 V, 27 C                | 0.123 mW, code 3       | 0.25 mW   | schematic |
-| Model against transistors, HS-SNM at the pick, 50 mV | tt, ss, ff, fs, sf         | 0.59, 0.29, 0.01, 0.06, 0.20 mV | 15 mV | model |
+| Standby current                                  | ff, 1.95 V, 85 C               | 4.21 uA                | 10 uA     | schematic |
+| Supply power, 20 MHz read and write, 50 mV       | tt, 1.8 V, 27 C                | 0.131 mW, code 2       | 0.25 mW   | schematic |
+| Model against transistors, HS-SNM at the pick, 50 mV | tt, ss, ff, fs, sf         | 0.53, 0.37, 0.01, 0.01, 0.25 mV | 15 mV | model |
 | Lowest supply of the pattern (stretch)           | tt                             | 1.112 V                | -         | model     |
-| 16 kbit yield at 1.4 V (stretch)                 | ss, fs, sf                     | 1, 1, 0.99990934       | -         | model     |
-| Controller bench failures                        | RTL, 870 cases                 | 0                      | 0         | RTL       |
+| 16 kbit yield at 1.4 V (stretch)                 | ss, fs, sf                     | 1, 1, 0.99999994       | -         | model     |
+| Controller bench failures                        | RTL, 2,430 cases               | 0                      | 0         | RTL       |
 | Controller unknown outputs after start           | RTL, Icarus                    | 0                      | 0         | RTL       |
 | Controller route violations                      | stock flow, sky130_fd_sc_hd    | 0                      | 0         | routed layout |
-| Controller setup / hold slack, 25 ns, 5 % derate | slow, slow_hot, fast views     | 3.639 / 0.290 ns       | 0 ns      | routed layout |
+| Controller setup / hold slack, 25 ns, 5 % derate | slow, slow_hot, fast views     | 2.209 / 0.215 ns       | 0 ns      | routed layout |
 | Drawn row pattern, alone, 50 mV                  | tt, ss, ff at codes 0 and 7    | 0 errors at each       | 0         | extracted |
 
 The butterfly below is the half-select of the first sf mismatch sample
-(hs_snm bench, schematic, CI run of commit 458cf46, which the plots
-were drawn from), at the code its replica row picked and
-with the 50 mV shift on the cell holding 1. Its SNM is 168 mV.
+(hs_snm bench, schematic, CI run of commit b8531fc, which the plots were
+drawn from), at the code that the controller sets from its replica's pick
+and with the 50 mV shift on the cell holding 1. Its SNM is 184 mV.
 
 ![Half-select butterfly at sf](plots/butterfly.png)
 
 The standby current and the supply power include the controller as its
-synthesized netlist on kit cells (36 cells, 400 transistors), which draws
-about 0.004 uA of the standby current and 0.0024 mW of the supply power (the
-split of `doc/leakage.md` and the power bench's own print, from single runs
-outside CI). In the power bench it runs the search itself and reaches code 3,
-as the d_cosim controller of the pattern and monitor benches does. Both
-figures are inside the design's own targets of 5 uA and 0.15 mW. The drawn
-row's configuration also passed DRC (the KLayout deck and Magic's full
-rules) and LVS in the same run.
+synthesized netlist on kit cells (51 cells, 592 transistors), which draws
+0.006 uA of the standby current and 0.0038 mW of the supply power (the
+benches' own prints in the same run), and the standby current includes the
+power-on reset (0.072 uA at ff on its own bench). In the power bench the
+controller runs the search itself and reaches code 2, as the d_cosim
+controller of the pattern and monitor benches does. Both figures are inside
+the design's own targets of 5 uA and 0.15 mW. The drawn row's configuration
+also passed DRC (the KLayout deck and Magic's full rules) and LVS in the same
+run.
+
+The power-on reset was run alone at every corner with the clock stopped, on
+a 1 us ramp, a 10 ms ramp and a dip to 0.5 V for 10 us (`por` bench, the same
+run), with the following figures. The release level is the supply at which
+its delay starts.
+
+| Parameter                                        | Conditions                     | Value                  | Limit     | View      |
+|--------------------------------------------------|--------------------------------|------------------------|-----------|-----------|
+| Release level                                    | every corner, both ramps and the recovery | 1.081 (ff) to 1.234 V (ss) | 1.0 to 1.35 V | schematic |
+| Delay after the release level                    | every corner, both ramps and the recovery | 1.38 (ff) to 5.04 us (ss) | 1 to 10 us | schematic |
+| Delay after a 0.5 V dip                          | every corner                   | 1.42 us at least (ff)  | 1 us      | schematic |
+| POR_N before release, VDD above 0.6 V            | every corner                   | 0.0069 VDD at most (ss) | 0.1 VDD  | schematic |
+| POR_N during a 0.5 V dip                         | every corner                   | below 50 mV            | low       | schematic |
+| Supply current, released                         | every corner                   | 0.072 uA at most (ff)  | 0.5 uA    | schematic |
+
+The corner crossings and the re-arm level are in `doc/por.md`.
 
 The project holds its own rows beside the specification's, all met in the
 same run, as given in the following table.
 
 | Project row                                      | Conditions                     | Value                  | Limit     | View      |
 |--------------------------------------------------|--------------------------------|------------------------|-----------|-----------|
+| Joint drift, HS-SNM mean - 4 sigma, searched at 1.4 V 55 C fresh, used at 1.5 V 85 C, 50 mV | sf | 49.8 mV (125.3, 18.9) | 40 mV | schematic |
+| Early write under the reset, then a write in the cycle after an aborted search | sf, 1.4 V, 85 C, 50 mV | 0 of 24 bits wrong | 0 | extracted |
+| CODE after the reset, before a search / after an aborted search | sf, 50 mV       | 0 / 0 (6 in the search) | 0        | extracted |
 | WWL ladder, largest step over the mean step      | every corner                   | 1.147 (ff)             | 1.5       | schematic |
 | WWL code 7 below VDD                             | every corner                   | 0 mV                   | 10 mV     | schematic |
 | WWL level rises with every code                  | every corner                   | yes                    | yes       | schematic |
-| Model HS-SNM mean - 4 sigma at the nominal pick, 50 mV | tt, ss, ff, fs, sf       | 131.9, 142.0, 119.0, 204.9, 66.4 mV | 40 mV | model |
+| Model HS-SNM mean - 4 sigma at the nominal pick, 50 mV | tt, ss, ff, fs, sf       | 155.1, 164.1, 119.0, 222.5, 83.9 mV | 40 mV | model |
 | Read of 1 through a 2 us paused clock, Q         | ff, 1.95 V, 85 C               | 0.99996 VDD            | 0.9 VDD   | schematic |
-| Monitor code against the replica's pick          | every corner, both starts      | 1 step at worst (ff, 0 mV) | 1 step | schematic |
-| Flipped-start search rerun at tight numerics     | every corner, 0 to 50 mV       | same code at each      | 0 steps   | schematic |
+| Monitor code against the replica's pick less the guard step | every corner, both starts | 0 steps     | 1 step    | schematic |
+| Flipped-start search rerun at tight numerics     | every corner, 0 to 50 mV       | same code and steps at each | 0 steps | schematic |
 | Code fall from 0 to 50 mV                        | tt, sf                         | 1 step at each         | 1 step    | schematic |
 | Write bitline at mid-disturb                     | every corner                   | 0.954 VDD (ss)         | 0.95 VDD  | schematic |
-| Replica Q after a rewrite                        | every corner                   | 0.0018 VDD (ff)        | 0.2 VDD   | schematic |
+| Replica Q after a rewrite                        | every corner                   | 0.0017 VDD (ff)        | 0.2 VDD   | schematic |
 | Pattern and power code against the monitor's     | every corner                   | 0 steps                | 0 steps   | schematic |
 
 The search ends at the following codes on the monitor bench, from the flipped
 start. The ramp start ends at the same codes, and the tight-numerics rerun of
-each flipped-start search ends at the same code.
+each flipped-start search ends at the same code with the same steps.
 
 | Corner | 0 mV | 25 mV | 50 mV |
 |--------|------|-------|-------|
-| tt     | 4    | 4     | 3     |
-| ss     | 7    | 7     | 7     |
-| ff     | 1    | 0     | 0     |
-| fs     | 7    | 7     | 7     |
-| sf     | 5    | 4     | 4     |
+| tt     | 3    | 3     | 2     |
+| ss     | 6    | 6     | 6     |
+| ff     | 0    | 0     | 0     |
+| fs     | 6    | 6     | 6     |
+| sf     | 4    | 3     | 3     |
 
 The same run applied four planted faults, each a patch to a copy of the
 project, and each was caught by the row that it aims at, as follows.
@@ -292,73 +315,94 @@ project, and each was caught by the row that it aims at, as follows.
 |-----------------------------------------------------|------------------|----------------------------------|
 | WWL driver's shunt legs at 1.60 um pitch (row16)    | DRC poly.2       | 8 poly spacing errors            |
 | Cell's read stack gated by Q in place of QB         | keeper_hold      | Q at -0.0012 VDD (ff)            |
-| Core pass gates twice as wide, replica unchanged    | model_hs_m4s     | 23.75 mV at sf                   |
-| A flip at code 0 wraps the code to 7                | logic_bench      | 45,390 failures                  |
+| Core pass gates four times as wide, replica unchanged | model_hs_m4s   | -21.7 mV at ff, three corners below 40 mV |
+| A flip at code 0 wraps the code to 7                | logic_bench      | 16,090 failures                  |
 
 ## 10. Level-search controller
 
 The controller (`rtl/level_ctrl.sv`) is synthesizable SystemVerilog for
-sky130_fd_sc_hd. It holds seven flip-flops and no reset, and it wakes up in
-any state, so the search of section 6 is the only way to set CODE. The
-whole-macro pattern and monitor benches run it inside the transient through
-d_cosim with Verilator. The leakage and power benches run its synthesized
-netlist on the kit's cell transistors (`cells/level_ctrl_gates.spice`, 36
-cells, 400 transistors), so their figures include its current.
+sky130_fd_sc_hd. It holds eleven flip-flops, each cleared by the power-on
+reset. Two of them synchronise the reset's release to CLK, so every flop of
+the search leaves reset just after the same rising edge, and CODE, the
+replica controls and TM_HOLD are gated by the reset as well, so they read
+low whatever state the flops woke in. The whole-macro pattern, early-write
+and monitor benches run it inside the transient through d_cosim with
+Verilator. The leakage and power benches run its synthesized netlist on the
+kit's cell transistors (`cells/level_ctrl_gates.spice`, 51 cells, 592
+transistors), so their figures include its current.
+
+The controller has the following ports.
+
+| Port      | Dir | Function                                                         |
+|-----------|-----|------------------------------------------------------------------|
+| clk       | in  | CLK                                                              |
+| tm        | in  | TM, sampled on rising edges                                      |
+| flip      | in  | the flip detector's output, sampled on rising edges              |
+| por_n     | in  | the power-on reset, low in reset                                 |
+| code[6:0] | out | thermometer level code, 0 in reset                               |
+| rr_en     | out | replica disturb window, falling edge to falling edge             |
+| rr_write  | out | replica rewrite and detector clear, in the high phase            |
+| det_clr   | out | as rr_write                                                      |
+| tm_hold   | out | TM of the previous rising edge, moved at falling edges; blocks the core for the cycle after TM falls |
 
 The self-checking bench compares the RTL with a cycle model written from the
 search sequence, on every output at 40 points a clock period, from ten
-power-up states. Its cases cover a search ending at every code, a flip at
-code 0, FLIP rising at the last instant of a disturb, TM high at power-up,
-TM dropped at every search edge, back-to-back searches and random FLIP
-sequences. The reset test in Icarus starts every flop unknown, applies the
-start sequence of section 6 and counts any unknown output after it.
+power-up states. Its cases cover a search ending at every code with the
+guard step, a flip at code 0, FLIP rising at the last instant of a disturb,
+TM high from power-up, TM dropped before every search edge, the reset's
+release at every point of a clock period, a brown-out before every search
+edge, TM_HOLD's timing, back-to-back searches and random FLIP sequences. The
+reset test in Icarus starts every flop unknown and counts any unknown output
+in its start sequences, including TM held high from power-up.
 
 The controller was placed and routed by the kit's stock OpenROAD flow at a
 25 ns clock, with a 5 % derate, timed at each Liberty view in its own corner
-(`doc/flow.md`). The table gives the figures of the CI run of commit f0b5a3a
+(`doc/flow.md`). The table gives the figures of the CI run of commit b8531fc
 (logic and flow benches, `signoff run signoff/sram.toml`).
 
 | Figure                         | Conditions                          | Value      | Limit |
 |--------------------------------|-------------------------------------|------------|-------|
-| Bench failures                 | 870 cases, ten power-up states, 27.2 million output checks | 0 | 0 |
-| Unknown outputs after start    | Icarus, 18 start sequences, 972 samples | 0      | 0     |
+| Bench failures                 | 2,430 cases, ten power-up states, 29.2 million output checks | 0 | 0 |
+| Unknown outputs after start    | Icarus, 27 start sequences, 2,637 samples | 0    | 0     |
 | Route violations               | routed layout                       | 0          | 0     |
-| Worst setup slack              | ss_n40C_1v40 (slow)                 | 3.639 ns   | 0 ns  |
-| Worst hold slack               | ff_n40C_1v95 (fast)                 | 0.290 ns   | 0 ns  |
+| Worst setup slack              | ss_n40C_1v40 (slow)                 | 2.209 ns   | 0 ns  |
+| Worst hold slack               | ff_n40C_1v95 (fast)                 | 0.215 ns   | 0 ns  |
 
-The worst setup path runs from the falling-edge flop that times the disturb
-to the DET_CLR output, within half a period. At each view the slacks are as
-follows.
+The worst setup path ends at the RR_WRITE output, within half a period. At
+each view the slacks are as follows (`signoff sim signoff/sram.toml flow` on
+the same RTL, whose worst figures equal the CI run's). The reset pins' recovery
+and removal checks are timed too and are listed in `doc/flow.md`.
 
 | View                  | Setup slack (ns) | Hold slack (ns) |
 |-----------------------|------------------|-----------------|
-| ss_n40C_1v40 (slow)    | 3.639            | 1.804           |
-| ss_100C_1v40 (slow_hot) | 4.721           | 1.402           |
-| ff_n40C_1v95 (fast)    | 6.803            | 0.290           |
+| ss_n40C_1v40 (slow)    | 2.209            | 1.250           |
+| ss_100C_1v40 (slow_hot) | 4.004           | 1.012           |
+| ff_n40C_1v95 (fast)    | 6.711            | 0.215           |
 
-The placed controller holds 66 cells (510 um2 of standard cells) with its
-taps, port buffers and clock tree.
+The placed controller holds 81 cells (674 um2) with its taps, port buffers
+and clock tree.
 
 ## 11. Failure model
 
 The failure model predicts the half-select and write margins, their mismatch
 sigma, the failure probability of a bit and the yield of a memory from
 transistor runs at each corner (`doc/model.md`). The table gives its figures
-at a 50 mV shift from the model bench in the CI run of commit f0b5a3a.
-The transistor SNM is the butterfly at the replica's pick with nominal
-devices, a point that the model's fit did not use.
+at a 50 mV shift from the model bench in the CI run of commit b8531fc.
+The transistor SNM is the butterfly at the code that the controller sets
+from the replica's pick with nominal devices, a point that the model's fit
+did not use.
 
 | Corner | Code | Transistor SNM (mV) | Model SNM (mV) | Error (mV) | Limit | 16 kbit yield | View  |
 |--------|------|---------------------|----------------|------------|-------|---------------|-------|
-| tt     | 3    | 196.29              | 195.70         | 0.59       | 15 mV | 1.00000000    | model |
-| ss     | 7    | 200.71              | 200.99         | 0.29       | 15 mV | 1.00000000    | model |
+| tt     | 2    | 219.64              | 219.11         | 0.53       | 15 mV | 1.00000000    | model |
+| ss     | 6    | 222.55              | 222.92         | 0.37       | 15 mV | 1.00000000    | model |
 | ff     | 0    | 183.63              | 183.65         | 0.01       | 15 mV | 1.00000000    | model |
-| fs     | 7    | 264.81              | 264.87         | 0.06       | 15 mV | 1.00000000    | model |
-| sf     | 4    | 128.08              | 127.88         | 0.20       | 15 mV | 0.99990934    | model |
+| fs     | 6    | 281.75              | 281.74         | 0.01       | 15 mV | 1.00000000    | model |
+| sf     | 3    | 145.53              | 145.28         | 0.25       | 15 mV | 0.99999994    | model |
 
 The yield counts 16,384 bits at the corner's supply, with HS-SNM at the
-nominal pick and the write at code 0. At sf it is set by the half-select
-case. The lowest supply at which the model's 272-bit macro still reaches a
+nominal pick less the guard step and the write at code 0. At sf it is set
+by the half-select case. The lowest supply at which the model's 272-bit macro still reaches a
 99 % pattern yield at typical is 1.112 V, set by the write at code 0.
 
 ![Half-select SNM against code, model and transistors](plots/model_hs_code.png)
@@ -366,7 +410,7 @@ case. The lowest supply at which the model's 272-bit macro still reaches a
 At tt and sf (above, model and schematic) the half-select SNM falls by 17
 to 24 mV a code step and by about 45 mV for 100 mV of shift. The lines are the model, the dots the transistor
 butterflies that it was fitted to, and the cross the transistor butterfly at
-the replica's pick and 50 mV, which the fit did not use.
+the controller's code and 50 mV, which the fit did not use.
 
 ![Write margin against code](plots/model_write_margin.png)
 
@@ -383,17 +427,18 @@ half-select.
 
 Against 1,000 transistor samples (`make model_check`, `doc/model_check.md`)
 the model's means agree within 0.4 mV and its sigmas are 8 % (HS-SNM at sf)
-and 10 % (write margin at ss) low. The model takes the replica's pick with
-nominal devices, while most mismatch samples at sf pick one code lower, so
-its sf figures are conservative by about one step.
+and 10 % (write margin at ss) low. That check was made before the guard
+step. The model takes the replica's pick with nominal devices, while most
+mismatch samples at sf pick one code lower, so its sf figures are
+conservative by about one step.
 
 The search interval rests on the power law of Low-Voltage Aging-Tolerant SRAM
 Designs, section 3.2.1, with an assumed exponent of 1/6 and a shift of 50 mV
 after ten years of static stress. At sf one code step of margin is lost to
-38 mV of shift, which such a part reaches 2.0 years after a search when
-fresh. At fs a step takes 1.1 years, but that corner keeps 203 mV of
-mean - 4 sigma at code 7, so the step costs nothing that the limits judge
-(`doc/model.md`, section 7).
+36.7 mV of shift at the controller's code (3), which such a part reaches
+1.57 years after a search when fresh. At fs a step takes 0.89 years, but
+that corner keeps 220 mV of mean - 4 sigma at code 6, so the step costs
+nothing that the limits judge (`doc/model.md`, section 7).
 
 ## 12. Corner crossings
 

@@ -150,7 +150,9 @@ the model SNM is the model at the same level and shift. The CPU column is the
 bench's own `cpu_s`, the ngspice sessions that it starts, and at tt includes
 the six further supplies of the vmin search. The same figures came from
 single `signoff sim` runs of commit 795b951, at 92 s of CPU at tt and 15 to
-17 s at each other corner.
+17 s at each other corner. These runs came before the controller's guard
+step. With it, the CI run of commit b8531fc takes every figure one code lower
+(codes 2, 6, 0, 6 and 3) and gives the table of the datasheet's section 11.
 
 | Corner | Code | Level (V) | Transistor SNM (mV) | Model SNM (mV) | hs_error_mv | HS sigma (mV) | WM code 0 (mV) | WM sigma (mV) | yield_16kbit | CPU (s) |
 |--------|------|-----------|---------------------|----------------|-------------|---------------|----------------|---------------|--------------|---------|
@@ -216,5 +218,7 @@ with time (50 to 88 mV takes 290 years more). The shortest figure, 1.1 years
 at fs, belongs to a corner that keeps 203 mV of mean - 4 sigma at code 7, so
 a step there costs nothing that the rows judge. A part that stays powered
 for more than two years without a search should therefore be searched
-again. The figure rests on the assumed K_DC and n, not on kit or measured
+again. With the guard step the code at sf is 3, where the CI run of commit
+b8531fc gives 36.7 mV of shift for a step and 1.57 years, and the datasheet
+asks for a search at least every 18 months. The figure rests on the assumed K_DC and n, not on kit or measured
 aging data.
