@@ -322,6 +322,12 @@ now needs for the reset's synchroniser. The power-on reset's decks and the
 keeper and WWL driver decks print no `cpu_s` and are in the remainder of the
 sum with the faults' reruns and the Python of the benches and of `signoff`.
 
+A second CI run, of commit b3a5b2e (after b8531fc only documents and one
+reader of Q shared by the pattern and early-write benches, whose measures
+stay the same), gave the same value in every row and summed 12,270 s
+(12,063 s for the macro, 207 s for the row) in 37.5 minutes, 2.5 % more CPU
+than the first for the same work.
+
 ## 7. Tried and not kept
 
 The following settings were tried on a 36-cycle pattern deck at tt (the search
