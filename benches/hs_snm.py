@@ -109,7 +109,7 @@ def control(vdd, reads, alters, dvt_age, forced=None, guard=0, temp=None, use=No
     else:
         lines += ["let core = picked"]
     if use is not None:
-        lines += move_lines(use, reads, alters)
+        lines += move_lines(use, alters)
         vdd = use.vdd
     for code in range(8):
         lines += [f"if core = {code}"]
@@ -126,7 +126,7 @@ def control(vdd, reads, alters, dvt_age, forced=None, guard=0, temp=None, use=No
     return lines
 
 
-def move_lines(use, reads, alters):
+def move_lines(use, alters):
     """Control lines that take a session from its search point to `use`:
     temperature, every source that follows the supply, and the aging shift.
     The shift is added to the delvto values read before the search, so the
