@@ -201,26 +201,34 @@ def mismatch_name(code, point):
     return f"mismatch_code{code}_{point[0]:g}V_{point[1]:g}C"
 
 
-def run_mismatch(code, point, cores, keep):
-    """40 samples at one code and point. A draw in which any sample fails to
-    simulate is drawn once more with another seed; if that fails too, the
-    code counts as not holding there and the report says why."""
-    at = (("vdd", f"{point[0]:g}"), ("temp", f"{point[1]:g}"), ("dvt_age", f"{USE_SHIFT:g}"))
+def mismatch_draw(name, at, cores, keep, env=None, extra=lambda out: {}):
+    """40 hs_snm samples at `at`, with any figures that `extra` reads from
+    the run folder. A draw in which any sample fails to simulate is drawn
+    once more with another seed; if that fails too, the figures are missing
+    and the failures say why."""
     failures = []
     for seed in SEEDS:
-        name = mismatch_name(code, point) + ("" if seed == SEEDS[0] else f"_seed{seed}")
-        argv = runs.command("hs_snm", CORNER, OUT / name, at, SAMPLES, cores)
+        run_name = name + ("" if seed == SEEDS[0] else f"_seed{seed}")
+        argv = runs.command("hs_snm", CORNER, OUT / run_name, at, SAMPLES, cores)
         if seed != SEEDS[0]:
             argv += ["--seed", str(seed)]
         try:
-            runs.run(argv, OUT / f"{name}.log", {"SIGNOFF_FORCE_CODE": str(code)}, keep)
-            found = runs.spread(runs.sample_values(OUT / name, "hs_snm", "snm_mv"))
+            runs.run(argv, OUT / f"{run_name}.log", env, keep)
+            found = runs.spread(runs.sample_values(OUT / run_name, "hs_snm", "snm_mv"))
+            found.update(extra(OUT / run_name))
         except runs.RunError as error:
             failures.append(f"seed {seed}: {str(error)[:160]}")
             continue
         return {**found, "seed": seed, "failures": failures}
     return {"samples": 0, "mean": float("nan"), "sigma": float("nan"), "m4s": float("-inf"),
             "seed": None, "failures": failures}
+
+
+def run_mismatch(code, point, cores, keep):
+    """40 samples at one code and point; a code whose draws both fail to
+    simulate counts as not holding there."""
+    at = (("vdd", f"{point[0]:g}"), ("temp", f"{point[1]:g}"), ("dvt_age", f"{USE_SHIFT:g}"))
+    return mismatch_draw(mismatch_name(code, point), at, cores, keep, {"SIGNOFF_FORCE_CODE": str(code)})
 
 
 def run_monitor(cores, keep):
@@ -306,25 +314,13 @@ def counts(values):
 
 def run_joint(search, use, cores, keep):
     """40 samples searched at `search` and used at `use`, each at its own
-    pick less the guard. A draw in which any sample fails to simulate is
-    drawn once more with another seed, as the grid's runs are."""
-    failures = []
-    for seed in SEEDS:
-        name = joint_name(search, use) + ("" if seed == SEEDS[0] else f"_seed{seed}")
-        argv = runs.command("hs_snm", CORNER, OUT / name, joint_at(search, use), SAMPLES, cores)
-        if seed != SEEDS[0]:
-            argv += ["--seed", str(seed)]
-        try:
-            runs.run(argv, OUT / f"{name}.log", keep=keep)
-            found = runs.spread(runs.sample_values(OUT / name, "hs_snm", "snm_mv"))
-            picks = counts(runs.sample_values(OUT / name, "hs_snm", "pick"))
-            codes = counts(runs.sample_values(OUT / name, "hs_snm", "code"))
-        except runs.RunError as error:
-            failures.append(f"seed {seed}: {str(error)[:160]}")
-            continue
-        return {**found, "picks": picks, "codes": codes, "seed": seed, "failures": failures}
-    return {"samples": 0, "mean": float("nan"), "sigma": float("nan"), "m4s": float("-inf"),
-            "picks": {}, "codes": {}, "seed": None, "failures": failures}
+    pick less the guard, with the picks and core codes of the samples."""
+    def codes_of(out):
+        return {"picks": counts(runs.sample_values(out, "hs_snm", "pick")),
+                "codes": counts(runs.sample_values(out, "hs_snm", "code"))}
+
+    found = mismatch_draw(joint_name(search, use), joint_at(search, use), cores, keep, extra=codes_of)
+    return {"picks": {}, "codes": {}, **found}
 
 
 def worst_joint(joint):
