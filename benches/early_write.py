@@ -13,7 +13,8 @@ import sys
 sys.path.insert(0, os.path.dirname(__file__))
 import macro  # noqa: E402
 from macro import Cycle  # noqa: E402
-from pattern import checkerboard, inverse, thermometer, word_value  # noqa: E402
+from pattern import (CODE_NAMES, checkerboard, code_measures, inverse,  # noqa: E402
+                     searched_code, word_value)
 
 PERIOD_NS = 50.0
 ROW = 15
@@ -58,10 +59,8 @@ def main():
 
     measures, names = macro.read_measures(cycles, PERIOD_NS)
     for mark, k in marks.items():
-        for bit in range(7):
-            measures.append(f"meas tran {mark}_code{bit} find v(code{bit}) "
-                            f"at={macro.sample_ns(k, PERIOD_NS):.3f}n")
-            names.append(f"{mark}_code{bit}")
+        measures += code_measures(macro.sample_ns(k, PERIOD_NS), f"{mark}_")
+        names += [f"{mark}_{name}" for name in CODE_NAMES]
     measures.append(f"meas tran por_release when v(por_n)={vdd / 2:.4f} rise=1")
     names.append("por_release")
 
@@ -71,8 +70,7 @@ def main():
     log = macro.run(env, text, "early_write")
     values = macro.measured(log, names)
     bits, errors = macro.read_errors(values, cycles, vdd)
-    found = {mark: thermometer(values[f"{mark}_code{bit}"] > vdd / 2 for bit in range(7))
-             for mark in marks}
+    found = {mark: searched_code(values, vdd, f"{mark}_") for mark in marks}
 
     print(f"cpu_s = {macro.cpu_seconds(log):.1f}")
     print(f"por_release_ns = {1e9 * values['por_release']:.1f}")

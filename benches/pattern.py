@@ -59,14 +59,15 @@ CODE_NAMES = [f"code{i}_v" for i in range(7)]
 CODE_SAVES = [f"v(code{i})" for i in range(7)]
 
 
-def code_measures(t_ns):
-    """Measures of the seven CODE pins at one instant, named CODE_NAMES."""
-    return [f"meas tran {name} find v(code{i}) at={t_ns:.3f}n" for i, name in enumerate(CODE_NAMES)]
+def code_measures(t_ns, prefix=""):
+    """Measures of the seven CODE pins at one instant, named CODE_NAMES
+    behind `prefix`."""
+    return [f"meas tran {prefix}{name} find v(code{i}) at={t_ns:.3f}n" for i, name in enumerate(CODE_NAMES)]
 
 
-def searched_code(values, vdd):
-    """Code read from the CODE_NAMES measures."""
-    return thermometer(values[name] > vdd / 2 for name in CODE_NAMES)
+def searched_code(values, vdd, prefix=""):
+    """Code read from the CODE_NAMES measures behind `prefix`."""
+    return thermometer(values[prefix + name] > vdd / 2 for name in CODE_NAMES)
 
 
 def main():
