@@ -326,7 +326,10 @@ A second CI run, of commit b3a5b2e (after b8531fc only documents and one
 reader of Q shared by the pattern and early-write benches, whose measures
 stay the same), gave the same value in every row and summed 12,270 s
 (12,063 s for the macro, 207 s for the row) in 37.5 minutes, 2.5 % more CPU
-than the first for the same work.
+than the first for the same work. A third, of commit 6abb6a9 (two refactors
+of bench code that leave every deck's measures as they were), gave the same
+values again and summed 11,045 s (10,851 s for the macro, 194 s for the row)
+in 33.0 minutes, so the sum of the same work moves by 10 % from run to run.
 
 ## 7. Tried and not kept
 
