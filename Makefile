@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/cosim.mk
 
-.PHONY: all deps test unit signoff gds gates gates-commit layout-plot demo tables plots trim_benefit crossings drift model_check clean
+.PHONY: all deps test unit signoff gds gates gates-commit layout-plot demo tables plots trim_benefit crossings drift model_check model_cases clean
 
 all: cosim gds gates
 
@@ -114,6 +114,13 @@ drift: deps cosim
 model_check: deps cosim
 	$(PYTHON) tools/model_check.py -j 3
 
+
+# The model bench's kept sessions at tt and sf, which the model's tests read
+model_cases: deps
+	for corner in tt sf; do \
+	    $(SIGNOFF) sim signoff/sram.toml model --corner $$corner --out build/model_cases/$$corner && \
+	    cp build/model_cases/$$corner/spec/model/$$corner/model_data.json tests/cases/model_$$corner.json || exit 1; \
+	done
 
 # after a whole signoff run
 plots: deps

@@ -11,6 +11,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import age  # noqa: E402
+from netlist import logical_lines  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -32,6 +33,37 @@ INPUTS = ["CLK", "WE", "TM"] + [f"A{i}" for i in range(6)] + [f"D{i}" for i in r
 
 class BenchError(Exception):
     pass
+
+
+def drawn_row_view(path, cell="row16"):
+    """How the netlist holds the drawn row: "extracted" where it is flat kit
+    devices with wire capacitance, "schematic" where it places core cells."""
+    with open(path) as f:
+        text = f.read()
+    inside = found = False
+    capacitors = kit = cells = 0
+    for line in logical_lines(text):
+        tokens = line.split()
+        head = tokens[0].lower()
+        if head == ".subckt":
+            inside = len(tokens) > 1 and tokens[1].lower() == cell
+            found = found or inside
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("c"):
+            capacitors += 1
+        elif inside and head.startswith("x"):
+            names = [t.lower() for t in tokens if "=" not in t]
+            kit += any(n.startswith("sky130_fd_pr__") for n in names)
+            cells += names[-1] == "bitcell8t"
+    if not found:
+        raise BenchError(f"{path} holds no {cell}")
+    if capacitors and kit and not cells:
+        return "extracted"
+    if cells and not capacitors:
+        return "schematic"
+    raise BenchError(f"{cell} in {path} is neither drawn nor schematic: {capacitors} capacitors, "
+                     f"{kit} kit devices, {cells} core cells")
 
 
 def environment():

@@ -2,6 +2,7 @@
 # model.py   Failure model fitted and checked at one corner
 # ----------------------------------------------------------------------------
 
+import json
 import os
 import sys
 
@@ -24,11 +25,17 @@ MISMATCH_TABLE = os.path.join(ROOT, "doc", "tables", "mismatch.csv")
 # ============================================================================
 # Fit plan
 # ============================================================================
-# The comparison runs at 50 mV, so the fit shifts straddle it and never
-# include it.
+# The rows are judged at 50 mV, so the fit shifts straddle it and never
+# include it. The comparison butterflies run at 50 mV and halfway between two
+# codes' levels, a point that no fit run used.
 FIT_SHIFTS = (0.0, 0.1)
 COMPARE_SHIFT = 0.05
+TAIL_SIGMAS = 4
 CODES = tuple(range(8))
+# Latch sensitivities are taken at these codes and are linear in level
+# between them. Against every code, three codes moved no sigma at sf by more
+# than 0.03 mV, for a third of the butterflies.
+SENS_CODES = (0, 3, 7)
 STEP_V = 0.01
 LEVEL_ORDER = 2
 SHIFT_ORDER = 1
@@ -41,6 +48,7 @@ VMIN_CORNER = "tt"
 VMIN_SUPPLIES = (1.0, 1.1, 1.2, 1.3, 1.4, 1.6, 1.8)
 
 LATCH = ("xpu0", "xpu1", "xpd0", "xpd1", "xpg0", "xpg1")
+REPLICA_CELLS = 16
 DRIVER = ("xpu",) + tuple(f"xl{i}" for i in range(7))
 
 COARSE_V = 0.02
@@ -52,6 +60,11 @@ RAMP_BELOW_V = 0.06
 RAMP_SPAN_V = 0.08
 RAMP_NS = 400.0
 RAMP_STEP_NS = 1.0
+# The replica's trip is swept up to this far above the supply, so that a
+# corner whose row clears at code 7 still has a trip level and a spread.
+TRIP_ABOVE_V = 0.6
+# The moved-device ramps span the nominal trip by this much either way.
+TRIP_SPAN_V = 0.06
 
 
 # ============================================================================
@@ -143,7 +156,102 @@ def pick_session(env, folder, supply):
 
 
 # ============================================================================
-# Session 2: butterflies and driver levels for the fit
+# Session 2: the replica cell's trip
+# ============================================================================
+REPLICA_TOP = """\
+* supply and held bitlines
+VDD vdd 0 %(supply)s
+VBL wbl 0 %(supply)s
+
+* replica cell holding 0 on a swept wordline, the ramp 0 V in a DC sweep
+VWWL wwl_dc 0 DC 0
+VRAMP wwl wwl_dc PWL(0 0 %(ramp)sn %(span)s)
+XREP wbl wbl wwl q qb vdd 0 replica_cell
+"""
+
+
+def replica_control(supply, reads, alters, latch):
+    """A coarse DC sweep brackets the level at which the replica cell flips
+    from 0 with both bitlines held high, and a fine one resolves it. Each
+    latch device is then moved both ways under a slow ramp through that
+    level. Past the flip the cell sits near a single state with both nodes
+    at mid-supply, where DC sweeps need gmin stepping, so the moved runs are
+    ramps. With no flip below the sweep's top the later runs sit at the top
+    and are not read."""
+    top = supply + TRIP_ABOVE_V
+    ramp = [f"tran {RAMP_STEP_NS:g}n {RAMP_NS:g}n 0 {RAMP_STEP_NS:g}n"]
+    lines = ["set num_threads=1", *reads, f"let dvt_age = {COMPARE_SHIFT}", *alters,
+             "save v(wwl) v(q) v(qb)",
+             f"dc vwwl 0 {top:g} {COARSE_V}",
+             "wrdata trip_coarse.txt v(wwl) v(q) v(qb)",
+             "let held = v(qb) - v(q)",
+             "let first = length(held) - 1",
+             "let k = length(held) - 1",
+             "while k >= 0",
+             "  if held[k] < 0",
+             "    let first = k",
+             "  end",
+             "  let k = k - 1",
+             "end",
+             f"let fine = v(wwl)[first] - {FINE_BELOW_V}",
+             "let top = v(wwl)[first]",
+             f"let low = v(wwl)[first] - {TRIP_SPAN_V + COARSE_V}",
+             'set fine = "$&fine"',
+             'set top = "$&top"',
+             'set low = "$&low"',
+             f"dc vwwl $fine $top {FINE_V:g}",
+             "wrdata trip_nominal.txt v(wwl) v(q) v(qb)",
+             "alter vwwl dc = $low",
+             *ramp, "wrdata trip_ramp.txt v(wwl) v(q) v(qb)"]
+    for name, (device, kind) in latch.items():
+        for sign, tag in ((1, "p"), (-1, "m")):
+            lines += moved(device, kind, "base", sign,
+                           ramp + [f"wrdata trip_{name}_{tag}.txt v(wwl) v(q) v(qb)"])
+    return lines + ["quit"]
+
+
+def trip_of(folder, name):
+    """WWL at which the replica's 0 flips: the node that starts high is QB."""
+    wwl, q, qb = wm.read_sweep(os.path.join(folder, f"{name}.txt"))
+    return wm.flip_voltage(wwl, qb, q)
+
+
+def replica_session(env, folder, supply):
+    top = REPLICA_TOP % {"supply": f"{supply:g}", "ramp": f"{RAMP_NS:g}",
+                         "span": f"{2 * TRIP_SPAN_V + COARSE_V:g}"}
+    fets = age.load([env["SIGNOFF_NETLIST"]], top)
+    reads, alters = age.alter_lines(fets, [("q", 0)])
+    kinds = {f.path: f.kind for f in fets}
+    latch = {n: (kit_device(f"xrep.{n}", kinds[f"xrep.{n}"]), kinds[f"xrep.{n}"]) for n in LATCH}
+    text = "\n".join([
+        "* model bench, trip of an aged replica cell",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        top, f".nodeset v(q)=0 v(qb)={supply:g}", ".control",
+        *replica_control(supply, reads, alters, latch), ".endc", ".end"]) + "\n"
+    return read_replica(folder, run(folder, "replica", text))
+
+
+def read_replica(folder, log):
+    """Trip level and its device sensitivities, or no trip where the cell
+    holds up to the sweep's top."""
+    wwl, q, qb = wm.read_sweep(os.path.join(folder, "trip_coarse.txt"))
+    if q[0] >= qb[0]:
+        raise macro.BenchError("the replica cell does not start holding 0")
+    if np.all(qb > q):
+        return {"trip": None, "sens": None, "top": float(wwl[-1]), "cpu": macro.cpu_seconds(log)}
+    coarse = trip_of(folder, "trip_coarse")
+    nominal = trip_of(folder, "trip_nominal")
+    if abs(nominal - coarse) > COARSE_V:
+        raise macro.BenchError(f"fine trip {nominal:.4f} V is outside the coarse bracket near {coarse:.4f} V")
+    sens = {n: fm.sensitivity(trip_of(folder, f"trip_{n}_m"), trip_of(folder, f"trip_{n}_p"), STEP_V)
+            for n in LATCH}
+    return {"trip": nominal, "sens": sens, "ramp_lag": trip_of(folder, "trip_ramp") - nominal,
+            "top": float(wwl[-1]), "cpu": macro.cpu_seconds(log)}
+
+
+# ============================================================================
+# Session 3: butterflies and driver levels for the fit
 # ============================================================================
 CELL_TOP = """\
 * supply and held bitlines
@@ -166,7 +274,7 @@ RFQB fqb qb 1e12
 """
 
 
-def cell_control(supply, reads, alters, latch, driver, sensitivity_code):
+def cell_control(supply, reads, alters, latch, driver):
     lines = ["set num_threads=1", *reads]
 
     # driver levels and their threshold sensitivities
@@ -179,27 +287,31 @@ def cell_control(supply, reads, alters, latch, driver, sensitivity_code):
                                ["op", f"let level{code}_{name}_{tag} = v(cwwl)",
                                 f"print level{code}_{name}_{tag}"])
 
-    # butterflies at every code and fit shift, sensitivities at one code
+    # butterflies at every code and fit shift, sensitivities at some codes
     for index, shift in enumerate(FIT_SHIFTS):
         lines += [f"let dvt_age = {shift}", *alters]
         for code in CODES:
             lines += legs("cleg", code, supply)
             lines += butterfly_lines(f"fit{index}_{code}", supply)
-        lines += legs("cleg", sensitivity_code, supply)
-        for name, (device, kind) in latch.items():
-            for sign, tag in ((1, "p"), (-1, "m")):
-                lines += moved(device, kind, "base", sign,
-                               butterfly_lines(f"sens{index}_{name}_{tag}", supply))
+            if code not in SENS_CODES:
+                continue
+            for name, (device, kind) in latch.items():
+                for sign, tag in ((1, "p"), (-1, "m")):
+                    lines += moved(device, kind, "base", sign,
+                                   butterfly_lines(f"sens{index}_{code}_{name}_{tag}", supply))
     return lines + ["quit"]
 
 
+def curves_of(folder, name):
+    return (hs_snm.read_curve(os.path.join(folder, f"{name}_f.txt"), True),
+            hs_snm.read_curve(os.path.join(folder, f"{name}_b.txt"), False))
+
+
 def lobes_of(folder, name):
-    forward = hs_snm.read_curve(os.path.join(folder, f"{name}_f.txt"), True)
-    backward = hs_snm.read_curve(os.path.join(folder, f"{name}_b.txt"), False)
-    return butterfly.lobes(forward, backward)
+    return butterfly.lobes(*curves_of(folder, name))
 
 
-def cell_session(env, folder, supply, sensitivity_code):
+def cell_session(env, folder, supply):
     top = CELL_TOP % {"supply": f"{supply:g}", "ramp": f"{hs_snm.RAMP_NS:g}",
                       "legs": "\n".join(f"Vcleg{i} cleg{i} 0 0" for i in range(7))}
     fets = age.load([env["SIGNOFF_NETLIST"]], top)
@@ -212,7 +324,7 @@ def cell_session(env, folder, supply, sensitivity_code):
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         top, ".control",
-        *cell_control(supply, reads, alters, latch, driver, sensitivity_code),
+        *cell_control(supply, reads, alters, latch, driver),
         ".endc", ".end"]) + "\n"
     return read_cell(folder, run(folder, "cell", text))
 
@@ -230,18 +342,17 @@ def read_cell(folder, log):
     for index, shift in enumerate(FIT_SHIFTS):
         for code in CODES:
             fit.append((levels[code], shift, *lobes_of(folder, f"fit{index}_{code}")))
-    sens = []
-    for index in range(len(FIT_SHIFTS)):
-        # The core holds 1, so its Q-high lobe is the one that aging shrinks.
-        sens.append({n: fm.sensitivity(lobes_of(folder, f"sens{index}_{n}_m")[1],
-                                       lobes_of(folder, f"sens{index}_{n}_p")[1], STEP_V)
-                     for n in LATCH})
+    # The core holds 1, so its Q-high lobe is the one that aging shrinks.
+    sens = [{code: {n: fm.sensitivity(lobes_of(folder, f"sens{index}_{code}_{n}_m")[1],
+                                      lobes_of(folder, f"sens{index}_{code}_{n}_p")[1], STEP_V)
+                    for n in LATCH} for code in SENS_CODES}
+            for index in range(len(FIT_SHIFTS))]
     return {"levels": levels, "level_sens": level_sens, "fit": np.array(fit), "sens": sens,
             "cpu": macro.cpu_seconds(log)}
 
 
 # ============================================================================
-# Session 3: write flips for the fit
+# Session 4: write flips for the fit
 # ============================================================================
 def write_control(supply, reads, alters, latch):
     """DC sweeps give each fit shift's flip, as in the wm bench. The
@@ -320,6 +431,59 @@ def read_write(folder, log):
 
 
 # ============================================================================
+# Session 5: comparison butterflies
+# ============================================================================
+COMPARE_TOP = """\
+* supply and held bitlines
+VDD vdd 0 %(supply)s
+VBL wbl 0 %(supply)s
+VRBL rbl 0 %(supply)s
+
+* core cell on a wordline set between two codes' levels
+VWWL cwwl 0 DC %(level)s
+XCORE wbl wbl rbl cwwl 0 q qb vdd 0 bitcell8t
+
+* forcing ramps for the butterfly
+VFQ fq 0 PWL(0 0 %(ramp)sn %(supply)s)
+VFQB fqb 0 PWL(0 0 %(ramp)sn %(supply)s)
+RFQ fq q 1e12
+RFQB fqb qb 1e12
+"""
+
+
+def compare_control(supply, reads, alters, latch, tail):
+    """The nominal butterfly at the comparison level, then the butterfly at
+    the model's tail point: every latch threshold and the level moved as
+    `tail` gives."""
+    lines = ["set num_threads=1", *reads, f"let dvt_age = {COMPARE_SHIFT}", *alters,
+             *butterfly_lines("compare_nominal", supply)]
+    for name, (device, kind) in latch.items():
+        # The move is in |Vth|, which a pfet's delvto lowers.
+        sign = "+" if raise_vth(kind) == "+" else "-"
+        lines += [f"let base = @{device}[delvto]",
+                  f"alter @{device}[delvto] = base {sign} {tail['latch'][name]:.6f}"]
+    return lines + [f"alter vwwl dc = {tail['level']:.6f}",
+                    *butterfly_lines("compare_tail", supply), "quit"]
+
+
+def compare_session(env, folder, supply, level, tail):
+    top = COMPARE_TOP % {"supply": f"{supply:g}", "level": f"{level:.6f}", "ramp": f"{hs_snm.RAMP_NS:g}"}
+    fets = age.load([env["SIGNOFF_NETLIST"]], top)
+    reads, alters = age.alter_lines(fets, [("q", 1)])
+    kinds = {f.path: f.kind for f in fets}
+    latch = {n: (kit_device(f"xcore.{n}", kinds[f"xcore.{n}"]), kinds[f"xcore.{n}"]) for n in LATCH}
+    text = "\n".join([
+        "* model bench, core butterflies at a point that no fit used",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        top, ".control", *compare_control(supply, reads, alters, latch, tail), ".endc", ".end"]) + "\n"
+    log = run(folder, "compare", text)
+    return {"nominal": butterfly.snm(*curves_of(folder, "compare_nominal")),
+            "tail": butterfly.snm(*curves_of(folder, "compare_tail")),
+            "cpu": macro.cpu_seconds(log)}
+
+
+# ============================================================================
 # Model at one supply
 # ============================================================================
 def interpolate(per_shift, shift):
@@ -327,26 +491,79 @@ def interpolate(per_shift, shift):
     return float(np.interp(shift, FIT_SHIFTS, per_shift))
 
 
+def surfaces(cell):
+    """The held (Q-high) and the other lobe's fitted surfaces."""
+    fit = cell["fit"]
+    return (fm.fit_surface(fit[:, 0], fit[:, 1], fit[:, 3], LEVEL_ORDER, SHIFT_ORDER),
+            fm.fit_surface(fit[:, 0], fit[:, 1], fit[:, 2], LEVEL_ORDER, SHIFT_ORDER))
+
+
 def level_sigma(cell, code, sigmas):
     terms = [cell["level_sens"][code][d] for d in DRIVER]
     return fm.sigma_rss(terms, [sigmas["driver"][d] for d in DRIVER])
 
 
+def latch_at_level(cell, level, shift):
+    """Held-lobe sensitivities to each latch threshold at a level, linear in
+    level between the codes that have them and in shift between fit shifts."""
+    known = sorted(cell["sens"][0])
+    levels = cell["levels"][known]
+    return [interpolate([float(np.interp(level, levels, [s[c][n] for c in known])) for s in cell["sens"]], shift)
+            for n in LATCH]
+
+
+def latch_sensitivities(cell, code, shift):
+    return latch_at_level(cell, cell["levels"][code], shift)
+
+
 def half_select(cell, code, shift, sigmas):
     """Half-select SNM mean and sigma (mV) at a code's level. The mean is the
     smaller of the two lobes' surfaces; the sigma uses the held lobe's
-    sensitivities, taken at the picked code, and the driver's level spread."""
-    fit = cell["fit"]
-    other = fm.fit_surface(fit[:, 0], fit[:, 1], fit[:, 2], LEVEL_ORDER, SHIFT_ORDER)
-    held = fm.fit_surface(fit[:, 0], fit[:, 1], fit[:, 3], LEVEL_ORDER, SHIFT_ORDER)
+    sensitivities at that code and the driver's level spread."""
+    held, other = surfaces(cell)
     level = cell["levels"][code]
-    latch = [interpolate([s[n] for s in cell["sens"]], shift) for n in LATCH]
-    sigma = fm.sigma_rss(latch + [held.slope_level(level, shift)],
+    sigma = fm.sigma_rss(latch_sensitivities(cell, code, shift) + [held.slope_level(level, shift)],
                          [sigmas["latch"][n] for n in LATCH] + [level_sigma(cell, code, sigmas)])
+    fit = cell["fit"]
     residual = max(fm.fit_residual(held, fit[:, 0], fit[:, 1], fit[:, 3]),
                    fm.fit_residual(other, fit[:, 0], fit[:, 1], fit[:, 2]))
     return {"level": level, "mean": 1000 * min(held(level, shift), other(level, shift)),
             "sigma": 1000 * sigma, "residual": 1000 * residual}
+
+
+def trip_sigma(replica, sigmas):
+    return fm.sigma_rss([replica["sens"][n] for n in LATCH], [sigmas["replica"][n] for n in LATCH])
+
+
+def nominal_pick(cell, replica):
+    """Highest code whose level is below the nominal replica's trip."""
+    if replica["trip"] is None:
+        return CODES[-1]
+    below = [c for c in CODES if cell["levels"][c] < replica["trip"]]
+    return max(below) if below else 0
+
+
+def code_probabilities(cell, replica, sigmas):
+    """P(pick) of a row of REPLICA_CELLS mismatched replicas on one driver,
+    and P(code) once the controller takes its guard step."""
+    levels = np.asarray(cell["levels"])
+    spread = [level_sigma(cell, c, sigmas) for c in CODES]
+    trip = replica["trip"]
+    pick = fm.pick_probabilities(levels, spread, trip, trip_sigma(replica, sigmas) if trip else None,
+                                 REPLICA_CELLS)
+    return pick, fm.guarded_probabilities(pick, hs_snm.GUARD_STEPS)
+
+
+def half_select_picks(cell, replica, shift, sigmas):
+    """Half-select SNM over the codes that mismatched replica rows pick: the
+    mean and sigma of the mixture, and its failure probability."""
+    _, weights = code_probabilities(cell, replica, sigmas)
+    parts = [half_select(cell, c, shift, sigmas) for c in CODES]
+    means = [p["mean"] for p in parts]
+    spreads = [p["sigma"] for p in parts]
+    mean, sigma = fm.mixture(means, spreads, weights)
+    return {"mean": mean, "sigma": sigma, "weights": weights,
+            "p_fail": fm.mixture_fail_probability(means, spreads, weights, fm.HS_LIMIT_MV)}
 
 
 def write_margin(cell, write, code, shift, sigmas):
@@ -360,23 +577,65 @@ def write_margin(cell, write, code, shift, sigmas):
 def aging_step(cell, code):
     """Shift that costs the held lobe one code step at `code`, in volts. The
     step is the one to the next code down, or up from code 0."""
-    fit = cell["fit"]
-    held = fm.fit_surface(fit[:, 0], fit[:, 1], fit[:, 3], LEVEL_ORDER, SHIFT_ORDER)
+    held, _ = surfaces(cell)
     lower, upper = (code - 1, code) if code > 0 else (0, 1)
     levels = cell["levels"]
     step = held(levels[lower], COMPARE_SHIFT) - held(levels[upper], COMPARE_SHIFT)
     return fm.step_shift(step, held.slope_shift(levels[code], COMPARE_SHIFT))
 
 
-def margins_at(pick, cell, write, sigmas):
-    """Half-select at the picked code and write at code 0, the lowest level
-    that a search can reach, which the write-margin row also takes."""
-    return (half_select(cell, pick["code"], COMPARE_SHIFT, sigmas),
-            write_margin(cell, write, 0, COMPARE_SHIFT, sigmas))
+# ============================================================================
+# Comparison point
+# ============================================================================
+def compare_level(cell, code):
+    """Halfway between the code's level and the next one up (6 and 7 at
+    code 7): a level that no fit run used."""
+    lower = min(code, CODES[-2])
+    return 0.5 * (cell["levels"][lower] + cell["levels"][lower + 1])
 
 
+def at_level(cell, per_code, level):
+    """A quantity known at each code's level, linear in level between."""
+    return float(np.interp(level, cell["levels"], per_code))
+
+
+def tail_point(cell, level, shift, sigmas):
+    """The most likely point at which the held lobe falls TAIL_SIGMAS model
+    sigmas below its mean, for the latch thresholds and the level:
+
+        d_i = -k sigma_i^2 s_i / sigma_M,   sigma_M^2 = sum (s_i sigma_i)^2
+
+    Moves are in |Vth| and volts of level; the model puts the lobe there at
+    mean - k sigma_M."""
+    held, _ = surfaces(cell)
+    slopes = latch_at_level(cell, level, shift)
+    spread = at_level(cell, [level_sigma(cell, c, sigmas) for c in CODES], level)
+    slopes.append(held.slope_level(level, shift))
+    spreads = [sigmas["latch"][n] for n in LATCH] + [spread]
+    sigma = fm.sigma_rss(slopes, spreads)
+    if sigma <= 0:
+        raise fm.ModelError("the held lobe has no spread at the comparison level")
+    moves = [-TAIL_SIGMAS * s ** 2 * k / sigma for k, s in zip(slopes, spreads)]
+    return {"latch": dict(zip(LATCH, moves[:-1])), "level": level + moves[-1], "sigma_mv": 1000 * sigma}
+
+
+def tail_model(cell, level, shift, point):
+    """The model's held lobe (mV) at a moved point: the surface at `level`
+    plus each sensitivity times its move."""
+    held, _ = surfaces(cell)
+    slopes = latch_at_level(cell, level, shift)
+    value = held(level, shift) + held.slope_level(level, shift) * (point["level"] - level)
+    value += sum(k * point["latch"][n] for k, n in zip(slopes, LATCH))
+    return 1000 * float(value)
+
+
+# ============================================================================
+# Failure and slack
+# ============================================================================
 def failure(hs, wr):
-    p_hs = fm.fail_probability(hs["mean"], hs["sigma"], fm.HS_LIMIT_MV)
+    """Half-select, write and bit failure. A half-select over several codes
+    carries its own probability."""
+    p_hs = hs["p_fail"] if "p_fail" in hs else fm.fail_probability(hs["mean"], hs["sigma"], fm.HS_LIMIT_MV)
     p_wm = fm.fail_probability(wr["mean"], wr["sigma"], fm.WM_LIMIT_MV)
     return p_hs, p_wm, fm.bit_failure(p_hs, p_wm)
 
@@ -386,21 +645,49 @@ def slack(hs, wr):
     return fm.yield_slack(failure(hs, wr)[2], MACRO_BITS, MACRO_YIELD)
 
 
+def margins(data, sigmas):
+    """Half-select over the replica's picks, and write at code 0, the lowest
+    level that a search can reach, which the write-margin row also takes."""
+    return (half_select_picks(data["cell"], data["replica"], COMPARE_SHIFT, sigmas),
+            write_margin(data["cell"], data["write"], 0, COMPARE_SHIFT, sigmas))
+
+
 def threshold_sigmas(env):
     table = fm.read_mismatch_table(MISMATCH_TABLE)
     cell = device_sizes(env["SIGNOFF_NETLIST"], "bitcell8t")
+    replica = device_sizes(env["SIGNOFF_NETLIST"], "replica_cell")
     driver = device_sizes(env["SIGNOFF_NETLIST"], "wwl_driver")
     return {"latch": {n: fm.sigma_vth(table, *cell[n]) for n in LATCH},
+            "replica": {n: fm.sigma_vth(table, *replica[n]) for n in LATCH},
             "driver": {n: fm.sigma_vth(table, *driver[n]) for n in DRIVER}}
 
 
+# ============================================================================
+# Runs
+# ============================================================================
 def supply_run(env, supply, tag):
     folder = os.path.join(env["SIGNOFF_DIR"], tag)
     os.makedirs(folder, exist_ok=True)
-    pick = pick_session(env, folder, supply)
-    cell = cell_session(env, folder, supply, pick["code"])
-    write = write_session(env, folder, supply)
-    return pick, cell, write
+    data = {"supply": supply,
+            "pick": pick_session(env, folder, supply),
+            "replica": replica_session(env, folder, supply),
+            "cell": cell_session(env, folder, supply),
+            "write": write_session(env, folder, supply)}
+    pick, cell = data["pick"], data["cell"]
+    if abs(cell["levels"][pick["code"]] - pick["level"]) > 0.001:
+        raise macro.BenchError(f"core level {pick['level']:.4f} V in the pick session, "
+                               f"{cell['levels'][pick['code']]:.4f} V in the fit session at {supply:g} V")
+    return data
+
+
+def compare_run(env, data, sigmas):
+    """The comparison butterflies at the nominal pick's code, kept in `data`."""
+    cell = data["cell"]
+    level = compare_level(cell, data["pick"]["code"])
+    point = tail_point(cell, level, COMPARE_SHIFT, sigmas)
+    folder = os.path.join(env["SIGNOFF_DIR"], "corner")
+    data["compare"] = {"level": level, "point": point,
+                       **compare_session(env, folder, data["supply"], level, point)}
 
 
 def run(folder, name, text):
@@ -412,40 +699,51 @@ def run(folder, name, text):
 
 
 # ============================================================================
-# Bench
+# Figures
 # ============================================================================
-def main():
-    env = macro.environment()
-    supply = float(env["SIGNOFF_VDD"])
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    sigmas = threshold_sigmas(env)
-
-    pick, cell, write = supply_run(env, supply, "corner")
-    cpu = pick["cpu"] + cell["cpu"] + write["cpu"]
-    if abs(cell["levels"][pick["code"]] - pick["level"]) > 0.001:
-        raise macro.BenchError(f"core level {pick['level']:.4f} V in the pick session, "
-                               f"{cell['levels'][pick['code']]:.4f} V in the fit session")
-    hs, wr = margins_at(pick, cell, write, sigmas)
+def figures(data, sigmas):
+    """The bench's printed lines from one supply's sessions."""
+    pick, replica, cell, compare = (data[k] for k in ("pick", "replica", "cell", "compare"))
+    nominal = half_select(cell, pick["code"], COMPARE_SHIFT, sigmas)
+    hs, wr = margins(data, sigmas)
     p_hs, p_wm, p_bit = failure(hs, wr)
+    held, other = surfaces(cell)
+    level = compare["level"]
+    model_compare = 1000 * min(held(level, COMPARE_SHIFT), other(level, COMPARE_SHIFT))
+    model_tail = tail_model(cell, level, COMPARE_SHIFT, compare["point"])
 
     lines = [f"pick = {pick['pick']}",
-             f"code = {pick['code']}",
-             f"level_v = {hs['level']:.4f}",
-             f"snm_transistor_mv = {1000 * pick['snm']:.2f}",
-             f"snm_model_mv = {hs['mean']:.2f}",
-             f"hs_error_mv = {abs(hs['mean'] - 1000 * pick['snm']):.2f}",
-             f"hs_sigma_model_mv = {hs['sigma']:.2f}",
-             f"hs_m4s_model_mv = {hs['mean'] - 4 * hs['sigma']:.2f}",
-             f"fit_residual_mv = {hs['residual']:.2f}",
-             f"wm_code0_model_mv = {wr['mean']:.2f}",
-             f"wm_sigma_model_mv = {wr['sigma']:.2f}",
-             f"hs_fail_per_bit = {p_hs:.3e}",
-             f"wm_fail_per_bit = {p_wm:.3e}",
-             f"yield_16kbit = {fm.yield_bits(p_bit, YIELD_BITS):.8f}"]
+             f"pick_model = {nominal_pick(cell, replica)}",
+             f"code = {pick['code']}"]
+    if replica["trip"] is not None:
+        lines += [f"replica_trip_v = {replica['trip']:.4f}",
+                  f"replica_ramp_lag_mv = {1000 * replica['ramp_lag']:.2f}",
+                  f"replica_trip_sigma_mv = {1000 * trip_sigma(replica, sigmas):.2f}"]
+    lines += [f"share_code{c} = {w:.4f}" for c, w in zip(CODES, hs["weights"]) if w >= 1e-4]
+    lines += [f"level_v = {nominal['level']:.4f}",
+              f"snm_transistor_mv = {1000 * pick['snm']:.2f}",
+              f"snm_model_mv = {nominal['mean']:.2f}",
+              f"hs_sigma_model_mv = {nominal['sigma']:.2f}",
+              f"compare_level_v = {level:.4f}",
+              f"snm_transistor_compare_mv = {1000 * compare['nominal']:.2f}",
+              f"snm_model_compare_mv = {model_compare:.2f}",
+              f"hs_error_mv = {abs(model_compare - 1000 * compare['nominal']):.2f}",
+              f"snm_transistor_tail_mv = {1000 * compare['tail']:.2f}",
+              f"snm_model_tail_mv = {model_tail:.2f}",
+              f"hs_tail_error_mv = {abs(model_tail - 1000 * compare['tail']):.2f}",
+              f"hs_mean_picks_mv = {hs['mean']:.2f}",
+              f"hs_sigma_picks_mv = {hs['sigma']:.2f}",
+              f"hs_m4s_model_mv = {hs['mean'] - 4 * hs['sigma']:.2f}",
+              f"fit_residual_mv = {nominal['residual']:.2f}",
+              f"wm_code0_model_mv = {wr['mean']:.2f}",
+              f"wm_sigma_model_mv = {wr['sigma']:.2f}",
+              f"hs_fail_per_bit = {p_hs:.3e}",
+              f"wm_fail_per_bit = {p_wm:.3e}",
+              f"yield_16kbit = {fm.yield_bits(p_bit, YIELD_BITS):.8f}"]
 
-    # The aging figures and vmin are the model's own arithmetic. Where it has
-    # no answer they are left out with the reason in the log, and their rows
-    # show as not measured, so that the agreement row is still judged.
+    # The aging figures are the model's own arithmetic. Where it has no
+    # answer they are left out with the reason in the log, and their rows
+    # show as not measured, so that the agreement rows are still judged.
     try:
         growth = aging_step(cell, pick["code"])
         lines += [f"step_shift_mv = {1000 * growth:.1f}",
@@ -457,16 +755,72 @@ def main():
         at_code = half_select(cell, code, COMPARE_SHIFT, sigmas)
         lines += [f"snm_model_code{code}_mv = {at_code['mean']:.2f}",
                   f"hs_sigma_model_code{code}_mv = {at_code['sigma']:.2f}"]
+    return lines
+
+
+# ============================================================================
+# Kept data
+# ============================================================================
+# A supply's sessions are kept as JSON, so that the model's arithmetic can be
+# checked again without ngspice.
+def to_json(value):
+    if isinstance(value, dict):
+        return {str(k): to_json(v) for k, v in value.items()}
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return [to_json(v) for v in value]
+    if isinstance(value, (np.floating, np.integer)):
+        return value.item()
+    return value
+
+
+def from_json(data):
+    """Arrays and code keys as the model functions take them."""
+    cell, write = data["cell"], data["write"]
+    cell["levels"] = np.array(cell["levels"], dtype=float)
+    cell["fit"] = np.array(cell["fit"], dtype=float)
+    cell["level_sens"] = {int(c): v for c, v in cell["level_sens"].items()}
+    cell["sens"] = [{int(c): v for c, v in per_shift.items()} for per_shift in cell["sens"]]
+    write["flips"] = np.array(write["flips"], dtype=float)
+    return data
+
+
+def save(path, data, sigmas, corner):
+    note = f"written by benches/model.py at corner {corner}, {data['supply']:g} V; make model_cases copies it"
+    with open(path, "w") as f:
+        json.dump(to_json({"generated": note, **data, "sigmas": sigmas}), f, indent=1)
+
+
+def load(path):
+    try:
+        with open(path) as f:
+            data = json.load(f)
+        return from_json(data), data["sigmas"]
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise macro.BenchError(f"{path}: unreadable model data ({error})") from None
+
+
+# ============================================================================
+# Bench
+# ============================================================================
+def main():
+    env = macro.environment()
+    supply = float(env["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    sigmas = threshold_sigmas(env)
+
+    data = supply_run(env, supply, "corner")
+    compare_run(env, data, sigmas)
+    save(os.path.join(env["SIGNOFF_DIR"], "model_data.json"), data, sigmas, corner)
+    cpu = sum(data[k]["cpu"] for k in ("pick", "replica", "cell", "write", "compare"))
+    lines = figures(data, sigmas)
 
     if corner == VMIN_CORNER:
         slacks = []
         for other in VMIN_SUPPLIES:
-            if abs(other - supply) < 1e-6:
-                slacks.append(slack(hs, wr))
-                continue
-            runs = supply_run(env, other, f"vdd_{other:.2f}")
-            cpu += sum(r["cpu"] for r in runs)
-            slacks.append(slack(*margins_at(runs[0], runs[1], runs[2], sigmas)))
+            at = data if abs(other - supply) < 1e-6 else supply_run(env, other, f"vdd_{other:.2f}")
+            if at is not data:
+                cpu += sum(at[k]["cpu"] for k in ("pick", "replica", "cell", "write"))
+            slacks.append(slack(*margins(at, sigmas)))
         for other, value in zip(VMIN_SUPPLIES, slacks):
             lines.append(f"slack_{other:.2f}v_sigma = {value:.2f}".replace(".", "p", 1))
         try:

@@ -66,6 +66,7 @@ def worst(values, period_ns=PERIOD_NS):
 def main():
     env = macro.environment()
     vdd = float(env["SIGNOFF_VDD"])
+    view = macro.drawn_row_view(env["SIGNOFF_NETLIST"])
     cycles = schedule()
     initial, _ = macro.cell_states(vdd, checkerboard)
     initial.update(macro.por_state(vdd))
@@ -80,6 +81,7 @@ def main():
     print(f"t_read1_ns = {read1:.4f}")
     print(f"t_read0_ns = {read0:.4f}")
     print(f"t_access_ns = {max(read1, read0):.4f}")
+    print(f"row_extracted = {int(view == 'extracted')}")
 
 
 if __name__ == "__main__":

@@ -130,6 +130,85 @@ def sigma_vth(table, kind, width, length):
 
 
 # ============================================================================
+# Replica pick
+# ============================================================================
+# Nodes of the Gauss-Hermite sum over the replica driver's level error
+HERMITE_POINTS = 40
+
+
+def pick_probabilities(levels, level_sigmas, trip, trip_sigma, cells):
+    """P(pick = code) of a replica row of `cells` cells. The search steps
+    down from code 7 and stops at the first code at which no cell trips, or
+    at code 0. A cell trips where the level exceeds its own trip level,
+    Gaussian about `trip`, and the driver's level error is common to the row:
+
+        P(clear at c) = E_e[ Q((trip - L_c - e) / sigma_T)^cells ],  e ~ N(0, sigma_L,c)
+
+    with Q the upper tail. With no trip below the sweep's top (`trip` None)
+    the row always clears at code 7."""
+    levels = _finite(levels, "code levels")
+    level_sigmas = _finite(level_sigmas, "level sigmas")
+    if levels.shape != level_sigmas.shape or levels.ndim != 1 or levels.size < 2:
+        raise ModelError("one level and one level sigma are needed for each code")
+    if np.any(np.diff(levels) <= 0):
+        raise ModelError("code levels must rise with the code")
+    if np.any(level_sigmas < 0):
+        raise ModelError("a level sigma is negative")
+    if cells < 1 or int(cells) != cells:
+        raise ModelError("the replica row needs a whole number of cells")
+    top = levels.size - 1
+    if trip is None:
+        return np.eye(levels.size)[top]
+    if not (math.isfinite(trip) and math.isfinite(trip_sigma)) or trip_sigma <= 0:
+        raise ModelError("the trip level must be finite and its sigma positive")
+
+    nodes, weights = np.polynomial.hermite_e.hermegauss(HERMITE_POINTS)
+    weights = weights / weights.sum()
+    clear = np.array([np.sum(weights * np.exp(cells * norm.logcdf(
+        (trip - level - sigma * nodes) / trip_sigma))) for level, sigma in zip(levels, level_sigmas)])
+
+    # A row clear at one code is clear at every lower one.
+    if np.any(np.diff(clear) > 1e-6):
+        raise ModelError("the chance to clear rises with the level")
+    clear = np.minimum.accumulate(clear)
+    clear[0] = 1.0
+    return np.append(clear[:-1] - clear[1:], clear[-1])
+
+
+def guarded_probabilities(pick, guard):
+    """P(code) once the controller takes `guard` steps off the pick,
+    floored at code 0."""
+    pick = _finite(pick, "pick probabilities")
+    if guard < 0 or int(guard) != guard:
+        raise ModelError("the guard must be a whole number of steps")
+    code = np.zeros_like(pick)
+    for index, p in enumerate(pick):
+        code[max(index - int(guard), 0)] += p
+    return code
+
+
+def mixture(means, sigmas, weights):
+    """Mean and sigma of a margin whose Gaussian parts are taken with the
+    given weights (the codes a search may end at)."""
+    means = _finite(means, "part means")
+    sigmas = _finite(sigmas, "part sigmas")
+    weights = _finite(weights, "part weights")
+    if not means.shape == sigmas.shape == weights.shape:
+        raise ModelError("one mean, sigma and weight are needed for each part")
+    if np.any(weights < 0) or not math.isclose(weights.sum(), 1.0, abs_tol=1e-9):
+        raise ModelError("part weights must be positive and add up to 1")
+    mean = float(np.sum(weights * means))
+    second = float(np.sum(weights * (sigmas ** 2 + means ** 2)))
+    return mean, math.sqrt(max(second - mean ** 2, 0.0))
+
+
+def mixture_fail_probability(means, sigmas, weights, limit):
+    """P(margin < limit) over the parts."""
+    return float(sum(w * fail_probability(m, s, limit)
+                     for m, s, w in zip(means, sigmas, weights) if w > 0))
+
+
+# ============================================================================
 # Failure and yield
 # ============================================================================
 def fail_probability(mean, sigma, limit):

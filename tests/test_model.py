@@ -227,8 +227,9 @@ def test_interval_to_grow_by_a_step():
 def synthetic_cell(held, other):
     levels = np.linspace(1.2, 1.4, 8)
     fit = [(levels[c], s, other(levels[c], s), held(levels[c], s)) for s in bench.FIT_SHIFTS for c in bench.CODES]
-    sens = [{n: 0.0 for n in bench.LATCH} for _ in bench.FIT_SHIFTS]
-    sens[0]["xpd1"], sens[1]["xpd1"] = -0.4, -0.6
+    sens = [{c: {n: 0.0 for n in bench.LATCH} for c in bench.SENS_CODES} for _ in bench.FIT_SHIFTS]
+    for c in bench.SENS_CODES:
+        sens[0][c]["xpd1"], sens[1][c]["xpd1"] = -0.4, -0.6
     level_sens = {c: {d: 0.0 for d in bench.DRIVER} for c in bench.CODES}
     return {"levels": levels, "fit": np.array(fit), "sens": sens, "level_sens": level_sens}
 
@@ -337,3 +338,255 @@ def test_aging_step_of_a_synthetic_cell():
 def test_count_sentence():
     assert model_check.counted(0, 8.1e-08) == "No sample fell below the limit, where the model expects 8.1e-08."
     assert model_check.counted(2, 1.5) == "2 samples fell below the limit, where the model expects 1.5."
+
+
+# ============================================================================
+# Replica pick
+# ============================================================================
+LEVELS = np.linspace(1.0, 1.35, 8)
+
+
+def test_one_cell_clears_with_its_own_tail():
+    # one cell, no level spread: P(clear at c) = Phi((trip - L_c) / sigma)
+    pick = fm.pick_probabilities(LEVELS, np.zeros(8), 1.30, 0.02, 1)
+    clear_7 = norm_cdf((1.30 - 1.35) / 0.02)
+    clear_6 = norm_cdf((1.30 - 1.30) / 0.02)
+    assert pick[7] == pytest.approx(clear_7, rel=1e-6)
+    assert pick[6] == pytest.approx(clear_6 - clear_7, rel=1e-6)
+    assert pick.sum() == pytest.approx(1.0)
+
+
+def test_sixteen_cells_pick_lower_than_one():
+    one = fm.pick_probabilities(LEVELS, np.zeros(8), 1.30, 0.02, 1)
+    sixteen = fm.pick_probabilities(LEVELS, np.zeros(8), 1.30, 0.02, 16)
+    assert sixteen[6] == pytest.approx(0.5 ** 16 - norm_cdf(-2.5) ** 16, rel=1e-6)
+    assert np.dot(sixteen, range(8)) < np.dot(one, range(8)) - 0.5
+
+
+def test_level_spread_adds_to_one_cells_spread():
+    # one cell: the trip less the level is Gaussian with both spreads
+    pick = fm.pick_probabilities(LEVELS, np.full(8, 0.015), 1.30, 0.02, 1)
+    assert pick[7] == pytest.approx(norm_cdf(-0.05 / 0.025), rel=1e-6)
+    assert pick[6] == pytest.approx(0.5 - norm_cdf(-0.05 / 0.025), rel=1e-6)
+
+
+def test_level_spread_is_common_to_the_row():
+    # sixteen cells against one integral over the driver's error
+    from scipy import integrate
+    from scipy.stats import norm
+    clear_6, _ = integrate.quad(lambda e: norm.pdf(e, 0, 0.015) * norm.cdf((1.30 - 1.30 - e) / 0.02) ** 16,
+                                -0.15, 0.15)
+    clear_7, _ = integrate.quad(lambda e: norm.pdf(e, 0, 0.015) * norm.cdf((1.30 - 1.35 - e) / 0.02) ** 16,
+                                -0.15, 0.15)
+    pick = fm.pick_probabilities(LEVELS, np.full(8, 0.015), 1.30, 0.02, 16)
+    assert pick[7] == pytest.approx(clear_7, rel=1e-4)
+    assert pick[6] == pytest.approx(clear_6 - clear_7, rel=1e-4)
+    # a shared error clears more rows than independent ones would
+    assert clear_6 > norm_cdf(0.0) ** 16 * 10
+
+
+def test_no_trip_clears_at_the_top():
+    assert list(fm.pick_probabilities(LEVELS, np.zeros(8), None, None, 16)) == [0] * 7 + [1]
+
+
+def test_pick_inputs_that_fail():
+    with pytest.raises(fm.ModelError, match="rise"):
+        fm.pick_probabilities(LEVELS[::-1], np.zeros(8), 1.3, 0.02, 16)
+    with pytest.raises(fm.ModelError, match="negative"):
+        fm.pick_probabilities(LEVELS, np.full(8, -0.01), 1.3, 0.02, 16)
+    with pytest.raises(fm.ModelError, match="positive"):
+        fm.pick_probabilities(LEVELS, np.zeros(8), 1.3, 0.0, 16)
+    with pytest.raises(fm.ModelError, match="one level"):
+        fm.pick_probabilities(LEVELS, np.zeros(7), 1.3, 0.02, 16)
+    with pytest.raises(fm.ModelError):
+        fm.pick_probabilities(LEVELS, np.zeros(8), float("nan"), 0.02, 16)
+
+
+def test_guard_moves_the_picks_down_and_floors_at_zero():
+    pick = np.array([0.1, 0.2, 0.3, 0.4, 0, 0, 0, 0])
+    assert list(fm.guarded_probabilities(pick, 1)) == pytest.approx([0.3, 0.3, 0.4, 0, 0, 0, 0, 0])
+    assert list(fm.guarded_probabilities(pick, 0)) == pytest.approx(list(pick))
+    with pytest.raises(fm.ModelError):
+        fm.guarded_probabilities(pick, -1)
+
+
+def test_mixture_known_answer_either_order():
+    assert fm.mixture([150.0, 130.0], [10.0, 10.0], [0.5, 0.5]) == pytest.approx((140.0, math.sqrt(200.0)))
+    assert fm.mixture([130.0, 150.0], [10.0, 10.0], [0.5, 0.5]) == pytest.approx((140.0, math.sqrt(200.0)))
+    assert fm.mixture([150.0, 130.0], [10.0, 10.0], [1.0, 0.0]) == pytest.approx((150.0, 10.0))
+    p = fm.mixture_fail_probability([100.0, 60.0], [20.0, 10.0], [0.5, 0.5], 40.0)
+    assert p == pytest.approx(0.5 * norm_cdf(-3.0) + 0.5 * norm_cdf(-2.0))
+    with pytest.raises(fm.ModelError, match="add up"):
+        fm.mixture([150.0, 130.0], [10.0, 10.0], [0.5, 0.4])
+    with pytest.raises(fm.ModelError):
+        fm.mixture([150.0], [10.0, 10.0], [0.5, 0.5])
+
+
+def norm_cdf(x):
+    return 0.5 * math.erfc(-x / math.sqrt(2))
+
+
+# ============================================================================
+# Replica trip from its sweeps
+# ============================================================================
+def write_sweep(path, wwl, q, qb):
+    rows = np.column_stack([wwl, wwl, wwl, q, wwl, qb])
+    np.savetxt(path, rows)
+
+
+def replica_files(folder, trip, sens):
+    """Sweeps whose QB falls below Q at `trip`, and moved sweeps shifted by
+    sens * step for each device."""
+    def sweep(name, at, start, stop, step):
+        wwl = np.arange(start, stop + step / 2, step)
+        held = at - wwl
+        write_sweep(folder / f"{name}.txt", wwl, 0.7 - held / 2, 0.7 + held / 2)
+    sweep("trip_coarse", trip, 0.0, 2.0, 0.02)
+    sweep("trip_nominal", trip, trip - 0.05, trip + 0.01, 0.001)
+    sweep("trip_ramp", trip + 0.004, trip - 0.08, trip + 0.06, 0.001)
+    for n in bench.LATCH:
+        for tag, sign in (("p", 1), ("m", -1)):
+            sweep(f"trip_{n}_{tag}", trip + 0.004 + sign * sens.get(n, 0.0) * bench.STEP_V,
+                  trip - 0.08, trip + 0.06, 0.001)
+
+
+def test_replica_trip_and_sensitivity_known_answer(tmp_path):
+    replica_files(tmp_path, 1.3165, {"xpu1": -1.5, "xpd0": 0.8})
+    replica = bench.read_replica(str(tmp_path), "ngspice CPU time (seconds) = 0.40")
+    assert replica["trip"] == pytest.approx(1.3165, abs=2e-4)
+    assert replica["ramp_lag"] == pytest.approx(0.004, abs=3e-4)
+    assert replica["sens"]["xpu1"] == pytest.approx(-1.5, abs=0.05)
+    assert replica["sens"]["xpd0"] == pytest.approx(0.8, abs=0.05)
+    assert replica["sens"]["xpg0"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_replica_that_holds_to_the_top_has_no_trip(tmp_path):
+    wwl = np.arange(0.0, 2.0, 0.02)
+    write_sweep(tmp_path / "trip_coarse.txt", wwl, np.full(wwl.size, 0.1), np.full(wwl.size, 1.3))
+    replica = bench.read_replica(str(tmp_path), "ngspice CPU time (seconds) = 0.10")
+    assert replica["trip"] is None and replica["sens"] is None
+
+
+def test_replica_sweeps_that_fail(tmp_path):
+    with pytest.raises(OSError):
+        bench.read_replica(str(tmp_path), "ngspice CPU time (seconds) = 0.10")
+    wwl = np.arange(0.0, 2.0, 0.02)
+    # starts holding 1, not 0
+    write_sweep(tmp_path / "trip_coarse.txt", wwl, np.full(wwl.size, 1.3), np.full(wwl.size, 0.1))
+    with pytest.raises(macro.BenchError, match="holding 0"):
+        bench.read_replica(str(tmp_path), "ngspice CPU time (seconds) = 0.10")
+    (tmp_path / "trip_coarse.txt").write_text("garbled\n")
+    with pytest.raises(ValueError):
+        bench.read_replica(str(tmp_path), "ngspice CPU time (seconds) = 0.10")
+
+
+# ============================================================================
+# Comparison point
+# ============================================================================
+def test_compare_level_lies_between_two_codes():
+    cell = synthetic_cell(lambda level, shift: 0.3 - shift, lambda level, shift: 0.5 + 0 * level)
+    levels = cell["levels"]
+    assert bench.compare_level(cell, 3) == pytest.approx((levels[3] + levels[4]) / 2)
+    assert bench.compare_level(cell, 7) == pytest.approx((levels[6] + levels[7]) / 2)
+    assert bench.compare_level(cell, 0) == pytest.approx((levels[0] + levels[1]) / 2)
+
+
+def test_tail_point_lands_at_mean_less_four_sigma():
+    # held lobe -0.5 per volt of level, xpd1 at -0.5 at 50 mV, 10 mV sigmas
+    cell = synthetic_cell(lambda level, shift: 0.9 - 0.5 * level - shift, lambda level, shift: 0.9 + 0 * level)
+    for c in bench.CODES:
+        cell["level_sens"][c]["xpu"] = 1.0
+    level = bench.compare_level(cell, 3)
+    point = bench.tail_point(cell, level, 0.05, SIGMAS)
+    # sigma_M^2 = (0.5 * 10)^2 + (0.5 * 10)^2 mV^2
+    assert point["sigma_mv"] == pytest.approx(math.sqrt(50.0), rel=1e-6)
+    # xpd1 raises, which the negative sensitivity makes worse; the level rises
+    assert point["latch"]["xpd1"] == pytest.approx(4 * 0.01 ** 2 * 0.5 / (math.sqrt(50.0) / 1000), rel=1e-6)
+    assert point["level"] - level == pytest.approx(point["latch"]["xpd1"], rel=1e-6)
+    held = 1000 * (0.9 - 0.5 * level - 0.05)
+    assert bench.tail_model(cell, level, 0.05, point) == pytest.approx(held - 4 * math.sqrt(50.0), abs=1e-6)
+
+
+# ============================================================================
+# The model against the transistors, from kept sessions
+# ============================================================================
+# hs_snm rows of the CI run of commit b8531fc (200 samples, 50 mV): mean and
+# sigma in mV
+HS_ROWS = {"tt": (221.13545, 17.069406), "sf": (162.3329, 16.205478)}
+# model figures of the same sessions, as the bench printed them
+KNOWN = {"tt": {"hs_m4s_model_mv": 150.90, "hs_error_mv": 0.17, "hs_tail_error_mv": 1.79},
+         "sf": {"hs_m4s_model_mv": 98.99, "hs_error_mv": 0.24, "hs_tail_error_mv": 0.65}}
+LIMIT_MV = 15.0
+
+
+def case(corner):
+    return bench.load(os.path.join(ROOT, "tests", "cases", f"model_{corner}.json"))
+
+
+def printed(data, sigmas):
+    return {name: float(value) for name, _, value in
+            (line.partition(" = ") for line in bench.figures(data, sigmas))}
+
+
+def goal_error(values, corner):
+    mean, sigma = HS_ROWS[corner]
+    return values["hs_m4s_model_mv"] - (mean - 4 * sigma)
+
+
+@pytest.mark.parametrize("corner", ["tt", "sf"])
+def test_kept_sessions_give_the_printed_figures(corner):
+    values = printed(*case(corner))
+    for name, known in KNOWN[corner].items():
+        assert values[name] == pytest.approx(known, abs=0.011)
+    assert abs(goal_error(values, corner)) < 8.0
+
+
+@pytest.mark.parametrize("corner", ["tt", "sf"])
+def test_mean_30mv_off_fails_both_comparisons(corner):
+    data, sigmas = case(corner)
+    data["cell"]["fit"][:, 2:] += 0.030
+    values = printed(data, sigmas)
+    assert values["hs_error_mv"] > LIMIT_MV
+    assert abs(goal_error(values, corner)) > LIMIT_MV
+
+
+@pytest.mark.parametrize("corner", ["tt", "sf"])
+def test_sensitivities_halved_fail_the_tail_and_the_goal(corner):
+    data, sigmas = case(corner)
+    cell = data["cell"]
+    for per_shift in cell["sens"]:
+        for per_code in per_shift.values():
+            for name in per_code:
+                per_code[name] /= 2
+    for per_code in cell["level_sens"].values():
+        for name in per_code:
+            per_code[name] /= 2
+    values = printed(data, sigmas)
+    assert values["hs_tail_error_mv"] > LIMIT_MV
+    assert abs(goal_error(values, corner)) > LIMIT_MV
+    # the nominal comparison has no sigma in it
+    assert values["hs_error_mv"] == pytest.approx(KNOWN[corner]["hs_error_mv"], abs=0.011)
+
+
+@pytest.mark.parametrize("corner", ["tt", "sf"])
+def test_threshold_sigmas_halved_fail_the_goal(corner):
+    data, sigmas = case(corner)
+    for group in sigmas.values():
+        for name in group:
+            group[name] /= 2
+    values = printed(data, sigmas)
+    assert abs(goal_error(values, corner)) > LIMIT_MV
+    # the tail point was run with the true sigmas, and only sensitivities
+    # enter the model's value there
+    assert values["hs_tail_error_mv"] == pytest.approx(KNOWN[corner]["hs_tail_error_mv"], abs=0.011)
+
+
+def test_kept_sessions_that_fail(tmp_path):
+    with pytest.raises(OSError):
+        bench.load(str(tmp_path / "missing.json"))
+    (tmp_path / "garbled.json").write_text("{\"cell\": 3}")
+    with pytest.raises(macro.BenchError, match="unreadable"):
+        bench.load(str(tmp_path / "garbled.json"))
+    (tmp_path / "cut.json").write_text("{\"cell\": {\"levels\": [1, 2")
+    with pytest.raises(macro.BenchError, match="unreadable"):
+        bench.load(str(tmp_path / "cut.json"))

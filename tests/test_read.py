@@ -7,8 +7,11 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import macro  # noqa: E402
 import read  # noqa: E402
 from macro import BenchError  # noqa: E402
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 
 
 def delays(rise, fall):
@@ -60,3 +63,49 @@ def test_missing_edge_fails():
     del values["t_fall2"]
     with pytest.raises(BenchError):
         read.worst(values)
+
+
+# ============================================================================
+# View of the drawn row
+# ============================================================================
+EXTRACTED = """\
+* row16, extracted by Magic
+.subckt row16 WBL0 Q0 QB0 VDD VSS
+X0 QB0 Q0 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1344 pd=1.16 as=0.2898 ps=2.37 w=0.84 l=0.8
+X1 Q0 QB0 VDD VDD sky130_fd_pr__pfet_01v8 ad=0.1302 pd=1.46 as=0.084 ps=0.82 w=0.42 l=0.15
+C0 WBL0 VSS 1.2f
+.ends
+"""
+
+SCHEMATIC = """\
+.subckt bitcell8t WBL WBLB RBL WWL RWL Q QB VDD VSS
+XPD0 Q QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.80
+.ends bitcell8t
+.subckt row16 WBL0 Q0 QB0 VDD VSS
+XC0 WBL0 WBL0 RBL0 WWL RWL Q0 QB0 VDD VSS bitcell8t
+.ends row16
+"""
+
+
+def test_drawn_row_view_either_way(tmp_path):
+    extracted = tmp_path / "extracted.spice"
+    schematic = tmp_path / "schematic.spice"
+    extracted.write_text(EXTRACTED)
+    schematic.write_text(SCHEMATIC)
+    assert macro.drawn_row_view(str(extracted)) == "extracted"
+    assert macro.drawn_row_view(str(schematic)) == "schematic"
+    assert macro.drawn_row_view(os.path.join(ROOT, "cells", "row16.spice")) == "schematic"
+
+
+def test_drawn_row_view_that_fails(tmp_path):
+    missing = tmp_path / "none.spice"
+    with pytest.raises(OSError):
+        macro.drawn_row_view(str(missing))
+    missing.write_text(SCHEMATIC.replace("row16", "row8"))
+    with pytest.raises(macro.BenchError, match="no row16"):
+        macro.drawn_row_view(str(missing))
+    # wire capacitance and core cells together are neither view
+    mixed = tmp_path / "mixed.spice"
+    mixed.write_text(SCHEMATIC.replace("bitcell8t\n.ends row16", "bitcell8t\nC0 WBL0 VSS 1f\n.ends row16"))
+    with pytest.raises(macro.BenchError, match="neither"):
+        macro.drawn_row_view(str(mixed))
