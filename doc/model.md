@@ -4,11 +4,17 @@
 
 The model predicts the half-select static noise margin (HS-SNM) and the write
 margin of the 8T cell as functions of the write-wordline (WWL) level and the
-aging shift, their mismatch sigma, and from these the failure probability of a
-bit and the yield of a memory. It lives in `model/failure_model.py` (numpy and
-scipy) and takes every parameter from transistor runs that the `model` bench
-(`benches/model.py`) makes at the corner it is judged at. The bench then
-compares the model with a transistor butterfly at a point that no fit used.
+aging shift, their mismatch sigma, the code that a mismatched replica row
+picks, and from these the failure probability of a bit and the yield of a
+memory. It lives in `model/failure_model.py` (numpy and scipy) and takes every
+parameter from transistor runs that the `model` bench (`benches/model.py`)
+makes at the corner it is judged at.
+
+Three comparisons with transistors can fail the model. The bench compares its
+nominal HS-SNM with a transistor butterfly at a level and a shift that no fit
+run used (`hs_error_mv`), and its held lobe at its own 4-sigma point with a
+transistor butterfly at that point (`hs_tail_error_mv`). A goal at each corner
+compares its mean - 4 sigma with that of the locked hs_snm rows' 200 samples.
 
 The figures below are model figures unless a table says otherwise. The
 transistor runs behind them simulate the schematic.
@@ -45,43 +51,72 @@ device's size:
 
 The six latch devices (two pull-ups, two pull-downs, two pass gates) are moved
 one at a time by +/-10 mV of |Vth| through their delvto, and dM/dVth_i is the
-central difference. dM/dL is the slope of the held lobe's surface for HS-SNM
-and exactly 1 for the write margin. The driver's pull-up and its seven shunt
-legs are moved the same way at every code. The threshold sigmas come from the
-project's mismatch table (`doc/tables/mismatch.csv`, 40 kit mismatch samples a
-size at tt). A size that the table lacks (the long shunt legs) is scaled by
-1/sqrt(W L) from the row of the nearest length.
+central difference. The HS-SNM sensitivities are taken at codes 0, 3 and 7 and
+are linear in level between them; against every code, this moved no sigma at
+sf by more than 0.03 mV. dM/dL is the slope of the held lobe's surface for
+HS-SNM and exactly 1 for the write margin. The driver's pull-up and its seven
+shunt legs are moved the same way at every code. The threshold sigmas come
+from the project's mismatch table (`doc/tables/mismatch.csv`, 40 kit mismatch
+samples a size at tt). A size that the table lacks (the long shunt legs, the
+replica's wide pass gates) is scaled by 1/sqrt(W L) from the row of the
+nearest length.
 
-### 2.3 Failure and yield
+### 2.3 Replica pick
+
+The search steps down from code 7 and stops at the first code at which no
+cell of the 16-cell replica row flips. Each replica cell flips where the
+replica WWL passes its own trip level T, Gaussian about the nominal trip T0
+with sigma_T from its latch sensitivities as in section 2.2. The replica
+driver's level error e (sigma_L at that code) is common to the whole row, so
+the chance that the row clears code c is
+
+    P_clear(c) = E_e[ Phi((T0 - L(c) - e) / sigma_T)^16 ]
+
+which the model sums over 40 Gauss-Hermite points of e. The pick is c with
+probability P_clear(c) - P_clear(c + 1) (P_clear(8) = 0, and code 0 takes the
+rest), and the controller's guard step moves each pick down by one code,
+floored at 0. The HS-SNM of a part is then a mixture over the codes k with
+these weights w_k:
+
+    mu_hs      = sum over k of w_k mu_k
+    sigma_hs^2 = sum over k of w_k (sigma_k^2 + mu_k^2) - mu_hs^2
+
+mu_hs - 4 sigma_hs is the figure that the comparison with the hs_snm rows
+takes. Most replica rows at sf pick one code below the nominal pick, so a
+model at the nominal pick alone sits a code step (about 17 mV) low there.
+
+### 2.4 Failure and yield
 
 A half-selected cell fails below 40 mV of HS-SNM and a write fails below
 50 mV of write margin, the limits that the locked mean - 4 sigma rows guard.
-With Gaussian margins,
+With Gaussian margins at each code,
 
-    p_hs  = Phi((40 mV - mu_hs) / sigma_hs)
+    p_hs  = sum over k of w_k Phi((40 mV - mu_k) / sigma_k)
     p_wm  = Phi((50 mV - mu_wm) / sigma_wm)
     p_bit = 1 - (1 - p_hs) (1 - p_wm)
     Y(N)  = (1 - p_bit)^N
 
-HS-SNM is taken at the code that the replica row picks at 50 mV. The write
-margin is taken at code 0, the lowest level that a search can reach and the
-one that the write-margin row judges. yield_16kbit is Y(16,384) at the
-corner's own supply (1.4 V at ss, fs and sf).
+The write margin is taken at code 0, the lowest level that a search can reach
+and the one that the write-margin row judges. yield_16kbit is Y(16,384) at
+the corner's own supply (1.4 V at ss, fs and sf).
 
-### 2.4 Lowest supply
+### 2.5 Lowest supply
 
 vmin is the lowest supply at typical (tt, 27 C, 50 mV) at which the model's
 272-bit macro (256 core and 16 replica cells) still passes the pattern with a
-yield of at least 99 %, each bit judged by the criteria of section 2.3 at the
-code that the replica row picks at that supply. This leaves a bit at most
-3.7e-5 of failure, 3.96 sigmas of a Gaussian bit, close to the 4 sigmas that
-the locked rows ask of each margin. The bench repeats the replica pick and the
-fits at 1.0, 1.1, 1.2, 1.3, 1.4, 1.6 and 1.8 V, takes at each supply the
-slack of the bit in sigmas (-Phi^-1(p_bit) - 3.96), and interpolates linearly
-where the slack last crosses zero going down. Only the cell margins are
-modelled, so the periphery's own limit at low supply is not in vmin.
+yield of at least 99 %, each bit judged by the criteria of section 2.4 over
+the codes that the replica row picks at that supply. This leaves a bit at
+most 3.7e-5 of failure, 3.96 sigmas of a Gaussian bit, close to the 4 sigmas
+that the locked rows ask of each margin. The bench repeats the replica pick
+and the fits at 1.0, 1.1, 1.2, 1.3, 1.4, 1.6 and 1.8 V, takes at each supply
+the slack of the bit in sigmas (-Phi^-1(p_bit) - 3.96), and interpolates
+linearly where the slack last crosses zero going down.
 
-### 2.5 Aging rate
+vmin covers the cells' half-select and code-0 write tails only. The read
+sense, the decoders, the controller and the timing are not in the model, and
+no whole-macro run below 1.4 V is part of the sign-off.
+
+### 2.6 Aging rate
 
 The shift of a holding device under static stress follows the power law of
 Low-Voltage Aging-Tolerant SRAM Designs, section 3.2.1 (equation 3.1):
@@ -93,7 +128,7 @@ both are assumed: n = 1/6, the reaction-diffusion exponent, and K_DC such
 that the shift reaches the specification's 50 mV after ten years of static
 stress (a cell holding one value for its life, so the prefactor of the
 thesis's equation 3.2 is 1). The shift that costs the held lobe one code step
-at the picked code is
+at the nominal pick's code is
 
     ds_step = (SNM(L(code - 1), s) - SNM(L(code), s)) / (-dSNM/ds)
 
@@ -103,80 +138,149 @@ and the time for the shift to grow by ds_step is shortest from a fresh cell,
 
 The bench prints both (step_shift_mv and search_interval_years).
 
-## 3. Fit plan
+## 3. Fit plan and comparisons
 
-Each corner takes three ngspice sessions, and typical repeats them at each
-supply of section 2.4. The sessions and their runs are listed below.
+### 3.1 Sessions
+
+Each corner takes five ngspice sessions, and typical repeats the first four
+at each supply of section 2.5. The sessions and their runs are listed below.
 
 | Session | Circuit                                   | Runs                                                              |
 |---------|-------------------------------------------|-------------------------------------------------------------------|
-| pick    | hs_snm's deck: replica row, detector, core cell and driver | DC disturbs at codes 7, 6, ... at 50 mV; butterfly of the core cell at the pick (the comparison) |
-| cell    | core cell and its driver                  | driver level at codes 0 to 7 with each driver device moved; butterflies at codes 0 to 7 at 0 and 100 mV; twelve moved-device butterflies at the pick at each shift |
+| pick    | hs_snm's deck: replica row, detector, core cell and driver | DC disturbs at codes 7, 6, ... at 50 mV; butterfly of the core cell at the pick less the guard step |
+| replica | one replica cell, aged for 0, on a WWL source, bitlines held high | coarse and fine DC sweeps of the trip at 50 mV; a 400 ns ramp through it; twelve moved-device ramps |
+| cell    | core cell and its driver                  | driver level at codes 0 to 7 with each driver device moved; butterflies at codes 0 to 7 at 0 and 100 mV; twelve moved-device butterflies at codes 0, 3 and 7 at each shift |
 | write   | wm's deck: code-0 driver, column I/O and cell | coarse and fine DC sweeps of the flip at 0 and 100 mV; twelve moved-device WWL ramps through the flip at each shift |
+| compare | core cell on a WWL source                 | butterfly at the comparison level and 50 mV; butterfly at the model's 4-sigma point |
 
-The 50 mV shift is never a fit point, so the comparison butterfly at the
-replica's pick and 50 mV is a point that the fit did not see. The write
-sensitivities come from 400 ns ramps over 80 mV rather than fine DC sweeps. A
-ramp lags the DC fold by about the same amount in every run, so the
-differences hold, and the flip itself comes from the DC sweeps as in the wm
-bench. At sf the write session took 34 s with DC sweeps for the
-sensitivities and 9 s with ramps, and the write-margin sigma moved from 20.0
-to 19.7 mV.
+Past the trip, a replica cell with both bitlines high sits near a single
+state with both nodes at mid-supply, where DC sweeps needed gmin stepping at
+ff and fs, so the replica's sensitivities come from ramps. A ramp lags the DC
+fold by about the same amount in every run (2.7 to 19.9 mV over the corners,
+printed as replica_ramp_lag_mv), so the differences hold. The write
+sensitivities come from ramps for the same reason of cost (at sf the write
+session took 34 s with DC sweeps and 9 s with ramps, and the write-margin
+sigma moved from 20.0 to 19.7 mV).
+
+The bench also prints pick_model, the code whose level lies just below the
+nominal trip. At every corner it equals the pick of the transistor session.
+
+### 3.2 Comparisons
+
+The comparison level lies halfway between the levels of the nominal pick's
+code and the next code up (codes 6 and 7 at code 7), and the shift is 50 mV,
+between the fit shifts of 0 and 100 mV. No fit run used that point.
+
+- `hs_error_mv` (the locked row model_hs_snm, 15 mV at most) is the model's
+  nominal HS-SNM there against the transistor butterfly.
+- `hs_tail_error_mv` (project row model_hs_tail, 15 mV at most) is the held
+  lobe at the model's 4-sigma point against a transistor butterfly at that
+  point. The point moves each latch threshold by d_i = -4 sigma_i^2 s_i /
+  sigma_M and the level by the same rule, where s_i are the model's
+  sensitivities and sigma_M their root-sum-square; the model puts the lobe
+  at mu - 4 sigma_M there.
+- The goals model_m4s_error_CORNER_mv hold the model's mu_hs - 4 sigma_hs
+  (section 2.3) within 15 mV of the locked hs_snm rows' mean - 4 sigma over
+  200 samples, at each corner. The design target is 8 mV. The goals are
+  formulas of both rows' figures, so they add no run.
+
+A sample of the model bench's own could not stand in for the 200-sample rows:
+inside 3 minutes a corner (about 60 samples) mean - 4 sigma scatters by about
+7 mV, so a correct model would fail at one corner in six.
+
+The tests in `tests/test_model.py` change the kept sessions of tt and sf
+(`tests/cases/model_tt.json` and `model_sf.json`, written by the bench and
+copied by `make model_cases`) and read the figures that the bench would
+print. Their results against the limit of 15 mV are given below.
+
+| Change to the model                        | hs_error_mv (tt / sf) | hs_tail_error_mv | Goal error      |
+|--------------------------------------------|-----------------------|------------------|-----------------|
+| None                                       | 0.17 / 0.24           | 1.79 / 0.65      | -1.96 / +1.48   |
+| Both lobes 30 mV high                      | 29.83 / 29.76         | 28.21 / 30.65    | +28.04 / +31.48 |
+| Every sensitivity halved (sigma halved)    | 0.17 / 0.24           | 30.01 / 31.26    | +24.82 / +29.51 |
+| Every threshold sigma halved               | 0.17 / 0.24           | 1.79 / 0.65      | +34.17 / +28.18 |
+
+A mean 30 mV off fails all three. A sigma halved through the sensitivities
+fails the tail comparison and the goal; the nominal comparison holds no sigma
+and cannot see it. A sigma halved through the kit's threshold sigmas fails
+only the goal, since the tail point tests the sensitivities, and only the
+200-sample rows test the kit's mismatch itself.
 
 ## 4. Assumptions
 
-- Margins are Gaussian in the tail. The 1,000-sample check (section 6) tests
-  the mean, sigma and 0.1 % quantile, not the tail at 6 sigma and beyond that
-  the yield figures reach.
+- Margins are Gaussian in the tail at each code. The 1,000-sample check
+  (section 6) tests the mean, sigma and 0.1 % quantile, not the tail at 6
+  sigma and beyond that the yield figures reach.
 - Threshold mismatch is the only mismatch, and its draws are independent. The
   kit's mismatch also moves other parameters, which the threshold sigma of the
   table absorbs only near threshold.
 - The column's write driver, precharge and the read port add nothing to the
   spread of either margin.
-- HS-SNM is taken at the replica's pick with nominal devices. With mismatch,
-  the weakest of the 16 replica cells sets each sample's pick, which moves it
-  down by a code or two from the nominal one at sf, so the model's HS-SNM at
-  the nominal pick is lower than the mean over samples.
-- The aging-rate constants of section 2.5 are assumptions, not kit or
+- A replica cell trips at its DC fold. The pick session's 50 ns disturbs
+  need a little more, so the model's picks lean slightly low.
+- The detector's own offset adds nothing, since a flipping replica cell
+  swings rail to rail.
+- The aging-rate constants of section 2.6 are assumptions, not kit or
   measured data.
 
 ## 5. Results
 
-The figures below come from the model bench in the CI run of commit 458cf46
-(`.ci/run` on a clean clone, `signoff run signoff/sram.toml`, one run a
-corner), fitted to schematic runs. The transistor SNM is the
-butterfly at the replica's pick with nominal devices and a 50 mV shift, and
-the model SNM is the model at the same level and shift. The CPU column is the
-bench's own `cpu_s`, the ngspice sessions that it starts, and at tt includes
-the six further supplies of the vmin search. The same figures came from
-single `signoff sim` runs of commit 795b951, at 92 s of CPU at tt and 15 to
-17 s at each other corner. These runs came before the controller's guard
-step. With it, the CI run of commit b8531fc takes every figure one code lower
-(codes 2, 6, 0, 6 and 3) and gives the table of the datasheet's section 11.
+The figures below come from single `signoff sim` runs of the model bench on
+commit 55e866f, one a corner, fitted to schematic runs. The CPU column is
+the bench's own `cpu_s`, the ngspice sessions that it starts, and at tt
+includes the six further supplies of the vmin search. The five runs were
+made at the same time on eight cores.
 
-| Corner | Code | Level (V) | Transistor SNM (mV) | Model SNM (mV) | hs_error_mv | HS sigma (mV) | WM code 0 (mV) | WM sigma (mV) | yield_16kbit | CPU (s) |
-|--------|------|-----------|---------------------|----------------|-------------|---------------|----------------|---------------|--------------|---------|
-| tt     | 3    | 1.635     | 196.29              | 195.70         | 0.59        | 15.96         | 514.1          | 20.1          | 1.00000000   | 101.6   |
-| ss     | 7    | 1.400     | 200.71              | 200.99         | 0.29        | 14.74         | 245.0          | 21.2          | 1.00000000   | 13.2    |
-| ff     | 0    | 1.705     | 183.63              | 183.65         | 0.01        | 16.17         | 660.1          | 20.6          | 1.00000000   | 19.0    |
-| fs     | 7    | 1.400     | 264.81              | 264.87         | 0.06        | 14.98         | 222.3          | 19.3          | 1.00000000   | 13.6    |
-| sf     | 4    | 1.309     | 128.08              | 127.88         | 0.20        | 15.38         | 421.1          | 19.9          | 0.99990934   | 12.8    |
+The first table gives the replica's trip and the codes that its mismatch
+spreads the pick over, less the guard step.
 
-Every corner meets the 15 mV limit of model_hs_snm, with 0.59 mV at worst
-(tt), and the largest misfit of a lobe surface at its own fit points is
-0.35 mV (fs). The yield at sf is set by the half-select case (5.5e-9 a bit at
-code 4). Where the yield is printed as 1, its shortfall is below 1e-14. At ss the model's write
-margin at code 0 (245.0 mV, sigma 21.2 mV) matches the wm row's 200-sample
-figures of the CI run (243.4 mV, 22.2 mV).
+| Corner | Nominal pick | Trip (V) | Trip sigma (mV) | Ramp lag (mV) | Code shares after the guard step |
+|--------|--------------|----------|-----------------|---------------|----------------------------------|
+| tt     | 3            | 1.668    | 13.9            | 3.4           | 2: 85.7 %, 1: 14.3 %             |
+| ss     | 7            | 1.477    | 13.7            | 19.9          | 6: 100 %                         |
+| ff     | 0            | 1.706    | 13.5            | 2.7           | 0: 100 %                         |
+| fs     | 7            | 1.591    | 14.0            | 7.0           | 6: 100 %                         |
+| sf     | 4            | 1.317    | 14.4            | 7.9           | 2: 88.9 %, 1: 10.7 %, 3: 0.4 %   |
+
+The second table gives the comparisons. Transistor and model SNM are at the
+comparison level and 50 mV; the tail columns are the held lobe at the
+model's 4-sigma point.
+
+| Corner | Level (V) | Transistor SNM (mV) | Model SNM (mV) | hs_error_mv | Transistor tail (mV) | Model tail (mV) | hs_tail_error_mv |
+|--------|-----------|---------------------|----------------|-------------|----------------------|-----------------|------------------|
+| tt     | 1.6165    | 207.58              | 207.40         | 0.17        | 145.20               | 143.41          | 1.79             |
+| ss     | 1.3819    | 211.62              | 211.98         | 0.36        | 152.43               | 153.16          | 0.73             |
+| ff     | 1.7195    | 174.67              | 174.22         | 0.45        | 109.39               | 109.64          | 0.25             |
+| fs     | 1.3859    | 273.50              | 273.32         | 0.18        | 213.71               | 213.66          | 0.05             |
+| sf     | 1.2951    | 136.83              | 136.58         | 0.24        | 74.48                | 75.13           | 0.65             |
+
+The third table sets the model's HS-SNM over its picks against the hs_snm
+rows (200 samples, schematic, CI run of commit b8531fc), with the goal's
+error, and gives the rest of the model's figures.
+
+| Corner | Model mean / sigma (mV) | Model mean - 4 sigma (mV) | Rows' mean - 4 sigma (mV) | Goal error (mV) | WM code 0 (mV) | WM sigma (mV) | yield_16kbit | CPU (s) |
+|--------|-------------------------|---------------------------|---------------------------|-----------------|----------------|---------------|--------------|---------|
+| tt     | 222.30 / 17.85          | 150.90                    | 152.86                    | -1.96           | 514.1          | 20.1          | 1.00000000   | 100.6   |
+| ss     | 222.92 / 14.67          | 164.25                    | 161.63                    | +2.62           | 245.0          | 21.2          | 1.00000000   | 15.2    |
+| ff     | 183.65 / 16.17          | 118.96                    | 117.26                    | +1.70           | 660.1          | 20.6          | 1.00000000   | 16.8    |
+| fs     | 281.74 / 14.85          | 222.36                    | 220.25                    | +2.11           | 222.3          | 19.3          | 1.00000000   | 14.8    |
+| sf     | 163.58 / 16.15          | 98.99                     | 97.51                     | +1.48           | 421.1          | 19.9          | 1.00000000   | 15.2    |
+
+Every corner meets the 8 mV design target, with 2.62 mV at worst (ss). With
+the pick of nominal devices alone, the CI run of commit b8531fc gave 83.9 mV
+at sf against the rows' 97.5 mV, 13.6 mV apart. The largest misfit of a lobe
+surface at its own fit points is 0.35 mV (fs). Where the yield is printed as
+1, its shortfall is below 1e-14. At ss the model's write margin at code 0
+(245.0 mV, sigma 21.2 mV) matches the wm row's 200-sample figures of the CI
+run (243.4 mV, 22.2 mV).
 
 vmin at typical is 1.112 V. The slack of a bit, in sigmas beyond the 3.96 of
 the 99 % budget, is given below for each supply of the search. Below 1.2 V
-the write at code 0 sets it, and the half-select slack at the pick never
-comes near it.
+the write at code 0 sets it, and the half-select slack never comes near it.
 
-| Supply (V) | 1.0   | 1.1   | 1.2  | 1.3   | 1.4   | 1.6  | 1.8   |
-|------------|-------|-------|------|-------|-------|------|-------|
-| Slack      | -4.64 | -0.42 | 3.03 | 36.04 | 36.04 | 3.65 | 36.04 |
+| Supply (V) | 1.0   | 1.1   | 1.2  | 1.3   | 1.4   | 1.6   | 1.8   |
+|------------|-------|-------|------|-------|-------|-------|-------|
+| Slack      | -4.64 | -0.42 | 3.03 | 36.04 | 36.04 | 36.04 | 36.04 |
 
 A slack of 36.04 is a bit whose failure is too rare to resolve (40 sigmas).
 
@@ -193,14 +297,18 @@ The table's threshold sigmas come from 40 samples a size, which alone leaves
 about 11 % of uncertainty in each, and the kit's mismatch is not all in the
 threshold. No sample of either run fell below its limit.
 
-At the nominal pick (code 4) the model's mean is 17 mV below the samples'
-mean, because 958 of the 1,000 replica rows picked code 3. The model takes
-the pick of nominal devices, so its HS-SNM, failure probability and yield at
-sf are conservative by about one code step.
+That run came before the controller's guard step and before the model took
+the replica's mismatch into its pick. Its samples picked code 3 in 958, code 2
+in 28 and code 4 in 14, and at the nominal pick (code 4) the model's mean was
+17 mV below theirs. The pick distribution of section 2.3 at sf, before the
+guard step, gives code 3 in 88.9 %, code 2 in 10.7 % and code 4 in 0.4 %
+(section 5). It sends more rows one code down than the samples did, as a trip
+at the DC fold would (section 4), and its mean lies 1.3 mV above the CI
+rows' (163.6 against 162.3 mV, with the guard step).
 
 ## 7. Search interval from aging
 
-At the assumed rate of section 2.5 the shift that costs one code step, and
+At the assumed rate of section 2.6 the shift that costs one code step, and
 the time for a fresh part to age by it, are given below for each corner.
 
 | Corner | Step shift (mV) | Time from a fresh part (years) |
