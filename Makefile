@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/cosim.mk
 
-.PHONY: all deps test unit signoff gds gates gates-commit layout-plot demo tables plots trim_benefit crossings drift model_check model_cases clean
+.PHONY: all deps test unit signoff gds gates gates-commit layout-plot demo tables plots trim_benefit crossings drift vmin_pattern pattern_40mhz model_check model_cases clean
 
 all: cosim gds gates
 
@@ -108,6 +108,30 @@ crossings: deps cosim gds
 
 drift: deps cosim
 	$(PYTHON) tools/drift.py -j 2
+
+# Pattern at tt, 50 mV, at the model's lowest supply and 0.1 V below it, two
+# cores; runs in build/stress, record in doc/stress.md
+vmin_pattern: deps cosim gds
+	@mkdir -p build/stress
+	$(call stress_run,tt_1v112,tt,--at vdd=1.112) & \
+	$(call stress_run,tt_1v012,tt,--at vdd=1.012) & \
+	wait
+	$(PYTHON) tools/stress.py
+
+# Pattern at 40 MHz (25 ns clock) at ss and sf, 50 mV, two cores; runs in
+# build/stress, record in doc/stress.md
+pattern_40mhz: deps cosim gds
+	@mkdir -p build/stress
+	$(call stress_run,ss_25ns,ss,--at period_ns=25) & \
+	$(call stress_run,sf_25ns,sf,--at period_ns=25) & \
+	wait
+	$(PYTHON) tools/stress.py
+
+# One pattern run at a 50 mV shift into build/stress/NAME: the commit, the
+# command, its output and its exit status go to build/stress/NAME.log.
+stress_sim = $(SIGNOFF) sim signoff/sram.toml pattern --corner $(2) --at dvt_age=0.05 $(3) --out build/stress/$(1)
+stress_run = { echo "commit $$(git rev-parse --short HEAD)"; echo "$(stress_sim)"; \
+	$(stress_sim); echo "exit $$?"; } > build/stress/$(1).log 2>&1
 
 # Model against 1,000 transistor samples: hs_snm at sf, wm at ss, three
 # cores; writes doc/model_check.md

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 """Prints errors, bits and code of one run of the pattern bench."""
 
+import math
 import os
 import sys
 
@@ -12,6 +13,21 @@ from macro import Cycle  # noqa: E402
 
 PERIOD_NS = 50.0
 SEARCH_CYCLES = 17
+
+
+def clock_period():
+    """The clock period in ns: PERIOD_NS, or a run's period_ns parameter,
+    which signoff passes as SIGNOFF_PERIOD_NS."""
+    value = os.environ.get("SIGNOFF_PERIOD_NS")
+    if value is None:
+        return PERIOD_NS
+    try:
+        period = float(value)
+    except ValueError:
+        raise macro.BenchError(f"SIGNOFF_PERIOD_NS is not a number: {value!r}") from None
+    if not math.isfinite(period) or period <= 0:
+        raise macro.BenchError(f"SIGNOFF_PERIOD_NS is not a positive period: {value!r}")
+    return period
 
 
 def checkerboard(row, column):
@@ -74,6 +90,8 @@ def main():
     env = macro.environment()
     vdd = float(env["SIGNOFF_VDD"])
     dvt_age = macro.aging_shift()
+    period = clock_period()
+    view = macro.drawn_row_view(env["SIGNOFF_NETLIST"])
     cycles, search_end = schedule()
 
     # Cells start in the inverse checkerboard and are aged for the
@@ -81,12 +99,12 @@ def main():
     initial, holds = macro.cell_states(vdd, inverse, checkerboard)
     initial.update(macro.por_state(vdd))
 
-    measures, names = macro.read_measures(cycles, PERIOD_NS)
-    measures += code_measures(macro.sample_ns(search_end, PERIOD_NS))
+    measures, names = macro.read_measures(cycles, period)
+    measures += code_measures(macro.sample_ns(search_end, period))
     names += CODE_NAMES
 
     saves = [f"v(q{i})" for i in range(4)] + CODE_SAVES
-    text = macro.deck(env, cycles, PERIOD_NS, initial, holds, dvt_age,
+    text = macro.deck(env, cycles, period, initial, holds, dvt_age,
                       measures, saves, "pattern bench, whole macro")
     log = macro.run(env, text, "pattern")
     values = macro.measured(log, names)
@@ -100,6 +118,7 @@ def main():
     print(f"code = {code}")
     print(f"bits = {bits}")
     print(f"errors = {errors}")
+    print(f"row_extracted = {int(view == 'extracted')}")
 
 
 if __name__ == "__main__":

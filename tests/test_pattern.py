@@ -112,3 +112,29 @@ def test_inputs_move_at_the_falling_edge():
         assert moves(waves[name]) == [75.0, 125.0], name
     assert moves(waves["A1"]) == [] and moves(waves["D1"]) == []
     assert moves(waves["TM"]) == [125.0]
+
+
+def test_clock_period_defaults_to_the_bench_clock(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_PERIOD_NS", raising=False)
+    assert pattern.clock_period() == 50.0
+    monkeypatch.setenv("SIGNOFF_PERIOD_NS", "25.0")
+    assert pattern.clock_period() == 25.0
+    monkeypatch.setenv("SIGNOFF_PERIOD_NS", "2.5e1")
+    assert pattern.clock_period() == 25.0
+
+
+@pytest.mark.parametrize("value", ["", "25ns", "fast", "0", "-25", "nan", "inf"])
+def test_clock_period_rejects_garbled_values(monkeypatch, value):
+    monkeypatch.setenv("SIGNOFF_PERIOD_NS", value)
+    with pytest.raises(macro.BenchError):
+        pattern.clock_period()
+
+
+def test_reads_are_sampled_late_in_a_25_ns_cycle():
+    cycles = [macro.Cycle(), macro.Cycle(check=5)]
+    measures, names = macro.read_measures(cycles, 25.0)
+    # cycle 1 rises at 50 ns and is sampled 0.9 of a period later
+    assert names == ["q1_0", "q1_1", "q1_2", "q1_3"]
+    assert measures[0] == "meas tran q1_0 find v(q0) at=72.500n"
+    assert [rise for _, rise, _ in macro.cycle_times(cycles, 25.0)] == [25.0, 50.0]
+    assert macro.end_ns(cycles, 25.0) == 75.0
