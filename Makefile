@@ -116,7 +116,7 @@ vmin_pattern: deps cosim gds
 	$(call stress_run,tt_1v112,tt,--at vdd=1.112) & \
 	$(call stress_run,tt_1v012,tt,--at vdd=1.012) & \
 	wait
-	$(PYTHON) tools/stress.py
+	$(PYTHON) tools/stress.py --target vmin_pattern
 
 # Pattern at 40 MHz (25 ns clock) at ss and sf, 50 mV, two cores; runs in
 # build/stress, record in doc/stress.md
@@ -125,7 +125,7 @@ pattern_40mhz: deps cosim gds
 	$(call stress_run,ss_25ns,ss,--at period_ns=25) & \
 	$(call stress_run,sf_25ns,sf,--at period_ns=25) & \
 	wait
-	$(PYTHON) tools/stress.py
+	$(PYTHON) tools/stress.py --target pattern_40mhz
 
 # One pattern run at a 50 mV shift into build/stress/NAME: the commit, the
 # command, its output and its exit status go to build/stress/NAME.log.

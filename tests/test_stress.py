@@ -215,3 +215,21 @@ def test_run_without_ngspice_log_fails(tmp_path):
     (tmp_path / RUN.name / "spec" / "pattern" / "tt_dvt_age_0.05_vdd_1.112" / "pattern.log").unlink()
     result = stress.read_run(RUN, tmp_path)
     assert result["verdict"] == "fail" and result["causes"] == ["ngspice left no log"]
+
+
+def test_a_target_judges_only_its_own_runs(tmp_path, monkeypatch):
+    write_run(tmp_path)
+    record = tmp_path / "stress.md"
+    monkeypatch.setattr(stress, "RUNS", [RUN, stress.Run("ss_25ns", "pattern_40mhz")])
+
+    def main(*target):
+        monkeypatch.setattr(sys, "argv", ["stress.py", "--out", str(tmp_path), "--record", str(record), *target])
+        return stress.main()
+
+    # tt_1v112 passed and ss_25ns was not run
+    assert main("--target", "vmin_pattern") == 0
+    assert "ss_25ns was not run" in record.read_text()
+    assert main("--target", "pattern_40mhz") == 1
+    assert main() == 1
+    (tmp_path / "tt_1v112.log").unlink()
+    assert main("--target", "vmin_pattern") == 1

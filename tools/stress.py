@@ -444,6 +444,8 @@ def main():
     parser = argparse.ArgumentParser(description="Record of the stress pattern runs")
     parser.add_argument("--out", default=str(OUT), help="folder of the runs")
     parser.add_argument("--record", default=str(RECORD), help="record to write")
+    parser.add_argument("--target", choices=sorted({run.target for run in RUNS}),
+                        help="judge only this make target's runs; the others are still recorded")
     options = parser.parse_args()
 
     results = []
@@ -455,9 +457,10 @@ def main():
                                   "figures": {}}))
     Path(options.record).write_text(record(results))
     print(results_table(results))
-    failed = [run.name for run, result in results if result["verdict"] != "pass"]
+    failed = [run.name for run, result in results
+              if result["verdict"] != "pass" and options.target in (None, run.target)]
     if failed:
-        print(f"stress: {len(failed)} of {len(results)} runs did not pass: {', '.join(failed)}")
+        print(f"stress: {len(failed)} runs did not pass: {', '.join(failed)}")
         return 1
     return 0
 
