@@ -94,6 +94,13 @@ def kit_device(path, kind):
     return f"m.{path}.msky130_fd_pr__{kind}_01v8"
 
 
+def devices(fets, instance, names):
+    """{name: (device, kind)} of the named transistors of one instance."""
+    kinds = {f.path: f.kind for f in fets}
+    return {n: (kit_device(f"{instance}.{n}", kinds[f"{instance}.{n}"]), kinds[f"{instance}.{n}"])
+            for n in names}
+
+
 def raise_vth(kind):
     """delvto sign that raises |Vth|."""
     return "+" if kind == "nfet" else "-"
@@ -221,8 +228,7 @@ def replica_session(env, folder, supply):
                          "span": f"{2 * TRIP_SPAN_V + COARSE_V:g}"}
     fets = age.load([env["SIGNOFF_NETLIST"]], top)
     reads, alters = age.alter_lines(fets, [("q", 0)])
-    kinds = {f.path: f.kind for f in fets}
-    latch = {n: (kit_device(f"xrep.{n}", kinds[f"xrep.{n}"]), kinds[f"xrep.{n}"]) for n in LATCH}
+    latch = devices(fets, "xrep", LATCH)
     text = "\n".join([
         "* model bench, trip of an aged replica cell",
         f".include {env['SIGNOFF_HEADER']}",
@@ -253,6 +259,15 @@ def read_replica(folder, log):
 # ============================================================================
 # Session 3: butterflies and driver levels for the fit
 # ============================================================================
+# The core cell's Q and QB, forced in turn for its butterfly
+FORCING = """\
+* forcing ramps for the butterfly
+VFQ fq 0 PWL(0 0 %(ramp)sn %(supply)s)
+VFQB fqb 0 PWL(0 0 %(ramp)sn %(supply)s)
+RFQ fq q 1e12
+RFQB fqb qb 1e12
+"""
+
 CELL_TOP = """\
 * supply and held bitlines
 VDD vdd 0 %(supply)s
@@ -266,12 +281,7 @@ XCWD cen cleg0 cleg1 cleg2 cleg3 cleg4 cleg5 cleg6 cwwl vdd 0 wwl_driver
 CCWW cwwl 0 14f
 XCORE wbl wbl rbl cwwl 0 q qb vdd 0 bitcell8t
 
-* forcing ramps for the butterfly
-VFQ fq 0 PWL(0 0 %(ramp)sn %(supply)s)
-VFQB fqb 0 PWL(0 0 %(ramp)sn %(supply)s)
-RFQ fq q 1e12
-RFQB fqb qb 1e12
-"""
+""" + FORCING
 
 
 def cell_control(supply, reads, alters, latch, driver):
@@ -316,9 +326,8 @@ def cell_session(env, folder, supply):
                       "legs": "\n".join(f"Vcleg{i} cleg{i} 0 0" for i in range(7))}
     fets = age.load([env["SIGNOFF_NETLIST"]], top)
     reads, alters = age.alter_lines(fets, [("q", 1)])
-    kinds = {f.path: f.kind for f in fets}
-    latch = {n: (kit_device(f"xcore.{n}", kinds[f"xcore.{n}"]), kinds[f"xcore.{n}"]) for n in LATCH}
-    driver = {n: (kit_device(f"xcwd.{n}", kinds[f"xcwd.{n}"]), kinds[f"xcwd.{n}"]) for n in DRIVER}
+    latch = devices(fets, "xcore", LATCH)
+    driver = devices(fets, "xcwd", DRIVER)
     text = "\n".join([
         "* model bench, fit butterflies and driver levels",
         f".include {env['SIGNOFF_HEADER']}",
@@ -403,8 +412,7 @@ def write_session(env, folder, supply):
         raise macro.BenchError("the wm bench's top has no VWWL line to ramp")
     fets = age.load([env["SIGNOFF_NETLIST"]], top)
     reads, alters = age.alter_lines(fets, wm.HOLDS)
-    kinds = {f.path: f.kind for f in fets}
-    latch = {n: (kit_device(f"xcell.{n}", kinds[f"xcell.{n}"]), kinds[f"xcell.{n}"]) for n in LATCH}
+    latch = devices(fets, "xcell", LATCH)
     text = "\n".join([
         "* model bench, write flips of an aged cell",
         f".include {env['SIGNOFF_HEADER']}",
@@ -443,12 +451,7 @@ VRBL rbl 0 %(supply)s
 VWWL cwwl 0 DC %(level)s
 XCORE wbl wbl rbl cwwl 0 q qb vdd 0 bitcell8t
 
-* forcing ramps for the butterfly
-VFQ fq 0 PWL(0 0 %(ramp)sn %(supply)s)
-VFQB fqb 0 PWL(0 0 %(ramp)sn %(supply)s)
-RFQ fq q 1e12
-RFQB fqb qb 1e12
-"""
+""" + FORCING
 
 
 def compare_control(supply, reads, alters, latch, tail):
@@ -459,9 +462,8 @@ def compare_control(supply, reads, alters, latch, tail):
              *butterfly_lines("compare_nominal", supply)]
     for name, (device, kind) in latch.items():
         # The move is in |Vth|, which a pfet's delvto lowers.
-        sign = "+" if raise_vth(kind) == "+" else "-"
         lines += [f"let base = @{device}[delvto]",
-                  f"alter @{device}[delvto] = base {sign} {tail['latch'][name]:.6f}"]
+                  f"alter @{device}[delvto] = base {raise_vth(kind)} {tail['latch'][name]:.6f}"]
     return lines + [f"alter vwwl dc = {tail['level']:.6f}",
                     *butterfly_lines("compare_tail", supply), "quit"]
 
@@ -470,8 +472,7 @@ def compare_session(env, folder, supply, level, tail):
     top = COMPARE_TOP % {"supply": f"{supply:g}", "level": f"{level:.6f}", "ramp": f"{hs_snm.RAMP_NS:g}"}
     fets = age.load([env["SIGNOFF_NETLIST"]], top)
     reads, alters = age.alter_lines(fets, [("q", 1)])
-    kinds = {f.path: f.kind for f in fets}
-    latch = {n: (kit_device(f"xcore.{n}", kinds[f"xcore.{n}"]), kinds[f"xcore.{n}"]) for n in LATCH}
+    latch = devices(fets, "xcore", LATCH)
     text = "\n".join([
         "* model bench, core butterflies at a point that no fit used",
         f".include {env['SIGNOFF_HEADER']}",
