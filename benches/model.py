@@ -122,6 +122,20 @@ def butterfly_lines(name, supply):
             f"wrdata {name}_b.txt v(fqb) v(q)"]
 
 
+def first_flip(held):
+    """Lines that set `first` to the first sweep point at which `held` is
+    negative, or to the last point where none is."""
+    return [f"let held = {held}",
+            "let first = length(held) - 1",
+            "let k = length(held) - 1",
+            "while k >= 0",
+            "  if held[k] < 0",
+            "    let first = k",
+            "  end",
+            "  let k = k - 1",
+            "end"]
+
+
 def moved(device, kind, variable, sign, body):
     """Lines that run `body` with one device's threshold moved by STEP_V."""
     direction = raise_vth(kind) if sign > 0 else ("-" if raise_vth(kind) == "+" else "+")
@@ -191,15 +205,7 @@ def replica_control(supply, reads, alters, latch):
              "save v(wwl) v(q) v(qb)",
              f"dc vwwl 0 {top:g} {COARSE_V}",
              "wrdata trip_coarse.txt v(wwl) v(q) v(qb)",
-             "let held = v(qb) - v(q)",
-             "let first = length(held) - 1",
-             "let k = length(held) - 1",
-             "while k >= 0",
-             "  if held[k] < 0",
-             "    let first = k",
-             "  end",
-             "  let k = k - 1",
-             "end",
+             *first_flip("v(qb) - v(q)"),
              f"let fine = v(wwl)[first] - {FINE_BELOW_V}",
              "let top = v(wwl)[first]",
              f"let low = v(wwl)[first] - {TRIP_SPAN_V + COARSE_V}",
@@ -374,15 +380,7 @@ def write_control(supply, reads, alters, latch):
         lines += [f"let dvt_age = {shift}", *alters,
                   f"dc vwwl 0 {supply:g} {COARSE_V}",
                   f"wrdata flip{index}_coarse.txt v(wwl) v(q) v(qb)",
-                  "let held = v(q) - v(qb)",
-                  "let first = length(held) - 1",
-                  "let k = length(held) - 1",
-                  "while k >= 0",
-                  "  if held[k] < 0",
-                  "    let first = k",
-                  "  end",
-                  "  let k = k - 1",
-                  "end",
+                  *first_flip("v(q) - v(qb)"),
                   f"let fine = v(wwl)[first] - {FINE_BELOW_V}",
                   f"let ramp = v(wwl)[first] - {RAMP_BELOW_V}",
                   "let top = v(wwl)[first]",
