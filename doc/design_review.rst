@@ -411,3 +411,82 @@ so the slip no longer breaks a row, while the model gives 43.0 mV. The
 patch now widens the core's pass gates four times (3.36 um), which leaves
 35.5 mV on transistors (40 samples) and 8.3 mV in the model. These runs were
 made with ``signoff sim`` on copies of the project with the patch applied.
+
+5. Findings on the model and the claims
+=======================================
+
+A later review found that one of the macro's own rows could not fail, and
+that some figures and claims lacked the run that would make them. Each
+finding below names the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 20 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-30
+     - ``hs_error_mv`` compared the model at the pick's level, a fit level,
+       and at 50 mV, between two fit shifts of a fit linear in shift, so it
+       measured only curvature (0.01 to 0.59 mV) and could not fail. The
+       model's sigma was never compared in CI, and at sf its mean - 4 sigma
+       sat a code step low, since it took the pick of nominal devices.
+     - serious
+     - The model's pick takes the replica row's own mismatch (16 cells, one
+       shared driver error) and its HS-SNM is a mixture over the codes
+       picked. ``hs_error_mv`` compares at a level halfway between two
+       codes' levels; ``hs_tail_error_mv`` compares the held lobe at the
+       model's 4-sigma point; a goal at each corner holds the model's mean -
+       4 sigma within 15 mV of the locked hs_snm rows' (design target 8 mV).
+     - goals ``model_m4s_error_*_mv`` at five corners (CI, 2.62 mV at worst,
+       ss); rows model_hs_snm and model_hs_tail; tests in
+       ``tests/test_model.py``: a model 30 mV off fails all three, a sigma
+       halved through the sensitivities fails the tail row and the goal,
+       through the threshold sigmas the goal.
+     - done
+   * - DR-31
+     - A comparison sample of the model bench's own would scatter by about
+       7 mV in mean - 4 sigma inside 3 minutes a corner.
+     - serious
+     - The goals compare with the locked 200-sample rows, as formulas of
+       both rows' figures, so no run is added.
+     - as DR-30
+     - done
+   * - DR-35
+     - ``signoff sim`` prints the pattern and read rows as met on the
+       schematic, though their decks hold the drawn row extracted.
+     - moderate
+     - The views in the README and the datasheet follow ``signoff run``'s
+       report, which lists row16 apart from the schematic cells of the
+       pattern, read, leakage, power and early-write benches. The pattern
+       and read benches read the view from their own netlist.
+     - rows pattern_row_extracted and read_row_extracted (CI); pending row
+       ``sim_view_label`` (tool)
+     - open (tool)
+   * - DR-36
+     - The model's lowest supply covers only the half-select and code-0
+       write tails, and the 40 MHz clock was never simulated on the whole
+       macro.
+     - moderate
+     - The datasheet says what the lowest supply covers. Recorded make
+       targets run the transistor pattern at the model's 1.112 V and at
+       1.012 V at tt, and at 40 MHz at ss and sf, all at 50 mV.
+     - ``make vmin_pattern`` and ``make pattern_40mhz`` (``doc/stress.md``):
+       0 of 272 bits wrong in each of the four runs
+     - done
+   * - DR-37
+     - The drawn row's own configuration ran tt, ss and ff only, so the
+       extracted row never met code 7 at sf or code 0 at fs.
+     - moderate
+     - sf and fs added to ``signoff/row16.toml``.
+     - row_pattern at five corners, codes 0 and 7 (CI)
+     - done
+
+The runs below 1.4 V start with the power-on reset released. A part powered
+up to 1.012 V never releases it (nor one powered up to 1.112 V at tt, ss or
+fs), so it stays at code 0 and cannot search, and no write at code 0 below
+1.4 V was simulated.

@@ -54,15 +54,18 @@ OpenROAD flow's synthesis).
 ## 2. Results
 
 Every figure below comes from one CI run, `.ci/run` on a clean clone of
-commit b8531fc (8 cores, fixed seeds, 200 mismatch samples where a row asks
+commit 779642b (8 cores, fixed seeds, 200 mismatch samples where a row asks
 for them), which ended in `SIGNOFF PASS` for both `signoff/row16.toml` and
-`signoff/sram.toml`. The pattern, read and early-write rows simulate the
-drawn row16, extracted (capacitance only), in every row of the array, with
-the other blocks as schematics; the run's report labels them by those
-schematic netlists. The model rows come from the failure model, fitted to
-schematic runs at the same corner; the logic rows from RTL simulation; the
-flow rows from the controller's routed layout. Every other figure is from
-the schematic.
+`signoff/sram.toml`. The pattern, read, early-write, standby and power rows
+simulate the drawn row16, extracted (capacitance only), in every row of the
+array, with the other blocks as schematics. The run's report lists row16
+apart from those benches' schematic netlists. `signoff sim` prints the same
+rows as met on the schematic, which the pending list records, so the
+pattern and read benches also read the view from their own netlist (rows
+pattern_row_extracted and read_row_extracted). The model rows come from the
+failure model, fitted to schematic runs at the same corner; the logic rows
+from RTL simulation; the flow rows from the controller's routed layout.
+Every other figure is from the schematic.
 
 | Row (limit)                                    | Corner             | Result                              | View      |
 |------------------------------------------------|--------------------|-------------------------------------|-----------|
@@ -73,15 +76,15 @@ the schematic.
 | Write margin mean - 4 sigma, code 0 (>= 50 mV) | ss                 | 154.5 mV (mean 243.4, sigma 22.2)   | schematic |
 | monitor_settle (<= 16 cycles)                  | all                | 15 at worst (ff)                    | schematic |
 | monitor_monotonic (0 rises)                    | all                | 0                                   | schematic |
-| standby_leakage (<= 10 uA)                     | ff                 | 4.21 uA, with the controller on kit cells and the power-on reset | schematic |
-| supply_power (<= 0.25 mW)                      | tt                 | 0.131 mW, code 2, with the controller on kit cells | schematic |
-| model_hs_snm: model against transistors (<= 15 mV) | tt, ss, ff, fs, sf | 0.53, 0.37, 0.01, 0.01, 0.25 mV | model     |
+| standby_leakage (<= 10 uA)                     | ff                 | 4.21 uA, with the controller on kit cells and the power-on reset | extracted |
+| supply_power (<= 0.25 mW)                      | tt                 | 0.131 mW, code 2, with the controller on kit cells | extracted |
+| model_hs_snm: model against transistors halfway between two codes' levels (<= 15 mV) | tt, ss, ff, fs, sf | 0.17, 0.36, 0.45, 0.18, 0.24 mV | model |
 | vmin_tt (stretch)                              | tt                 | 1.112 V                             | model     |
-| yield_16kbit_1v4 (stretch)                     | ss, fs, sf         | 1, 1, 0.99999994                    | model     |
+| yield_16kbit_1v4 (stretch)                     | ss, fs, sf         | 1, 1, 1                             | model     |
 | logic_bench: failures (0)                      | -                  | 0 in 2,430 cases, 29.2 million checks | RTL     |
 | logic_reset: unknown outputs (0)               | -                  | 0 in 2,637 samples, 27 start sequences | RTL    |
 | flow_routed, flow_setup, flow_hold (0, >= 0 ns) | slow, slow_hot, fast Liberty | 0 violations; setup 2.209 ns, hold 0.215 ns | routed layout |
-| row_pattern, drawn row alone (0)               | tt, ss, ff         | 0 at codes 0 and 7, 50 mV           | extracted |
+| row_pattern, drawn row alone (0)               | tt, ss, ff, fs, sf | 0 at codes 0 and 7, 50 mV           | extracted |
 
 The drawn row's configuration also passes DRC (KLayout deck and Magic's full
 rules) and LVS. The row is 69.5 by 11.3 um (`doc/layout.md`).
@@ -97,7 +100,10 @@ The project's own rows, all met in the same run, are listed below.
 | Power-on reset POR_N before release (<= 0.1 VDD), in a 0.5 V dip (low) | every corner | 0.0069 VDD at worst (ss); low at each | schematic |
 | Power-on reset current, released (<= 0.5 uA)    | every corner       | 0.072 uA at worst (ff)              | schematic |
 | WWL ladder: largest step over the mean (<= 1.5), code 7 below VDD (<= 10 mV), monotonic | every corner | 1.147 (ff); 0 mV; yes | schematic |
-| Model HS-SNM mean - 4 sigma at the nominal pick, 50 mV (>= 40 mV) | every corner | 83.9 mV at worst (sf) | model |
+| Model HS-SNM mean - 4 sigma over the replica's picks, 50 mV (>= 40 mV) | every corner | 98.99 mV at worst (sf) | model |
+| Model held lobe at its own 4-sigma point against transistors (<= 15 mV) | every corner | 1.79 mV at worst (tt) | model |
+| Model mean - 4 sigma against the hs_snm rows' (goal, within 15 mV) | every corner | -1.96 (tt) to +2.62 mV (ss) | model |
+| Drawn row extracted in the pattern and read decks (1) | every corner; ss | 1 at each                  | extracted |
 | RBL keeper: Q after a 2 us paused clock (>= 0.9 VDD) | ff           | 0.99996 VDD                         | schematic |
 | Monitor against the replica's pick less the guard (<= 1 step) | every corner | 0 steps                 | schematic |
 | Flipped-start searches rerun at tight numerics (0 steps) | every corner | 0 steps                         | schematic |
@@ -135,16 +141,18 @@ check against 1,000 transistor samples, made before the guard step, is in
 `doc/model_check.md`: means within 0.4 mV, sigmas 8 and 10 % low, and no
 sample below its limit, where the model expects 8e-8 and 2e-17 samples.
 
-The CI run took 36.6 minutes on 8 cores. The sign-off summed 11,974 s of CPU
-(11,790 s for the macro, 183 s for the row), with 3.10 GB in its largest
-process, 9 % over the 11,000 s budget; the run is over the 30-minute aim. At
-the 117 s of CPU a minute that a 2-core machine gives, the sum implies about
-102 of the 120 minutes that CI allows; the last run on 2 cores, of commit
+The CI run took 40 minutes on 8 cores. The sign-off summed 13,116 s of CPU
+(12,902 s for the macro, 215 s for the row), with 3.10 GB in its largest
+process, 19 % over the 11,000 s budget; the run is over the 30-minute aim.
+Runs of nearly the same work have summed from 11,045 to 13,116 s in four CI runs. At the
+117 s of CPU a minute that a 2-core machine gives, the sum implies about
+112 of the 120 minutes that CI allows; the last run on 2 cores, of commit
 fbeee45, summed 12,097 s in 102.9 minutes (`doc/cpu_budget.md`).
 
 Rows that are not met, and parts of the specification that are not built yet,
 are listed with their reasons in `signoff/pending`, which CI prints. It holds
-the CPU budget, the 30-minute aim and the code fall at two corner crossings.
+the CPU budget, the 30-minute aim, the code fall at two corner crossings and
+the view that `signoff sim` prints for the rows on the drawn row.
 
 ## 3. Sign-off and tests
 
@@ -179,7 +187,14 @@ while the committed and the built netlist differ.
 
 `make model_check` compares the failure model with 1,000 transistor samples
 of the hs_snm bench at sf and of the wm bench at ss, on three cores in about
-25 minutes, and writes `doc/model_check.md`.
+25 minutes, and writes `doc/model_check.md`. `make model_cases` runs the model
+bench at tt and sf and copies its kept sessions into `tests/cases/`, where the
+model's tests read them.
+
+`make vmin_pattern` runs the transistor pattern at tt at the model's lowest
+supply (1.112 V) and 0.1 V below it, and `make pattern_40mhz` runs it with a
+25 ns clock at ss and sf, all with a 50 mV shift and two runs at a time (about
+12 minutes each). Both write their record to `doc/stress.md`.
 
 `make crossings` runs each block's shortest bench at the corner crossings, and
 `make drift` sweeps the searched code over supply and temperature at sf and
@@ -201,7 +216,7 @@ The repository is laid out as follows.
 | `flow/`             | stock OpenROAD flow script, settings and constraints of the controller, see `doc/flow.md` |
 | `benches/`          | ngspice decks and command benches, one per figure group        |
 | `model/`            | failure model of half-select and write, see `doc/model.md`    |
-| `tools/`            | aging, butterfly, netlist reader, sizing tables, controller netlist writer, crossings, drift, leakage split |
-| `tests/`            | tests of the project's own measurements; `tests/cases/` decks  |
+| `tools/`            | aging, butterfly, netlist reader, sizing tables, controller netlist writer, crossings, drift, leakage split, stress record |
+| `tests/`            | tests of the project's own measurements; `tests/cases/` decks and the model bench's kept sessions |
 | `signoff/`          | configuration, locked limits (copied), pending list            |
 | `doc/`              | datasheet, design review table, failures, sizing tables        |

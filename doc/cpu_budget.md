@@ -331,6 +331,45 @@ of bench code that leave every deck's measures as they were), gave the same
 values again and summed 11,045 s (10,851 s for the macro, 194 s for the row)
 in 33.0 minutes, so the sum of the same work moves by 10 % from run to run.
 
+### 6.6 CI run with the model's pick distribution and the row at five corners
+
+The CI run of commit 779642b (`.ci/run` on a clean clone, 8 cores, six jobs
+for the macro, with three short model runs of `signoff sim` beside it) adds
+the drawn row at sf and fs, the model bench's replica and comparison
+sessions with its sensitivities at three codes, and two rows that read the
+drawn row's view from figures that the pattern and read runs already print.
+It took 40 minutes and summed 13,116 s of CPU (12,902 s for the macro, 215 s
+for the row), 19 % over the budget, with 3.10 GB in its largest process.
+
+| Run or bench                     | Runs  | CPU (s)        | Each                            |
+|----------------------------------|------:|---------------:|---------------------------------|
+| pattern                          | 6     | 4,818          | 764 to 841 s                    |
+| monitor                          | 5     | 2,722          | 349 to 844 s                    |
+| hs_snm (ngspice only)            | 1,000 | 2,487          | 2.49 s                          |
+| joint_drift (ngspice only)       | 200   | 547            | 2.73 s                          |
+| wm (ngspice only)                | 200   | 442            | 2.21 s                          |
+| power, read, leakage             | 3     | 585            | 359, 173 and 53 s               |
+| early_write                      | 1     | 132            | -                               |
+| model                            | 5     | 195            | 122 s at tt                     |
+| flow, logic                      | 2     | 106            | 94 and 12 s                     |
+
+The model bench took 66 s more than in the run of commit b8531fc and the
+row's configuration 32 s more, about the 100 s that these changes were
+expected to add. The rest of the rise lies in decks that have not changed
+since that run: the monitor took 38 % more (2,722 against 1,977 s), the
+hs_snm samples 14 % more and the wm samples 35 % more, while the pattern
+runs took 10 % less (4,818 against 5,328 s). The same work summed 11,045 to
+12,270 s in the three runs of section 6.5, so this run lies above that
+spread by about 750 s beyond its new work.
+
+An hs_snm sample of this run at sf, rerun alone, took 1.95 s: 0.68 s to
+parse the kit's models and the netlist, 1.10 s for its five replica
+disturbs and 0.17 s for the two butterfly ramps. A search by halves over
+codes 6 to 0 after the disturb at code 7 would save one to four disturbs a
+sample at tt, sf and ff (about 300 s over the three rows and the joint-drift
+row), but it was not made, since it is smaller than the spread between runs
+and every pick would need checking against the present search.
+
 ## 7. Tried and not kept
 
 The following settings were tried on a 36-cycle pattern deck at tt (the search
@@ -378,12 +417,14 @@ butterfly ramps, the job count, the inputs at the falling edge, the replica
 disturbs in 1 ns steps and the monitor's shorter reruns), and three studies
 were made and not kept (section 7 and section 3.7), together with the
 include of only the standard cells in use. The new rows of the power-on
-reset, the joint drift and the early write cost about 1,000 s, and the sum
-of the CI run of commit b8531fc is 11,974 s on eight cores, 974 s over the
-budget, which stays open on the pending list with that figure. At the 117 s
-of CPU a minute that a two-core machine gives, the sum implies about 102 of
-the 120 minutes that CI allows, as the run of commit fbeee45 with 12,097 s
-took 102.9 minutes there. The pattern bench is 45 % of the sum, and its cost
+reset, the joint drift and the early write cost about 1,000 s, and the
+model's comparisons and the row's two corners about 100 s more. The sum of
+the CI run of commit 779642b is 13,116 s on eight cores, 2,116 s over the
+budget, which stays open on the pending list with that figure; runs of
+nearly the same work have summed 11,045 to 13,116 s. At the 117 s of CPU a
+minute that a two-core machine gives, the sum implies about 112 of the 120
+minutes that CI allows, as the run of commit fbeee45 with 12,097 s took
+102.9 minutes there. The pattern bench is 45 % of the sum, and its cost
 is the time points of its 157 cycles, at 5 Newton iterations a point and
 about 12 ms of device evaluation and solution an iteration; the hs_snm and
 joint-drift samples and the monitor are 22 % and 17 %.

@@ -53,7 +53,7 @@ characterised on their own.
 
 | Parameter                         | Value                                   | Source                       |
 |-----------------------------------|-----------------------------------------|------------------------------|
-| Clock period                      | 50 ns (20 MHz) nominal, 25 ns (40 MHz) fastest | design; benches run at 50 ns |
+| Clock period                      | 50 ns (20 MHz) nominal, 25 ns (40 MHz) fastest | CI benches at 50 ns; pattern at 25 ns at ss and sf (`doc/stress.md`) |
 | Clock duty cycle                  | 50 %                                    | every bench                  |
 | Inputs stable before CLK rises    | 25 ns as simulated                      | inputs move at the falling edge |
 | Inputs held after CLK rises       | the whole high phase (25 ns at 20 MHz), no longer | latches open at the falling edge; the benches move inputs there |
@@ -63,9 +63,13 @@ characterised on their own.
 | Reset release to a search         | two rising edges, then one with TM low  | reset synchroniser, section 6 |
 | TM fall to the next core access   | one cycle ignored                       | TM_HOLD, section 6.2 |
 
-The whole-macro benches run at 20 MHz. The 40 MHz figure is the design's
-fastest clock, which the controller's timing closes at (section 10), and it
-was not simulated on the whole macro.
+The whole-macro benches of the sign-off run at 20 MHz. The controller's
+timing closes at 40 MHz (section 10), and the transistor pattern, search
+included, was also run at 40 MHz at ss and sf, 1.4 V, with a 50 mV shift
+(`make pattern_40mhz`, schematic with the drawn row extracted in place,
+`doc/stress.md`). It read 0 of 272 bits wrong at each corner, and the search
+ended at codes 6 and 3, the codes of the 20 MHz runs. The slack left in each
+phase of the cycle at 25 ns was not measured.
 
 ## 5. Operation
 
@@ -100,7 +104,7 @@ simulation, and `doc/layout.md` describes it.
 A power-on reset inside the macro (`cells/por.spice`) holds the level-search
 controller at code 0, the lowest WWL level, from power-up until VDD has passed
 the reset's release threshold and for a delay after it, and again after any
-brown-out that takes VDD below the threshold. Code 0 meets every row of
+brown-out that takes VDD below its re-arm level. Code 0 meets every row of
 section 9: it gives the highest half-select margin, and the write-margin row
 is set at code 0. The memory may therefore be written and read as soon as the
 reset has let go, with no search. The release level lies between 1.08 and
@@ -110,7 +114,9 @@ schematic), and a supply that falls below 0.63 to 0.91 V re-arms the reset
 
 The controller leaves reset two rising edges of CLK after the reset lets go.
 CODE reads 0 while the reset is held, whatever state the controller's flops
-woke in.
+woke in. A part powered up to a supply below the release level stays in
+reset, with CODE at 0, and a TM rise starts no search there; reads and
+writes are not gated by the reset.
 
 ### 6.2 Search procedure
 
@@ -206,13 +212,14 @@ together or apart) is the largest rise that was run. The full record is
 
 ## 9. Electrical characteristics
 
-The figures below come from the CI run of commit b8531fc (`.ci/run` on a clean
+The figures below come from the CI run of commit 779642b (`.ci/run` on a clean
 clone, 8 cores, six jobs, fixed seeds), which ended in `SIGNOFF PASS` for
 both configurations, `signoff/sram.toml` and `signoff/row16.toml`. Rows with
-mismatch take 200 samples. The pattern, read and early-write rows simulate
-the drawn row, extracted with capacitance only, in every row of the array,
-with the other blocks as schematics; the run's report labels them by those
-schematic netlists. The model rows come from the failure model, fitted at
+mismatch take 200 samples. The pattern, read, early-write, standby and power
+rows simulate the drawn row, extracted with capacitance only, in every row of
+the array, with the other blocks as schematics, as the run's report lists
+them (`signoff sim` prints them as met on the schematic, which the pending
+list records). The model rows come from the failure model, fitted at
 each corner to schematic runs of the same bench. The half-select and write
 rows give the mean - 4 sigma that the specification limits, with the mean
 and sigma in parentheses. Every code is the controller's, one guard step
@@ -231,16 +238,16 @@ below its replica's pick.
 | Write margin at code 0, mean - 4 sigma, 50 mV    | ss, 1.4 V, 0 C                 | 154.5 mV (243.4, 22.2) | 50 mV     | schematic |
 | Search settling                                  | every corner, 0 to 50 mV       | 15 cycles at worst (ff) | 16       | schematic |
 | Code rises with aging                            | every corner                   | 0                      | 0         | schematic |
-| Standby current                                  | ff, 1.95 V, 85 C               | 4.21 uA                | 10 uA     | schematic |
-| Supply power, 20 MHz read and write, 50 mV       | tt, 1.8 V, 27 C                | 0.131 mW, code 2       | 0.25 mW   | schematic |
-| Model against transistors, HS-SNM at the pick, 50 mV | tt, ss, ff, fs, sf         | 0.53, 0.37, 0.01, 0.01, 0.25 mV | 15 mV | model |
+| Standby current                                  | ff, 1.95 V, 85 C               | 4.21 uA                | 10 uA     | extracted |
+| Supply power, 20 MHz read and write, 50 mV       | tt, 1.8 V, 27 C                | 0.131 mW, code 2       | 0.25 mW   | extracted |
+| Model against transistors, HS-SNM halfway between two codes' levels, 50 mV | tt, ss, ff, fs, sf | 0.17, 0.36, 0.45, 0.18, 0.24 mV | 15 mV | model |
 | Lowest supply of the pattern (stretch)           | tt                             | 1.112 V                | -         | model     |
-| 16 kbit yield at 1.4 V (stretch)                 | ss, fs, sf                     | 1, 1, 0.99999994       | -         | model     |
+| 16 kbit yield at 1.4 V (stretch)                 | ss, fs, sf                     | 1, 1, 1                | -         | model     |
 | Controller bench failures                        | RTL, 2,430 cases               | 0                      | 0         | RTL       |
 | Controller unknown outputs after start           | RTL, Icarus                    | 0                      | 0         | RTL       |
 | Controller route violations                      | stock flow, sky130_fd_sc_hd    | 0                      | 0         | routed layout |
 | Controller setup / hold slack, 25 ns, 5 % derate | slow, slow_hot, fast views     | 2.209 / 0.215 ns       | 0 ns      | routed layout |
-| Drawn row pattern, alone, 50 mV                  | tt, ss, ff at codes 0 and 7    | 0 errors at each       | 0         | extracted |
+| Drawn row pattern, alone, 50 mV                  | tt, ss, ff, fs, sf at codes 0 and 7 | 0 errors at each  | 0         | extracted |
 
 The butterfly below is the half-select of the first sf mismatch sample
 (hs_snm bench, schematic, CI run of commit b8531fc, which the plots were
@@ -287,7 +294,10 @@ same run, as given in the following table.
 | WWL ladder, largest step over the mean step      | every corner                   | 1.147 (ff)             | 1.5       | schematic |
 | WWL code 7 below VDD                             | every corner                   | 0 mV                   | 10 mV     | schematic |
 | WWL level rises with every code                  | every corner                   | yes                    | yes       | schematic |
-| Model HS-SNM mean - 4 sigma at the nominal pick, 50 mV | tt, ss, ff, fs, sf       | 155.1, 164.1, 119.0, 222.5, 83.9 mV | 40 mV | model |
+| Model HS-SNM mean - 4 sigma over the replica's picks, 50 mV | tt, ss, ff, fs, sf  | 150.9, 164.3, 119.0, 222.4, 99.0 mV | 40 mV | model |
+| Model held lobe at its own 4-sigma point against transistors, 50 mV | tt, ss, ff, fs, sf | 1.79, 0.73, 0.25, 0.05, 0.65 mV | 15 mV | model |
+| Model mean - 4 sigma less the hs_snm rows' (goals) | tt, ss, ff, fs, sf           | -1.96, +2.62, +1.70, +2.11, +1.48 mV | +/-15 mV | model |
+| Drawn row extracted in the deck                  | pattern at every corner, read at ss | 1 at each         | 1         | extracted |
 | Read of 1 through a 2 us paused clock, Q         | ff, 1.95 V, 85 C               | 0.99996 VDD            | 0.9 VDD   | schematic |
 | Monitor code against the replica's pick less the guard step | every corner, both starts | 0 steps     | 1 step    | schematic |
 | Flipped-start search rerun at tight numerics     | every corner, 0 to 50 mV       | same code and steps at each | 0 steps | schematic |
@@ -385,25 +395,54 @@ and clock tree.
 ## 11. Failure model
 
 The failure model predicts the half-select and write margins, their mismatch
-sigma, the failure probability of a bit and the yield of a memory from
-transistor runs at each corner (`doc/model.md`). The table gives its figures
-at a 50 mV shift from the model bench in the CI run of commit b8531fc.
-The transistor SNM is the butterfly at the code that the controller sets
-from the replica's pick with nominal devices, a point that the model's fit
-did not use.
+sigma, the code that a mismatched replica row picks, the failure probability
+of a bit and the yield of a memory from transistor runs at each corner
+(`doc/model.md`). Each of the 16 replica cells trips at its own level and the
+replica driver's error is common to the row, so the model's half-select SNM
+is a mixture over the codes that the search can end at. The tables give its
+figures at a 50 mV shift from the model bench in the CI run of commit
+779642b.
 
-| Corner | Code | Transistor SNM (mV) | Model SNM (mV) | Error (mV) | Limit | 16 kbit yield | View  |
-|--------|------|---------------------|----------------|------------|-------|---------------|-------|
-| tt     | 2    | 219.64              | 219.11         | 0.53       | 15 mV | 1.00000000    | model |
-| ss     | 6    | 222.55              | 222.92         | 0.37       | 15 mV | 1.00000000    | model |
-| ff     | 0    | 183.63              | 183.65         | 0.01       | 15 mV | 1.00000000    | model |
-| fs     | 6    | 281.75              | 281.74         | 0.01       | 15 mV | 1.00000000    | model |
-| sf     | 3    | 145.53              | 145.28         | 0.25       | 15 mV | 0.99999994    | model |
+The first table compares the model with transistor butterflies at a level
+halfway between the controller's nominal code and the next code up, a point
+that no fit run used. The tail columns compare the held lobe at the model's
+own 4-sigma point, where every latch threshold and the level are moved.
 
-The yield counts 16,384 bits at the corner's supply, with HS-SNM at the
-nominal pick less the guard step and the write at code 0. At sf it is set
-by the half-select case. The lowest supply at which the model's 272-bit macro still reaches a
-99 % pattern yield at typical is 1.112 V, set by the write at code 0.
+| Corner | Code | Level (V) | Transistor SNM (mV) | Model SNM (mV) | Error (mV) | Tail, transistor / model (mV) | Tail error (mV) | Limit | View  |
+|--------|------|-----------|---------------------|----------------|------------|-------------------------------|-----------------|-------|-------|
+| tt     | 2    | 1.6165    | 207.58              | 207.40         | 0.17       | 145.20 / 143.41               | 1.79            | 15 mV | model |
+| ss     | 6    | 1.3819    | 211.62              | 211.98         | 0.36       | 152.43 / 153.16               | 0.73            | 15 mV | model |
+| ff     | 0    | 1.7195    | 174.67              | 174.22         | 0.45       | 109.39 / 109.64               | 0.25            | 15 mV | model |
+| fs     | 6    | 1.3859    | 273.50              | 273.32         | 0.18       | 213.71 / 213.66               | 0.05            | 15 mV | model |
+| sf     | 3    | 1.2951    | 136.83              | 136.58         | 0.24       | 74.48 / 75.13                 | 0.65            | 15 mV | model |
+
+The second table sets the model's mean - 4 sigma over its picks against the
+hs_snm rows of section 9 (200 samples, schematic). A goal at each corner
+holds the two within 15 mV, and the design target is 8 mV.
+
+| Corner | Codes after the guard step      | Model mean - 4 sigma (mV) | hs_snm rows (mV) | Difference (mV) | 16 kbit yield |
+|--------|---------------------------------|---------------------------|------------------|-----------------|---------------|
+| tt     | 2: 85.7 %, 1: 14.3 %            | 150.90 (222.30, 17.85)    | 152.86           | -1.96           | 1.00000000    |
+| ss     | 6: 100 %                        | 164.25 (222.92, 14.67)    | 161.63           | +2.62           | 1.00000000    |
+| ff     | 0: 100 %                        | 118.96 (183.65, 16.17)    | 117.26           | +1.70           | 1.00000000    |
+| fs     | 6: 100 %                        | 222.36 (281.74, 14.85)    | 220.25           | +2.11           | 1.00000000    |
+| sf     | 2: 88.9 %, 1: 10.7 %, 3: 0.4 %  | 98.99 (163.58, 16.15)     | 97.51            | +1.48           | 1.00000000    |
+
+The yield counts 16,384 bits at the corner's supply, with HS-SNM over the
+replica's picks and the write at code 0. Where it is printed as 1, its
+shortfall is below 1e-14.
+
+The lowest supply at which the model's 272-bit macro still reaches a 99 %
+pattern yield at typical is 1.112 V, set by the write at code 0. It covers
+the cells' half-select and code-0 write tails only. The read sense, the
+decoders, the controller and the timing are not in the model. The transistor
+pattern at tt with a 50 mV shift, one sample with nominal devices, read all
+272 bits right at 1.112 V and at 1.012 V, with the search ending at code 6
+(`make vmin_pattern`, schematic with the drawn row extracted in place,
+`doc/stress.md`). Those runs start with the power-on reset released, which a
+part powered up to 1.012 V never reaches (nor one powered up to 1.112 V at
+tt, ss or fs), and no write at code 0 below 1.4 V was simulated. Operation
+below 1.4 V is outside the specification.
 
 ![Half-select SNM against code, model and transistors](plots/model_hs_code.png)
 
@@ -428,9 +467,7 @@ half-select.
 Against 1,000 transistor samples (`make model_check`, `doc/model_check.md`)
 the model's means agree within 0.4 mV and its sigmas are 8 % (HS-SNM at sf)
 and 10 % (write margin at ss) low. That check was made before the guard
-step. The model takes the replica's pick with nominal devices, while most
-mismatch samples at sf pick one code lower, so its sf figures are
-conservative by about one step.
+step, and before the model took the replica's mismatch into its pick.
 
 The search interval rests on the power law of Low-Voltage Aging-Tolerant SRAM
 Designs, section 3.2.1, with an assumed exponent of 1/6 and a shift of 50 mV

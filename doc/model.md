@@ -229,7 +229,9 @@ The figures below come from single `signoff sim` runs of the model bench on
 commit 55e866f, one a corner, fitted to schematic runs. The CPU column is
 the bench's own `cpu_s`, the ngspice sessions that it starts, and at tt
 includes the six further supplies of the vmin search. The five runs were
-made at the same time on eight cores.
+made at the same time on eight cores. The model bench in the CI run of
+commit 779642b printed the same lines at every corner, cpu_s aside (122.3 s
+at tt and 16.0 to 20.4 s elsewhere, 195 s in all).
 
 The first table gives the replica's trip and the codes that its mismatch
 spreads the pick over, less the guard step.
