@@ -80,9 +80,18 @@ level is the highest WWL voltage of the first write.
 | ss, 1.4 V, 0 C     | 7    | 1.413 V   | 0 of 32    |
 | ff, 1.95 V, 85 C   | 0    | 1.705 V   | 0 of 32    |
 | ff, 1.95 V, 85 C   | 7    | 1.957 V   | 0 of 32    |
+| fs, 1.4 V, 0 C     | 0    | 1.226 V   | 0 of 32    |
+| fs, 1.4 V, 0 C     | 7    | 1.419 V   | 0 of 32    |
+| sf, 1.4 V, 85 C    | 0    | 1.206 V   | 0 of 32    |
+| sf, 1.4 V, 85 C    | 7    | 1.413 V   | 0 of 32    |
 
-The whole run took 191 s of CPU on two cores (103 s wall), of which the six
-row benches took 177 s. The planted layout fault (the shunt legs packed at
+The fs and sf rows are the row's write and half-select stress points, code 0
+writing into aged cells at fs and code 7 half-selecting them at sf. They come
+from the CI run of commit 779642b, which runs the row's configuration at all
+five corners (215 s of CPU, the ten row benches 201 s); the tt, ss and ff
+rows are those of the first run, and that CI run gave levels within 1 mV and the same
+errors there. The first run took 191 s of CPU on two cores (103 s wall), of
+which the six row benches took 177 s. The planted layout fault (the shunt legs packed at
 1.60 um instead of 1.80 um) was caught by DRC (poly.2).
 
 The pictures `doc/plots/row16_layout.png` and `doc/plots/row16_layout_pair.png`
