@@ -144,10 +144,14 @@ sample below its limit, where the model expects 8e-8 and 2e-17 samples.
 The CI run took 40 minutes on 8 cores. The sign-off summed 13,116 s of CPU
 (12,902 s for the macro, 215 s for the row), with 3.10 GB in its largest
 process, 19 % over the 11,000 s budget; the run is over the 30-minute aim.
-Runs of nearly the same work have summed from 11,045 to 13,116 s in four CI runs. At the
-117 s of CPU a minute that a 2-core machine gives, the sum implies about
-112 of the 120 minutes that CI allows; the last run on 2 cores, of commit
-fbeee45, summed 12,097 s in 102.9 minutes (`doc/cpu_budget.md`).
+A second CI run, of commit 351db26 (refactors of the model bench that leave
+its decks as they were, and documents), gave the same value in every figure
+and summed 11,279 s (11,001 s for the macro, 279 s for the row) in 34
+minutes, so runs of nearly the same work have summed from 11,045 to 13,116 s.
+At the 117 s of CPU a minute that a 2-core machine gives, the larger sum
+implies about 112 of the 120 minutes that CI allows and that of commit
+351db26 about 96; the last run on 2 cores, of commit fbeee45, summed
+12,097 s in 102.9 minutes (`doc/cpu_budget.md`).
 
 Rows that are not met, and parts of the specification that are not built yet,
 are listed with their reasons in `signoff/pending`, which CI prints. It holds

@@ -360,7 +360,12 @@ since that run: the monitor took 38 % more (2,722 against 1,977 s), the
 hs_snm samples 14 % more and the wm samples 35 % more, while the pattern
 runs took 10 % less (4,818 against 5,328 s). The same work summed 11,045 to
 12,270 s in the three runs of section 6.5, so this run lies above that
-spread by about 750 s beyond its new work.
+spread by about 750 s beyond its new work. A second run, of commit 351db26
+(refactors of the model bench whose decks are the same byte for byte, and
+documents), gave the same value in every figure and summed 11,279 s (11,001
+s for the macro, 279 s for the row) in 34 minutes: pattern 4,895 s, hs_snm
+2,013 s (2.01 s a sample), monitor 1,829 s, joint drift 411 s, wm 288 s and
+model 160 s.
 
 An hs_snm sample of this run at sf, rerun alone, took 1.95 s: 0.68 s to
 parse the kit's models and the netlist, 1.10 s for its five replica
@@ -419,11 +424,11 @@ were made and not kept (section 7 and section 3.7), together with the
 include of only the standard cells in use. The new rows of the power-on
 reset, the joint drift and the early write cost about 1,000 s, and the
 model's comparisons and the row's two corners about 100 s more. The sum of
-the CI run of commit 779642b is 13,116 s on eight cores, 2,116 s over the
+the CI run of commit 351db26 is 11,279 s on eight cores, 279 s over the
 budget, which stays open on the pending list with that figure; runs of
-nearly the same work have summed 11,045 to 13,116 s. At the 117 s of CPU a
-minute that a two-core machine gives, the sum implies about 112 of the 120
-minutes that CI allows, as the run of commit fbeee45 with 12,097 s took
+nearly the same work have summed 11,045 to 13,116 s (commit 779642b). At the
+117 s of CPU a minute that a two-core machine gives, the larger sum implies
+about 112 of the 120 minutes that CI allows, as the run of commit fbeee45 with 12,097 s took
 102.9 minutes there. The pattern bench is 45 % of the sum, and its cost
 is the time points of its 157 cycles, at 5 Newton iterations a point and
 about 12 ms of device evaluation and solution an iteration; the hs_snm and
