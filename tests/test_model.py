@@ -590,3 +590,11 @@ def test_kept_sessions_that_fail(tmp_path):
     (tmp_path / "cut.json").write_text("{\"cell\": {\"levels\": [1, 2")
     with pytest.raises(macro.BenchError, match="unreadable"):
         bench.load(str(tmp_path / "cut.json"))
+
+
+def test_nominal_pick_is_the_highest_code_below_the_trip():
+    cell = {"levels": np.linspace(1.0, 1.35, 8)}
+    assert bench.nominal_pick(cell, {"trip": 1.31}) == 6
+    assert bench.nominal_pick(cell, {"trip": 1.2999}) == 5
+    assert bench.nominal_pick(cell, {"trip": 0.9}) == 0
+    assert bench.nominal_pick(cell, {"trip": None}) == 7

@@ -147,10 +147,12 @@ process, 19 % over the 11,000 s budget; the run is over the 30-minute aim.
 A second CI run, of commit 351db26 (refactors of the model bench that leave
 its decks as they were, and documents), gave the same value in every figure
 and summed 11,279 s (11,001 s for the macro, 279 s for the row) in 34
-minutes, so runs of nearly the same work have summed from 11,045 to 13,116 s.
-At the 117 s of CPU a minute that a 2-core machine gives, the larger sum
-implies about 112 of the 120 minutes that CI allows and that of commit
-351db26 about 96; the last run on 2 cores, of commit fbeee45, summed
+minutes, and a third, of commit 038ba59 (documents only), gave the same
+values again and summed 10,991 s (10,771 s and 221 s) in 33 minutes, 9 s
+inside the budget. Runs of nearly the same work have therefore summed from
+10,991 to 13,116 s, and the budget stays open. At the 117 s of CPU a minute
+that a 2-core machine gives, the largest sum implies about 112 of the 120
+minutes that CI allows and the smallest about 94; the last run on 2 cores, of commit fbeee45, summed
 12,097 s in 102.9 minutes (`doc/cpu_budget.md`).
 
 Rows that are not met, and parts of the specification that are not built yet,

@@ -365,7 +365,11 @@ spread by about 750 s beyond its new work. A second run, of commit 351db26
 documents), gave the same value in every figure and summed 11,279 s (11,001
 s for the macro, 279 s for the row) in 34 minutes: pattern 4,895 s, hs_snm
 2,013 s (2.01 s a sample), monitor 1,829 s, joint drift 411 s, wm 288 s and
-model 160 s.
+model 160 s. A third, of commit 038ba59 (documents and pending reasons
+only), gave the same values again and summed 10,991 s (10,771 s for the
+macro, 221 s for the row) in 33 minutes, 9 s inside the budget: pattern
+4,528 s, hs_snm 2,111 s, monitor 1,799 s, joint drift 406 s, wm 356 s and
+model 157 s.
 
 An hs_snm sample of this run at sf, rerun alone, took 1.95 s: 0.68 s to
 parse the kit's models and the netlist, 1.10 s for its five replica
@@ -423,10 +427,10 @@ disturbs in 1 ns steps and the monitor's shorter reruns), and three studies
 were made and not kept (section 7 and section 3.7), together with the
 include of only the standard cells in use. The new rows of the power-on
 reset, the joint drift and the early write cost about 1,000 s, and the
-model's comparisons and the row's two corners about 100 s more. The sum of
-the CI run of commit 351db26 is 11,279 s on eight cores, 279 s over the
-budget, which stays open on the pending list with that figure; runs of
-nearly the same work have summed 11,045 to 13,116 s (commit 779642b). At the
+model's comparisons and the row's two corners about 100 s more. The last
+three CI runs of the same work summed 13,116 s (commit 779642b), 11,279 s
+(351db26) and 10,991 s (038ba59) on eight cores, so the budget is met in one
+run of three and by 9 s, and it stays open on the pending list. At the
 117 s of CPU a minute that a two-core machine gives, the larger sum implies
 about 112 of the 120 minutes that CI allows, as the run of commit fbeee45 with 12,097 s took
 102.9 minutes there. The pattern bench is 45 % of the sum, and its cost
