@@ -155,19 +155,27 @@ def read_measures(cycles, period_ns):
     return measures, names
 
 
-def read_errors(values, cycles, vdd):
-    """Bits checked and bits read wrong, from the read_measures values."""
-    bits = errors = 0
+def read_words(values, cycles, vdd):
+    """(cycle, address, expected word, read word) of every checked read,
+    from the read_measures values."""
+    words = []
     for k, cycle in enumerate(cycles):
         if cycle.check is None:
             continue
+        word = 0
         for bit in range(4):
             name = f"q{k}_{bit}"
             if name not in values:
                 raise BenchError(f"no measure {name}")
-            bits += 1
-            errors += int(values[name] > vdd / 2) != (cycle.check >> bit) & 1
-    return bits, errors
+            word |= int(values[name] > vdd / 2) << bit
+        words.append((k, cycle.address, cycle.check, word))
+    return words
+
+
+def read_errors(values, cycles, vdd):
+    """Bits checked and bits read wrong, from the read_measures values."""
+    words = read_words(values, cycles, vdd)
+    return 4 * len(words), sum(bin((expected ^ read) & 15).count("1") for _, _, expected, read in words)
 
 
 # ============================================================================

@@ -235,12 +235,9 @@ def replica_session(env, folder, supply):
     fets = age.load([env["SIGNOFF_NETLIST"]], top)
     reads, alters = age.alter_lines(fets, [("q", 0)])
     latch = devices(fets, "xrep", LATCH)
-    text = "\n".join([
-        "* model bench, trip of an aged replica cell",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        top, f".nodeset v(q)=0 v(qb)={supply:g}", ".control",
-        *replica_control(supply, reads, alters, latch), ".endc", ".end"]) + "\n"
+    text = session_deck(env, "model bench, trip of an aged replica cell", top,
+                        replica_control(supply, reads, alters, latch),
+                        before=[f".nodeset v(q)=0 v(qb)={supply:g}"])
     return read_replica(folder, run(folder, "replica", text))
 
 
@@ -334,13 +331,8 @@ def cell_session(env, folder, supply):
     reads, alters = age.alter_lines(fets, [("q", 1)])
     latch = devices(fets, "xcore", LATCH)
     driver = devices(fets, "xcwd", DRIVER)
-    text = "\n".join([
-        "* model bench, fit butterflies and driver levels",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        top, ".control",
-        *cell_control(supply, reads, alters, latch, driver),
-        ".endc", ".end"]) + "\n"
+    text = session_deck(env, "model bench, fit butterflies and driver levels", top,
+                        cell_control(supply, reads, alters, latch, driver))
     return read_cell(folder, run(folder, "cell", text))
 
 
@@ -411,13 +403,9 @@ def write_session(env, folder, supply):
     fets = age.load([env["SIGNOFF_NETLIST"]], top)
     reads, alters = age.alter_lines(fets, wm.HOLDS)
     latch = devices(fets, "xcell", LATCH)
-    text = "\n".join([
-        "* model bench, write flips of an aged cell",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {macro.STDCELLS}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        top, *wm.nodesets(supply), ".control",
-        *write_control(supply, reads, alters, latch), ".endc", ".end"]) + "\n"
+    text = session_deck(env, "model bench, write flips of an aged cell", top,
+                        write_control(supply, reads, alters, latch),
+                        includes=[macro.STDCELLS], before=wm.nodesets(supply))
     return read_write(folder, run(folder, "write", text))
 
 
@@ -471,11 +459,8 @@ def compare_session(env, folder, supply, level, tail):
     fets = age.load([env["SIGNOFF_NETLIST"]], top)
     reads, alters = age.alter_lines(fets, [("q", 1)])
     latch = devices(fets, "xcore", LATCH)
-    text = "\n".join([
-        "* model bench, core butterflies at a point that no fit used",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        top, ".control", *compare_control(supply, reads, alters, latch, tail), ".endc", ".end"]) + "\n"
+    text = session_deck(env, "model bench, core butterflies at a point that no fit used", top,
+                        compare_control(supply, reads, alters, latch, tail))
     log = run(folder, "compare", text)
     return {"nominal": butterfly.snm(*curves_of(folder, "compare_nominal")),
             "tail": butterfly.snm(*curves_of(folder, "compare_tail")),
@@ -548,7 +533,7 @@ def code_probabilities(cell, replica, sigmas):
     levels = np.asarray(cell["levels"])
     spread = [level_sigma(cell, c, sigmas) for c in CODES]
     trip = replica["trip"]
-    pick = fm.pick_probabilities(levels, spread, trip, trip_sigma(replica, sigmas) if trip else None,
+    pick = fm.pick_probabilities(levels, spread, trip, trip_sigma(replica, sigmas) if trip is not None else None,
                                  REPLICA_CELLS)
     return pick, fm.guarded_probabilities(pick, hs_snm.GUARD_STEPS)
 
@@ -687,6 +672,15 @@ def compare_run(env, data, sigmas):
     folder = os.path.join(env["SIGNOFF_DIR"], "corner")
     data["compare"] = {"level": level, "point": point,
                        **compare_session(env, folder, data["supply"], level, point)}
+
+
+def session_deck(env, title, top, control, includes=(), before=()):
+    """A session's deck: the kit's models, `includes`, the netlist, the
+    circuit, lines such as nodesets, and the control lines."""
+    return "\n".join([f"* {title}", f".include {env['SIGNOFF_HEADER']}",
+                      *(f".include {path}" for path in includes),
+                      f".include {env['SIGNOFF_NETLIST']}",
+                      top, *before, ".control", *control, ".endc", ".end"]) + "\n"
 
 
 def run(folder, name, text):

@@ -101,18 +101,7 @@ def read_words(values, vdd):
     """(read number, cycle, address, expected word, read word) of every read
     of the pattern, from the bench's Q measures."""
     cycles, _ = pattern.schedule()
-    words = []
-    for k, cycle in enumerate(cycles):
-        if cycle.check is None:
-            continue
-        word = 0
-        for bit in range(4):
-            name = f"q{k}_{bit}"
-            if name not in values:
-                raise runs.RunError(f"no measure {name}")
-            word |= int(values[name] > vdd / 2) << bit
-        words.append((len(words) + 1, k, cycle.address, cycle.check, word))
-    return words
+    return [(number, *word) for number, word in enumerate(macro.read_words(values, cycles, vdd), 1)]
 
 
 def wrong_reads(words):
