@@ -157,8 +157,9 @@ minutes that CI allows and the smallest about 94; the last run on 2 cores, of co
 
 Rows that are not met, and parts of the specification that are not built yet,
 are listed with their reasons in `signoff/pending`, which CI prints. It holds
-the CPU budget, the 30-minute aim, the code fall at two corner crossings and
-the view that `signoff sim` prints for the rows on the drawn row.
+the CPU budget, the 30-minute aim, the code fall at two corner crossings,
+the view that `signoff sim` prints for the rows on the drawn row, and the
+two-phase write, which is not built yet.
 
 ## 3. Sign-off and tests
 
