@@ -430,7 +430,10 @@ reset, the joint drift and the early write cost about 1,000 s, and the
 model's comparisons and the row's two corners about 100 s more. The last
 three CI runs of the same work summed 13,116 s (commit 779642b), 11,279 s
 (351db26) and 10,991 s (038ba59) on eight cores, so the budget is met in one
-run of three and by 9 s, and it stays open on the pending list. At the
+run of three and by 9 s. A fourth, of commit 6014127 (one deck builder in
+the model bench and one reader of the pattern's reads, with every deck as it
+was), gave the same values and summed 11,389 s in 35 minutes, so the budget
+stays open on the pending list. At the
 117 s of CPU a minute that a two-core machine gives, the larger sum implies
 about 112 of the 120 minutes that CI allows, as the run of commit fbeee45 with 12,097 s took
 102.9 minutes there. The pattern bench is 45 % of the sum, and its cost
