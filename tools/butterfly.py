@@ -57,6 +57,49 @@ def lobes(forward, backward, points=2001):
     return q_low, q_high
 
 
+def bounded_lobes(forward, backward, points=2001, tolerance=1e-6):
+    """As `lobes`, with each lobe bounded by the curves' own crossings, so
+    that the middle crossing need not lie on the diagonal, as under unequal
+    bitlines.
+
+    Along the rotated axis the Q-high lobe, where the backward curve lies
+    outside the forward one, starts at its stable point (a crossing with
+    Q above QB) or at the curves' first common point, and the Q-low lobe
+    ends at its stable point (QB above Q) or at their last. Beyond a stable
+    point the curves can part again where a disturb lifts both nodes; those
+    tails are no lobe. A state that does not exist has a side of 0.
+    """
+    u_f, v_f = _rotated(forward)
+    u_b, v_b = _rotated(backward)
+    low, high = max(u_f[0], u_b[0]), min(u_f[-1], u_b[-1])
+    if high <= low:
+        raise ButterflyError("the curves do not overlap")
+    grid = np.linspace(low, high, points)
+    gap = np.interp(grid, u_b, v_b) - np.interp(grid, u_f, v_f)
+    sign = np.where(gap > tolerance, 1, np.where(gap < -tolerance, -1, 0))
+
+    # runs of one sign, zero stretches dropped
+    runs = []
+    for index in np.nonzero(sign)[0]:
+        if runs and runs[-1][0] == sign[index] and runs[-1][2] == index - 1:
+            runs[-1][2] = index
+        else:
+            runs.append([sign[index], index, index])
+
+    q_high = q_low = 0.0
+    for k, (kind, first, last) in enumerate(runs):
+        if kind > 0:
+            before = runs[k - 1] if k else None
+            # a rising crossing at Q > QB is the Q-high stable point
+            if before is None or grid[(before[2] + first) // 2] < 0:
+                q_high = max(q_high, gap[first:last + 1].max())
+        else:
+            after = runs[k + 1] if k + 1 < len(runs) else None
+            if after is None or grid[(last + after[1]) // 2] > 0:
+                q_low = max(q_low, -gap[first:last + 1].min())
+    return q_low / math.sqrt(2), q_high / math.sqrt(2)
+
+
 def snm(forward, backward):
     """The smaller lobe's square side."""
     return min(lobes(forward, backward))
