@@ -7,6 +7,7 @@ less the controller's guard step."""
 
 import math
 import os
+import re
 import sys
 from collections import namedtuple
 
@@ -82,26 +83,74 @@ def top_text(vdd):
     }
 
 
+def probe(low, high):
+    """The code that the search disturbs next, with every code up to `low`
+    clear and every code from `high` flipped, or None once they meet."""
+    if high - low == 1:
+        return None
+    return 7 if high == 8 else (low + high) // 2
+
+
+def search(flipped):
+    """The codes that the search disturbs, in turn, and its pick, where
+    `flipped(code)` gives the outcome of a disturb."""
+    low, high, codes = -1, 8, []
+    while (code := probe(low, high)) is not None:
+        codes.append(code)
+        if flipped(code):
+            high = code
+        else:
+            low = code
+    return codes, max(low, 0)
+
+
+def searched(pick):
+    """The codes that the search disturbs on its way to `pick`."""
+    return search(lambda code: code > pick)[0]
+
+
+def search_lines(vdd, low=-1, high=8, indent=""):
+    """The search as nested if blocks, one disturb on each branch."""
+    code = probe(low, high)
+    if code is None:
+        return [f"{indent}let picked = {max(low, 0)}"]
+    disturb = [f"alter vrleg{i} dc = {vdd if i >= code else 0}" for i in range(7)]
+    disturb += [f"tran {DISTURB_STEP_NS:g}n {DISTURB_NS + 1:.1f}n",
+                f"meas tran flip{code} find v(flip) at={DISTURB_NS + 1:.1f}n",
+                f"meas tran wwl{code} find v(rwwl) at={DISTURB_NS:.1f}n",
+                f"if flip{code} < half"]
+    return [*(indent + line for line in disturb),
+            *search_lines(vdd, code, high, indent + "  "),
+            f"{indent}else",
+            *search_lines(vdd, low, code, indent + "  "),
+            f"{indent}end"]
+
+
 def control(vdd, reads, alters, dvt_age, forced=None, guard=0, temp=None, use=None):
-    """Disturb at codes 7, 6, ... until the detector stays clear, then the
-    butterfly at that code less `guard` steps (floored at 0), or at `forced`
-    where it is given. The search runs inside the session, at `temp` where
-    it is given; with `use`, the butterfly runs at that point."""
+    """The replica search, then the butterfly at its pick less `guard` steps
+    (floored at 0), or at `forced` where it is given. The search runs inside
+    the session, at `temp` where it is given; with `use`, the butterfly runs
+    at that point."""
     lines = ["set num_threads=1", *reads]
     if temp is not None:
         lines += [f"option temp={temp:g}"]
-    lines += [f"let dvt_age = {dvt_age}", *alters, "let picked = -1", f"let half = {vdd / 2}"]
-    for code in range(7, -1, -1):
-        lines += ["if picked < 0"]
-        lines += [f"  alter vrleg{i} dc = {vdd if i >= code else 0}" for i in range(7)]
-        lines += [f"  tran {DISTURB_STEP_NS:g}n {DISTURB_NS + 1:.1f}n",
-                  f"  meas tran flip{code} find v(flip) at={DISTURB_NS + 1:.1f}n",
-                  f"  meas tran wwl{code} find v(rwwl) at={DISTURB_NS:.1f}n",
-                  f"  if flip{code} < half",
-                  f"    let picked = {code}",
-                  "  end",
-                  "end"]
-    lines += ["if picked < 0", "  let picked = 0", "end", "print picked"]
+    lines += [f"let dvt_age = {dvt_age}", *alters, f"let half = {vdd / 2}"]
+
+    # Replica search
+    # The pick is the highest code whose disturb leaves the detector clear,
+    # or 0. Every disturb starts from the .ic state and the flips rise with
+    # the code, so code 7 is tried first (where most ss and fs samples stop)
+    # and codes 6 to 0 by halves, four disturbs at most. Code 0 is disturbed
+    # when the search ends there, for the replica's level.
+    lines += search_lines(vdd)
+    lines += ["print picked"]
+
+    # Replica legs at the pick
+    # The search can end on the disturb above the pick. The butterfly's time
+    # steps follow the replica driver too, so its legs go back to the pick's
+    # code, where the disturb at the pick leaves them, to keep every SNM.
+    if use is None:
+        lines += pick_legs(vdd)
     if forced is not None:
         lines += [f"let core = {forced}"]
     elif guard:
@@ -139,11 +188,17 @@ def move_lines(use, alters):
              f"alter @vclr[pwl] = [ 0 0 5e-10 0 6e-10 {supply} ]",
              f"alter @vfq[pwl] = [ 0 0 {ramp} {supply} ]",
              f"alter @vfqb[pwl] = [ 0 0 {ramp} {supply} ]"]
+    return lines + pick_legs(use.vdd) + [f"let dvt_age = {use.dvt_age}", *alters]
+
+
+def pick_legs(vdd):
+    """Control lines that set the replica driver's legs to the pick's code."""
+    lines = []
     for code in range(8):
         lines += [f"if picked = {code}"]
-        lines += [f"  alter vrleg{i} dc = {use.vdd if i >= code else 0}" for i in range(7)]
+        lines += [f"  alter vrleg{i} dc = {vdd if i >= code else 0}" for i in range(7)]
         lines += ["end"]
-    return lines + [f"let dvt_age = {use.dvt_age}", *alters]
+    return lines
 
 
 def read_curve(path, forced_first):
@@ -161,6 +216,26 @@ def pick_code(flips, vdd):
         if flips[code] < vdd / 2:
             return code
     return 0
+
+
+def checked_pick(log, supply):
+    """A session's pick, with its flips and its replica level, after a check
+    that it disturbed exactly the search's codes and that their flips give
+    that pick (its own disturb clear unless it is 0, the next one flipped)."""
+    pick = macro.measured(log, ["picked"])["picked"]
+    if pick not in range(8):
+        raise macro.BenchError(f"session picked {pick:g}, which is no code")
+    pick = int(pick)
+    codes = searched(pick)
+    logged = sorted({int(code) for code in re.findall(r"^\s*flip(\d+)\s*=", log, re.MULTILINE)})
+    if logged != sorted(codes):
+        raise macro.BenchError(f"session disturbed codes {logged} for pick {pick}, "
+                               f"the search disturbs {sorted(codes)}")
+    values = macro.measured(log, [f"flip{code}" for code in codes] + [f"wwl{pick}"])
+    flips = {code: values[f"flip{code}"] for code in codes}
+    if pick_code(flips, supply) != pick:
+        raise macro.BenchError(f"session picked code {pick}, the flips say otherwise")
+    return pick, flips, values[f"wwl{pick}"]
 
 
 def guarded(pick):
@@ -249,11 +324,8 @@ def session(env, vdd, dvt_age, name, forced=None, search=None, temp=None):
         f.write(text)
     log = macro.run_deck(folder, path)
 
-    code = int(macro.measured(log, ["picked"])["picked"])
-    names = [f"flip{c}" for c in range(code, 8)] + [f"wwl{code}", "core"]
-    values = macro.measured(log, names)
-    if code != pick_code({c: values[f"flip{c}"] for c in range(code, 8)}, supply):
-        raise macro.BenchError(f"session picked code {code}, the flips say otherwise")
+    code, _, level = checked_pick(log, supply)
+    values = {"level": level, **macro.measured(log, ["core"])}
     core = guarded(code) if forced is None else forced
     if values["core"] != core:
         raise macro.BenchError(f"session set the core to code {values['core']:g}, not {core}")
@@ -276,7 +348,7 @@ def main():
     print(f"cpu_s = {macro.cpu_seconds(log):.2f}")
     print(f"pick = {pick}")
     print(f"code = {int(values['core'])}")
-    print(f"replica_level_v = {values[f'wwl{pick}']:.4f}")
+    print(f"replica_level_v = {values['level']:.4f}")
     print(f"core_level_v = {core_level:.4f}")
     print(f"snm_mv = {1000 * butterfly.snm(forward, backward):.2f}")
 

@@ -160,12 +160,7 @@ def pick_session(env, folder, supply):
                             guard=hs_snm.GUARD_STEPS)
     log = run(folder, "pick", text)
 
-    picked = int(macro.measured(log, ["picked"])["picked"])
-    if picked not in CODES:
-        raise macro.BenchError(f"replica pick {picked} is no code")
-    flips = macro.measured(log, [f"flip{c}" for c in range(picked, 8)])
-    if picked != hs_snm.pick_code({c: flips[f"flip{c}"] for c in range(picked, 8)}, supply):
-        raise macro.BenchError(f"session picked code {picked}, the flips say otherwise")
+    picked, _, _ = hs_snm.checked_pick(log, supply)
     code = hs_snm.guarded(picked)
     if macro.measured(log, ["core"])["core"] != code:
         raise macro.BenchError(f"session set the core to another code than {code}")

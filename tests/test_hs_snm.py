@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_hs_snm.py   Guard step, search point and session moves
+# test_hs_snm.py   Guard step, replica search, search point and moves
 # ----------------------------------------------------------------------------
 
 import os
@@ -45,6 +45,135 @@ def test_guard_reader_needs_the_localparam():
 def test_guard_matches_the_controller():
     with open(RTL) as f:
         assert rtl_guard_steps(f.read()) == hs_snm.GUARD_STEPS
+
+
+# ============================================================================
+# Replica search
+# ============================================================================
+def monotonic(threshold):
+    """Disturb outcomes with every code above `threshold` flipped."""
+    return lambda code: code > threshold
+
+
+def test_searched_codes_known_answers():
+    assert hs_snm.searched(7) == [7]
+    assert hs_snm.searched(6) == [7, 3, 5, 6]
+    assert hs_snm.searched(5) == [7, 3, 5, 6]
+    assert hs_snm.searched(4) == [7, 3, 5, 4]
+    assert hs_snm.searched(3) == [7, 3, 5, 4]
+    assert hs_snm.searched(2) == [7, 3, 1, 2]
+    assert hs_snm.searched(1) == [7, 3, 1, 2]
+    assert hs_snm.searched(0) == [7, 3, 1, 0]
+
+
+def test_search_gives_the_linear_pick():
+    vdd = 1.4
+    for threshold in range(-1, 8):
+        flipped = monotonic(threshold)
+        codes, pick = hs_snm.search(flipped)
+        assert pick == hs_snm.pick_code({c: vdd * flipped(c) for c in range(8)}, vdd)
+        assert pick == max(threshold, 0)
+        assert len(codes) <= 4 and len(set(codes)) == len(codes)
+        assert pick in codes and (pick == 7 or pick + 1 in codes)
+        assert codes == hs_snm.searched(pick)
+
+
+def run_search(lines, vdd, threshold):
+    """Walk the search's if blocks as ngspice would, every code above
+    `threshold` flipping: the codes disturbed, each from its own alters,
+    and the picks set."""
+    legs, flips, codes, picks = {}, {}, [], []
+    active = [True]
+    for line in lines:
+        words = line.split()
+        if words[0] == "if":
+            assert words[2:] == ["<", "half"]
+            active.append(active[-1] and flips[int(words[1][len("flip"):])] < vdd / 2)
+        elif words[0] == "else":
+            active[-1] = active[-2] and not active[-1]
+        elif words[0] == "end":
+            active.pop()
+        elif not active[-1]:
+            continue
+        elif words[0] == "alter":
+            legs[int(words[1][len("vrleg"):])] = float(words[-1])
+        elif words[0] == "tran":
+            assert sorted(legs) == list(range(7))
+            codes.append(sum(1 for level in legs.values() if level == 0))
+            assert all(legs[i] == vdd for i in range(codes[-1], 7))
+            legs = {}
+        elif words[:3] == ["meas", "tran", f"flip{codes[-1]}"]:
+            flips[codes[-1]] = vdd if codes[-1] > threshold else 0.0
+        elif words[0] == "let":
+            picks.append(int(words[-1]))
+    assert active == [True]
+    return codes, picks
+
+
+def test_search_lines_known_answers():
+    lines = hs_snm.search_lines(1.4)
+    assert lines[:11] == [*(f"alter vrleg{i} dc = 0" for i in range(7)),
+                          "tran 1n 51.0n",
+                          "meas tran flip7 find v(flip) at=51.0n",
+                          "meas tran wwl7 find v(rwwl) at=50.0n",
+                          "if flip7 < half"]
+    assert lines[11] == "  let picked = 7"
+    assert lines.count("  alter vrleg3 dc = 1.4") == 1
+
+
+def test_search_lines_run_the_search():
+    vdd = 1.4
+    lines = hs_snm.search_lines(vdd)
+    for threshold in range(-1, 8):
+        codes, picks = run_search(lines, vdd, threshold)
+        assert picks == [max(threshold, 0)]
+        assert codes == hs_snm.searched(picks[0])
+
+
+def session_log(pick, flips, level=1.3):
+    lines = [f"flip{code}               =  {value:e}" for code, value in flips.items()]
+    return "\n".join(lines + [f"wwl{pick} = {level:e}", f"picked = {pick:e}"]) + "\n"
+
+
+PICK3 = {7: 1.39, 3: 0.01, 5: 1.38, 4: 0.71}
+
+
+def test_checked_pick_known_answers():
+    pick, flips, level = hs_snm.checked_pick(session_log(3, PICK3, 1.2844), 1.4)
+    assert (pick, level) == (3, pytest.approx(1.2844))
+    assert flips == pytest.approx(PICK3)
+    assert hs_snm.checked_pick(session_log(7, {7: 0.2}), 1.4)[0] == 7
+    everything = {7: 1.9, 3: 1.9, 1: 1.9, 0: 1.9}
+    assert hs_snm.checked_pick(session_log(0, everything), 1.95)[0] == 0
+    assert hs_snm.checked_pick(session_log(0, {**everything, 0: 0.1}), 1.95)[0] == 0
+
+
+def test_checked_pick_against_its_flips_fails():
+    # The pick's own disturb flipped, the next one clear, and each at the edge
+    for flips in [{**PICK3, 3: 0.71}, {**PICK3, 4: 0.69}, {**PICK3, 5: 0.1}]:
+        with pytest.raises(BenchError):
+            hs_snm.checked_pick(session_log(3, flips), 1.4)
+    with pytest.raises(BenchError):
+        hs_snm.checked_pick(session_log(7, {7: 0.71}), 1.4)
+
+
+def test_checked_pick_needs_the_search_codes():
+    missing = {c: v for c, v in PICK3.items() if c != 5}
+    for flips in [missing, {**PICK3, 6: 1.38}, {**PICK3, 2: 0.0}]:
+        with pytest.raises(BenchError):
+            hs_snm.checked_pick(session_log(3, flips), 1.4)
+
+
+def test_checked_pick_garbled_log_fails():
+    good = session_log(3, PICK3)
+    for log in [good.replace("picked = 3.000000e+00", "picked = 2.500000e+00"),
+                good.replace("picked = 3.000000e+00", "picked = 9.000000e+00"),
+                good.replace("picked", "pick"),
+                good.replace("wwl3", "wwl4"),
+                good.replace("flip5               =  1.380000e+00", "flip5 = high"),
+                ""]:
+        with pytest.raises(BenchError):
+            hs_snm.checked_pick(log, 1.4)
 
 
 # ============================================================================
@@ -101,6 +230,21 @@ def test_plain_session_has_no_move():
     assert lines[guard + 1:guard + 4] == ["if core < 0", "  let core = 0", "end"]
 
 
+def test_replica_legs_return_to_the_pick():
+    lines = hs_snm.control(1.4, READS, ALTERS, 0.05, guard=1)
+    after = lines[lines.index("print picked"):]
+    three = after.index("if picked = 3")
+    assert after[three + 1:three + 9] == [*(f"  alter vrleg{i} dc = {1.4 if i >= 3 else 0}"
+                                            for i in range(7)), "end"]
+    assert not any(line.startswith("tran 1n") for line in after)
+    # With a move, the legs follow the use supply once
+    use = hs_snm.Point(1.5, 30.0, 0.05)
+    lines = hs_snm.control(1.4, READS, ALTERS, 0.0, guard=1, temp=0.0, use=use)
+    after = lines[lines.index("print picked"):]
+    assert after.count("if picked = 3") == 1
+    assert "  alter vrleg6 dc = 1.5" in after and "  alter vrleg6 dc = 1.4" not in after
+
+
 def test_unguarded_and_forced_core():
     assert "let core = picked" in hs_snm.control(1.4, READS, ALTERS, 0.05)
     lines = hs_snm.control(1.4, READS, ALTERS, 0.05, forced=5, guard=1)
@@ -111,7 +255,7 @@ def test_session_moves_after_the_pick():
     use = hs_snm.Point(1.5, 30.0, 0.05)
     lines = hs_snm.control(1.4, READS, ALTERS, 0.0, guard=1, temp=0.0, use=use)
     picked = lines.index("print picked")
-    assert lines.index("option temp=0") < lines.index("let picked = -1")
+    assert lines.index("option temp=0") < lines.index("tran 1n 51.0n")
     assert lines.index("option temp=30") > picked
     assert lines.index("alter vdd dc = 1.5") > picked
     assert "alter @vfq[pwl] = [ 0 0 2e-07 1.5 ]" in lines

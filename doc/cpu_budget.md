@@ -122,6 +122,55 @@ one sf sample run three times each way, the session took 2.05, 2.02 and
 1.99 s against 2.11, 1.98 and 2.07 s, within the spread of the runs, and at
 ff it moved single SNMs by up to 0.45 mV. It was not kept.
 
+### 3.8 Replica search by halves, kept
+
+The hs_snm bench disturbed its replica row at codes 7, 6, 5 and so on down
+to its pick, so a sample that picked code 3 ran five disturbs and one that
+picked code 0 ran eight. Each disturb starts from the `.ic` state, and a
+flip at one code means a flip at every higher code, so the search now
+disturbs at code 7 and, where that flips, finds the boundary in codes 6 to 0
+by halves (code 3, then 5 or 1, then one more). A sample that picks code 7
+still takes one disturb and every other sample takes four. Code 0 is
+disturbed when the search ends there, so that the replica's level at the
+pick is still measured.
+
+A search that ends on the flipped disturb above its pick leaves the replica
+driver at that code. Because the butterfly ramps share their time steps with
+the whole deck, that moved SNMs by up to 0.8 mV at tt, so the replica's legs
+are set back to the pick's code before the ramps, as the old search left
+them.
+
+The new bench was run side by side with the previous one in a copy of the
+committed tree, with the same seeds: 40 samples at each of tt, sf and ff
+(`signoff sim signoff/sram.toml hs_snm --corner C --at dvt_age=0.05
+--samples 40 -j 3`) and 20 samples of the joint drift at its row's points
+(`signoff sim signoff/sram.toml joint_drift --corner sf --samples 20 -j 3`
+with the row's six `--at` values). In two runs of each tree, every pick,
+code, SNM and level of the 140 samples agreed exactly, as did 40 samples
+each at ss and fs, all of which pick code 7. The figures a sample are given
+in the following table. Its CPU comes from a rerun of every deck of the
+first runs, alternating between the two benches, three at a time, and the
+transient iterations do not depend on the load.
+
+| Run            | Picks        | Disturbs, before | Disturbs, after | Iterations, before | Iterations, after | CPU (s), before | CPU (s), after |
+|----------------|--------------|-----------------:|----------------:|-------------------:|------------------:|----------------:|---------------:|
+| tt             | 3 (one 2)    |             5.03 |            4.00 |              2,600 |             2,241 |            2.84 |           2.52 |
+| sf             | 3            |             5.00 |            4.00 |              2,529 |             2,192 |            2.59 |           2.30 |
+| ff             | 0            |             8.00 |            4.00 |              3,882 |             2,538 |            3.45 |           2.57 |
+| joint drift    | 4 and 5      |             3.75 |            4.00 |              2,242 |             2,245 |            2.26 |           2.31 |
+
+The `cpu_s` that the bench runs themselves printed varied by up to 30 %
+between runs of the same bench on the shared machine. Over two runs of the
+previous bench and two or three of the new one, a sample took 2.19 to 2.25 s
+before and 2.12 to 2.22 s after at tt, 2.28 to 2.35 s and 1.97 to 2.26 s at
+sf, 3.16 to 3.24 s and 2.10 to 2.69 s at ff, and 2.29 to 2.31 s and 1.95 to
+2.56 s in the joint drift. At 200 samples a corner the rerun's figures save
+about 290 s a sign-off (60 s at tt and at sf, 180 s at ff), nothing at ss
+and fs and nothing measurable in the joint drift. A search that leaves code 0
+undisturbed would save one more disturb at ff (2,184 iterations a sample in
+40 samples with the same SNMs), but it was not kept, since the replica's
+level at pick 0 would go unmeasured.
+
 ## 4. Figures before and after
 
 Each pair below was measured with `signoff sim` at one corner, the second run
