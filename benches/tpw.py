@@ -147,7 +147,7 @@ def held_deck(env, vdd, dvt_age, level):
 
 
 # The kit cells of the trip deck. Reading only these, not the whole library,
-# takes about a third off a session's parse.
+# took 0.15 s off a session of 1.9 s (six runs each way at sf 1.95 V).
 KIT_CELLS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__and3b_2", "sky130_fd_sc_hd__or2_1",
              "sky130_fd_sc_hd__and2_4")
 
