@@ -631,6 +631,14 @@ def margins(data, sigmas):
             write_margin(data["cell"], data["write"], 0, COMPARE_SHIFT, sigmas))
 
 
+def margins_two_phase(data, sigmas):
+    """As `margins` for the two-phase write: the half-select of phase I, at
+    the replica's picks, and the write at full level, where phase II ends
+    it."""
+    return (half_select_picks(data["cell"], data["replica"], COMPARE_SHIFT, sigmas),
+            write_margin(data["cell"], data["write"], CODES[-1], COMPARE_SHIFT, sigmas))
+
+
 def threshold_sigmas(env):
     table = fm.read_mismatch_table(MISMATCH_TABLE)
     cell = device_sizes(env["SIGNOFF_NETLIST"], "bitcell8t")
@@ -803,18 +811,21 @@ def main():
     lines = figures(data, sigmas)
 
     if corner == VMIN_CORNER:
-        slacks = []
+        slacks, two_phase = [], []
         for other in VMIN_SUPPLIES:
             at = data if abs(other - supply) < 1e-6 else supply_run(env, other, f"vdd_{other:.2f}")
             if at is not data:
                 cpu += sum(at[k]["cpu"] for k in ("pick", "replica", "cell", "write"))
             slacks.append(slack(*margins(at, sigmas)))
-        for other, value in zip(VMIN_SUPPLIES, slacks):
+            two_phase.append(slack(*margins_two_phase(at, sigmas)))
+        for other, value, tpw in zip(VMIN_SUPPLIES, slacks, two_phase):
             lines.append(f"slack_{other:.2f}v_sigma = {value:.2f}".replace(".", "p", 1))
-        try:
-            lines.append(f"vmin_v = {fm.vmin(VMIN_SUPPLIES, slacks):.3f}")
-        except fm.ModelError as error:
-            print(f"model: no vmin: {error}", file=sys.stderr)
+            lines.append(f"slack_tpw_{other:.2f}v_sigma = {tpw:.2f}".replace(".", "p", 1))
+        for name, values in (("vmin_v", slacks), ("vmin_tpw_v", two_phase)):
+            try:
+                lines.append(f"{name} = {fm.vmin(VMIN_SUPPLIES, values):.3f}")
+            except fm.ModelError as error:
+                print(f"model: no {name}: {error}", file=sys.stderr)
 
     lines.append(f"cpu_s = {cpu:.1f}")
     print("\n".join(lines))

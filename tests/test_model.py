@@ -598,3 +598,18 @@ def test_nominal_pick_is_the_highest_code_below_the_trip():
     assert bench.nominal_pick(cell, {"trip": 1.2999}) == 5
     assert bench.nominal_pick(cell, {"trip": 0.9}) == 0
     assert bench.nominal_pick(cell, {"trip": None}) == 7
+
+
+@pytest.mark.parametrize("corner", ["tt", "sf"])
+def test_two_phase_write_margin_is_the_full_level(corner):
+    data, sigmas = case(corner)
+    single = bench.margins(data, sigmas)
+    hs, write = bench.margins_two_phase(data, sigmas)
+    cell = data["cell"]
+    flip = bench.interpolate(data["write"]["flips"], bench.COMPARE_SHIFT)
+    assert write["mean"] == pytest.approx(1000 * (cell["levels"][7] - flip))
+    assert write["mean"] > single[1]["mean"] + 50
+    # phase I is the single-phase write, so its half-select is the same
+    assert hs["mean"] == pytest.approx(single[0]["mean"])
+    assert hs["p_fail"] == pytest.approx(single[0]["p_fail"])
+    assert bench.slack(hs, write) >= bench.slack(*single)
