@@ -24,8 +24,8 @@ RAMP_STEP_NS = hs_snm.RAMP_STEP_NS
 # that falls.
 HOLDS = [("q", 1)]
 
-# Trip mode: CLK rises at START_NS, and the session runs to the end of a
-# 20 MHz write phase.
+# Trip mode: CLK rises at START_NS, and the session runs to the middle of a
+# 20 MHz write phase, where phase II must have started.
 START_NS = 1.0
 WRITE_NS = 12.5
 TRAN_MAX_NS = 0.1
@@ -177,12 +177,11 @@ def trip_top(vdd, code):
 
 
 def trip_states(vdd):
-    """Start state: the half-selected cell holds 0, the rest of the row 1."""
-    state = {"q0": 0.0, "qb0": vdd}
-    state.update({f"q{c}": vdd for c in range(1, 16)})
-    state.update({f"qb{c}": 0.0 for c in range(1, 16)})
-    state.update({"xtpw.xta.hold": 0.0, "xtpw.xtb.hold": 0.0})
-    return state
+    """Start state: the half-selected cell holds 0 and the timing cells
+    their tied 0. The row's other cells sit on held lines and are left to
+    the operating point, since a guess for them can be the wrong state at
+    full level and then drives the operating point into gmin stepping."""
+    return {"q0": 0.0, "qb0": vdd, "xtpw.xta.hold": 0.0, "xtpw.xtb.hold": 0.0}
 
 
 def trip_control(vdd, reads, alters, dvt_age):

@@ -35,7 +35,7 @@ XRG   VDD  LINE  VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.24
 
 * trip, skewed low
 XTN   DONE LINE  VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ 1.68/0.15: strong, holds DONE low until the line is well down
-XTP   DONE LINE  VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 0.42/0.50: weak, trip near 0.3 VDD
+XTP   DONE LINE  VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ 0.42/0.15: weak, trip below half the supply
 
 .ends tpw_timing
 

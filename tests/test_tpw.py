@@ -127,3 +127,8 @@ def test_kit_cells_missing_cell_fails():
         tpw.kit_cells(LIBRARY, ["sky130_fd_sc_hd__and2_4"])
     with pytest.raises(macro.BenchError):
         tpw.kit_cells("", ["sky130_fd_sc_hd__inv_2"])
+
+
+def test_start_state_guesses_only_the_cells_that_matter():
+    state = tpw.trip_states(VDD)
+    assert state == {"q0": 0.0, "qb0": VDD, "xtpw.xta.hold": 0.0, "xtpw.xtb.hold": 0.0}
