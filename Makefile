@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/cosim.mk
 
-.PHONY: all deps test unit signoff gds gates gates-commit layout-plot demo tables plots trim_benefit crossings drift vmin_pattern pattern_40mhz model_check model_cases clean
+.PHONY: all deps test unit signoff gds gates gates-commit layout-plot demo tables plots trim_benefit crossings drift vmin_pattern pattern_40mhz tpw model_check model_cases clean
 
 all: cosim gds gates
 
@@ -132,6 +132,66 @@ pattern_40mhz: deps cosim gds
 stress_sim = $(SIGNOFF) sim signoff/sram.toml pattern --corner $(2) --at dvt_age=0.05 $(3) --out build/stress/$(1)
 stress_run = { echo "commit $$(git rev-parse --short HEAD)"; echo "$(stress_sim)"; \
 	$(stress_sim); echo "exit $$?"; } > build/stress/$(1).log 2>&1
+
+# ============================================================================
+# Two-phase write
+# ============================================================================
+# Outside CI, two runs at a time, each on one core; runs in build/tpw, record
+# in doc/tpw.md. Every run takes the 50 mV shift. A run that fails is kept
+# and recorded, so the record is written whatever the runs gave.
+# The longest runs go first, so that the two slots stay busy.
+TPW_CELL_RUNS  := phase2_1v4 phase2_1v95 wm_ss wm_fs held_1v4 held_1v95 band_1v4 band_1v95 \
+                  start_tt start_ss start_ff start_fs start_sf sweep_1v4 sweep_1v95
+TPW_MACRO_RUNS := hammer_1v4 hammer_1v95 pattern_fs power_tt
+
+tpw: deps cosim gds
+	@mkdir -p build/tpw
+	@$(MAKE) --no-print-directory -j 2 $(TPW_MACRO_RUNS:%=tpw-run-%) $(TPW_CELL_RUNS:%=tpw-run-%)
+	$(PYTHON) tools/tpw_record.py
+
+# Held mode: the half-selected cell at full level, its 0-side line held at
+# bl_v, at sf 85 C. The row's code is not used there.
+TPW_SF          := --corner sf --at temp=85 --at dvt_age=0.05
+TPW_SWEEP_1V4   := 0,0.1,0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2,1.3,1.4
+TPW_SWEEP_1V95  := 0,0.1,0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2,1.3,1.4,1.5,1.6,1.7,1.8,1.9,1.95
+tpw_sweep_1v4   = tpw $(TPW_SF) --at vdd=1.4 --at bl_v=$(TPW_SWEEP_1V4) --samples 0
+tpw_sweep_1v95  = tpw $(TPW_SF) --at vdd=1.95 --at bl_v=$(TPW_SWEEP_1V95) --samples 0
+tpw_held_1v4    = tpw $(TPW_SF) --at vdd=1.4 --at bl_v=0.4 --samples 200
+tpw_held_1v95   = tpw $(TPW_SF) --at vdd=1.95 --at bl_v=0.4 --samples 200
+tpw_band_1v4    = tpw $(TPW_SF) --at vdd=1.4 --at bl_v=0.6,0.8 --samples 40
+tpw_band_1v95   = tpw $(TPW_SF) --at vdd=1.95 --at bl_v=0.8,1.0 --samples 40
+
+# Trip mode: phase I on the drawn row to the timing columns' trip. The
+# 1.95 V run is the CI row's own setting.
+TPW_START       := --at vdd=1.4,1.95 --at temp=0,85 --at code=0,6 --at dvt_age=0.05 --samples 0
+tpw_phase2_1v4  = tpw $(TPW_SF) --at vdd=1.4 --at code=6 --samples 200
+tpw_phase2_1v95 = tpw $(TPW_SF) --at vdd=1.95 --at code=6 --samples 200
+tpw_start_tt    = tpw --corner tt $(TPW_START)
+tpw_start_ss    = tpw --corner ss $(TPW_START)
+tpw_start_ff    = tpw --corner ff $(TPW_START)
+tpw_start_fs    = tpw --corner fs $(TPW_START)
+tpw_start_sf    = tpw --corner sf $(TPW_START)
+
+# Write margin at code 0 and at full level, the same samples
+tpw_wm_ss       = wm --corner ss --at dvt_age=0.05 --samples 200
+tpw_wm_fs       = wm --corner fs --at vdd=1.4 --at temp=0 --at dvt_age=0.05 --samples 200
+
+# Macro runs with TPW = 1. They need the TPW pin in sram16x16 and in the
+# pattern and power benches, and fail until those are in place.
+tpw_hammer_1v4  = pattern --corner sf --at dvt_age=0.05 --at tpw=1 --at hammer=1
+tpw_hammer_1v95 = pattern --corner sf --at vdd=1.95 --at temp=85 --at dvt_age=0.05 --at tpw=1 --at hammer=1
+tpw_pattern_fs  = pattern --corner fs --at dvt_age=0.05 --at tpw=1
+tpw_power_tt    = power --corner tt --at dvt_age=0.05 --at tpw=1
+
+# One run into build/tpw/NAME: the commit, the command, its output and its
+# exit status go to build/tpw/NAME.log.
+tpw_sim = $(SIGNOFF) sim signoff/sram.toml $(tpw_$(1)) -j 1 --out build/tpw/$(1)
+tpw_run = { echo "commit $$(git rev-parse --short HEAD)"; echo "$(tpw_sim)"; \
+	$(tpw_sim); echo "exit $$?"; } > build/tpw/$(1).log 2>&1
+
+tpw-run-%:
+	@mkdir -p build/tpw
+	$(call tpw_run,$*)
 
 # Model against 1,000 transistor samples: hs_snm at sf, wm at ss, three
 # cores; writes doc/model_check.md

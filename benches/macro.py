@@ -28,7 +28,7 @@ GATES = os.path.join(ROOT, "cells", "level_ctrl_gates.spice")
 # search needs an edge with TM low after that, so three idle cycles lead
 # every search.
 LEAD_CYCLES = 3
-INPUTS = ["CLK", "WE", "TM"] + [f"A{i}" for i in range(6)] + [f"D{i}" for i in range(4)]
+INPUTS = ["CLK", "WE", "TM", "TPW"] + [f"A{i}" for i in range(6)] + [f"D{i}" for i in range(4)]
 
 
 class BenchError(Exception):
@@ -82,14 +82,14 @@ def environment():
 # Stimulus
 # ============================================================================
 class Cycle:
-    def __init__(self, we=0, tm=0, address=0, data=0, check=None, period=None):
-        self.we, self.tm, self.address, self.data = we, tm, address, data
+    def __init__(self, we=0, tm=0, address=0, data=0, check=None, period=None, tpw=0):
+        self.we, self.tm, self.address, self.data, self.tpw = we, tm, address, data, tpw
         self.check = check  # expected Q word of a read, or None
         self.period = period  # ns, where it differs from the bench's clock
 
 
 def pin_levels(cycle):
-    levels = {"WE": cycle.we, "TM": cycle.tm}
+    levels = {"WE": cycle.we, "TM": cycle.tm, "TPW": cycle.tpw}
     levels.update({f"A{i}": (cycle.address >> i) & 1 for i in range(6)})
     levels.update({f"D{i}": (cycle.data >> i) & 1 for i in range(4)})
     return levels
@@ -193,9 +193,10 @@ def aging_shift():
 
 
 def cell_states(vdd, start, aged_for=None):
-    """Initial voltages of every core and replica storage node, and the
-    (node, value) pairs to age. `start` and `aged_for` map (row, column) to
-    a cell's value; replicas start at 0 and are aged for 0."""
+    """Initial voltages of every core, replica and timing-cell storage node,
+    and the (node, value) pairs to age. `start` and `aged_for` map (row,
+    column) to a cell's value; replicas start at 0 and are aged for 0, and
+    the timing cells hold 0 always."""
     initial, holds = {}, []
     for row in range(16):
         for column in range(16):
@@ -209,6 +210,10 @@ def cell_states(vdd, start, aged_for=None):
         initial[q], initial[qb] = 0.0, vdd
         if aged_for:
             holds.append((q, 0))
+    for q in timing_nodes():
+        if aged_for:
+            holds.append((q, 0))
+    initial.update(timing_state(vdd))
     return initial, holds
 
 
@@ -245,6 +250,24 @@ def replica_nodes(column):
     return f"xmacro.rq{column}", f"xmacro.rqb{column}"
 
 
+def timing_nodes():
+    """Held nodes of the two timing cells, whose QB is tied to VDD."""
+    return ["xmacro.xtpw.xta.hold", "xmacro.xtpw.xtb.hold"]
+
+
+def timing_state(vdd):
+    """The timing columns idle, as every deck starts with CLK low: cells at
+    0, lines precharged, wordlines and TRIP low. With the held nodes alone
+    set, the leakage deck's operating point took 330 iterations and four
+    times the CPU of a deck without the columns; with the whole state set it
+    took as few as that deck."""
+    state = {node: 0.0 for node in timing_nodes()}
+    state.update({"xmacro.tlinea": vdd, "xmacro.tlineb": vdd, "xmacro.twwla": 0.0, "xmacro.twwlb": 0.0,
+                  "xmacro.trip": 0.0, "xmacro.xtpw.trip_n": vdd, "xmacro.xtpw.donea": 0.0,
+                  "xmacro.xtpw.doneb": 0.0, "xmacro.xtpw.en": 0.0, "xmacro.xtpw.en_n": vdd})
+    return state
+
+
 TOP = """\
 * supplies, the macro's apart from the bench's drivers and loads
 VDD vdd 0 {vdd}
@@ -256,7 +279,7 @@ VBENCH vbench 0 {vdd}
 %(controller)s
 
 * macro
-XMACRO clk we tm a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3
+XMACRO clk we tm tpw a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3
 + code0 code1 code2 code3 code4 code5 code6 flip rr_en rr_write det_clr por_n tm_hold vdd 0 sram16x16
 
 * output loads

@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
-# pattern.py   Whole-macro search, checkerboard and inverse pattern
+# pattern.py   Whole-macro search, then checkerboard or write hammer
 # ----------------------------------------------------------------------------
-"""Prints errors, bits and code of one run of the pattern bench."""
+"""Prints errors, bits and code of one run of the pattern bench, and the
+second phase's timing where the run writes in the two-phase mode."""
 
 import math
 import os
@@ -13,6 +14,19 @@ from macro import Cycle  # noqa: E402
 
 PERIOD_NS = 50.0
 SEARCH_CYCLES = 17
+STIMULI = ("checkerboard", "hammer")
+BITS = {"checkerboard": 272, "hammer": 16}
+
+# Hammer: 16 writes to one word, alternating, with the row's other three
+# words written first. Each bit position of the three holds both values, so
+# every column group has a half-selected 0 and 1 through the hammer.
+HAMMER_ROW = 15
+HAMMER_GROUP = 0
+HAMMER_WRITES = 16
+HAMMER_DATA = (0xA, 0x5)
+HAMMER_OTHERS = {1: 0x6, 2: 0x9, 3: 0x3}
+# The phase-II full level: the selected WWL at 0.95 VDD
+FULL_LEVEL = 0.95
 
 
 def clock_period():
@@ -30,6 +44,35 @@ def clock_period():
     return period
 
 
+def tpw_mode():
+    """1 where the run writes in the two-phase mode (SIGNOFF_TPW), else 0."""
+    value = os.environ.get("SIGNOFF_TPW")
+    if value is None:
+        return 0
+    try:
+        number = float(value)
+    except ValueError:
+        raise macro.BenchError(f"SIGNOFF_TPW is not 0 or 1: {value!r}") from None
+    if number not in (0.0, 1.0):
+        raise macro.BenchError(f"SIGNOFF_TPW is not 0 or 1: {value!r}")
+    return int(number)
+
+
+def stimulus():
+    """The run's stimulus: the hammer where the run sets hammer = 1
+    (SIGNOFF_HAMMER), else the checkerboard."""
+    value = os.environ.get("SIGNOFF_HAMMER")
+    if value is None:
+        return "checkerboard"
+    try:
+        number = float(value)
+    except ValueError:
+        raise macro.BenchError(f"SIGNOFF_HAMMER is not 0 or 1: {value!r}") from None
+    if number not in (0.0, 1.0):
+        raise macro.BenchError(f"SIGNOFF_HAMMER is not 0 or 1: {value!r}")
+    return STIMULI[int(number)]
+
+
 def checkerboard(row, column):
     return (row + column) % 2
 
@@ -43,11 +86,42 @@ def inverse(row, column):
     return 1 - checkerboard(row, column)
 
 
-def schedule():
+def hammered(row, column):
+    """Every cell's value after the hammer: the hammered row's words as
+    written, the other rows in the checkerboard that they start in."""
+    if row != HAMMER_ROW:
+        return checkerboard(row, column)
+    group, bit = column & 3, column >> 2
+    word = HAMMER_DATA[(HAMMER_WRITES - 1) % 2] if group == HAMMER_GROUP else HAMMER_OTHERS[group]
+    return (word >> bit) & 1
+
+
+def hammer_start(row, column):
+    """The hammered row starts inverse to its end state, the others as they
+    stay."""
+    value = hammered(row, column)
+    return 1 - value if row == HAMMER_ROW else value
+
+
+def schedule(tpw=0, kind="checkerboard"):
+    """Cycles and the index of the first cycle after the search. In the
+    two-phase mode TPW rises at the falling edge that starts that cycle."""
     cycles = [Cycle() for _ in range(macro.LEAD_CYCLES)]
     cycles += [Cycle(tm=1) for _ in range(SEARCH_CYCLES)]
-    cycles += [Cycle()]
-    search_end = len(cycles) - 1
+    search_end = len(cycles)
+    if kind == "checkerboard":
+        cycles += checkerboard_cycles()
+    elif kind == "hammer":
+        cycles += hammer_cycles()
+    else:
+        raise macro.BenchError(f"no stimulus {kind!r}")
+    for cycle in cycles[search_end:]:
+        cycle.tpw = tpw
+    return cycles, search_end
+
+
+def checkerboard_cycles():
+    cycles = [Cycle()]
     for address in range(64):
         cycles.append(Cycle(we=1, address=address,
                             data=word_value(address >> 2, address & 3, checkerboard)))
@@ -59,7 +133,84 @@ def schedule():
     for group in range(4):
         address = 15 * 4 + group
         cycles.append(Cycle(address=address, check=word_value(15, group, inverse)))
-    return cycles, search_end
+    return cycles
+
+
+def hammer_cycles():
+    target = 4 * HAMMER_ROW + HAMMER_GROUP
+    cycles = [Cycle()]
+    for group, data in HAMMER_OTHERS.items():
+        cycles.append(Cycle(we=1, address=4 * HAMMER_ROW + group, data=data))
+    for k in range(HAMMER_WRITES):
+        cycles.append(Cycle(we=1, address=target, data=HAMMER_DATA[k % 2]))
+    for group in range(4):
+        cycles.append(Cycle(address=4 * HAMMER_ROW + group, check=word_value(HAMMER_ROW, group, hammered)))
+    return cycles
+
+
+def write_cell(cycle):
+    """Bit 0 of a write: its storage node, the value written and the edge
+    on which that node crosses half supply. Every bench starts its cells
+    inverse to what is written first, so the node moves."""
+    row, group = cycle.address >> 2, cycle.address & 3
+    value = cycle.data & 1
+    return f"xmacro.xarr.q{row}_{group}", value, "rise" if value else "fall"
+
+
+def write_measure(rise_ns, cycle, vdd):
+    """From CLK's rise at `rise_ns` to the written node at half supply."""
+    node, _, edge = write_cell(cycle)
+    half = f"{vdd / 2:.4f}"
+    start = f"td={rise_ns - 1:.3f}n"
+    return (f"meas tran write_s trig v(clk) val={half} {start} rise=1 "
+            f"targ v({node}) val={half} {start} {edge}=1")
+
+
+def first_write(cycles, after):
+    """Index of the first write cycle from `after` on."""
+    for k in range(after, len(cycles)):
+        if cycles[k].we:
+            return k
+    raise macro.BenchError("no write after the search")
+
+
+# ============================================================================
+# Second phase
+# ============================================================================
+TIMING_NAMES = ["trip_s", "full_s", "phase_end_s"]
+
+
+def timing_saves(row):
+    return ["v(clk)", "v(xmacro.trip)", "v(xmacro.wph)", f"v(xmacro.xarr.wwl{row})"]
+
+
+def timing_measures(rise_ns, row, vdd):
+    """From CLK's rise at `rise_ns` to TRIP at half supply, to the row's WWL
+    at the full level and to the write phase's end."""
+    half = f"{vdd / 2:.4f}"
+    start = f"td={rise_ns - 1:.3f}n"
+    trigger = f"trig v(clk) val={half} {start} rise=1"
+    return [f"meas tran trip_s {trigger} targ v(xmacro.trip) val={half} {start} rise=1",
+            f"meas tran full_s {trigger} targ v(xmacro.xarr.wwl{row}) val={FULL_LEVEL * vdd:.4f} {start} rise=1",
+            f"meas tran phase_end_s {trigger} targ v(xmacro.wph) val={half} {start} fall=1"]
+
+
+def timing(values, period_ns):
+    """trip, full and phase-end times in ns. Each must fall inside the
+    write's high phase, and TRIP before the phase ends, or the measure
+    found an edge of a later cycle."""
+    missing = [name for name in TIMING_NAMES if name not in values]
+    if missing:
+        raise macro.BenchError(f"no measure {missing[0]}")
+    trip, full, end = (1e9 * values[name] for name in TIMING_NAMES)
+    if not 0 < end < period_ns:
+        raise macro.BenchError(f"the write phase ends {end:g} ns after CLK rises, outside the cycle")
+    if not 0 < trip < end:
+        raise macro.BenchError(f"TRIP rises {trip:g} ns after CLK, outside the write phase ({end:g} ns)")
+    if not 0 < full < end:
+        raise macro.BenchError(f"the WWL reaches {FULL_LEVEL:g} VDD {full:g} ns after CLK, outside the write "
+                               f"phase ({end:g} ns)")
+    return trip, full, end
 
 
 def thermometer(levels):
@@ -91,34 +242,58 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     dvt_age = macro.aging_shift()
     period = clock_period()
+    tpw = tpw_mode()
+    kind = stimulus()
     view = macro.drawn_row_view(env["SIGNOFF_NETLIST"])
-    cycles, search_end = schedule()
+    cycles, search_end = schedule(tpw, kind)
 
-    # Cells start in the inverse checkerboard and are aged for the
-    # checkerboard, the state they are written to.
-    initial, holds = macro.cell_states(vdd, inverse, checkerboard)
+    # Cells start in the inverse of what is written and are aged for it.
+    if kind == "checkerboard":
+        initial, holds = macro.cell_states(vdd, inverse, checkerboard)
+    else:
+        initial, holds = macro.cell_states(vdd, hammer_start, hammered)
     initial.update(macro.por_state(vdd))
 
     measures, names = macro.read_measures(cycles, period)
     measures += code_measures(macro.sample_ns(search_end, period))
     names += CODE_NAMES
-
     saves = [f"v(q{i})" for i in range(4)] + CODE_SAVES
+    write = first_write(cycles, search_end)
+    rise = macro.cycle_times(cycles, period)[write][1]
+    measures.append(write_measure(rise, cycles[write], vdd))
+    names.append("write_s")
+    saves.append(f"v({write_cell(cycles[write])[0]})")
+    if tpw:
+        row = cycles[write].address >> 2
+        measures += timing_measures(rise, row, vdd)
+        names += TIMING_NAMES
+        saves += timing_saves(row)
+
     text = macro.deck(env, cycles, period, initial, holds, dvt_age,
-                      measures, saves, "pattern bench, whole macro")
+                      measures, saves, f"pattern bench, whole macro, {kind}")
     log = macro.run(env, text, "pattern")
     values = macro.measured(log, names)
 
     code = searched_code(values, vdd)
     bits, errors = macro.read_errors(values, cycles, vdd)
-    if bits != 272:
-        raise macro.BenchError(f"{bits} bits checked, 272 expected")
+    if bits != BITS[kind]:
+        raise macro.BenchError(f"{bits} bits checked, {BITS[kind]} expected")
+    write_ns = 1e9 * values["write_s"]
+    if not 0 < write_ns < period:
+        raise macro.BenchError(f"the first write's cell moved {write_ns:g} ns after CLK, outside its cycle")
+    if tpw:
+        trip, full, end = timing(values, period)
 
     print(f"cpu_s = {macro.cpu_seconds(log):.1f}")
     print(f"code = {code}")
     print(f"bits = {bits}")
     print(f"errors = {errors}")
     print(f"row_extracted = {int(view == 'extracted')}")
+    print(f"write_ns = {write_ns:.3f}")
+    if tpw:
+        print(f"trip_ns = {trip:.3f}")
+        print(f"full_ns = {full:.3f}")
+        print(f"phase_end_ns = {end:.3f}")
 
 
 if __name__ == "__main__":

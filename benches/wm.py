@@ -133,6 +133,14 @@ def flip_voltage(wwl, q, qb):
     return wwl[i - 1] + fraction * (wwl[i] - wwl[i - 1])
 
 
+def full_margin_mv(vdd, flip):
+    """Write margin at full level, which the two-phase write's second phase
+    gives. The driver's code-7 level is VDD at every corner."""
+    if not (np.isfinite(vdd) and np.isfinite(flip)) or vdd <= 0:
+        raise macro.BenchError(f"no full-level margin for VDD {vdd} V and flip {flip} V")
+    return 1000 * (vdd - flip)
+
+
 def read_sweep(path):
     """wrdata columns: sweep and value for each of WWL, Q and QB."""
     data = np.loadtxt(path, ndmin=2)
@@ -182,6 +190,7 @@ def main():
     print(f"code0_level_v = {level:.4f}")
     print(f"flip_wwl_v = {flip:.4f}")
     print(f"margin_mv = {1000 * (level - flip):.2f}")
+    print(f"full_margin_mv = {full_margin_mv(vdd, flip):.2f}")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@
 + A2L A2B A3L A3B A4L A4B A5L A5B WPH RPH PCH_N QEN
 + WSEL0 WSEL1 WSEL2 WSEL3 RSEL0 RSEL1 RSEL2 RSEL3 DL0 DL1 DL2 DL3
 + LEGON0 LEGON1 LEGON2 LEGON3 LEGON4 LEGON5 LEGON6
-+ RWWL_EN RLEG0 RLEG1 RLEG2 RLEG3 RLEG4 RLEG5 RLEG6 DCLR VDD VSS
++ RWWL_EN RLEG0 RLEG1 RLEG2 RLEG3 RLEG4 RLEG5 RLEG6 DCLR TPW TPWL TRIP VDD VSS
 
 * ============================================================================
 * Input latches
@@ -25,6 +25,7 @@ XLD0 D0  CLK VSS VSS VDD VDD D0L sky130_fd_sc_hd__dlxtn_1
 XLD1 D1  CLK VSS VSS VDD VDD D1L sky130_fd_sc_hd__dlxtn_1
 XLD2 D2  CLK VSS VSS VDD VDD D2L sky130_fd_sc_hd__dlxtn_1
 XLD3 D3  CLK VSS VSS VDD VDD D3L sky130_fd_sc_hd__dlxtn_1
+XLTP TPW CLK VSS VSS VDD VDD TPWL sky130_fd_sc_hd__dlxtn_1
 
 * row address complements
 XIA2 A2L VSS VSS VDD VDD A2B sky130_fd_sc_hd__inv_1
@@ -91,15 +92,23 @@ XDL3 RR_WRITE D3L VSS VSS VDD VDD DL3 sky130_fd_sc_hd__and2b_1
 * ============================================================================
 * Level legs
 * ============================================================================
-* A leg is on where its CODE bit is 0. The replica's legs are all off while it
-* is rewritten, so the rewrite runs at full level.
-XLG0 CODE0 VSS VSS VDD VDD LEGON0 sky130_fd_sc_hd__inv_2
-XLG1 CODE1 VSS VSS VDD VDD LEGON1 sky130_fd_sc_hd__inv_2
-XLG2 CODE2 VSS VSS VDD VDD LEGON2 sky130_fd_sc_hd__inv_2
-XLG3 CODE3 VSS VSS VDD VDD LEGON3 sky130_fd_sc_hd__inv_2
-XLG4 CODE4 VSS VSS VDD VDD LEGON4 sky130_fd_sc_hd__inv_2
-XLG5 CODE5 VSS VSS VDD VDD LEGON5 sky130_fd_sc_hd__inv_2
-XLG6 CODE6 VSS VSS VDD VDD LEGON6 sky130_fd_sc_hd__inv_2
+* A leg is on where its CODE bit is 0, and every core leg turns off once
+* P2 rises, so the selected row's write runs its second phase at full level.
+* The replica's legs are all off while it is rewritten, so the rewrite runs
+* at full level.
+XP2  TRIP VSS VSS VDD VDD P2 sky130_fd_sc_hd__buf_8  $ buf_8: seven nor2_8 inputs, about 0.15 pF, 0.4 ns at ss
+
+* Each LEGON line carries the leg gates of 16 rows and two timing drivers,
+* 0.6 to 1.1 pF. From P2 at half supply the heaviest line (leg 0) falls to
+* half supply in 0.93 ns and to 10 % in 1.3 ns at ss 1.4 V 0 C with nor2_8
+* (leg 6 in 0.67 ns); nor2_4 took 1.6 ns to half supply.
+XLG0 CODE0 P2 VSS VSS VDD VDD LEGON0 sky130_fd_sc_hd__nor2_8
+XLG1 CODE1 P2 VSS VSS VDD VDD LEGON1 sky130_fd_sc_hd__nor2_8
+XLG2 CODE2 P2 VSS VSS VDD VDD LEGON2 sky130_fd_sc_hd__nor2_8
+XLG3 CODE3 P2 VSS VSS VDD VDD LEGON3 sky130_fd_sc_hd__nor2_8
+XLG4 CODE4 P2 VSS VSS VDD VDD LEGON4 sky130_fd_sc_hd__nor2_8
+XLG5 CODE5 P2 VSS VSS VDD VDD LEGON5 sky130_fd_sc_hd__nor2_8
+XLG6 CODE6 P2 VSS VSS VDD VDD LEGON6 sky130_fd_sc_hd__nor2_8
 XRL0 CODE0 RWP VSS VSS VDD VDD RLEG0 sky130_fd_sc_hd__nor2_1
 XRL1 CODE1 RWP VSS VSS VDD VDD RLEG1 sky130_fd_sc_hd__nor2_1
 XRL2 CODE2 RWP VSS VSS VDD VDD RLEG2 sky130_fd_sc_hd__nor2_1

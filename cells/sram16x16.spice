@@ -5,7 +5,7 @@
 * The level-search controller sits outside this netlist, because it runs
 * under d_cosim. CODE, FLIP, the replica controls, the access hold and the
 * power-on reset are its pins here.
-.subckt sram16x16 CLK WE TM A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3
+.subckt sram16x16 CLK WE TM TPW A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 FLIP RR_EN RR_WRITE DET_CLR POR_N TM_HOLD VDD VSS
 
 * power-on reset
@@ -17,7 +17,7 @@ XCTL CLK WE TM A0 A1 A2 A3 A4 A5 D0 D1 D2 D3
 + A2L A2B A3L A3B A4L A4B A5L A5B WPH RPH PCH_N QEN
 + WSEL0 WSEL1 WSEL2 WSEL3 RSEL0 RSEL1 RSEL2 RSEL3 DL0 DL1 DL2 DL3
 + LEGON0 LEGON1 LEGON2 LEGON3 LEGON4 LEGON5 LEGON6
-+ RWWL_EN RLEG0 RLEG1 RLEG2 RLEG3 RLEG4 RLEG5 RLEG6 DCLR VDD VSS control
++ RWWL_EN RLEG0 RLEG1 RLEG2 RLEG3 RLEG4 RLEG5 RLEG6 DCLR TPW TPWL TRIP VDD VSS control
 
 * row decoder
 XDEC A2L A2B A3L A3B A4L A4B A5L A5B WPH RPH
@@ -37,6 +37,9 @@ XREP WBL0 WBLB0 WBL1 WBLB1 WBL2 WBLB2 WBL3 WBLB3 WBL4 WBLB4 WBL5 WBLB5 WBL6 WBLB
 + RQ0 RQ1 RQ2 RQ3 RQ4 RQ5 RQ6 RQ7 RQ8 RQ9 RQ10 RQ11 RQ12 RQ13 RQ14 RQ15
 + RQB0 RQB1 RQB2 RQB3 RQB4 RQB5 RQB6 RQB7 RQB8 RQB9 RQB10 RQB11 RQB12 RQB13 RQB14 RQB15 VDD VSS replica_row
 XDET RQ0 RQ1 RQ2 RQ3 RQ4 RQ5 RQ6 RQ7 RQ8 RQ9 RQ10 RQ11 RQ12 RQ13 RQ14 RQ15 DCLR FLIP VDD VSS flip_detector
+
+* two-phase write timing
+XTPW WPH TPWL LEGON0 LEGON1 LEGON2 LEGON3 LEGON4 LEGON5 LEGON6 PCH_N TWWLA TWWLB TLINEA TLINEB TRIP VDD VSS tpw_column
 
 * column I/O, bit b on columns 4b to 4b+3
 XIO0 WBL0 WBLB0 WBL1 WBLB1 WBL2 WBLB2 WBL3 WBLB3 RBL0 RBL1 RBL2 RBL3
@@ -69,5 +72,13 @@ CLG6 LEGON6 VSS 15f
 CRWW RWWL VSS 14f
 CPOR POR_N VSS 5f
 CTMH TM_HOLD VSS 5f
+
+* A timing wordline is a drawn row's WWL, and a timing line 16 rows of a
+* drawn WBL at 1.88 fF a row.
+CTWA TWWLA  VSS 21.3f
+CTWB TWWLB  VSS 21.3f
+CTLA TLINEA VSS 30.1f
+CTLB TLINEB VSS 30.1f
+CTRP TRIP   VSS 5f
 
 .ends sram16x16

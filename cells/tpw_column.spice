@@ -58,7 +58,7 @@ XTB   EN LEGON0 LEGON1 LEGON2 LEGON3 LEGON4 LEGON5 LEGON6 PCH_N WWLB LINEB DONEB
 
 * phase II
 XAND  DONEA DONEB EN TRIP_N VDD VSS row_decoder_nand3
-XON   TRIP  TRIP_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ 0.84/0.15: seven NOR inputs
-XOP   TRIP  TRIP_N VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ 1.68/0.15: twice the nfet
+XON   TRIP  TRIP_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ 0.84/0.15: the P2 buffer in the control block
+XOP   TRIP  TRIP_N VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.18 ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ 1.68/0.18: twice the nfet, long against its standby leakage with VDD across
 
 .ends tpw_column

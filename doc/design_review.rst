@@ -490,3 +490,57 @@ The runs below 1.4 V start with the power-on reset released. A part powered
 up to 1.012 V never releases it (nor one powered up to 1.112 V at tt, ss or
 fs), so it stays at code 0 and cannot search, and no write at code 0 below
 1.4 V was simulated.
+
+6. Findings on the two-phase write
+==================================
+
+The two-phase write changes the architecture beyond the specification, so
+its plan had the same review. Each finding below names the test or run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 20 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-32
+     - A trip at VDD/2: at L = 0.15 um the pass gate is near saturation
+       once its drain is 0.4 V above the 0 node, so a half-selected cell in
+       phase II with its 0-side bitline at VDD/2 sees about the stress of
+       code 6 or 7, which fails at sf.
+     - serious
+     - The trip level comes from a sweep of the held lobe at full WWL
+       against the 0-side bitline at sf 85 C, 50 mV (``make tpw``,
+       ``doc/tpw.md``): with the line at 0.4 V it keeps 470 and 840 mV of
+       mean - 4 sigma at 1.4 and 1.95 V (200 samples), while at 1.4 V a
+       line 0.1 V above VDD/2 keeps 28 mV (40 samples). The timing columns
+       carry a core column's load and a trip inverter skewed low, and the
+       gates after it add their delay, so phase II starts with the
+       half-selected line at 0.31 V at sf 1.95 V (200 samples, highest
+       0.36 V). A trip inverter at VDD/2 alone still leaves that line at
+       0.47 to 0.61 V at 1.95 V and 0.21 to 0.33 V at 1.4 V (40 samples
+       each, a patched copy), since the line falls faster than the trip's
+       gates switch, so the planted fault is a trip that does not wait for
+       the lines at all.
+     - rows tpw_hs_mean_sf, tpw_hs_3sigma_sf and goal tpw_hs_m4s_sf_mv
+       (CI, sf 1.95 V 85 C, 200 samples); fault tpw_trip_on_lines (CI);
+       the 1.4 V row, the hammer at 1.4 and 1.95 V, the pattern at fs and
+       the power at tt (``make tpw``)
+     - done
+   * - DR-33
+     - CI's CPU cannot carry the new rows: at the measured rates the
+       revision's rows add at least 3,700 s to 11,115 s, about 124 minutes
+       on a 2-core machine.
+     - serious
+     - One two-phase CI row of 200 samples at about 2.3 s each, whose
+       planted fault reruns only the first 40; the rest are make targets
+       with recorded results. The hs_snm bench's replica search by halves
+       takes about 290 s off the hs_snm rows. The model's two-phase
+       figures come from sessions the model bench already runs.
+     - the CI log's summed CPU; pending row ``budget_cpu``
+     - open

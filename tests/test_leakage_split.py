@@ -133,3 +133,14 @@ def test_garbled_value_fails():
     log = device_log({"xmacro.xio0.xsp0a": (-7e-08, -1.9, 1.68e-06, 1.5e-07)}).replace("-1.9", "-1.9x")
     with pytest.raises(split.SplitError):
         split.device_values(log, fets)
+
+
+def test_committed_macro_and_bench_deck_split():
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+    import macro
+    path = os.path.join(os.path.dirname(__file__), "..", "cells", "sram16x16.spice")
+    text, blocks = split.split_macro(open(path).read())
+    assert blocks["tpw"] == "tpw_column" and blocks["ctl"] == "control"
+    assert "TRIP VDD_tpw VSS_tpw tpw_column" in text
+    instance = split.MACRO_INSTANCE.search(macro.top_text(1, "gates"))
+    assert instance and instance.group(1).startswith("XMACRO clk we tm tpw a0")

@@ -148,6 +148,25 @@ def test_sweep_file_columns(tmp_path):
 
 
 # ============================================================================
+# Margin at full level
+# ============================================================================
+def test_full_margin_known_answer():
+    assert wm.full_margin_mv(1.4, 0.9184) == pytest.approx(481.6, abs=1e-9)
+    assert wm.full_margin_mv(1.95, 1.2) == pytest.approx(750.0, abs=1e-9)
+
+
+def test_full_margin_keeps_its_sign():
+    assert wm.full_margin_mv(1.4, 1.45) == pytest.approx(-50.0, abs=1e-9)
+
+
+def test_full_margin_of_nan_fails():
+    with pytest.raises(wm.macro.BenchError):
+        wm.full_margin_mv(1.4, float("nan"))
+    with pytest.raises(wm.macro.BenchError):
+        wm.full_margin_mv(0.0, 0.9)
+
+
+# ============================================================================
 # Aging direction
 # ============================================================================
 def test_aged_for_the_written_zero():

@@ -468,6 +468,31 @@ The fixed cost of a macro run is now 15 s of its 875 s, so it is no longer a
 lever. What remains is the number of time points that the clock and input
 edges force in each of the 156 cycles, and the device evaluations at each.
 
+Looser tolerances were then tried on the first 32 cycles of the CI pattern
+decks of commit 6014127 (the search and ten writes, 1,600 ns), with the
+code read from the CODE pins at 1,590 ns, at sf in the first table and at the
+other corners in the second, two decks at a time.
+
+| reltol (sf)      | Accepted time points | Transient iterations | CPU (s) | Code |
+|------------------|---------------------:|---------------------:|--------:|-----:|
+| 2e-3, as used    |                1,677 |                8,989 |   196.7 |    3 |
+| 3e-3             |                1,553 |                8,514 |   177.1 |    3 |
+| 5e-3             |                1,403 |                7,756 |   166.4 |    3 |
+| 1e-2             |                1,287 |                6,864 |   148.5 |    3 |
+
+| Corner | Code at 2e-3 (CI) | Code at 3e-3 | Code at 5e-3 |
+|--------|------------------:|-------------:|-------------:|
+| tt     |                 2 |            - |            2 |
+| ss     |                 6 |            6 |            4 |
+| ff     |                 0 |            - |            0 |
+| fs     |                 6 |            - |            6 |
+
+At 5e-3 the search at ss ended two codes low, as in the failure note on the
+tolerance that decided the code, so no looser setting was kept. A 3e-3
+setting saves about a tenth of the transient, but its margin at ss is not
+known, and the goals that hold the pattern's code to the monitor's would
+fail CI where it moved.
+
 ## 8. Standing of the budget
 
 Six changes were made and measured (section 3: the `.ic` start, the

@@ -27,6 +27,7 @@ The macro has the following pins.
 | Q[3:0]    | out | read data, held until the next read                             |
 | TM        | in  | 1 runs the level search; core accesses are blocked while high and in the cycle after it falls |
 | CODE[6:0] | out | thermometer WWL code, all ones (code 7) is full supply; 0 from power-up until a search ends |
+| TPW       | in  | 1 selects the two-phase write (section 13), 0 the single-phase write; changed only while CLK is low |
 | VDD, VSS  | -   | 1.4 to 1.95 V, 0 to 85 C                                        |
 
 ## 3. Operating conditions
@@ -498,3 +499,155 @@ The pattern at fs, 1.4 V 0 C, 50 mV, read 0 errors of 272 bits at code 7.
 Every WWL ladder is monotonic with its largest step at most 1.16 times the
 mean, and every keeper case holds Q above 0.9998 VDD. The full record is
 `doc/crossings.md`.
+
+## 13. Two-phase write
+
+The two-phase write is a mode beyond the specification, after Low-Voltage
+Aging-Tolerant SRAM Designs (Lee Zhao Chuan, 2018), section 3.3.3. With TPW
+high, a write raises the selected WWL to the level that CODE sets (phase I)
+until the half-selected write bitlines have fallen, then turns off every
+shunt leg of the selected row's driver, so the WWL goes to full level (phase
+II) for the rest of the CLK-high phase. The selected cells are then written at
+full level. A half-selected cell disturbs the write bitline on its 0 side,
+which floats from the precharge and falls through the cell's own pass gate
+and pull-down, so in phase II it sees full WWL with that line already low.
+With TPW low the macro writes in one phase at the searched level (section 5),
+and every figure of sections 4 to 12 is for that mode. The level search never
+runs in phase II, because TM blocks core accesses.
+
+The mode is selected by one pin, as follows.
+
+| Pin | Dir | Function                                                                               |
+|-----|-----|----------------------------------------------------------------------------------------|
+| TPW | in  | 1 selects the two-phase write, 0 the single-phase write; changed only while CLK is low |
+
+Two timing columns of core cells (`cells/tpw_column.spice`) stand for the
+slowest half-selected bitline. Each is a write-bitline pair with a core
+column's load and one cell that holds 0 on its WBL side, on a wordline driven
+by a copy of the core's WWL driver at the same code. A skewed inverter on each
+timing line reports when the line has fallen, and TRIP rises once both lines
+are down. A timing column that never trips leaves the write in phase I for the
+whole phase, which is the single-phase write, so that failure is safe.
+
+### 13.1 Trip level
+
+The stress on a half-selected cell in phase II is set by its 0-side bitline
+at the trip. The table gives the held lobe of its butterfly at full WWL with
+that line held at a fixed level, at sf, 85 C, with a 50 mV shift (`make tpw`,
+tpw bench in held mode, schematic). The nominal columns come from sweeps with
+nominal devices, and the mean - 4 sigma columns from mismatch runs, with their
+sample counts in parentheses. The full sweep is in `doc/tpw.md`.
+
+| 0-side bitline (V) | 1.4 V nominal (mV) | 1.4 V mean - 4 sigma (mV) | 1.95 V nominal (mV) | 1.95 V mean - 4 sigma (mV) |
+|--------------------|--------------------|---------------------------|---------------------|----------------------------|
+| 0.4                | 533.6              | 470.1 (200)               | 907.0               | 840.2 (200)                |
+| 0.6                | 248.2              | 75.4 (40)                 | 853.0               | -                          |
+| 0.7                | 109.4              | -                         | 825.2               | -                          |
+| 0.8                | 101.2              | 27.9 (40)                 | 793.6               | 732.7 (40)                 |
+| 1.0                | 89.9               | -                         | 407.3               | 209.8 (40)                 |
+| VDD                | 71.8               | -                         | 0                   | -                          |
+
+The lobe falls over a knee near half the supply (0.5 to 0.7 V at 1.4 V, 0.9
+to 1.2 V at 1.95 V), where its sigma rises to about 50 mV. Beyond the knee it
+approaches its value under the single-phase stress at full level, 71.8 mV at
+1.4 V with the line at VDD. At 1.95 V the aged cell holds no 1 once the line
+is at 1.6 V or above. A trip at VDD/2 would leave the 1.4 V line at 0.7 V, at
+the foot of the knee, where the nominal lobe is 109.4 mV and 40 samples only
+0.1 V higher keep 27.9 mV of mean - 4 sigma, below the 40 mV limit. The design
+level is therefore 0.4 V at both supplies, about 0.3 VDD at 1.4 V, which
+leaves 470.1 mV and 840.2 mV of mean - 4 sigma (200 samples). The plot below shows the nominal curves, the sample means (dots),
+mean - 4 sigma (triangles), the 40 mV limit (dashed) and the 0.4 V level
+(dotted), all held mode and schematic.
+
+![Held-lobe SNM against the 0-side bitline at sf, 85 C, 50 mV](plots/tpw_sweep.png)
+
+### 13.2 Phase-II half-select
+
+The phase-II half-select margin was run at sf, 85 C, with a 50 mV shift and
+phase I at code 6, 200 samples at each supply (`make tpw`, tpw bench in trip
+mode on the drawn row extracted in place, with the decoder's gates, the timing
+columns and a merged column load as schematics). Each sample runs phase I to
+the trip and takes the half-selected cell's butterfly at full WWL with its
+0-side line held where it stood at the trip. The 1.95 V run has the settings
+of the CI row tpw_hs_mean_sf. The results are given below.
+
+| VDD (V) | Samples    | Trip, mean / latest (ns) | Line at trip, mean / highest (V) | Mean (mV) | Sigma (mV) | Mean - 4 sigma (mV) | Limit | View      |
+|---------|------------|--------------------------|----------------------------------|-----------|------------|---------------------|-------|-----------|
+| 1.4     | 199 of 200 | 2.747 / 2.885            | 0.123 / 0.166                    | 626.5     | 13.8       | 571.3               | 40 mV | extracted |
+| 1.95    | 200        | 1.398 / 1.471            | 0.305 / 0.355                    | 932.2     | 15.5       | 870.3               | 40 mV | extracted |
+
+Every sample that ran tripped. At 1.4 V sample 28 gave no figure, because the
+bench's operating point after the trip failed to converge (dynamic gmin
+stepping failed, WWL at 0.153 V), so the 1.4 V run is recorded as failed and
+its figures come from the other 199 samples.
+
+### 13.3 Start of phase II
+
+The start of phase II was run with nominal devices and a 50 mV shift at every
+corner, at 1.4 and 1.95 V, 0 and 85 C, and codes 0 and 6 (`make tpw`, tpw
+bench in trip mode, extracted as in section 13.2). The table gives, at each
+corner and supply, the latest trip after the CLK edge and the highest 0-side
+line at the trip over the four points. The full table is in `doc/tpw.md`.
+
+| Corner | Latest trip, 1.4 V (ns) | Latest trip, 1.95 V (ns) | Highest line, 1.4 V (V) | Highest line, 1.95 V (V) |
+|--------|-------------------------|--------------------------|-------------------------|--------------------------|
+| tt     | 4.21                    | 1.82                     | 0.229                   | 0.372                    |
+| ss     | 5.66                    | 2.17                     | 0.182                   | 0.350                    |
+| ff     | 3.21                    | 1.60                     | 0.258                   | 0.404                    |
+| fs     | 3.76                    | 1.80                     | 0.331                   | 0.474                    |
+| sf     | 5.72                    | 1.97                     | 0.129                   | 0.310                    |
+
+Every point trips before the middle of the write phase at 40 MHz (6.25 ns),
+and so before that at 20 MHz (12.5 ns). The latest trip, 5.72 ns at sf
+1.4 V 0 C at code 0, is 0.53 ns inside the 40 MHz mark with nominal devices.
+The start time was not run with mismatch. At 1.4 V every trip leaves the
+half-selected line below the 0.4 V level (0.037 to 0.331 V). At 1.95 V it
+reaches 0.474 V (fs, 85 C, code 6), above that level but far below the knee
+at that supply, where the nominal lobe is still 880 mV.
+
+### 13.4 Write margin at code 0
+
+Phase II writes at full level, and the driver's code-7 level equals VDD at
+every corner, so the write margin in phase II is VDD less the cell's flip
+voltage. The wm bench prints it beside the code-0 margin from the same 200
+samples, writing into the aged state at 1.4 V 0 C with a 50 mV shift
+(`make tpw`, wm bench at ss and fs, schematic), as follows.
+
+| Corner | Code 0, mean - 4 sigma (mV) | Full level, mean - 4 sigma (mV) | Limit | View      |
+|--------|-----------------------------|---------------------------------|-------|-----------|
+| ss     | 154.5 (243.4, 22.2)         | 414.1 (495.3, 20.3)             | 50 mV | schematic |
+| fs     | 140.8 (221.2, 20.1)         | 318.2 (397.0, 19.7)             | 50 mV | schematic |
+
+The code-0 figures at ss equal the CI row's of section 9, since the run uses
+the same seeds.
+
+### 13.5 The two modes
+
+The two modes compare as follows. A two-phase write runs phase I at the
+searched code, so the cell's half-select margin in phase I is that of the
+single-phase write, and phase II adds the margin of section 13.2. The whole
+macro has not yet been run with TPW high, so its figures are listed as not
+yet run. They are the runs that `make tpw` adds for the hammer, the pattern
+and the power, recorded in `doc/tpw.md`.
+
+| Parameter, 50 mV shift                         | Conditions               | Single phase (TPW = 0)                                      | Two phases (TPW = 1)                                  |
+|------------------------------------------------|--------------------------|-------------------------------------------------------------|-------------------------------------------------------|
+| Half-select SNM, mean - 4 sigma, searched code | sf, 1.4 V, 85 C          | 97.5 mV, hs_snm row, schematic                              | 97.5 mV in phase I, as single phase                   |
+| Half-select SNM, mean - 4 sigma, searched code | sf, 1.95 V, 85 C         | 69.4 mV, `make drift`, 40 samples, schematic                | 69.4 mV in phase I, as single phase                   |
+| Half-select SNM, mean - 4 sigma, phase II      | sf, 1.4 V, 85 C          | -                                                           | 571.3 mV, `make tpw`, 199 samples, extracted          |
+| Half-select SNM, mean - 4 sigma, phase II      | sf, 1.95 V, 85 C         | -                                                           | 870.3 mV, `make tpw`, extracted                       |
+| Write margin at code 0, mean - 4 sigma         | ss, 1.4 V, 0 C           | 154.5 mV, wm row, schematic                                 | 414.1 mV at full level, `make tpw`, schematic         |
+| Write margin at code 0, mean - 4 sigma         | fs, 1.4 V, 0 C           | 140.8 mV, `make tpw`, schematic                             | 318.2 mV at full level, `make tpw`, schematic         |
+| Start of full level after the CLK edge         | every corner             | -                                                           | 5.72 ns at the latest, `make tpw`, nominal, extracted |
+| Write time                                     | -                        | not measured                                                | not measured                                          |
+| Half-select hammer, 16 writes, row read back   | sf, 1.4 and 1.95 V, 85 C | -                                                           | not yet run                                           |
+| Pattern errors                                 | fs, 1.4 V, 0 C           | 0 of 272 bits, pattern row, extracted                       | not yet run                                           |
+| Supply power, 20 MHz read and write            | tt, 1.8 V, 27 C          | 0.131 mW, power row, extracted                              | not yet run                                           |
+| Lowest supply of the pattern                   | tt                       | 1.112 V, model                                              | not modelled                                          |
+| Lowest supply run that the pattern passed      | tt                       | 1.012 V, `make vmin_pattern`, one nominal sample, extracted | not yet run                                           |
+
+The single-phase figures named by their rows (hs_snm, wm, pattern and power)
+come from the CI run of section 9, with 200 samples where they take mismatch.
+The failure model has no second phase, so it gives no lowest supply for the
+two-phase write. No bench measures the time at which the selected cell flips,
+in either mode.
