@@ -142,7 +142,8 @@ stress_run = { echo "commit $$(git rev-parse --short HEAD)"; echo "$(stress_sim)
 # The longest runs go first, so that the two slots stay busy.
 TPW_CELL_RUNS  := phase2_1v4 phase2_1v95 wm_ss wm_fs held_1v4 held_1v95 band_1v4 band_1v95 \
                   start_tt start_ss start_ff start_fs start_sf sweep_1v4 sweep_1v95
-TPW_MACRO_RUNS := hammer_1v4 hammer_1v95 pattern_fs power_tt
+TPW_MACRO_RUNS := hammer_1v4 hammer_1v95 pattern_fs power_tt pattern_tt pattern_tt_tpw \
+                  low_1v012_tpw low_0v912 low_0v912_tpw
 
 tpw: deps cosim gds
 	@mkdir -p build/tpw
@@ -182,6 +183,13 @@ tpw_hammer_1v4  = pattern --corner sf --at dvt_age=0.05 --at tpw=1 --at hammer=1
 tpw_hammer_1v95 = pattern --corner sf --at vdd=1.95 --at temp=85 --at dvt_age=0.05 --at tpw=1 --at hammer=1
 tpw_pattern_fs  = pattern --corner fs --at dvt_age=0.05 --at tpw=1
 tpw_power_tt    = power --corner tt --at dvt_age=0.05 --at tpw=1
+
+# The checkerboard at tt in both modes, and below the specification's supply
+tpw_pattern_tt     = pattern --corner tt --at dvt_age=0.05
+tpw_pattern_tt_tpw = pattern --corner tt --at dvt_age=0.05 --at tpw=1
+tpw_low_1v012_tpw  = pattern --corner tt --at vdd=1.012 --at dvt_age=0.05 --at tpw=1
+tpw_low_0v912      = pattern --corner tt --at vdd=0.912 --at dvt_age=0.05
+tpw_low_0v912_tpw  = pattern --corner tt --at vdd=0.912 --at dvt_age=0.05 --at tpw=1
 
 # One run into build/tpw/NAME: the commit, the command, its output and its
 # exit status go to build/tpw/NAME.log.

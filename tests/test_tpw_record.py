@@ -367,11 +367,11 @@ def test_macro_run_without_a_trip_time_fails(tmp_path):
 
 
 def test_hammer_known_answer_and_bit_count(tmp_path):
-    figures = {"errors": 0, "bits": 16, "code": 3, "row_extracted": 1, "trip_ns": 2.9}
+    figures = {"errors": 0, "bits": 16, "code": 3, "row_extracted": 1, "write_ns": 1.25, "trip_ns": 2.9}
     run = macro_point(tmp_path, "hammer_1v4", figures, dvt_age=0.05, tpw=1, hammer=1)
     result = tpw_record.read_run(run, tmp_path)
     assert result["status"] == "complete" and result["view"] == "extracted"
-    assert "| hammer_1v4 | hammer, sf 1.4 V 85 C | complete | 0 | 16 | 3 | 2.900 | - |" in \
+    assert "| hammer_1v4 | hammer, sf 1.4 V 85 C | 1 | complete | 0 | 16 | 3 | 1.250 | 2.900 | - |" in \
         tpw_record.macro_table([(run, result)])
     run = macro_point(tmp_path / "b", "hammer_1v4", dict(figures, bits=272), dvt_age=0.05, tpw=1,
                       hammer=1)
@@ -379,10 +379,33 @@ def test_hammer_known_answer_and_bit_count(tmp_path):
 
 
 def test_pattern_errors_are_a_problem(tmp_path):
-    figures = {"errors": 2, "bits": 272, "code": 6, "row_extracted": 1, "trip_ns": 3.1}
+    figures = {"errors": 2, "bits": 272, "code": 6, "row_extracted": 1, "write_ns": 1.4, "trip_ns": 3.1}
     run = macro_point(tmp_path, "pattern_fs", figures, dvt_age=0.05, tpw=1)
     result = tpw_record.read_run(run, tmp_path)
     assert tpw_record.verdicts([(run, result)], LIMIT) == ["pattern_fs read bits wrong"]
+
+
+def test_probe_below_the_supply_records_its_errors_only(tmp_path):
+    figures = {"errors": 5, "bits": 272, "code": 0, "row_extracted": 1, "write_ns": 9.5, "trip_ns": 6.2}
+    run = macro_point(tmp_path, "low_0v912_tpw", figures, dvt_age=0.05, tpw=1)
+    result = tpw_record.read_run(run, tmp_path)
+    assert result["status"] == "complete"
+    assert tpw_record.verdicts([(run, result)], LIMIT) == []
+    assert "| low_0v912_tpw | checkerboard, tt 0.912 V | 1 | complete | 5 | 272 | 0 | 9.500 | 6.200 | - |" in \
+        tpw_record.macro_table([(run, result)])
+    # a probe that did not run is recorded, but is no problem either
+    missing = tpw_record.read_run(RUNS["low_0v912"], tmp_path / "none")
+    assert missing["status"] != "complete"
+    assert tpw_record.verdicts([(RUNS["low_0v912"], missing)], LIMIT) == []
+
+
+def test_single_phase_run_needs_no_trip(tmp_path):
+    figures = {"errors": 0, "bits": 272, "code": 2, "row_extracted": 1, "write_ns": 1.1}
+    run = macro_point(tmp_path, "pattern_tt", figures, dvt_age=0.05)
+    result = tpw_record.read_run(run, tmp_path)
+    assert result["status"] == "complete"
+    assert "| pattern_tt | checkerboard, tt 1.8 V, single phase | 0 | complete | 0 | 272 | 2 | 1.100 | - | - |" \
+        in tpw_record.macro_table([(run, result)])
 
 
 # ============================================================================

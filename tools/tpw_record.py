@@ -58,6 +58,8 @@ class Run:
     figures: tuple = ()
     macro: bool = False
     about: str = ""
+    # below the specification's supply: its errors are a result, not a miss
+    probe: bool = False
 
 
 def grid(**axes):
@@ -83,10 +85,12 @@ START = {"vdd": list(SUPPLIES), "temp": [0, 85], "code": [0, 6], "dvt_age": [SHI
 WRITE = {"vdd": [1.4], "temp": [0], "dvt_age": [SHIFT_V]}
 # The macro benches print the time from the CLK edge to TRIP only in the
 # two-phase mode, so trip_ns is what shows that TPW was high.
-PATTERN = ("errors", "bits", "code", "row_extracted", "trip_ns")
+PATTERN = ("errors", "bits", "code", "row_extracted", "write_ns", "trip_ns")
+SINGLE = ("errors", "bits", "code", "row_extracted", "write_ns")
 POWER = ("p_mw", "code", "trip_ns")
 BITS = {"hammer": 16, "checkerboard": 272}
 MACRO = {"dvt_age": [SHIFT_V], "tpw": [1]}
+TT = {"temp": [27], "dvt_age": [SHIFT_V]}
 
 RUNS = [
     Run("phase2_1v4",  "tpw", "phase2", "sf", grid(vdd=[1.4], code=[6], **SF), 200, TRIP,
@@ -117,6 +121,16 @@ RUNS = [
         0, PATTERN, True, "checkerboard, fs 1.4 V 0 C"),
     Run("power_tt",    "power",   "power",   "tt", grid(vdd=[1.8], temp=[27], **MACRO),
         0, POWER, True, "supply power, tt 20 MHz"),
+    Run("pattern_tt",  "pattern", "pattern", "tt", grid(vdd=[1.8], **TT),
+        0, SINGLE, True, "checkerboard, tt 1.8 V, single phase"),
+    Run("pattern_tt_tpw", "pattern", "pattern", "tt", grid(vdd=[1.8], temp=[27], **MACRO),
+        0, PATTERN, True, "checkerboard, tt 1.8 V"),
+    Run("low_1v012_tpw", "pattern", "pattern", "tt", grid(vdd=[1.012], temp=[27], **MACRO),
+        0, PATTERN, True, "checkerboard, tt 1.012 V", probe=True),
+    Run("low_0v912",   "pattern", "pattern", "tt", grid(vdd=[0.912], **TT),
+        0, SINGLE, True, "checkerboard, tt 0.912 V, single phase", probe=True),
+    Run("low_0v912_tpw", "pattern", "pattern", "tt", grid(vdd=[0.912], temp=[27], **MACRO),
+        0, PATTERN, True, "checkerboard, tt 0.912 V", probe=True),
 ]
 
 
@@ -692,15 +706,17 @@ def margin_table(rows, limit_mv):
 
 
 def macro_table(results):
-    lines = ["| Run | What | Status | Errors | Bits | Code | Trip (ns) | Power (mW) |",
-             "|-----|------|--------|--------|------|------|-----------|------------|"]
+    lines = ["| Run | What | TPW | Status | Errors | Bits | Code | Write (ns) | Trip (ns) | Power (mW) |",
+             "|-----|------|-----|--------|--------|------|------|------------|-----------|------------|"]
     for run, result in results_of(results, "pattern") + results_of(results, "power"):
         figures = result["groups"][0][0] if result.get("groups") and result["groups"][0] else {}
 
         def cell(name, form="{:.0f}"):
             return form.format(figures[name]) if name in figures else "-"
-        lines.append(f"| {run.name} | {run.about} | {result['status']} | {cell('errors')} | {cell('bits')} | "
-                     f"{cell('code')} | {cell('trip_ns', '{:.3f}')} | {cell('p_mw', '{:.4f}')} |")
+        tpw = 1 if "trip_ns" in run.figures else 0
+        lines.append(f"| {run.name} | {run.about} | {tpw} | {result['status']} | {cell('errors')} | "
+                     f"{cell('bits')} | {cell('code')} | {cell('write_ns', '{:.3f}')} | "
+                     f"{cell('trip_ns', '{:.3f}')} | {cell('p_mw', '{:.4f}')} |")
     return "\n".join(lines)
 
 
@@ -789,8 +805,12 @@ def record(results, limit, plotted):
     text += "\n## 6. Macro runs\n\n"
     text += ("The whole macro with TPW = 1 is run for a hammer of 16 writes to one word with its row read "
              "back at sf 1.4 V and 1.95 V 85 C, the checkerboard pattern at fs 1.4 V 0 C on the extracted "
-             "row, and the supply power at tt at 20 MHz, each with a 50 mV shift. A run counts only where "
-             "the bench prints the trip time, which it does only with TPW high.\n\n")
+             "row, and the supply power at tt at 20 MHz, each with a 50 mV shift. A two-phase run counts "
+             "only where the bench prints the trip time, which it does only with TPW high. The "
+             "checkerboard at tt runs in both modes, for the first write's time (CLK edge to the written "
+             "node at half supply), and at 1.012 and 0.912 V, below the specification's supply, where "
+             "wrong bits are a result and not a miss. Those runs start with the power-on reset released "
+             "by the deck's initial state.\n\n")
     text += macro_table(results) + "\n\n"
     text += causes_text(results, ("pattern", "power")) + "\n"
 
@@ -827,7 +847,8 @@ def wrap(text, width=78):
 
 def verdicts(results, limit):
     """Names of what did not complete or missed its limit."""
-    problems = [f"{run.name} {result['status']}" for run, result in results if result["status"] != "complete"]
+    problems = [f"{run.name} {result['status']}" for run, result in results
+                if result["status"] != "complete" and not run.probe]
     for vdd, level, stats, _ in sampled_levels(results):
         if math.isclose(level, TRIP_LEVEL_V) and stats["m4s"] < limit["hs"]:
             problems.append(f"held lobe at {vdd:g} V misses {limit['hs']:g} mV")
@@ -838,6 +859,8 @@ def verdicts(results, limit):
         if row["full"]["m4s"] < limit["wm"]:
             problems.append(f"full-level write margin at {row['process']} misses {limit['wm']:g} mV")
     for run, result in readable(results, "pattern"):
+        if run.probe:
+            continue
         if result["groups"][0] and result["groups"][0][0]["errors"] != 0:
             problems.append(f"{run.name} read bits wrong")
     return problems
