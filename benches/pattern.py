@@ -181,7 +181,7 @@ TIMING_NAMES = ["trip_s", "full_s", "phase_end_s"]
 
 
 def timing_saves(row):
-    return ["v(clk)", "v(xmacro.trip)", "v(xmacro.wph)", f"v(xmacro.xarr.wwl{row})"]
+    return ["v(xmacro.trip)", "v(xmacro.wph)", f"v(xmacro.xarr.wwl{row})"]
 
 
 def timing_measures(rise_ns, row, vdd):
@@ -262,7 +262,7 @@ def main():
     rise = macro.cycle_times(cycles, period)[write][1]
     measures.append(write_measure(rise, cycles[write], vdd))
     names.append("write_s")
-    saves.append(f"v({write_cell(cycles[write])[0]})")
+    saves += ["v(clk)", f"v({write_cell(cycles[write])[0]})"]
     if tpw:
         row = cycles[write].address >> 2
         measures += timing_measures(rise, row, vdd)

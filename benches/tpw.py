@@ -234,8 +234,9 @@ def trip_deck(env, vdd, dvt_age, code):
         f".include {path}",
         f".include {env['SIGNOFF_NETLIST']}",
         # Most of the circuit is idle through the butterfly's ramps, which
-        # device bypass then skips.
-        ".option klu bypass=1",
+        # device bypass then skips. At 100 iterations some samples' operating
+        # points fell back to gmin stepping; at 1,000 none of them did.
+        ".option klu bypass=1 itl1=1000",
         top, *ic, ".control", *trip_control(vdd, reads, alters, dvt_age), ".endc", ".end"]) + "\n"
 
 

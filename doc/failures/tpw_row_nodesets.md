@@ -16,3 +16,8 @@ Only the half-selected cell and the timing cells get a start state; the
 row's other cells are left to the operating point. Sample 28 then needs no
 gmin stepping, and the nominal runs at sf 1.4 and 1.95 V give the same line
 level and held lobe as before to 0.3 mV.
+
+The next 200-sample run at sf 1.4 V stopped the same way at sample 54, whose
+operating point needed more than the default 100 Newton iterations. The trip
+deck now allows 1,000 (`itl1`), and sample 54 then runs without gmin
+stepping to the same trip time and line level as its gmin-stepped run.
