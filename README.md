@@ -13,12 +13,15 @@ SystemVerilog lowers the WWL level of every driver until the replica holds,
 then one guard step more. A production tester reads the chosen thermometer
 code on seven CODE pins. From power-up until the first search, a power-on
 reset inside the macro holds the controller at code 0, the lowest level,
-which meets every row without a search.
+which meets every row without a search. Beyond the specification, a TPW pin
+selects a two-phase write: the selected WWL runs at the searched code until
+two timing columns show that the half-selected bitlines have fallen, then at
+full level for the rest of the write phase.
 
 ## 1. Block diagram
 
 ```
-            CLK WE A[5:0] D[3:0] TM                         CODE[6:0]
+            CLK WE A[5:0] D[3:0] TM TPW                     CODE[6:0]
               |    |    |     |   |                              ^
               v    v    v     v   v                              |
         +------------------------------+   RR_EN RR_WRITE  +------------+  POR_N  +-----+
@@ -42,6 +45,14 @@ which meets every row without a search.
                     +---------------------------------------------+
                                           |
                                           v  Q[3:0]
+
+      TPW (latched in control), WPH, LEGON
+                    |
+                    v
+          +------------------+  TRIP   +-------------------------------+
+          | tpw_column:      |-------->| control: P2 turns every core  |
+          | 2 timing columns |         | leg off, so the WWL goes full |
+          +------------------+         +-------------------------------+
 ```
 
 Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
@@ -203,6 +214,14 @@ supply (1.112 V) and 0.1 V below it, and `make pattern_40mhz` runs it with a
 25 ns clock at ss and sf, all with a 50 mV shift and two runs at a time (about
 12 minutes each). Both write their record to `doc/stress.md`.
 
+`make tpw` runs the two-phase write's studies outside CI: the held-lobe sweep
+against the 0-side bitline that sets the trip level, the phase-II half-select
+at sf 1.4 and 1.95 V, the start of phase II at every corner, the write margin
+at full level, and the whole macro with TPW high (a hammer of 16 writes to one
+word at sf 1.4 and 1.95 V, the checkerboard at fs and at tt, the power at tt,
+and the pattern at tt below 1.4 V in both modes). It writes `doc/tpw.md` and
+the plot of the sweep.
+
 `make crossings` runs each block's shortest bench at the corner crossings, and
 `make drift` sweeps the searched code over supply and temperature at sf and
 uses each code after joint rises of both. Both run outside CI on two cores,
@@ -223,7 +242,7 @@ The repository is laid out as follows.
 | `flow/`             | stock OpenROAD flow script, settings and constraints of the controller, see `doc/flow.md` |
 | `benches/`          | ngspice decks and command benches, one per figure group        |
 | `model/`            | failure model of half-select and write, see `doc/model.md`    |
-| `tools/`            | aging, butterfly, netlist reader, sizing tables, controller netlist writer, crossings, drift, leakage split, stress record |
+| `tools/`            | aging, butterfly, netlist reader, sizing tables, controller netlist writer, crossings, drift, leakage split, stress and two-phase write records |
 | `tests/`            | tests of the project's own measurements; `tests/cases/` decks and the model bench's kept sessions |
 | `signoff/`          | configuration, locked limits (copied), pending list            |
 | `doc/`              | datasheet, design review table, failures, sizing tables        |

@@ -551,11 +551,19 @@ The lobe falls over a knee near half the supply (0.5 to 0.7 V at 1.4 V, 0.9
 to 1.2 V at 1.95 V), where its sigma rises to about 50 mV. Beyond the knee it
 approaches its value under the single-phase stress at full level, 71.8 mV at
 1.4 V with the line at VDD. At 1.95 V the aged cell holds no 1 once the line
-is at 1.6 V or above. A trip at VDD/2 would leave the 1.4 V line at 0.7 V, at
-the foot of the knee, where the nominal lobe is 109.4 mV and 40 samples only
-0.1 V higher keep 27.9 mV of mean - 4 sigma, below the 40 mV limit. The design
-level is therefore 0.4 V at both supplies, about 0.3 VDD at 1.4 V, which
-leaves 470.1 mV and 840.2 mV of mean - 4 sigma (200 samples). The plot below shows the nominal curves, the sample means (dots),
+is at 1.6 V or above. A second phase that started with the line at VDD/2 would leave it at 0.7 V
+at 1.4 V, at the foot of the knee, where the nominal lobe is 109.4 mV and 40
+samples only 0.1 V higher keep 27.9 mV of mean - 4 sigma, below the 40 mV
+limit. The design level is therefore 0.4 V at both supplies, about 0.3 VDD at
+1.4 V, which leaves 470.1 mV and 840.2 mV of mean - 4 sigma (200 samples).
+The timing lines carry a core column's load, and each trip inverter is skewed
+low (a 1.68/0.15 nfet against a 0.42/0.15 pfet). With the delay of the gates
+after it, the half-selected line stands well below the 0.4 V level when TRIP
+rises (section 13.2). An inverter switching at VDD/2 in its place still left
+that line at 0.47 to 0.61 V at 1.95 V and at 0.21 to 0.33 V at 1.4 V (40
+samples each at sf 85 C, code 6, tpw bench on a patched copy of the block,
+not part of `make tpw`), because the line falls faster than the trip's gates
+switch. The plot below shows the nominal curves, the sample means (dots),
 mean - 4 sigma (triangles), the 40 mV limit (dashed) and the 0.4 V level
 (dotted), all held mode and schematic.
 

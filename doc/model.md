@@ -116,6 +116,14 @@ vmin covers the cells' half-select and code-0 write tails only. The read
 sense, the decoders, the controller and the timing are not in the model, and
 no whole-macro run below 1.4 V is part of the sign-off.
 
+For the two-phase write (datasheet section 13) the bench takes the same bit
+criteria with the write at full level, where phase II ends every write, and
+the half-select of phase I at the replica's picks, since phase II with its
+0-side bitline low keeps far more margin (section 13.2 of the datasheet). It
+uses the fits of the same supplies and prints each supply's slack as
+`slack_tpw_*` and, where the supplies bracket the crossing, `vmin_tpw_v`.
+The model does not cover the time that phase II needs.
+
 ### 2.6 Aging rate
 
 The shift of a holding device under static stress follows the power law of
@@ -285,6 +293,11 @@ the write at code 0 sets it, and the half-select slack never comes near it.
 | Slack      | -4.64 | -0.42 | 3.03 | 36.04 | 36.04 | 36.04 | 36.04 |
 
 A slack of 36.04 is a bit whose failure is too rare to resolve (40 sigmas).
+
+With the write at full level (the two-phase write) the slack is 36.04 at
+every supply of the search, 1.0 V included, so the model's lowest supply for
+that mode lies below 1.0 V, the lowest fit supply, and the bench prints no
+`vmin_tpw_v` (model bench at tt, `signoff sim`, on commit a17ad25).
 
 ## 6. Check against 1,000 samples
 

@@ -24,25 +24,30 @@ in `build/tpw/NAME` and its command and output in `build/tpw/NAME.log`.
 
 | Run | Bench | Corner | What | Samples | View | Commit | Status |
 |-----|-------|--------|------|---------|------|--------|--------|
-| phase2_1v4 | tpw | sf | phase-II half-select, 1.4 V | 200 | drawn row extracted | 0a1035b | failed |
-| phase2_1v95 | tpw | sf | phase-II half-select, 1.95 V (the CI row's setting) | 200 | drawn row extracted | 0a1035b | complete |
-| wm_ss | wm | ss | write margin, ss | 200 | schematic | a0e3f0f | complete |
-| wm_fs | wm | fs | write margin, fs | 200 | schematic | a0e3f0f | complete |
-| held_1v4 | tpw | sf | held lobe at the trip level, 1.4 V | 200 | schematic | a0e3f0f | complete |
-| held_1v95 | tpw | sf | held lobe at the trip level, 1.95 V | 200 | schematic | a0e3f0f | complete |
-| band_1v4 | tpw | sf | sigma band, 1.4 V | 40 | schematic | a17ad25 | complete |
-| band_1v95 | tpw | sf | sigma band, 1.95 V | 40 | schematic | a17ad25 | complete |
-| start_tt | tpw | tt | phase-II start, tt | nominal | drawn row extracted | a17ad25 | complete |
-| start_ss | tpw | ss | phase-II start, ss | nominal | drawn row extracted | a17ad25 | complete |
-| start_ff | tpw | ff | phase-II start, ff | nominal | drawn row extracted | a17ad25 | complete |
-| start_fs | tpw | fs | phase-II start, fs | nominal | drawn row extracted | a17ad25 | complete |
-| start_sf | tpw | sf | phase-II start, sf | nominal | drawn row extracted | a17ad25 | complete |
-| sweep_1v4 | tpw | sf | trip level sweep, 1.4 V | nominal | schematic | a17ad25 | complete |
-| sweep_1v95 | tpw | sf | trip level sweep, 1.95 V | nominal | schematic | a17ad25 | complete |
-| hammer_1v4 | pattern | sf | hammer, sf 1.4 V 85 C | nominal | - | - | not run |
-| hammer_1v95 | pattern | sf | hammer, sf 1.95 V 85 C | nominal | - | - | not run |
-| pattern_fs | pattern | fs | checkerboard, fs 1.4 V 0 C | nominal | - | - | not run |
-| power_tt | power | tt | supply power, tt 20 MHz | nominal | - | - | not run |
+| phase2_1v4 | tpw | sf | phase-II half-select, 1.4 V | 200 | drawn row extracted | 762b4af | complete |
+| phase2_1v95 | tpw | sf | phase-II half-select, 1.95 V (the CI row's setting) | 200 | drawn row extracted | ca23814 | complete |
+| wm_ss | wm | ss | write margin, ss | 200 | schematic | ca23814 | complete |
+| wm_fs | wm | fs | write margin, fs | 200 | schematic | ca23814 | complete |
+| held_1v4 | tpw | sf | held lobe at the trip level, 1.4 V | 200 | schematic | ca23814 | complete |
+| held_1v95 | tpw | sf | held lobe at the trip level, 1.95 V | 200 | schematic | ca23814 | complete |
+| band_1v4 | tpw | sf | sigma band, 1.4 V | 40 | schematic | ca23814 | complete |
+| band_1v95 | tpw | sf | sigma band, 1.95 V | 40 | schematic | ca23814 | complete |
+| start_tt | tpw | tt | phase-II start, tt | nominal | drawn row extracted | ca23814 | complete |
+| start_ss | tpw | ss | phase-II start, ss | nominal | drawn row extracted | ca23814 | complete |
+| start_ff | tpw | ff | phase-II start, ff | nominal | drawn row extracted | ca23814 | complete |
+| start_fs | tpw | fs | phase-II start, fs | nominal | drawn row extracted | ca23814 | complete |
+| start_sf | tpw | sf | phase-II start, sf | nominal | drawn row extracted | ca23814 | complete |
+| sweep_1v4 | tpw | sf | trip level sweep, 1.4 V | nominal | schematic | ca23814 | complete |
+| sweep_1v95 | tpw | sf | trip level sweep, 1.95 V | nominal | schematic | ca23814 | complete |
+| hammer_1v4 | pattern | sf | hammer, sf 1.4 V 85 C | nominal | drawn row extracted | ca23814 | complete |
+| hammer_1v95 | pattern | sf | hammer, sf 1.95 V 85 C | nominal | drawn row extracted | ca23814 | complete |
+| pattern_fs | pattern | fs | checkerboard, fs 1.4 V 0 C | nominal | drawn row extracted | ca23814 | complete |
+| power_tt | power | tt | supply power, tt 20 MHz | nominal | drawn row extracted | 6262447 | complete |
+| pattern_tt | pattern | tt | checkerboard, tt 1.8 V, single phase | nominal | drawn row extracted | 762b4af | complete |
+| pattern_tt_tpw | pattern | tt | checkerboard, tt 1.8 V | nominal | drawn row extracted | ca23814 | complete |
+| low_1v012_tpw | pattern | tt | checkerboard, tt 1.012 V | nominal | drawn row extracted | ca23814 | complete |
+| low_0v912 | pattern | tt | checkerboard, tt 0.912 V, single phase | nominal | drawn row extracted | 762b4af | complete |
+| low_0v912_tpw | pattern | tt | checkerboard, tt 0.912 V | nominal | - | ca23814 | failed |
 
 ## 2. Trip level
 
@@ -113,13 +118,8 @@ other end of the supply range.
 
 | VDD (V) | Code | Samples | Tripped | Trip, mean / latest (ns) | Line at trip, mean / highest (V) | Mean (mV) | Sigma (mV) | Mean - 4 sigma (mV) | Limit |
 |---------|------|---------|---------|--------------------------|----------------------------------|-----------|------------|---------------------|-------|
-| 1.4 | 6 | 199 of 200, run failed | 199 | 2.747 / 2.885 | 0.123 / 0.166 | 626.5 | 13.8 | 571.3 | 40 mV, met |
-| 1.95 | 6 | 200 | 200 | 1.398 / 1.471 | 0.305 / 0.355 | 932.2 | 15.5 | 870.3 | 40 mV, met |
-
-Run phase2_1v4 failed: signoff sim exited with 1 (1 of 200 runs failed); 1
-point printed no figures: sample 28 (tpw: ngspice failed (0): Warning: Dynamic
-gmin stepping failed; Warning: Dynamic ...). Its figures here come from the
-points that printed them, marked as from a failed run.
+| 1.4 | 6 | 200 | 200 | 2.765 / 2.908 | 0.119 / 0.157 | 627.9 | 13.7 | 573.0 | 40 mV, met |
+| 1.95 | 6 | 200 | 200 | 1.405 / 1.474 | 0.300 / 0.346 | 933.6 | 15.1 | 873.2 | 40 mV, met |
 
 ## 4. Start of phase II
 
@@ -130,51 +130,51 @@ edge, so a trip later than that is shown as no trip.
 
 | Corner | VDD (V) | Temperature (C) | Code | WWL at half VDD (ns) | Trip (ns) | Line at trip (V) | Before 6.25 ns (40 MHz) | Before 12.5 ns (20 MHz) |
 |--------|---------|-----------------|------|----------------------|-----------|------------------|---|---|
-| tt | 1.4 | 0 | 0 | 1.543 | 4.211 | 0.106 | yes | yes |
-| tt | 1.4 | 0 | 6 | 0.882 | 2.814 | 0.104 | yes | yes |
-| tt | 1.4 | 85 | 0 | 1.207 | 3.425 | 0.229 | yes | yes |
-| tt | 1.4 | 85 | 6 | 0.777 | 2.714 | 0.206 | yes | yes |
-| tt | 1.95 | 0 | 0 | 0.765 | 1.775 | 0.316 | yes | yes |
-| tt | 1.95 | 0 | 6 | 0.422 | 1.265 | 0.289 | yes | yes |
-| tt | 1.95 | 85 | 0 | 0.708 | 1.822 | 0.361 | yes | yes |
-| tt | 1.95 | 85 | 6 | 0.430 | 1.412 | 0.372 | yes | yes |
-| ss | 1.4 | 0 | 0 | 2.021 | 5.658 | 0.080 | yes | yes |
-| ss | 1.4 | 0 | 6 | 1.125 | 3.597 | 0.076 | yes | yes |
-| ss | 1.4 | 85 | 0 | 1.491 | 4.348 | 0.182 | yes | yes |
-| ss | 1.4 | 85 | 6 | 0.970 | 3.424 | 0.163 | yes | yes |
-| ss | 1.95 | 0 | 0 | 0.891 | 2.162 | 0.248 | yes | yes |
-| ss | 1.95 | 0 | 6 | 0.497 | 1.557 | 0.220 | yes | yes |
-| ss | 1.95 | 85 | 0 | 0.828 | 2.169 | 0.328 | yes | yes |
-| ss | 1.95 | 85 | 6 | 0.513 | 1.670 | 0.350 | yes | yes |
-| ff | 1.4 | 0 | 0 | 1.227 | 3.215 | 0.151 | yes | yes |
-| ff | 1.4 | 0 | 6 | 0.683 | 2.213 | 0.132 | yes | yes |
-| ff | 1.4 | 85 | 0 | 1.031 | 2.814 | 0.258 | yes | yes |
-| ff | 1.4 | 85 | 6 | 0.646 | 2.207 | 0.239 | yes | yes |
-| ff | 1.95 | 0 | 0 | 0.697 | 1.547 | 0.330 | yes | yes |
-| ff | 1.95 | 0 | 6 | 0.361 | 1.048 | 0.346 | yes | yes |
-| ff | 1.95 | 85 | 0 | 0.649 | 1.599 | 0.367 | yes | yes |
-| ff | 1.95 | 85 | 6 | 0.373 | 1.199 | 0.404 | yes | yes |
-| fs | 1.4 | 0 | 0 | 1.317 | 3.758 | 0.236 | yes | yes |
-| fs | 1.4 | 0 | 6 | 0.871 | 2.836 | 0.186 | yes | yes |
-| fs | 1.4 | 85 | 0 | 1.157 | 3.437 | 0.331 | yes | yes |
-| fs | 1.4 | 85 | 6 | 0.819 | 2.798 | 0.310 | yes | yes |
-| fs | 1.95 | 0 | 0 | 0.686 | 1.694 | 0.407 | yes | yes |
-| fs | 1.95 | 0 | 6 | 0.412 | 1.273 | 0.366 | yes | yes |
-| fs | 1.95 | 85 | 0 | 0.667 | 1.803 | 0.441 | yes | yes |
-| fs | 1.95 | 85 | 6 | 0.426 | 1.405 | 0.474 | yes | yes |
-| sf | 1.4 | 0 | 0 | 2.182 | 5.718 | 0.040 | yes | yes |
-| sf | 1.4 | 0 | 6 | 0.957 | 3.014 | 0.037 | yes | yes |
-| sf | 1.4 | 85 | 0 | 1.379 | 3.693 | 0.123 | yes | yes |
-| sf | 1.4 | 85 | 6 | 0.802 | 2.710 | 0.129 | yes | yes |
-| sf | 1.95 | 0 | 0 | 0.886 | 1.970 | 0.187 | yes | yes |
-| sf | 1.95 | 0 | 6 | 0.433 | 1.301 | 0.190 | yes | yes |
-| sf | 1.95 | 85 | 0 | 0.771 | 1.887 | 0.271 | yes | yes |
-| sf | 1.95 | 85 | 6 | 0.437 | 1.391 | 0.310 | yes | yes |
+| tt | 1.4 | 0 | 0 | 1.543 | 4.219 | 0.105 | yes | yes |
+| tt | 1.4 | 0 | 6 | 0.882 | 2.822 | 0.102 | yes | yes |
+| tt | 1.4 | 85 | 0 | 1.207 | 3.457 | 0.217 | yes | yes |
+| tt | 1.4 | 85 | 6 | 0.771 | 2.718 | 0.204 | yes | yes |
+| tt | 1.95 | 0 | 0 | 0.765 | 1.795 | 0.294 | yes | yes |
+| tt | 1.95 | 0 | 6 | 0.422 | 1.267 | 0.287 | yes | yes |
+| tt | 1.95 | 85 | 0 | 0.708 | 1.824 | 0.360 | yes | yes |
+| tt | 1.95 | 85 | 6 | 0.430 | 1.413 | 0.371 | yes | yes |
+| ss | 1.4 | 0 | 0 | 2.021 | 5.670 | 0.079 | yes | yes |
+| ss | 1.4 | 0 | 6 | 1.125 | 3.631 | 0.071 | yes | yes |
+| ss | 1.4 | 85 | 0 | 1.491 | 4.378 | 0.174 | yes | yes |
+| ss | 1.4 | 85 | 6 | 0.962 | 3.439 | 0.159 | yes | yes |
+| ss | 1.95 | 0 | 0 | 0.891 | 2.164 | 0.247 | yes | yes |
+| ss | 1.95 | 0 | 6 | 0.497 | 1.562 | 0.216 | yes | yes |
+| ss | 1.95 | 85 | 0 | 0.828 | 2.171 | 0.326 | yes | yes |
+| ss | 1.95 | 85 | 6 | 0.513 | 1.672 | 0.350 | yes | yes |
+| ff | 1.4 | 0 | 0 | 1.219 | 3.220 | 0.147 | yes | yes |
+| ff | 1.4 | 0 | 6 | 0.683 | 2.215 | 0.131 | yes | yes |
+| ff | 1.4 | 85 | 0 | 1.031 | 2.817 | 0.257 | yes | yes |
+| ff | 1.4 | 85 | 6 | 0.646 | 2.216 | 0.236 | yes | yes |
+| ff | 1.95 | 0 | 0 | 0.697 | 1.549 | 0.327 | yes | yes |
+| ff | 1.95 | 0 | 6 | 0.361 | 1.051 | 0.342 | yes | yes |
+| ff | 1.95 | 85 | 0 | 0.649 | 1.601 | 0.366 | yes | yes |
+| ff | 1.95 | 85 | 6 | 0.373 | 1.201 | 0.403 | yes | yes |
+| fs | 1.4 | 0 | 0 | 1.317 | 3.801 | 0.219 | yes | yes |
+| fs | 1.4 | 0 | 6 | 0.867 | 2.841 | 0.184 | yes | yes |
+| fs | 1.4 | 85 | 0 | 1.160 | 3.442 | 0.330 | yes | yes |
+| fs | 1.4 | 85 | 6 | 0.819 | 2.828 | 0.298 | yes | yes |
+| fs | 1.95 | 0 | 0 | 0.686 | 1.697 | 0.403 | yes | yes |
+| fs | 1.95 | 0 | 6 | 0.412 | 1.274 | 0.364 | yes | yes |
+| fs | 1.95 | 85 | 0 | 0.667 | 1.804 | 0.440 | yes | yes |
+| fs | 1.95 | 85 | 6 | 0.426 | 1.411 | 0.468 | yes | yes |
+| sf | 1.4 | 0 | 0 | 2.182 | 5.725 | 0.040 | yes | yes |
+| sf | 1.4 | 0 | 6 | 0.957 | 3.024 | 0.036 | yes | yes |
+| sf | 1.4 | 85 | 0 | 1.379 | 3.704 | 0.120 | yes | yes |
+| sf | 1.4 | 85 | 6 | 0.802 | 2.739 | 0.122 | yes | yes |
+| sf | 1.95 | 0 | 0 | 0.886 | 1.996 | 0.171 | yes | yes |
+| sf | 1.95 | 0 | 6 | 0.433 | 1.303 | 0.189 | yes | yes |
+| sf | 1.95 | 85 | 0 | 0.770 | 1.889 | 0.268 | yes | yes |
+| sf | 1.95 | 85 | 6 | 0.437 | 1.394 | 0.309 | yes | yes |
 
-The latest trip is 5.718 ns after the rising edge, at sf 1.4 V 0 C, code 0. At
-1.4 V the highest 0-side line at the trip is 0.331 V, at fs 1.4 V 85 C, code
+The latest trip is 5.725 ns after the rising edge, at sf 1.4 V 0 C, code 0. At
+1.4 V the highest 0-side line at the trip is 0.330 V, at fs 1.4 V 85 C, code
 0, below the 0.4 V level of section 2. At 1.95 V the highest 0-side line at
-the trip is 0.474 V, at fs 1.95 V 85 C, code 6, above the 0.4 V level of
+the trip is 0.468 V, at fs 1.95 V 85 C, code 6, above the 0.4 V level of
 section 2. At 40 MHz every point starts phase II before the middle of the
 write phase (6.25 ns). At 20 MHz every point starts phase II before the middle
 of the write phase (12.5 ns).
@@ -199,23 +199,31 @@ The lower full-level margin is 318.2 mV of mean - 4 sigma, at fs.
 The whole macro with TPW = 1 is run for a hammer of 16 writes to one word with
 its row read back at sf 1.4 V and 1.95 V 85 C, the checkerboard pattern at fs
 1.4 V 0 C on the extracted row, and the supply power at tt at 20 MHz, each
-with a 50 mV shift. A run counts only where the bench prints the trip time,
-which it does only with TPW high.
+with a 50 mV shift. A two-phase run counts only where the bench prints the
+trip time, which it does only with TPW high. The checkerboard at tt runs in
+both modes, for the first write's time (CLK edge to the written node at half
+supply), and at 1.012 and 0.912 V, below the specification's supply, where
+wrong bits are a result and not a miss. Those runs start with the power-on
+reset released by the deck's initial state.
 
-| Run | What | Status | Errors | Bits | Code | Trip (ns) | Power (mW) |
-|-----|------|--------|--------|------|------|-----------|------------|
-| hammer_1v4 | hammer, sf 1.4 V 85 C | not run | - | - | - | - | - |
-| hammer_1v95 | hammer, sf 1.95 V 85 C | not run | - | - | - | - | - |
-| pattern_fs | checkerboard, fs 1.4 V 0 C | not run | - | - | - | - | - |
-| power_tt | supply power, tt 20 MHz | not run | - | - | - | - | - |
+| Run | What | TPW | Status | Errors | Bits | Code | Write (ns) | Trip (ns) | Power (mW) |
+|-----|------|-----|--------|--------|------|------|------------|-----------|------------|
+| hammer_1v4 | hammer, sf 1.4 V 85 C | 1 | complete | 0 | 16 | 3 | 1.430 | 3.526 | - |
+| hammer_1v95 | hammer, sf 1.95 V 85 C | 1 | complete | 0 | 16 | 0 | 1.011 | 2.047 | - |
+| pattern_fs | checkerboard, fs 1.4 V 0 C | 1 | complete | 0 | 272 | 6 | 1.467 | 3.363 | - |
+| pattern_tt | checkerboard, tt 1.8 V, single phase | 0 | complete | 0 | 272 | 2 | 1.039 | - | - |
+| pattern_tt_tpw | checkerboard, tt 1.8 V | 1 | complete | 0 | 272 | 2 | 1.044 | 2.149 | - |
+| low_1v012_tpw | checkerboard, tt 1.012 V | 1 | complete | 0 | 272 | 6 | 6.406 | 13.232 | - |
+| low_0v912 | checkerboard, tt 0.912 V, single phase | 0 | complete | 0 | 272 | 6 | 16.941 | - | - |
+| low_0v912_tpw | checkerboard, tt 0.912 V | 1 | failed | - | - | - | - | - | - |
+| power_tt | supply power, tt 20 MHz | 1 | complete | - | - | 2 | - | 2.018 | 0.2058 |
 
-Run hammer_1v4 was not run: it needs the TPW pin in sram16x16 and in the
-pattern and power benches, which are not yet in place. Run hammer_1v95 was not
-run: it needs the TPW pin in sram16x16 and in the pattern and power benches,
-which are not yet in place. Run pattern_fs was not run: it needs the TPW pin
-in sram16x16 and in the pattern and power benches, which are not yet in place.
-Run power_tt was not run: it needs the TPW pin in sram16x16 and in the pattern
-and power benches, which are not yet in place.
+Run low_0v912_tpw failed: signoff sim exited with 1 (pattern tt dvt_age=0.05
+tpw=1.0 vdd=0.912: the command of bench pattern exited with 1: pattern:
+ngspice failed (0): mea ...); the points of the run differ in view; 1 point
+printed no figures: tt_dvt_age_0.05_tpw_1.0_vdd_0.912 (pattern: ngspice failed
+(0): meas tran trip_s trig v(clk) val=0.4560 td=1099.00 ...). Its figures are
+left out.
 
 ## 7. Not covered
 
