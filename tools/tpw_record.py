@@ -818,7 +818,8 @@ def record(results, limit, plotted):
     text += ("The held-mode runs hold the 0-side line at a fixed level, while in the macro it keeps "
              "falling through phase II, so they bound the stress from above. The trip-mode bench places "
              "one drawn row with a merged column load, not the whole array, and the start of phase II was "
-             "run with nominal devices only. No bench measures the time at which the selected cell flips.\n")
+             "run with nominal devices only. The write's time is taken for one cell of the first write after the "
+             "search, in the macro runs of section 6 only.\n")
 
     blocks = [block.strip() for block in re.split(r"\n\s*\n", text) if block.strip()]
     return "\n\n".join(block if block.startswith(("#", "|", "!")) else wrap(block) for block in blocks) + "\n"

@@ -576,18 +576,20 @@ phase I at code 6, 200 samples at each supply (`make tpw`, tpw bench in trip
 mode on the drawn row extracted in place, with the decoder's gates, the timing
 columns and a merged column load as schematics). Each sample runs phase I to
 the trip and takes the half-selected cell's butterfly at full WWL with its
-0-side line held where it stood at the trip. The 1.95 V run has the settings
-of the CI row tpw_hs_mean_sf. The results are given below.
+0-side line held where it stood at the trip. Code 6 is used because the line
+falls fastest there against the trip's fixed gate delays, so it stands
+highest at the trip (0.27, 0.30 and 0.31 V at codes 0, 3 and 6 with nominal
+devices at 1.95 V). The 1.95 V run has the settings of the CI row
+tpw_hs_mean_sf. The results are given below.
 
-| VDD (V) | Samples    | Trip, mean / latest (ns) | Line at trip, mean / highest (V) | Mean (mV) | Sigma (mV) | Mean - 4 sigma (mV) | Limit | View      |
-|---------|------------|--------------------------|----------------------------------|-----------|------------|---------------------|-------|-----------|
-| 1.4     | 199 of 200 | 2.747 / 2.885            | 0.123 / 0.166                    | 626.5     | 13.8       | 571.3               | 40 mV | extracted |
-| 1.95    | 200        | 1.398 / 1.471            | 0.305 / 0.355                    | 932.2     | 15.5       | 870.3               | 40 mV | extracted |
+| VDD (V) | Samples | Trip, mean / latest (ns) | Line at trip, mean / highest (V) | Mean (mV) | Sigma (mV) | Mean - 4 sigma (mV) | Limit | View      |
+|---------|---------|--------------------------|----------------------------------|-----------|------------|---------------------|-------|-----------|
+| 1.4     | 200     | 2.765 / 2.908            | 0.119 / 0.157                    | 627.9     | 13.7       | 573.0               | 40 mV | extracted |
+| 1.95    | 200     | 1.405 / 1.474            | 0.300 / 0.346                    | 933.6     | 15.1       | 873.2               | 40 mV | extracted |
 
-Every sample that ran tripped. At 1.4 V sample 28 gave no figure, because the
-bench's operating point after the trip failed to converge (dynamic gmin
-stepping failed, WWL at 0.153 V), so the 1.4 V run is recorded as failed and
-its figures come from the other 199 samples.
+Every sample tripped. With its 0-side line that low the cell can hold only
+its own value, so the held lobe spans the whole butterfly, and 1.4 V keeps the
+smaller margin of the two supplies.
 
 ### 13.3 Start of phase II
 
@@ -599,19 +601,28 @@ line at the trip over the four points. The full table is in `doc/tpw.md`.
 
 | Corner | Latest trip, 1.4 V (ns) | Latest trip, 1.95 V (ns) | Highest line, 1.4 V (V) | Highest line, 1.95 V (V) |
 |--------|-------------------------|--------------------------|-------------------------|--------------------------|
-| tt     | 4.21                    | 1.82                     | 0.229                   | 0.372                    |
-| ss     | 5.66                    | 2.17                     | 0.182                   | 0.350                    |
-| ff     | 3.21                    | 1.60                     | 0.258                   | 0.404                    |
-| fs     | 3.76                    | 1.80                     | 0.331                   | 0.474                    |
-| sf     | 5.72                    | 1.97                     | 0.129                   | 0.310                    |
+| tt     | 4.22                    | 1.82                     | 0.217                   | 0.371                    |
+| ss     | 5.67                    | 2.17                     | 0.174                   | 0.350                    |
+| ff     | 3.22                    | 1.60                     | 0.257                   | 0.403                    |
+| fs     | 3.80                    | 1.80                     | 0.330                   | 0.468                    |
+| sf     | 5.73                    | 2.00                     | 0.122                   | 0.309                    |
 
 Every point trips before the middle of the write phase at 40 MHz (6.25 ns),
-and so before that at 20 MHz (12.5 ns). The latest trip, 5.72 ns at sf
-1.4 V 0 C at code 0, is 0.53 ns inside the 40 MHz mark with nominal devices.
+and so before that at 20 MHz (12.5 ns). The latest trip, 5.73 ns at sf
+1.4 V 0 C at code 0, is 0.52 ns inside the 40 MHz mark with nominal devices.
 The start time was not run with mismatch. At 1.4 V every trip leaves the
-half-selected line below the 0.4 V level (0.037 to 0.331 V). At 1.95 V it
-reaches 0.474 V (fs, 85 C, code 6), above that level but far below the knee
+half-selected line below the 0.4 V level (0.036 to 0.330 V). At 1.95 V it
+reaches 0.468 V (fs, 85 C, code 6), above that level but far below the knee
 at that supply, where the nominal lobe is still 880 mV.
+
+The whole macro adds the control block's buffer and leg drivers after TRIP.
+Each LEGON line carries the leg gates of 16 rows and the two timing drivers,
+0.6 to 1.1 pF, and falls to half supply 0.93 ns after P2 at ss 1.4 V 0 C. In
+the first write after the search of the pattern bench (`make tpw`, whole
+macro, one nominal sample, extracted), TRIP rose 2.15 ns after the CLK edge
+at tt and the selected WWL reached 0.95 VDD 3.06 ns after it, and at sf 1.4 V
+85 C (the hammer) 3.53 and 4.86 ns. At codes whose phase-I level is already
+above 0.95 VDD (code 6 at ss and fs) the WWL reaches it in phase I.
 
 ### 13.4 Write margin at code 0
 
@@ -633,29 +644,54 @@ the same seeds.
 
 The two modes compare as follows. A two-phase write runs phase I at the
 searched code, so the cell's half-select margin in phase I is that of the
-single-phase write, and phase II adds the margin of section 13.2. The whole
-macro has not yet been run with TPW high, so its figures are listed as not
-yet run. They are the runs that `make tpw` adds for the hammer, the pattern
-and the power, recorded in `doc/tpw.md`.
+single-phase write, and phase II adds the margin of section 13.2. The
+whole-macro figures come from `make tpw` (one nominal sample each, drawn row
+extracted, 50 mV shift, runs recorded in `doc/tpw.md`), unless a CI row is
+named.
 
 | Parameter, 50 mV shift                         | Conditions               | Single phase (TPW = 0)                                      | Two phases (TPW = 1)                                  |
 |------------------------------------------------|--------------------------|-------------------------------------------------------------|-------------------------------------------------------|
 | Half-select SNM, mean - 4 sigma, searched code | sf, 1.4 V, 85 C          | 97.5 mV, hs_snm row, schematic                              | 97.5 mV in phase I, as single phase                   |
 | Half-select SNM, mean - 4 sigma, searched code | sf, 1.95 V, 85 C         | 69.4 mV, `make drift`, 40 samples, schematic                | 69.4 mV in phase I, as single phase                   |
-| Half-select SNM, mean - 4 sigma, phase II      | sf, 1.4 V, 85 C          | -                                                           | 571.3 mV, `make tpw`, 199 samples, extracted          |
-| Half-select SNM, mean - 4 sigma, phase II      | sf, 1.95 V, 85 C         | -                                                           | 870.3 mV, `make tpw`, extracted                       |
-| Write margin at code 0, mean - 4 sigma         | ss, 1.4 V, 0 C           | 154.5 mV, wm row, schematic                                 | 414.1 mV at full level, `make tpw`, schematic         |
-| Write margin at code 0, mean - 4 sigma         | fs, 1.4 V, 0 C           | 140.8 mV, `make tpw`, schematic                             | 318.2 mV at full level, `make tpw`, schematic         |
-| Start of full level after the CLK edge         | every corner             | -                                                           | 5.72 ns at the latest, `make tpw`, nominal, extracted |
-| Write time                                     | -                        | not measured                                                | not measured                                          |
-| Half-select hammer, 16 writes, row read back   | sf, 1.4 and 1.95 V, 85 C | -                                                           | not yet run                                           |
-| Pattern errors                                 | fs, 1.4 V, 0 C           | 0 of 272 bits, pattern row, extracted                       | not yet run                                           |
-| Supply power, 20 MHz read and write            | tt, 1.8 V, 27 C          | 0.131 mW, power row, extracted                              | not yet run                                           |
-| Lowest supply of the pattern                   | tt                       | 1.112 V, model                                              | not modelled                                          |
-| Lowest supply run that the pattern passed      | tt                       | 1.012 V, `make vmin_pattern`, one nominal sample, extracted | not yet run                                           |
+| Half-select SNM, mean - 4 sigma, phase II      | sf, 1.4 V, 85 C          | -                                                           | 573.0 mV, 200 samples, extracted                      |
+| Half-select SNM, mean - 4 sigma, phase II      | sf, 1.95 V, 85 C         | -                                                           | 873.2 mV, 200 samples, extracted (CI row tpw_hs_mean_sf) |
+| Write margin at code 0, mean - 4 sigma         | ss, 1.4 V, 0 C           | 154.5 mV, wm row, schematic                                 | 414.1 mV at full level, schematic                     |
+| Write margin at code 0, mean - 4 sigma         | fs, 1.4 V, 0 C           | 140.8 mV, schematic                                         | 318.2 mV at full level, schematic                     |
+| First write, CLK edge to the cell at VDD/2     | tt, 1.8 V, 27 C          | 1.039 ns, extracted                                         | 1.044 ns, extracted                                   |
+| First write, CLK edge to the cell at VDD/2     | tt, 1.012 V, 27 C        | not run                                                     | 6.41 ns (TRIP at 13.23 ns), extracted                 |
+| First write, CLK edge to the cell at VDD/2     | tt, 0.912 V, 27 C        | 16.94 ns, extracted                                         | no trip inside the write phase, no figure             |
+| Half-select hammer, 16 writes, row read back   | sf, 1.4 and 1.95 V, 85 C | -                                                           | 0 of 16 bits wrong at each, extracted                 |
+| Pattern errors                                 | fs, 1.4 V, 0 C           | 0 of 272 bits, pattern row, extracted                       | 0 of 272 bits, extracted                              |
+| Supply power, 20 MHz read and write            | tt, 1.8 V, 27 C          | 0.1325 mW, extracted                                        | 0.2058 mW, extracted                                  |
+| Lowest supply of the pattern, model            | tt                       | 1.112 V                                                     | below 1.0 V, the lowest fit supply (slack 36 sigma there) |
+| Lowest supply run that the pattern passed      | tt                       | 0.912 V, 0 of 272 bits wrong                                | 1.012 V, 0 of 272 bits wrong                          |
 
-The single-phase figures named by their rows (hs_snm, wm, pattern and power)
-come from the CI run of section 9, with 200 samples where they take mismatch.
-The failure model has no second phase, so it gives no lowest supply for the
-two-phase write. No bench measures the time at which the selected cell flips,
-in either mode.
+At 1.8 V the first write flips its cell in phase I, 1.0 ns after the edge and
+before the trip, so the two modes write in the same time. The second phase
+buys margin, not speed: every write ends at full level, where the
+write margin at code 0 rises from 154.5 to 414.1 mV at ss, and the
+half-selected cells keep more than 570 mV in phase II. At the specification's
+corners the single-phase write already meets every row, so the mode gains no
+row there. It gains at low supply in the model, whose lowest supply at tt is
+set by the write at code 0 below 1.2 V: with every write ending at full level
+that limit goes, and the model's lowest supply falls below 1.0 V.
+
+On transistors the gain was not shown. At 0.912 V the single-phase pattern at
+tt still read 0 of 272 bits wrong (its first write took 16.9 ns), while in
+the two-phase mode TRIP did not rise within the first write's phase, so the
+bench stopped on its missing trip time and gave no count. The timing columns'
+lines fall too slowly there to trip inside the phase, which leaves the write
+in phase I, the single-phase write.
+
+The price of the mode is power. Every two-phase write turns the legs that
+the code holds on off and on again, and each LEGON line carries the gates of
+16 rows' legs, so at tt (code 2, five legs on) the supply power at 20 MHz rises
+from 0.1325 to 0.2058 mW, inside the specification's 0.25 mW for the
+single-phase write but above its 0.15 mW design target.
+
+The single-phase figures named by their rows (hs_snm, wm and pattern) come
+from the CI run of section 9, with 200 samples where they take mismatch. The
+single-phase power of 0.1325 mW is the power bench at tt with the timing
+columns in place (one run, `signoff sim`); the CI run's figure is given in
+section 9. The runs below 1.4 V start with the power-on reset released,
+which a part powered to those supplies never does (section 6.1).

@@ -230,5 +230,6 @@ left out.
 The held-mode runs hold the 0-side line at a fixed level, while in the macro
 it keeps falling through phase II, so they bound the stress from above. The
 trip-mode bench places one drawn row with a merged column load, not the whole
-array, and the start of phase II was run with nominal devices only. No bench
-measures the time at which the selected cell flips.
+array, and the start of phase II was run with nominal devices only. The
+write's time is taken for one cell of the first write after the search, in the
+macro runs of section 6 only.
