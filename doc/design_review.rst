@@ -521,8 +521,9 @@ covers it.
        line 0.1 V above VDD/2 keeps 28 mV (40 samples). The timing columns
        carry a core column's load and a trip inverter skewed low, and the
        gates after it add their delay, so phase II starts with the
-       half-selected line at 0.31 V at sf 1.95 V (200 samples, highest
-       0.36 V). A trip inverter at VDD/2 alone still leaves that line at
+       half-selected line at 0.30 V at sf 1.95 V (200 samples, highest
+       0.35 V), where the held lobe keeps 873 mV of mean - 4 sigma, and at
+       0.12 V at 1.4 V (573 mV). A trip inverter at VDD/2 alone still leaves that line at
        0.47 to 0.61 V at 1.95 V and 0.21 to 0.33 V at 1.4 V (40 samples
        each, a patched copy), since the line falls faster than the trip's
        gates switch, so the planted fault is a trip that does not wait for
