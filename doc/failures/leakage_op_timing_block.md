@@ -2,8 +2,8 @@
 
 ## Symptom
 With the two-phase write's timing columns in the macro, the leakage bench at
-ff took 178 s of CPU against 49 s before, and its operating point took 446
-Newton iterations in place of 164.
+ff took 178 s of CPU against 49 s before, and its operating point took
+several hundred Newton iterations in place of 164.
 
 ## Cause
 The macro decks set every storage node's start state, and at first only the
