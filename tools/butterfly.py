@@ -33,19 +33,25 @@ def _rotated(points):
     return u, v
 
 
-def lobes(forward, backward, points=2001):
-    """Sides of the largest squares in the two lobes, in the curves' unit.
-
-    The first is the lobe with Q low (upper left), the second Q high. A lobe
-    that does not exist gives a side of about zero.
-    """
+def _gap(forward, backward, points):
+    """The rotated axis over the curves' overlap, and the backward curve's
+    height above the forward one along it."""
     u_f, v_f = _rotated(forward)
     u_b, v_b = _rotated(backward)
     low, high = max(u_f[0], u_b[0]), min(u_f[-1], u_b[-1])
     if high <= low:
         raise ButterflyError("the curves do not overlap")
     grid = np.linspace(low, high, points)
-    gap = np.interp(grid, u_b, v_b) - np.interp(grid, u_f, v_f)
+    return grid, np.interp(grid, u_b, v_b) - np.interp(grid, u_f, v_f)
+
+
+def lobes(forward, backward, points=2001):
+    """Sides of the largest squares in the two lobes, in the curves' unit.
+
+    The first is the lobe with Q low (upper left), the second Q high. A lobe
+    that does not exist gives a side of about zero.
+    """
+    grid, gap = _gap(forward, backward, points)
     upper = grid > 0
     lower = grid < 0
     if not upper.any() or not lower.any():
@@ -69,13 +75,7 @@ def bounded_lobes(forward, backward, points=2001, tolerance=1e-6):
     point the curves can part again where a disturb lifts both nodes; those
     tails are no lobe. A state that does not exist has a side of 0.
     """
-    u_f, v_f = _rotated(forward)
-    u_b, v_b = _rotated(backward)
-    low, high = max(u_f[0], u_b[0]), min(u_f[-1], u_b[-1])
-    if high <= low:
-        raise ButterflyError("the curves do not overlap")
-    grid = np.linspace(low, high, points)
-    gap = np.interp(grid, u_b, v_b) - np.interp(grid, u_f, v_f)
+    grid, gap = _gap(forward, backward, points)
     sign = np.where(gap > tolerance, 1, np.where(gap < -tolerance, -1, 0))
 
     # runs of one sign, zero stretches dropped
