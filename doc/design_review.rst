@@ -543,5 +543,7 @@ covers it.
        with recorded results. The hs_snm bench's replica search by halves
        takes about 290 s off the hs_snm rows. The model's two-phase
        figures come from sessions the model bench already runs.
-     - the CI log's summed CPU; pending row ``budget_cpu``
+     - the CI log's summed CPU: 12,256 s in the run of commit 34795fb, with
+       325 s of ngspice for the new row and 74 s for its fault's rerun;
+       pending row ``budget_cpu``
      - open

@@ -65,7 +65,7 @@ OpenROAD flow's synthesis).
 ## 2. Results
 
 Every figure below comes from one CI run, `.ci/run` on a clean clone of
-commit 779642b (8 cores, fixed seeds, 200 mismatch samples where a row asks
+commit 34795fb (8 cores, fixed seeds, 200 mismatch samples where a row asks
 for them), which ended in `SIGNOFF PASS` for both `signoff/row16.toml` and
 `signoff/sram.toml`. The pattern, read, early-write, standby and power rows
 simulate the drawn row16, extracted (capacitance only), in every row of the
@@ -82,13 +82,13 @@ Every other figure is from the schematic.
 |------------------------------------------------|--------------------|-------------------------------------|-----------|
 | function_tt: pattern errors, fresh (0)         | tt                 | 0 of 272 bits, code 3               | extracted |
 | pattern_aged: errors at 50 mV (0)              | tt, ss, ff, fs, sf | 0 at each; codes 2, 6, 0, 6, 3      | extracted |
-| read_access, whole macro (<= 8 ns)             | ss                 | 2.54 ns (read 0; read 1 1.37 ns)    | extracted |
+| read_access, whole macro (<= 8 ns)             | ss                 | 2.56 ns (read 0; read 1 1.39 ns)    | extracted |
 | HS-SNM mean - 4 sigma at 50 mV (>= 40 mV)      | tt, ss, ff, fs, sf | 152.9, 161.6, 117.3, 220.3, 97.5 mV | schematic |
 | Write margin mean - 4 sigma, code 0 (>= 50 mV) | ss                 | 154.5 mV (mean 243.4, sigma 22.2)   | schematic |
 | monitor_settle (<= 16 cycles)                  | all                | 15 at worst (ff)                    | schematic |
 | monitor_monotonic (0 rises)                    | all                | 0                                   | schematic |
-| standby_leakage (<= 10 uA)                     | ff                 | 4.21 uA, with the controller on kit cells and the power-on reset | extracted |
-| supply_power (<= 0.25 mW)                      | tt                 | 0.131 mW, code 2, with the controller on kit cells | extracted |
+| standby_leakage (<= 10 uA)                     | ff                 | 4.41 uA, with the controller on kit cells, the power-on reset and the timing columns | extracted |
+| supply_power (<= 0.25 mW)                      | tt                 | 0.133 mW, code 2, with the controller on kit cells | extracted |
 | model_hs_snm: model against transistors halfway between two codes' levels (<= 15 mV) | tt, ss, ff, fs, sf | 0.17, 0.36, 0.45, 0.18, 0.24 mV | model |
 | vmin_tt (stretch)                              | tt                 | 1.112 V                             | model     |
 | yield_16kbit_1v4 (stretch)                     | ss, fs, sf         | 1, 1, 1                             | model     |
@@ -106,6 +106,7 @@ The project's own rows, all met in the same run, are listed below.
 |-------------------------------------------------|--------------------|-------------------------------------|-----------|
 | Joint drift: searched at 1.4 V 55 C fresh, used at 1.5 V 85 C, 50 mV, mean - 4 sigma (>= 40 mV) | sf | 49.8 mV (mean 125.3, sigma 18.9) | schematic |
 | Early write under the reset: errors (0), CODE before a search and after an aborted one (0) | sf, 50 mV | 0 of 24 bits; CODE 0 and 0, 6 in the search | extracted |
+| Two-phase write, phase-II half-select at 50 mV, mean - 4 sigma (goal, >= 40 mV) and the first 40 samples' mean - 3 sigma (>= 40 mV) | sf 1.95 V 85 C | 873.2 mV (mean 933.6, sigma 15.1); 894.4 mV | drawn row extracted |
 | Power-on reset release level (1.0 to 1.35 V)    | every corner       | 1.081 (ff) to 1.234 V (ss)          | schematic |
 | Power-on reset delay (1 to 10 us), after a brown-out too (>= 1 us) | every corner | 1.38 (ff) to 5.04 us (ss); 1.42 us after a dip | schematic |
 | Power-on reset POR_N before release (<= 0.1 VDD), in a 0.5 V dip (low) | every corner | 0.0069 VDD at worst (ss); low at each | schematic |
@@ -119,7 +120,7 @@ The project's own rows, all met in the same run, are listed below.
 | Monitor against the replica's pick less the guard (<= 1 step) | every corner | 0 steps                 | schematic |
 | Flipped-start searches rerun at tight numerics (0 steps) | every corner | 0 steps                         | schematic |
 | Code fall from 0 to 50 mV (>= 1 step)           | tt, sf             | 1 step at each                      | schematic |
-| Write bitline at mid-disturb (>= 0.95 VDD), replica Q after a rewrite (<= 0.2 VDD) | every corner | 0.954 VDD (ss); 0.0017 VDD (ff) | schematic |
+| Write bitline at mid-disturb (>= 0.95 VDD), replica Q after a rewrite (<= 0.2 VDD) | every corner | 0.954 VDD (ss); 0.0020 VDD (tt) | schematic |
 | Pattern and power code against the monitor's (0 steps) | every corner | 0 steps                       | schematic |
 
 The monitor settled on these codes in the same run, each one guard step
@@ -133,12 +134,14 @@ below its replica's pick.
 | fs     | 6    | 6     | 6     |
 | sf     | 4    | 3     | 3     |
 
-The same run caught each of the four planted faults: the WWL driver's legs
+The same run caught each of the five planted faults: the WWL driver's legs
 drawn too close (DRC, 8 poly spacing errors), the cell's read stack gated by
 Q in place of QB (keeper_hold, Q at -0.0012 VDD), core pass gates widened
 four times without the replica's (model_hs_m4s, -21.7 mV at ff, three
 corners below 40 mV) and a flip at code 0 that wraps the code to 7
-(logic_bench, 16,090 failures). With the guard step, the same slip at twice
+(logic_bench, 16,090 failures), and the two-phase write's trip gate fed by
+the timing lines themselves, so phase II starts before any bitline has
+fallen (tpw_hs_3sigma_sf, -88.5 mV). With the guard step, the same slip at twice
 the width no longer breaks a row on transistors (`doc/design_review.rst`,
 section 4).
 
@@ -152,25 +155,27 @@ check against 1,000 transistor samples, made before the guard step, is in
 `doc/model_check.md`: means within 0.4 mV, sigmas 8 and 10 % low, and no
 sample below its limit, where the model expects 8e-8 and 2e-17 samples.
 
-The CI run took 40 minutes on 8 cores. The sign-off summed 13,116 s of CPU
-(12,902 s for the macro, 215 s for the row), with 3.10 GB in its largest
-process, 19 % over the 11,000 s budget; the run is over the 30-minute aim.
-A second CI run, of commit 351db26 (refactors of the model bench that leave
-its decks as they were, and documents), gave the same value in every figure
-and summed 11,279 s (11,001 s for the macro, 279 s for the row) in 34
-minutes, and a third, of commit 038ba59 (documents only), gave the same
-values again and summed 10,991 s (10,771 s and 221 s) in 33 minutes, 9 s
-inside the budget. Runs of nearly the same work have therefore summed from
-10,991 to 13,116 s, and the budget stays open. At the 117 s of CPU a minute
-that a 2-core machine gives, the largest sum implies about 112 of the 120
-minutes that CI allows and the smallest about 94; the last run on 2 cores, of commit fbeee45, summed
-12,097 s in 102.9 minutes (`doc/cpu_budget.md`).
+The CI run took 37 minutes on 8 cores. The sign-off summed 12,256 s of CPU
+(12,011 s for the macro, 245 s for the row), with 3.31 GB in its largest
+process, 11 % over the 11,000 s budget, and the run is over the 30-minute
+aim. It adds the two-phase write's row (325 s of ngspice for 200 samples) and
+its planted fault (40 samples, 74 s), and the replica search by halves took
+200 s off the hs_snm rows (1,830 s against 2,030 s in the previous run of
+commit 6014127, which summed 11,389 s). The pattern runs took 5,287 s against
+4,663 s there; side by side, the timing columns add 3 % to a pattern run, and
+the rest is the spread between runs. Earlier runs of nearly the same work
+summed 10,991 to 13,116 s, so the budget stays open (`doc/cpu_budget.md`).
+At the 117 s of CPU a minute that a 2-core machine gives, this sum implies
+about 105 of the 120 minutes that CI allows.
+
+Later commits share one gap computation between the two lobe readers and one
+reader of the pattern bench's 0-or-1 settings, with the same figures on the
+kept curves and the same tests, and change documents.
 
 Rows that are not met, and parts of the specification that are not built yet,
 are listed with their reasons in `signoff/pending`, which CI prints. It holds
-the CPU budget, the 30-minute aim, the code fall at two corner crossings,
-the view that `signoff sim` prints for the rows on the drawn row, and the
-two-phase write, which is not built yet.
+the CPU budget, the 30-minute aim, the code fall at two corner crossings and
+the view that `signoff sim` prints for the rows on the drawn row.
 
 ## 3. Sign-off and tests
 

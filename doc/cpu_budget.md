@@ -428,6 +428,38 @@ sample at tt, sf and ff (about 300 s over the three rows and the joint-drift
 row), but it was not made, since it is smaller than the spread between runs
 and every pick would need checking against the present search.
 
+### 6.7 CI run with the two-phase write
+
+The CI run of commit 34795fb (`.ci/run` on a clean clone, 8 cores, six jobs
+for the macro, nothing else running) adds the two-phase write: its timing
+columns in every macro deck, the phase-II half-select row of 200 samples at
+sf 1.95 V 85 C and its planted fault, which reruns the first 40 samples. It
+has the replica search by halves of section 3.8. It took 37 minutes and
+summed 12,256 s of CPU (12,011 s for the macro, 245 s for the row), 11 % over
+the budget, with 3.31 GB in its largest process.
+
+| Run or bench                     | Runs  | CPU (s)        | Each                            |
+|----------------------------------|------:|---------------:|---------------------------------|
+| pattern                          | 6     | 5,287          | -                               |
+| monitor                          | 5     | 2,201          | -                               |
+| hs_snm (ngspice only)            | 1,000 | 1,830          | 1.83 s                          |
+| joint_drift (ngspice only)       | 200   | 379            | 1.90 s                          |
+| tpw (ngspice only)               | 200   | 325            | 1.63 s                          |
+| wm (ngspice only)                | 200   | 312            | 1.56 s                          |
+| power, read, leakage             | 3     | 552            | 301, 203 and 48 s               |
+| early_write                      | 1     | 118            | -                               |
+| model                            | 5     | 145            | -                               |
+| flow, logic                      | 2     | 82             | 72 and 10 s                     |
+
+The four planted faults' reruns took 156 s of wall time, 74 s of it for the
+two-phase write's 40 samples. Against the run of commit 6014127 (11,389 s)
+the hs_snm samples took 200 s less, and the new row about 325 s of ngspice
+plus each sample's Python. The pattern runs took 624 s more (5,287 against
+4,663 s), of which the timing columns account for about 3 %, 140 s: a
+pattern at tt with them took 825 s against 801 s for the same bench without
+them, run at the same time. The rest lies in the spread between runs, which
+was 10 % for the same work in sections 6.5 and 6.6.
+
 ## 7. Tried and not kept
 
 The following settings were tried on a 36-cycle pattern deck at tt (the search
@@ -495,22 +527,22 @@ fail CI where it moved.
 
 ## 8. Standing of the budget
 
-Six changes were made and measured (section 3: the `.ic` start, the
+Seven changes were made and measured (section 3: the `.ic` start, the
 butterfly ramps, the job count, the inputs at the falling edge, the replica
-disturbs in 1 ns steps and the monitor's shorter reruns), and three studies
-were made and not kept (section 7 and section 3.7), together with the
-include of only the standard cells in use. The new rows of the power-on
-reset, the joint drift and the early write cost about 1,000 s, and the
-model's comparisons and the row's two corners about 100 s more. The last
-three CI runs of the same work summed 13,116 s (commit 779642b), 11,279 s
-(351db26) and 10,991 s (038ba59) on eight cores, so the budget is met in one
-run of three and by 9 s. A fourth, of commit 6014127 (one deck builder in
-the model bench and one reader of the pattern's reads, with every deck as it
-was), gave the same values and summed 11,389 s in 35 minutes, so the budget
-stays open on the pending list. At the
-117 s of CPU a minute that a two-core machine gives, the larger sum implies
-about 112 of the 120 minutes that CI allows, as the run of commit fbeee45 with 12,097 s took
-102.9 minutes there. The pattern bench is 45 % of the sum, and its cost
-is the time points of its 157 cycles, at 5 Newton iterations a point and
-about 12 ms of device evaluation and solution an iteration; the hs_snm and
-joint-drift samples and the monitor are 22 % and 17 %.
+disturbs in 1 ns steps, the monitor's shorter reruns and the replica search
+by halves), and four studies were made and not kept (sections 3.7 and 7,
+looser tolerances among them), together with the include of only the
+standard cells in use. The new rows of the power-on reset, the joint drift
+and the early write cost about 1,000 s, the model's comparisons and the
+row's two corners about 100 s more, and the two-phase write's row and fault
+about 450 s, of which the search by halves pays about 200 to 290 s. Five CI
+runs of nearly the same work before the two-phase write summed 10,991 to
+13,116 s on eight cores, and the run of commit 34795fb with it summed
+12,256 s, so the budget is met in one run of six and stays open on the
+pending list. At the 117 s of CPU a minute that a two-core machine gives,
+12,256 s implies about 105 of the 120 minutes that CI allows, as the run of
+commit fbeee45 with 12,097 s took 102.9 minutes there. The pattern bench is
+43 % of the sum, and its cost is the time points of its 157 cycles, at 5
+Newton iterations a point and about 12 ms of device evaluation and solution
+an iteration; the hs_snm, joint-drift and tpw samples and the monitor are
+21 % and 18 %.

@@ -58,7 +58,7 @@ characterised on their own.
 | Clock duty cycle                  | 50 %                                    | every bench                  |
 | Inputs stable before CLK rises    | 25 ns as simulated                      | inputs move at the falling edge |
 | Inputs held after CLK rises       | the whole high phase (25 ns at 20 MHz), no longer | latches open at the falling edge; the benches move inputs there |
-| CLK rise to Q valid (read access) | 2.54 ns at ss, 1.4 V, 0 C               | read bench, extracted row    |
+| CLK rise to Q valid (read access) | 2.56 ns at ss, 1.4 V, 0 C               | read bench, extracted row    |
 | Q held                            | until the next read's access time       | Q latch                      |
 | TM to the search's first edge     | as any input                            | controller samples TM at the rising edge |
 | Reset release to a search         | two rising edges, then one with TM low  | reset synchroniser, section 6 |
@@ -213,7 +213,7 @@ together or apart) is the largest rise that was run. The full record is
 
 ## 9. Electrical characteristics
 
-The figures below come from the CI run of commit 779642b (`.ci/run` on a clean
+The figures below come from the CI run of commit 34795fb (`.ci/run` on a clean
 clone, 8 cores, six jobs, fixed seeds), which ended in `SIGNOFF PASS` for
 both configurations, `signoff/sram.toml` and `signoff/row16.toml`. Rows with
 mismatch take 200 samples. The pattern, read, early-write, standby and power
@@ -230,7 +230,7 @@ below its replica's pick.
 |--------------------------------------------------|--------------------------------|------------------------|-----------|-----------|
 | Pattern errors, fresh                            | tt                             | 0 of 272 bits, code 3  | 0         | extracted |
 | Pattern errors, 50 mV shift                      | tt, ss, ff, fs, sf             | 0 at each; codes 2, 6, 0, 6, 3 | 0 | extracted |
-| Read access, CLK to Q (read 0 / read 1)          | ss, 1.4 V, 0 C                 | 2.54 / 1.37 ns         | 8 ns      | extracted |
+| Read access, CLK to Q (read 0 / read 1)          | ss, 1.4 V, 0 C                 | 2.56 / 1.39 ns         | 8 ns      | extracted |
 | Half-select SNM, mean - 4 sigma, 50 mV           | tt                             | 152.9 mV (221.1, 17.1) | 40 mV     | schematic |
 |                                                  | ss                             | 161.6 mV (223.0, 15.3) | 40 mV     | schematic |
 |                                                  | ff                             | 117.3 mV (183.9, 16.7) | 40 mV     | schematic |
@@ -239,8 +239,8 @@ below its replica's pick.
 | Write margin at code 0, mean - 4 sigma, 50 mV    | ss, 1.4 V, 0 C                 | 154.5 mV (243.4, 22.2) | 50 mV     | schematic |
 | Search settling                                  | every corner, 0 to 50 mV       | 15 cycles at worst (ff) | 16       | schematic |
 | Code rises with aging                            | every corner                   | 0                      | 0         | schematic |
-| Standby current                                  | ff, 1.95 V, 85 C               | 4.21 uA                | 10 uA     | extracted |
-| Supply power, 20 MHz read and write, 50 mV       | tt, 1.8 V, 27 C                | 0.131 mW, code 2       | 0.25 mW   | extracted |
+| Standby current                                  | ff, 1.95 V, 85 C               | 4.41 uA                | 10 uA     | extracted |
+| Supply power, 20 MHz read and write, 50 mV       | tt, 1.8 V, 27 C                | 0.133 mW, code 2       | 0.25 mW   | extracted |
 | Model against transistors, HS-SNM halfway between two codes' levels, 50 mV | tt, ss, ff, fs, sf | 0.17, 0.36, 0.45, 0.18, 0.24 mV | 15 mV | model |
 | Lowest supply of the pattern (stretch)           | tt                             | 1.112 V                | -         | model     |
 | 16 kbit yield at 1.4 V (stretch)                 | ss, fs, sf                     | 1, 1, 1                | -         | model     |
@@ -691,7 +691,6 @@ single-phase write but above its 0.15 mW design target.
 
 The single-phase figures named by their rows (hs_snm, wm and pattern) come
 from the CI run of section 9, with 200 samples where they take mismatch. The
-single-phase power of 0.1325 mW is the power bench at tt with the timing
-columns in place (one run, `signoff sim`); the CI run's figure is given in
-section 9. The runs below 1.4 V start with the power-on reset released,
+single-phase power of 0.1325 mW is the CI run's (section 9), with the
+timing columns in place. The runs below 1.4 V start with the power-on reset released,
 which a part powered to those supplies never does (section 6.1).
