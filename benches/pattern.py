@@ -153,13 +153,18 @@ def write_cell(cycle):
     return f"xmacro.xarr.q{row}_{group}", value, "rise" if value else "fall"
 
 
+def clock_measure(name, rise_ns, vdd, node, level, edge):
+    """A measure from CLK's rise at `rise_ns` to `node` crossing `level`
+    on `edge`, both searched from 1 ns before that rise."""
+    start = f"td={rise_ns - 1:.3f}n"
+    return (f"meas tran {name} trig v(clk) val={vdd / 2:.4f} {start} rise=1 "
+            f"targ v({node}) val={level:.4f} {start} {edge}=1")
+
+
 def write_measure(rise_ns, cycle, vdd):
     """From CLK's rise at `rise_ns` to the written node at half supply."""
     node, _, edge = write_cell(cycle)
-    half = f"{vdd / 2:.4f}"
-    start = f"td={rise_ns - 1:.3f}n"
-    return (f"meas tran write_s trig v(clk) val={half} {start} rise=1 "
-            f"targ v({node}) val={half} {start} {edge}=1")
+    return clock_measure("write_s", rise_ns, vdd, node, vdd / 2, edge)
 
 
 def first_write(cycles, after):
@@ -183,12 +188,9 @@ def timing_saves(row):
 def timing_measures(rise_ns, row, vdd):
     """From CLK's rise at `rise_ns` to TRIP at half supply, to the row's WWL
     at the full level and to the write phase's end."""
-    half = f"{vdd / 2:.4f}"
-    start = f"td={rise_ns - 1:.3f}n"
-    trigger = f"trig v(clk) val={half} {start} rise=1"
-    return [f"meas tran trip_s {trigger} targ v(xmacro.trip) val={half} {start} rise=1",
-            f"meas tran full_s {trigger} targ v(xmacro.xarr.wwl{row}) val={FULL_LEVEL * vdd:.4f} {start} rise=1",
-            f"meas tran phase_end_s {trigger} targ v(xmacro.wph) val={half} {start} fall=1"]
+    return [clock_measure("trip_s", rise_ns, vdd, "xmacro.trip", vdd / 2, "rise"),
+            clock_measure("full_s", rise_ns, vdd, f"xmacro.xarr.wwl{row}", FULL_LEVEL * vdd, "rise"),
+            clock_measure("phase_end_s", rise_ns, vdd, "xmacro.wph", vdd / 2, "fall")]
 
 
 def timing(values, period_ns):
