@@ -27,7 +27,7 @@ layout-plot: build/gds/row16.gds
 
 # Python packages of the benches and tests, installed where missing
 deps:
-	@$(PYTHON) -c "import numpy, scipy, pytest, gdstk" 2>/dev/null \
+	@$(PYTHON) -c "import numpy, scipy, pytest, gdstk, matplotlib" 2>/dev/null \
 	    || $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # ============================================================================
