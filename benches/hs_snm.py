@@ -25,10 +25,12 @@ DISTURB_NS = 50.0
 # kept their picks and SNMs to 0.01 mV for a sixth less CPU; 2 ns saved no
 # more.
 DISTURB_STEP_NS = 1.0
-# The butterfly's curves come from slow ramps on a forced node, which
-# converge in far fewer iterations than a DC sweep of the same points.
+# The butterfly's curves come from ramps on a forced node, read at
+# RAMP_POINTS even steps.
 RAMP_NS = 200.0
-RAMP_STEP_NS = 2.0
+RAMP_POINTS = 100
+# The DC sweep that the static check compares with, in the same steps
+CHECK_POINTS = RAMP_POINTS
 # Code steps that the controller takes off the replica's pick, floored at
 # code 0. It must equal GUARD_STEPS in rtl/level_ctrl.sv.
 GUARD_STEPS = 1
@@ -65,6 +67,36 @@ VFQB fqb 0 PWL(0 0 %(ramp)s {vdd})
 RFQ fq q 1e12
 RFQB fqb qb 1e12
 """
+
+
+def butterfly_lines(forward="forward.txt", backward="backward.txt", q="q", qb="qb"):
+    """The two forced curves of a butterfly into `forward` (Q forced) and
+    `backward` (QB forced)."""
+    step = f"{RAMP_NS / RAMP_POINTS:.6g}n"
+    return ["alter rfq = 1", "alter rfqb = 1e12",
+            f"tran {step} {RAMP_NS:g}n",
+            f"wrdata {forward} v(fq) v({qb})",
+            "alter rfq = 1e12", "alter rfqb = 1",
+            f"tran {step} {RAMP_NS:g}n",
+            f"wrdata {backward} v(fqb) v({q})"]
+
+
+def check_lines(vdd):
+    """The same butterfly as DC sweeps, into dc_forward.txt and
+    dc_backward.txt."""
+    step = f"{vdd / CHECK_POINTS:.6g}"
+    return ["alter rfq = 1", "alter rfqb = 1e12",
+            f"dc vfq 0 {vdd:g} {step}",
+            "wrdata dc_forward.txt v(fq) v(qb)",
+            "alter rfq = 1e12", "alter rfqb = 1",
+            f"dc vfqb 0 {vdd:g} {step}",
+            "wrdata dc_backward.txt v(fqb) v(q)"]
+
+
+def static_gap(ramped, swept):
+    """The largest difference of one lobe between two butterflies, each
+    given as (forward, backward) curves."""
+    return max(abs(a - b) for a, b in zip(butterfly.lobes(*ramped), butterfly.lobes(*swept)))
 
 
 def legs(prefix, code, vdd):
@@ -126,11 +158,11 @@ def search_lines(vdd, low=-1, high=8, indent=""):
             f"{indent}end"]
 
 
-def control(vdd, reads, alters, dvt_age, forced=None, guard=0, temp=None, use=None):
+def control(vdd, reads, alters, dvt_age, forced=None, guard=0, temp=None, use=None, check=False):
     """The replica search, then the butterfly at its pick less `guard` steps
     (floored at 0), or at `forced` where it is given. The search runs inside
     the session, at `temp` where it is given; with `use`, the butterfly runs
-    at that point."""
+    at that point. With `check`, the butterfly is also taken by DC sweeps."""
     lines = ["set num_threads=1", *reads]
     if temp is not None:
         lines += [f"option temp={temp:g}"]
@@ -164,15 +196,10 @@ def control(vdd, reads, alters, dvt_age, forced=None, guard=0, temp=None, use=No
         lines += [f"if core = {code}"]
         lines += [f"  alter vcleg{i} dc = {vdd if i >= code else 0}" for i in range(7)]
         lines += ["end"]
-    lines += ["print core", "op", "print v(cwwl)",
-              "alter rfq = 1", "alter rfqb = 1e12",
-              f"tran {RAMP_STEP_NS}n {RAMP_NS}n",
-              "wrdata forward.txt v(fq) v(qb)",
-              "alter rfq = 1e12", "alter rfqb = 1",
-              f"tran {RAMP_STEP_NS}n {RAMP_NS}n",
-              "wrdata backward.txt v(fqb) v(q)",
-              "quit"]
-    return lines
+    lines += ["print core", "op", "print v(cwwl)", *butterfly_lines()]
+    if check:
+        lines += check_lines(vdd)
+    return lines + ["quit"]
 
 
 def move_lines(use, alters):
@@ -284,7 +311,8 @@ def search_point():
     return Point(vdd, temp, dvt_age)
 
 
-def deck_text(env, top, supply, dvt_age, title, forced=None, guard=0, temp=None, use=None):
+def deck_text(env, top, supply, dvt_age, title, forced=None, guard=0, temp=None, use=None,
+              check=False):
     """Deck of one session searching at `supply`, with `top` as its circuit."""
     fets = age.load([env["SIGNOFF_NETLIST"]], top)
     # Replicas are rewritten to 0 before a disturb. The core cell holds 1,
@@ -297,18 +325,21 @@ def deck_text(env, top, supply, dvt_age, title, forced=None, guard=0, temp=None,
         f".include {env['SIGNOFF_HEADER']}",
         f".include {macro.STDCELLS}",
         f".include {env['SIGNOFF_NETLIST']}",
-        top, *ic, ".control", *control(supply, reads, alters, dvt_age, forced, guard, temp, use),
+        top, *ic, ".control",
+        *control(supply, reads, alters, dvt_age, forced, guard, temp, use, check),
         ".endc", ".end"]) + "\n"
 
 
-def session(env, vdd, dvt_age, name, forced=None, search=None, temp=None):
+def session(env, vdd, dvt_age, name, forced=None, search=None, temp=None, check=False):
     """One ngspice session: the replica pick and the core butterfly at the
     guarded pick. With `search`, the pick runs there and the butterfly at
-    `vdd`, `temp` and `dvt_age`, with the same mismatch draw."""
+    `vdd`, `temp` and `dvt_age`, with the same mismatch draw. With `check`,
+    the butterfly is also taken by DC sweeps."""
     folder = env["SIGNOFF_DIR"]
     title = "hs_snm bench, replica pick and core butterfly"
     if search is None:
-        text = deck_text(env, top_text(vdd), vdd, dvt_age, title, forced, GUARD_STEPS)
+        text = deck_text(env, top_text(vdd), vdd, dvt_age, title, forced, GUARD_STEPS,
+                         check=check)
         supply = vdd
     else:
         if temp is None:
@@ -316,7 +347,7 @@ def session(env, vdd, dvt_age, name, forced=None, search=None, temp=None):
         # Sources start at the search supply; the session moves them.
         top = top_text(vdd).replace("{vdd}", f"{search.vdd:g}")
         text = deck_text(env, top, search.vdd, search.dvt_age, title + " at two points", forced,
-                         GUARD_STEPS, search.temp, Point(vdd, temp, dvt_age))
+                         GUARD_STEPS, search.temp, Point(vdd, temp, dvt_age), check)
         supply = search.vdd
     macro.spiceinit(folder)
     path = os.path.join(folder, f"{name}.sp")
@@ -332,7 +363,36 @@ def session(env, vdd, dvt_age, name, forced=None, search=None, temp=None):
     return log, code, values
 
 
+def switch(name):
+    """A run's 0 or 1 setting, as signoff passes it in `name`; 0 where unset."""
+    value = os.environ.get(name)
+    if value is None or value == "":
+        return 0
+    number = setting(name)
+    if number not in (0.0, 1.0):
+        raise macro.BenchError(f"{name} is not 0 or 1: {value!r}")
+    return int(number)
+
+
+def ramp_scale():
+    """How many times slower than RAMP_NS the butterfly's ramps run
+    (SIGNOFF_RAMP_SCALE, 1 where unset), for the rate check."""
+    if not os.environ.get("SIGNOFF_RAMP_SCALE"):
+        return 1.0
+    scale = setting("SIGNOFF_RAMP_SCALE")
+    if scale <= 0:
+        raise macro.BenchError(f"SIGNOFF_RAMP_SCALE is not a positive factor: {scale:g}")
+    return scale
+
+
+def curves(folder, forward, backward):
+    """(forward, backward) curves of a butterfly from its two wrdata files."""
+    return (read_curve(os.path.join(folder, forward), True),
+            read_curve(os.path.join(folder, backward), False))
+
+
 def main():
+    global RAMP_NS
     env = macro.environment()
     vdd = float(env["SIGNOFF_VDD"])
     dvt_age = macro.aging_shift()
@@ -340,9 +400,10 @@ def main():
     forced = forced_code()
     search = search_point()
     temp = setting("SIGNOFF_TEMP") if search is not None else None
-    log, pick, values = session(env, vdd, dvt_age, "hs_snm", forced, search, temp)
-    forward = read_curve(os.path.join(folder, "forward.txt"), True)
-    backward = read_curve(os.path.join(folder, "backward.txt"), False)
+    check = switch("SIGNOFF_STATIC_CHECK")
+    RAMP_NS *= ramp_scale()
+    log, pick, values = session(env, vdd, dvt_age, "hs_snm", forced, search, temp, check)
+    forward, backward = ramped = curves(folder, "forward.txt", "backward.txt")
     core_level = macro.measured(log, ["v(cwwl)"])["v(cwwl)"]
 
     print(f"cpu_s = {macro.cpu_seconds(log):.2f}")
@@ -351,6 +412,13 @@ def main():
     print(f"replica_level_v = {values['level']:.4f}")
     print(f"core_level_v = {core_level:.4f}")
     print(f"snm_mv = {1000 * butterfly.snm(forward, backward):.2f}")
+    q_low, q_high = butterfly.lobes(forward, backward)
+    print(f"lobe_q0_mv = {1000 * q_low:.2f}")
+    print(f"lobe_q1_mv = {1000 * q_high:.2f}")
+    if check:
+        swept = curves(folder, "dc_forward.txt", "dc_backward.txt")
+        print(f"static_snm_mv = {1000 * butterfly.snm(*swept):.2f}")
+        print(f"static_gap_mv = {1000 * static_gap(ramped, swept):.2f}")
 
 
 if __name__ == "__main__":

@@ -113,13 +113,9 @@ def legs(prefix, code, supply):
     return [f"alter v{prefix}{i} dc = {supply if i >= code else 0}" for i in range(7)]
 
 
-def butterfly_lines(name, supply):
-    return ["alter rfq = 1", "alter rfqb = 1e12",
-            f"tran {hs_snm.RAMP_STEP_NS}n {hs_snm.RAMP_NS}n",
-            f"wrdata {name}_f.txt v(fq) v(qb)",
-            "alter rfq = 1e12", "alter rfqb = 1",
-            f"tran {hs_snm.RAMP_STEP_NS}n {hs_snm.RAMP_NS}n",
-            f"wrdata {name}_b.txt v(fqb) v(q)"]
+def butterfly_lines(name):
+    """hs_snm's static butterfly into NAME_f.txt and NAME_b.txt."""
+    return hs_snm.butterfly_lines(f"{name}_f.txt", f"{name}_b.txt")
 
 
 def first_flip(held):
@@ -300,13 +296,13 @@ def cell_control(supply, reads, alters, latch, driver):
         lines += [f"let dvt_age = {shift}", *alters]
         for code in CODES:
             lines += legs("cleg", code, supply)
-            lines += butterfly_lines(f"fit{index}_{code}", supply)
+            lines += butterfly_lines(f"fit{index}_{code}")
             if code not in SENS_CODES:
                 continue
             for name, (device, kind) in latch.items():
                 for sign, tag in ((1, "p"), (-1, "m")):
                     lines += moved(device, kind, "base", sign,
-                                   butterfly_lines(f"sens{index}_{code}_{name}_{tag}", supply))
+                                   butterfly_lines(f"sens{index}_{code}_{name}_{tag}"))
     return lines + ["quit"]
 
 
@@ -440,13 +436,13 @@ def compare_control(supply, reads, alters, latch, tail):
     the model's tail point: every latch threshold and the level moved as
     `tail` gives."""
     lines = ["set num_threads=1", *reads, f"let dvt_age = {COMPARE_SHIFT}", *alters,
-             *butterfly_lines("compare_nominal", supply)]
+             *butterfly_lines("compare_nominal")]
     for name, (device, kind) in latch.items():
         # The move is in |Vth|, which a pfet's delvto lowers.
         lines += [f"let base = @{device}[delvto]",
                   f"alter @{device}[delvto] = base {raise_vth(kind)} {tail['latch'][name]:.6f}"]
     return lines + [f"alter vwwl dc = {tail['level']:.6f}",
-                    *butterfly_lines("compare_tail", supply), "quit"]
+                    *butterfly_lines("compare_tail"), "quit"]
 
 
 def compare_session(env, folder, supply, level, tail):

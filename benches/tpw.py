@@ -17,8 +17,6 @@ import butterfly  # noqa: E402
 import hs_snm  # noqa: E402
 import macro  # noqa: E402
 
-RAMP_NS = hs_snm.RAMP_NS
-RAMP_STEP_NS = hs_snm.RAMP_STEP_NS
 
 # The core cell holds 1, so its QB side is the 0 side and WBLB the line
 # that falls.
@@ -113,15 +111,6 @@ RFQB fqb qb 1e12
 """
 
 
-def butterfly_lines(q="q", qb="qb"):
-    return ["alter rfq = 1", "alter rfqb = 1e12",
-            f"tran {RAMP_STEP_NS}n {RAMP_NS}n",
-            f"wrdata forward.txt v(fq) v({qb})",
-            "alter rfq = 1e12", "alter rfqb = 1",
-            f"tran {RAMP_STEP_NS}n {RAMP_NS}n",
-            f"wrdata backward.txt v(fqb) v({q})"]
-
-
 def line_level():
     """The 0-side bitline's level in held mode (SIGNOFF_BL_V), else None."""
     value = os.environ.get("SIGNOFF_BL_V")
@@ -134,11 +123,11 @@ def line_level():
 
 
 def held_deck(env, vdd, dvt_age, level):
-    top = HELD_TOP % {"line": f"{level:g}", "ramp": f"{RAMP_NS}n"}
+    top = HELD_TOP % {"line": f"{level:g}", "ramp": f"{hs_snm.RAMP_NS:g}n"}
     fets = age.load([env["SIGNOFF_NETLIST"]], top)
     reads, alters = age.alter_lines(fets, HOLDS)
     control = ["set num_threads=1", *reads, f"let dvt_age = {dvt_age}", *alters,
-               "op", "print v(cwwl)", *butterfly_lines(), "quit"]
+               "op", "print v(cwwl)", *hs_snm.butterfly_lines(), "quit"]
     return "\n".join([
         "* tpw bench, held 0-side bitline at full level",
         f".include {env['SIGNOFF_HEADER']}",
@@ -173,7 +162,7 @@ def trip_top(vdd, code):
         "row_q": " ".join(f"q{c}" for c in range(16)),
         "row_qb": " ".join(f"qb{c}" for c in range(16)),
         "column_f": 15 * ROW_LINE_F, "line_f": 16 * ROW_LINE_F, "wwl_f": ROW_WWL_F,
-        "ramp": f"{RAMP_NS}n"}
+        "ramp": f"{hs_snm.RAMP_NS:g}n"}
 
 
 def trip_states(vdd):
@@ -214,7 +203,7 @@ def trip_control(vdd, reads, alters, dvt_age):
              "alter rhold = 1",
              "alter @vclk[pwl] = [ 0 0 1e-06 0 ]",
              "op", "print v(wwl) v(wbl0)",
-             *butterfly_lines("q0", "qb0"), "quit"]
+             *hs_snm.butterfly_lines(q="q0", qb="qb0"), "quit"]
     return lines
 
 

@@ -1,11 +1,13 @@
 # ----------------------------------------------------------------------------
-# test_hs_snm.py   Guard step, replica search, search point and moves
+# test_hs_snm.py   Guard step, replica search, search point, moves and the
+#                  static check
 # ----------------------------------------------------------------------------
 
 import os
 import re
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
@@ -258,7 +260,7 @@ def test_session_moves_after_the_pick():
     assert lines.index("option temp=0") < lines.index("tran 1n 51.0n")
     assert lines.index("option temp=30") > picked
     assert lines.index("alter vdd dc = 1.5") > picked
-    assert "alter @vfq[pwl] = [ 0 0 2e-07 1.5 ]" in lines
+    assert f"alter @vfq[pwl] = [ 0 0 {hs_snm.RAMP_NS * 1e-9:g} 1.5 ]" in lines
     # Delvto is read once, and the use shift is added to those reads.
     assert lines.count(READS[0]) == 1
     first, second = [i for i, line in enumerate(lines) if line == ALTERS[0]]
@@ -268,3 +270,78 @@ def test_session_moves_after_the_pick():
     # The core's legs follow the use supply, the search's legs its own.
     assert "  alter vcleg6 dc = 1.5" in lines and "  alter vcleg6 dc = 1.4" not in lines
     assert "  alter vrleg6 dc = 1.4" in lines[:picked]
+
+
+# ============================================================================
+# Static butterfly and its check
+# ============================================================================
+def steps(forward_trip, backward_trip, vdd=1.0, points=2001, width=0.002):
+    """A butterfly of two steep inverters, whose lobes are the two trips."""
+    x = np.linspace(0, vdd, points)
+    forward = np.column_stack([x, vdd / 2 * (1 - np.tanh((x - forward_trip) / width))])
+    backward = np.column_stack([vdd / 2 * (1 - np.tanh((x - backward_trip) / width)), x])
+    return forward, backward
+
+
+def test_static_gap_known_answer():
+    # Lobes 0.40 / 0.50 against 0.38 / 0.51: the Q-low lobe is 20 mV apart.
+    assert hs_snm.static_gap(steps(0.40, 0.50), steps(0.38, 0.51)) == pytest.approx(0.020, abs=0.002)
+    assert hs_snm.static_gap(steps(0.40, 0.50), steps(0.40, 0.50)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_static_gap_takes_the_larger_lobe_either_way():
+    # The Q-high lobe 30 mV apart and the Q-low one 10 mV, in both orders
+    # and with either lobe the larger difference.
+    ramped, swept = steps(0.40, 0.50), steps(0.41, 0.47)
+    assert hs_snm.static_gap(ramped, swept) == pytest.approx(0.030, abs=0.002)
+    assert hs_snm.static_gap(swept, ramped) == pytest.approx(0.030, abs=0.002)
+    assert hs_snm.static_gap(steps(0.43, 0.50), steps(0.40, 0.49)) == pytest.approx(0.030, abs=0.002)
+
+
+def test_static_gap_garbled_curve_fails():
+    forward, backward = steps(0.40, 0.50)
+    with pytest.raises(hs_snm.butterfly.ButterflyError):
+        hs_snm.static_gap((forward[:2], backward), steps(0.40, 0.50))
+    bad = forward.copy()
+    bad[5, 1] = np.nan
+    with pytest.raises(hs_snm.butterfly.ButterflyError):
+        hs_snm.static_gap((bad, backward), steps(0.40, 0.50))
+
+
+def test_check_sweeps_the_same_points():
+    lines = hs_snm.check_lines(1.4)
+    step = 1.4 / hs_snm.CHECK_POINTS
+    assert f"dc vfq 0 1.4 {step:.6g}" in lines and f"dc vfqb 0 1.4 {step:.6g}" in lines
+    assert lines.index("alter rfq = 1") < lines.index(f"dc vfq 0 1.4 {step:.6g}")
+    assert "check" not in " ".join(hs_snm.control(1.4, READS, ALTERS, 0.05, guard=1))
+    checked = hs_snm.control(1.4, READS, ALTERS, 0.05, guard=1, check=True)
+    assert checked[-1] == "quit" and checked.index("wrdata backward.txt v(fqb) v(q)") < checked.index(
+        "wrdata dc_forward.txt v(fq) v(qb)")
+    assert not any(line.startswith("dc ") for line in hs_snm.control(1.4, READS, ALTERS, 0.05, guard=1))
+
+
+@pytest.mark.parametrize("value, expected", [(None, 0), ("0", 0), ("1", 1), ("1.0", 1)])
+def test_static_check_switch(monkeypatch, value, expected):
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_STATIC_CHECK", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_STATIC_CHECK", value)
+    assert hs_snm.switch("SIGNOFF_STATIC_CHECK") == expected
+
+
+@pytest.mark.parametrize("value", ["2", "yes", "nan", "-1"])
+def test_static_check_switch_garbled(monkeypatch, value):
+    monkeypatch.setenv("SIGNOFF_STATIC_CHECK", value)
+    with pytest.raises(BenchError):
+        hs_snm.switch("SIGNOFF_STATIC_CHECK")
+
+
+def test_ramp_scale(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RAMP_SCALE", raising=False)
+    assert hs_snm.ramp_scale() == 1.0
+    monkeypatch.setenv("SIGNOFF_RAMP_SCALE", "2")
+    assert hs_snm.ramp_scale() == 2.0
+    for bad in ("0", "-2", "fast", "inf"):
+        monkeypatch.setenv("SIGNOFF_RAMP_SCALE", bad)
+        with pytest.raises(BenchError):
+            hs_snm.ramp_scale()
