@@ -25,10 +25,16 @@ DISTURB_NS = 50.0
 # kept their picks and SNMs to 0.01 mV for a sixth less CPU; 2 ns saved no
 # more.
 DISTURB_STEP_NS = 1.0
-# The butterfly's curves come from ramps on a forced node, read at
-# RAMP_POINTS even steps.
-RAMP_NS = 200.0
-RAMP_POINTS = 100
+# The butterfly is static. Each curve is a transient in which the forced
+# node rises from 0 to VDD over RAMP_NS, read at RAMP_POINTS even steps:
+# slow enough that no node lags it, which a 200 ns ramp did by up to 28 mV
+# at ss, where the subthreshold tails of the cell's curves settle in
+# microseconds. Row hs_snm_static holds it within 1 mV of DC sweeps of the
+# same points. A DC sweep here costs about 7 s a sample against 0.5 s,
+# since in the HSPICE mode that the kit's models need, ngspice solves every
+# DC point from a cold start.
+RAMP_NS = 1e6
+RAMP_POINTS = 350
 # The DC sweep that the static check compares with, in the same steps
 CHECK_POINTS = RAMP_POINTS
 # Code steps that the controller takes off the replica's pick, floored at
@@ -71,9 +77,12 @@ RFQB fqb qb 1e12
 
 def butterfly_lines(forward="forward.txt", backward="backward.txt", q="q", qb="qb"):
     """The two forced curves of a butterfly into `forward` (Q forced) and
-    `backward` (QB forced)."""
+    `backward` (QB forced). The rest of the circuit is idle through the
+    ramps, so device bypass skips it; interp reads each curve at the even
+    steps, where the solver's own first steps are picoseconds apart."""
     step = f"{RAMP_NS / RAMP_POINTS:.6g}n"
-    return ["alter rfq = 1", "alter rfqb = 1e12",
+    return ["option klu bypass=1 interp",
+            "alter rfq = 1", "alter rfqb = 1e12",
             f"tran {step} {RAMP_NS:g}n",
             f"wrdata {forward} v(fq) v({qb})",
             "alter rfq = 1e12", "alter rfqb = 1",

@@ -308,6 +308,16 @@ def test_static_gap_garbled_curve_fails():
         hs_snm.static_gap((bad, backward), steps(0.40, 0.50))
 
 
+def test_butterfly_lines_are_read_at_even_steps():
+    lines = hs_snm.butterfly_lines("f.txt", "b.txt", q="q0", qb="qb0")
+    step = hs_snm.RAMP_NS / hs_snm.RAMP_POINTS
+    trans = [line for line in lines if line.startswith("tran ")]
+    assert trans == [f"tran {step:.6g}n {hs_snm.RAMP_NS:g}n"] * 2
+    assert lines[0] == "option klu bypass=1 interp"
+    assert lines.index("wrdata f.txt v(fq) v(qb0)") < lines.index("alter rfqb = 1")
+    assert lines[-1] == "wrdata b.txt v(fqb) v(q0)"
+
+
 def test_check_sweeps_the_same_points():
     lines = hs_snm.check_lines(1.4)
     step = 1.4 / hs_snm.CHECK_POINTS
