@@ -54,11 +54,11 @@ operating point). The leakage, power and pattern figures after this change
 in section 4 were measured with the switches and are not those of the decks
 as kept.
 
-### 3.2 Butterfly ramps in 2 ns steps
+### 3.2 Butterfly ramps in 2 ns steps, replaced
 
-The hs_snm bench's two 200 ns forcing ramps now take 2 ns steps in place of
-1 ns, which halves their time points. The replica pick is not affected, since
-it is decided before the ramps.
+The hs_snm bench's two 200 ns forcing ramps took 2 ns steps in place of
+1 ns, which halved their time points. The replica pick is not affected, since
+it is decided before the ramps. Section 3.9 replaces these ramps.
 
 ### 3.3 Jobs and the CI line
 
@@ -114,13 +114,14 @@ fastest clock of the datasheet. At sf the monitor bench took 350 s against
 --corner sf`, one after the other on a loaded machine), with the same codes
 and rows.
 
-### 3.7 Device bypass in the butterfly ramps, not kept
+### 3.7 Device bypass in the 200 ns butterfly ramps, not kept
 
 During the butterfly ramps the replica row is idle, so ngspice's device
 bypass (`option bypass=1` before the ramps) should skip its evaluations. On
 one sf sample run three times each way, the session took 2.05, 2.02 and
 1.99 s against 2.11, 1.98 and 2.07 s, within the spread of the runs, and at
-ff it moved single SNMs by up to 0.45 mV. It was not kept.
+ff it moved single SNMs by up to 0.45 mV. It was not kept for those ramps;
+the static butterfly of section 3.9 uses it.
 
 ### 3.8 Replica search by halves, kept
 
@@ -170,6 +171,32 @@ and fs and nothing measurable in the joint drift. A search that leaves code 0
 undisturbed would save one more disturb at ff (2,184 iterations a sample in
 40 samples with the same SNMs), but it was not kept, since the replica's
 level at pick 0 would go unmeasured.
+
+### 3.9 Static butterfly, kept for its accuracy
+
+The 200 ns ramps read the half-select lobes up to 28 mV high at ss (see the
+failure note on butterfly ramp lag), so every butterfly is now a 1 ms ramp
+read at 350 even steps, with KLU and device bypass set before it (the
+replica row is idle then). DC sweeps of the same points, which the row
+`hs_snm_static` runs once a corner, cost about 7 s a session, because in
+ngspice's HSPICE mode every DC point starts cold. Measured on this machine
+with `signoff sim` (schematic, 50 mV), the static butterfly costs the
+following; the runs share the machine, whose timings spread by 10 to 20 %.
+
+| Run                                        | 200 ns ramps | Static butterfly |
+|--------------------------------------------|-------------:|-----------------:|
+| hs_snm, sf, 20 samples, 4 jobs, mean a sample |    2.87 s |           3.44 s |
+| model bench at tt                          |       95.3 s |          128.9 s |
+| model bench at ss                          |       12.5 s |           17.6 s |
+| tpw trip mode, sf 1.95 V 85 C, nominal     |       1.40 s |           2.22 s |
+| hs_snm_static, one corner (adds a DC sweep) |          -  |        8 to 11 s |
+
+Over the 1,200 hs_snm samples of the specification (the five corner rows and
+the joint row), the 240 tpw samples, the model's ten corner runs (its rows
+and the fault `core_pass_gate_wide`) and the new row, that adds about
+1,000 s to a whole sign-off. A 1 ms ramp read at 200 steps costs about
+0.3 s a sample less, but it missed the DC sweep by up to 1.09 mV in a
+mismatch sample at ss, so it was not kept.
 
 ## 4. Figures before and after
 
