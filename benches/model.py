@@ -34,7 +34,8 @@ TAIL_SIGMAS = 4
 CODES = tuple(range(8))
 # Latch sensitivities are taken at these codes and are linear in level
 # between them. Against every code, three codes moved no sigma at sf by more
-# than 0.03 mV, for a third of the butterflies.
+# than 0.01 mV (model bench at sf, static butterflies), for a third of the
+# butterflies.
 SENS_CODES = (0, 3, 7)
 STEP_V = 0.01
 LEVEL_ORDER = 2

@@ -485,6 +485,12 @@ finding below names the test or run that covers it.
      - sf and fs added to ``signoff/row16.toml``.
      - row_pattern at five corners, codes 0 and 7 (CI)
      - done
+   * - DR-38
+     - 200 ns butterfly ramps read half-select lobes up to 28 mV high at ss.
+     - serious
+     - 1 ms ramps, read at 350 steps; model refitted.
+     - row hs_snm_static (CI)
+     - done
 
 The runs below 1.4 V start with the power-on reset released. A part powered
 up to 1.012 V never releases it (nor one powered up to 1.112 V at tt, ss or

@@ -510,12 +510,13 @@ def test_tail_point_lands_at_mean_less_four_sigma():
 # ============================================================================
 # The model against the transistors, from kept sessions
 # ============================================================================
-# hs_snm rows of the CI run of commit b8531fc (200 samples, 50 mV): mean and
-# sigma in mV
-HS_ROWS = {"tt": (221.13545, 17.069406), "sf": (162.3329, 16.205478)}
+# hs_snm rows at 50 mV, 200 samples, static butterfly (signoff sim of the
+# hs_snm bench at tt and at sf on commit 4ff8894, the seeds of the CI rows):
+# mean and sigma in mV
+HS_ROWS = {"tt": (218.5838, 17.10396), "sf": (154.007, 16.48241)}
 # model figures of the same sessions, as the bench printed them
-KNOWN = {"tt": {"hs_m4s_model_mv": 150.90, "hs_error_mv": 0.17, "hs_tail_error_mv": 1.79},
-         "sf": {"hs_m4s_model_mv": 98.99, "hs_error_mv": 0.24, "hs_tail_error_mv": 0.65}}
+KNOWN = {"tt": {"hs_m4s_model_mv": 149.71, "hs_error_mv": 0.41, "hs_tail_error_mv": 0.29},
+         "sf": {"hs_m4s_model_mv": 88.93, "hs_error_mv": 0.34, "hs_tail_error_mv": 0.06}}
 LIMIT_MV = 15.0
 
 

@@ -174,15 +174,15 @@ gives for a fresh part to lose one code step of margin at sf (section 11).
 The core cell's pull-down is weak enough that full WWL level (code 7) does not
 hold an aged, half-selected cell at the half-select corner. The table gives
 the half-select noise margin at sf (1.4 V, 85 C, 50 mV shift, 200 mismatch
-samples, schematic, `make trim_benefit` on commit b8531fc), with each
-sample's core cell at code 7 and at the code that the controller sets from
-its own replica row's pick (the pick less one guard step: code 2 in 193
-samples, 1 in 5 and 3 in 2).
+samples, schematic, the two runs of `make trim_benefit` on commit 4ff8894),
+with each sample's core cell at code 7 and at the code that the controller
+sets from its own replica row's pick (the pick less one guard step: code 2
+in 193 samples, 1 in 5 and 3 in 2).
 
 | Core code  | Mean (mV) | Sigma (mV) | Mean - 4 sigma (mV) | Limit 40 mV |
 |------------|-----------|------------|---------------------|-------------|
-| 7 (forced) | 71.6      | 16.2       | 6.7                 | missed      |
-| searched   | 162.3     | 16.2       | 97.5                | met         |
+| 7 (forced) | 63.5      | 16.5       | -2.4                | missed      |
+| searched   | 154.0     | 16.5       | 88.1                | met         |
 
 ## 8. Code window over supply and temperature
 

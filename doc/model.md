@@ -53,7 +53,8 @@ The six latch devices (two pull-ups, two pull-downs, two pass gates) are moved
 one at a time by +/-10 mV of |Vth| through their delvto, and dM/dVth_i is the
 central difference. The HS-SNM sensitivities are taken at codes 0, 3 and 7 and
 are linear in level between them; against every code, this moved no sigma at
-sf by more than 0.03 mV. dM/dL is the slope of the held lobe's surface for
+sf by more than 0.01 mV (model bench at sf, schematic, commit 4ff8894 with
+every code in a copy). dM/dL is the slope of the held lobe's surface for
 HS-SNM and exactly 1 for the write margin. The driver's pull-up and its seven
 shunt legs are moved the same way at every code. The threshold sigmas come
 from the project's mismatch table (`doc/tables/mismatch.csv`, 40 kit mismatch
@@ -161,6 +162,12 @@ at each supply of section 2.5. The sessions and their runs are listed below.
 | write   | wm's deck: code-0 driver, column I/O and cell | coarse and fine DC sweeps of the flip at 0 and 100 mV; twelve moved-device WWL ramps through the flip at each shift |
 | compare | core cell on a WWL source                 | butterfly at the comparison level and 50 mV; butterfly at the model's 4-sigma point |
 
+Every butterfly, in the pick, cell and compare sessions, is the hs_snm
+bench's static one: each forced node rises over 1 ms and is read at 350 even
+steps, within 0.19 mV of DC sweeps of the same points at every corner (row
+hs_snm_static). The model is fitted to those butterflies and compared with
+them.
+
 Past the trip, a replica cell with both bitlines high sits near a single
 state with both nodes at mid-supply, where DC sweeps needed gmin stepping at
 ff and fs, so the replica's sensitivities come from ramps. A ramp lags the DC
@@ -198,15 +205,18 @@ inside 3 minutes a corner (about 60 samples) mean - 4 sigma scatters by about
 
 The tests in `tests/test_model.py` change the kept sessions of tt and sf
 (`tests/cases/model_tt.json` and `model_sf.json`, written by the bench and
-copied by `make model_cases`) and read the figures that the bench would
-print. Their results against the limit of 15 mV are given below.
+copied by `make model_cases`, here on commit 4ff8894) and read the figures
+that the bench would print. The goal error sets them against the hs_snm
+rows at tt and sf (200 samples, `signoff sim` of the hs_snm bench on the same
+commit, the CI rows' seeds). Their results against the limit of 15 mV are
+given below.
 
 | Change to the model                        | hs_error_mv (tt / sf) | hs_tail_error_mv | Goal error      |
 |--------------------------------------------|-----------------------|------------------|-----------------|
-| None                                       | 0.17 / 0.24           | 1.79 / 0.65      | -1.96 / +1.48   |
-| Both lobes 30 mV high                      | 29.83 / 29.76         | 28.21 / 30.65    | +28.04 / +31.48 |
-| Every sensitivity halved (sigma halved)    | 0.17 / 0.24           | 30.01 / 31.26    | +24.82 / +29.51 |
-| Every threshold sigma halved               | 0.17 / 0.24           | 1.79 / 0.65      | +34.17 / +28.18 |
+| None                                       | 0.41 / 0.34           | 0.29 / 0.06      | -0.46 / +0.85   |
+| Both lobes 30 mV high                      | 29.59 / 29.66         | 29.71 / 29.94    | +29.54 / +30.85 |
+| Every sensitivity halved (sigma halved)    | 0.41 / 0.34           | 31.15 / 31.41    | +25.83 / +29.79 |
+| Every threshold sigma halved               | 0.41 / 0.34           | 0.29 / 0.06      | +35.22 / +28.43 |
 
 A mean 30 mV off fails all three. A sigma halved through the sensitivities
 fails the tail comparison and the goal; the nominal comparison holds no sigma
