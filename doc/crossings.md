@@ -32,7 +32,10 @@ pattern bench ran once, at fs with the 50 mV shift. The command benches took abo
 Twenty of the 22 cases pass, and the two monitor cases at ss and
 ff_low_supply miss only monitor_code_fall (section 3). The table below is
 written by `tools/crossings.py` into `build/crossings/table.md` and copied here
-unchanged, from the run of `make crossings` on commit f4170aa. Each run's name
+unchanged, from the run of `make crossings` on commit f4170aa, except the
+three hs_snm rows. Those were run again on commit 4ff8894, with the
+controller's guard step and the static butterfly (`python3 tools/crossings.py
+--only ss_hs_snm ff_low_supply_hs_snm sf_hs_snm -j 3`). Each run's name
 is its folder under `build/crossings/`. The table says schematic for every
 run, but the read and pattern runs simulate the drawn row16, extracted, in
 every row of the array, with the other blocks as schematics.
@@ -45,16 +48,16 @@ locked goal of its bench (40 mV for hs_snm, 50 mV for wm).
 | ss_wwl_driver | wwl_driver | ss | level_code0_v = 1.1483; level_code1_v = 1.1843; level_code2_v = 1.2203; level_code3_v = 1.2561; level_code4_v = 1.292; level_code5_v = 1.3277; level_code6_v = 1.3638; level_code7_v = 1.4; supply_v = 1.4; step_ratio = 1.0074; code7_drop_mv = 0; monotonic = 1 | schematic | pass |
 | ss_keeper | keeper | ss | q_low = 1.3999; rbl_low = 1.398; q_hold_min_frac = 0.99995; rbl_hold_min_frac = 0.99856 | schematic | pass |
 | ss_read | read | ss | t_read1_ns = 1.3744; t_read0_ns = 2.5426; t_access_ns = 2.5426 | schematic | pass |
-| ss_hs_snm | hs_snm, dvt_age 0.05, 40 samples | ss | code = 7; replica_level_v = 1.4; core_level_v = 1.4; snm_mv = 167.65..229.32(sigma 14.9); snm_mv mean = 203.7; snm_mv sigma = 14.9; snm_mv mean - 4 sigma = 144.0 (goal >= 40) | schematic | pass |
+| ss_hs_snm | hs_snm, dvt_age 0.05, 40 samples | ss | pick = 7; code = 6; replica_level_v = 1.4; core_level_v = 1.3621..1.3646(sigma 0.000678); snm_mv = 161.02..229.18(sigma 15.8); lobe_q0_mv = 209.28..296.77(sigma 16.8); lobe_q1_mv = 161.02..234.55(sigma 16.6); snm_mv mean = 201.3; snm_mv sigma = 15.8; snm_mv mean - 4 sigma = 137.9 (goal >= 40) | schematic | pass |
 | ss_wm | wm, dvt_age 0.05, 40 samples | ss | code0_level_v = 1.1253..1.1645(sigma 0.00848); flip_wwl_v = 0.8624..0.9744(sigma 0.0228); margin_mv = 163.46..286.6(sigma 23.9); margin_mv mean = 238.1; margin_mv sigma = 23.9; margin_mv mean - 4 sigma = 142.4 (goal >= 50) | schematic | pass |
 | ss_monitor | monitor | ss | settle_cycles = 1; code_rises = 0; code_0mv = 7; code_25mv = 7; code_50mv = 7; code_fall_steps = 0; numerics_code_steps = 0; rewrite_q_max_v = 0; rewrite_q_max_frac = 0; wbl_mid_disturb_v = 1.3359; wbl_mid_disturb_frac = 0.9542; pick_0mv = 7; pick_25mv = 7; pick_50mv = 7; code_agreement_steps = 0 | schematic | fail (monitor_code_fall) |
 | ff_low_supply_wwl_driver | wwl_driver | ff_low_supply | level_code0_v = 1.247; level_code1_v = 1.2651; level_code2_v = 1.2846; level_code3_v = 1.3054; level_code4_v = 1.3274; level_code5_v = 1.3504; level_code6_v = 1.3747; level_code7_v = 1.4; supply_v = 1.4; step_ratio = 1.1564; code7_drop_mv = 0.001; monotonic = 1 | schematic | pass |
 | ff_low_supply_keeper | keeper | ff_low_supply | q_low = 1.3998; rbl_low = 1.3994; q_hold_min_frac = 0.99987; rbl_hold_min_frac = 0.99954 | schematic | pass |
 | ff_low_supply_read | read | ff_low_supply | t_read1_ns = 0.7325; t_read0_ns = 1.4616; t_access_ns = 1.4616 | schematic | pass |
-| ff_low_supply_hs_snm | hs_snm, dvt_age 0.05, 40 samples | ff_low_supply | code = 6..7(sigma 0.504); replica_level_v = 1.3742..1.4(sigma 0.0128); core_level_v = 1.3741..1.4(sigma 0.0128); snm_mv = 114.42..193.74(sigma 17.3); snm_mv mean = 162.4; snm_mv sigma = 17.3; snm_mv mean - 4 sigma = 93.3 (goal >= 40) | schematic | pass |
+| ff_low_supply_hs_snm | hs_snm, dvt_age 0.05, 40 samples | ff_low_supply | pick = 6..7(sigma 0.504); code = 5..6(sigma 0.504); replica_level_v = 1.3742..1.4(sigma 0.0128); core_level_v = 1.3492..1.375(sigma 0.0122); snm_mv = 127.73..205.71(sigma 17.1); lobe_q0_mv = 173.8..259.26(sigma 18.3); lobe_q1_mv = 127.73..212.71(sigma 18); snm_mv mean = 175.2; snm_mv sigma = 17.1; snm_mv mean - 4 sigma = 106.8 (goal >= 40) | schematic | pass |
 | ff_low_supply_wm | wm, dvt_age 0.05, 40 samples | ff_low_supply | code0_level_v = 1.2424..1.2509(sigma 0.00184); flip_wwl_v = 0.8533..0.9603(sigma 0.0223); margin_mv = 284.52..394.5(sigma 22.3); margin_mv mean = 350.7; margin_mv sigma = 22.3; margin_mv mean - 4 sigma = 261.6 (goal >= 50) | schematic | pass |
 | ff_low_supply_monitor | monitor | ff_low_supply | settle_cycles = 1; code_rises = 0; code_0mv = 7; code_25mv = 7; code_50mv = 7; code_fall_steps = 0; numerics_code_steps = 0; rewrite_q_max_v = 0.0017; rewrite_q_max_frac = 0.0012; wbl_mid_disturb_v = 1.3549; wbl_mid_disturb_frac = 0.9678; pick_0mv = 7; pick_25mv = 7; pick_50mv = 7; code_agreement_steps = 0 | schematic | fail (monitor_code_fall) |
-| sf_hs_snm | hs_snm, dvt_age 0.05, 40 samples | sf | code = 3; replica_level_v = 1.2753..1.2846(sigma 0.00204); core_level_v = 1.2762..1.2838(sigma 0.00199); snm_mv = 108.15..174.69(sigma 15.8); snm_mv mean = 147.8; snm_mv sigma = 15.8; snm_mv mean - 4 sigma = 84.7 (goal >= 40) | schematic | pass |
+| sf_hs_snm | hs_snm, dvt_age 0.05, 40 samples | sf | pick = 3; code = 2; replica_level_v = 1.2752..1.2846(sigma 0.00205); core_level_v = 1.2475..1.2575(sigma 0.00258); snm_mv = 115.91..183.28(sigma 16); lobe_q0_mv = 163.93..252.92(sigma 16.7); lobe_q1_mv = 115.91..189.46(sigma 16.8); snm_mv mean = 156.0; snm_mv sigma = 16.0; snm_mv mean - 4 sigma = 91.9 (goal >= 40) | schematic | pass |
 | sf_monitor | monitor | sf | settle_cycles = 7; code_rises = 0; code_0mv = 5; code_25mv = 4; code_50mv = 4; code_fall_steps = 1; numerics_code_steps = 0; rewrite_q_max_v = 0.0011; rewrite_q_max_frac = 0.0008; wbl_mid_disturb_v = 1.3486; wbl_mid_disturb_frac = 0.9633; pick_0mv = 5; pick_25mv = 4; pick_50mv = 4; code_agreement_steps = 0 | schematic | pass |
 | fs_wm | wm, dvt_age 0.05, 40 samples | fs | code0_level_v = 1.2165..1.2304(sigma 0.00301); flip_wwl_v = 0.9623..1.0703(sigma 0.0222); margin_mv = 150.2..263.13(sigma 22.3); margin_mv mean = 217.1; margin_mv sigma = 22.3; margin_mv mean - 4 sigma = 127.9 (goal >= 50) | schematic | pass |
 | fs_pattern | pattern, dvt_age 0.05 | fs | code = 7; bits = 272; errors = 0 | schematic | pass |
@@ -99,9 +102,9 @@ replica pick agrees. The project row monitor_code_fall, which signoff applies
 at every corner of a crossing run, asks for a fall of one step from 0 to
 50 mV, and there is none, so both cases are counted as failing. The row is set
 at tt and sf only, where the replica's guard band is set. At these two
-crossings the core keeps a half-select mean - 4 sigma of 144.0 mV (ss) and
-93.3 mV (ff_low_supply, codes 6 and 7) at 50 mV, so full level is safe and no
-step is needed. The case is listed in `signoff/pending` as
+crossings the core, one guard step below the pick, keeps a half-select mean -
+4 sigma of 137.9 mV (ss, code 6) and 106.8 mV (ff_low_supply, codes 5 and 6)
+at 50 mV, so the highest codes are safe and no step is needed. The case is listed in `signoff/pending` as
 `crossings_code_fall`. At sf 1.4 V 85 C the monitor settles on codes 5, 4 and
 4 for 0, 25 and 50 mV within 7 cycles, and every tight rerun of a search ends
 at the same code.
