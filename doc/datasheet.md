@@ -482,15 +482,16 @@ nothing that the limits judge (`doc/model.md`, section 7).
 
 Each block's shortest bench was also run at the crossings that the supply and
 temperature ranges allow (`make crossings` on commit f4170aa, 40 mismatch
-samples where a row takes 200). The main figures are given in the table
-below. The read and pattern runs simulate the extracted row, the rest the
+samples where a row takes 200; the half-select cases again on commit
+4ff8894, with the guard step and the static butterfly). The main figures are
+given in the table below. The read and pattern runs simulate the extracted row, the rest the
 schematic.
 
 | Crossing                    | Read access | HS-SNM mean - 4 sigma | Write margin mean - 4 sigma | Monitor codes 0 / 25 / 50 mV |
 |-----------------------------|-------------|-----------------------|-----------------------------|------------------------------|
-| ss, 1.4 V 0 C, passives high | 2.54 ns    | 144.0 mV              | 142.4 mV                    | 7 / 7 / 7                    |
-| ff, 1.4 V 85 C, passives low | 1.46 ns    | 93.3 mV               | 261.6 mV                    | 7 / 7 / 7                    |
-| sf, 1.4 V 85 C              | -           | 84.7 mV               | -                           | 5 / 4 / 4                    |
+| ss, 1.4 V 0 C, passives high | 2.54 ns    | 137.9 mV              | 142.4 mV                    | 7 / 7 / 7                    |
+| ff, 1.4 V 85 C, passives low | 1.46 ns    | 106.8 mV              | 261.6 mV                    | 7 / 7 / 7                    |
+| sf, 1.4 V 85 C              | -           | 91.9 mV               | -                           | 5 / 4 / 4                    |
 | fs, 1.4 V 0 C               | -           | -                     | 127.9 mV                    | -                            |
 | ff, 1.95 V 85 C, passives high | 0.81 ns  | -                     | -                           | -                            |
 | ss, 1.4 V 0 C, passives low | 2.54 ns     | -                     | -                           | -                            |
