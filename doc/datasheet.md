@@ -465,10 +465,10 @@ tt with a 50 mV shift, and the code that the replica picks there. Below
 1.2 V the lowest codes fail the write, and at 1.8 V code 7 fails the
 half-select.
 
-Against 1,000 transistor samples (`make model_check`, `doc/model_check.md`)
-the model's means agree within 0.4 mV and its sigmas are 8 % (HS-SNM at sf)
-and 10 % (write margin at ss) low. That check was made before the guard
-step, and before the model took the replica's mismatch into its pick.
+Against 1,000 transistor samples (`make model_check`, `doc/model_check.md`,
+schematic, with the guard step and the static butterfly) the model's means
+agree within 0.3 mV, each sample weighted at its own replica's code, and its
+sigmas are 8 % (HS-SNM at sf) and 10 % (write margin at ss) low.
 
 The search interval rests on the power law of Low-Voltage Aging-Tolerant SRAM
 Designs, section 3.2.1, with an assumed exponent of 1/6 and a shift of 50 mV

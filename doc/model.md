@@ -313,23 +313,22 @@ that mode lies below 1.0 V, the lowest fit supply, and the bench prints no
 
 `make model_check` compares the model with 1,000 transistor samples of the
 hs_snm bench at sf and of the wm bench at ss, and its record is
-`doc/model_check.md`. Weighted by the codes that the samples' own replica rows
-picked, the model's HS-SNM mean is within 0.4 mV of the transistors' (145.5
-against 145.1 mV), and its write-margin mean within 0.1 mV (245.0 against
-244.9 mV). Both sigmas are low, by 8 % (15.8 against 17.2 mV) and 10 %
-(21.2 against 23.4 mV), so the model's tail probabilities are optimistic.
-The table's threshold sigmas come from 40 samples a size, which alone leaves
-about 11 % of uncertainty in each, and the kit's mismatch is not all in the
-threshold. No sample of either run fell below its limit.
+`doc/model_check.md` (static butterflies, with the guard step; the hs_snm
+run on commit 4ff8894). The samples' own replica rows, less the guard step,
+put the core at code 2 in 958, code 1 in 28 and code 3 in 14. Weighted by
+those codes, the model's HS-SNM mean is within 0.3 mV of the transistors'
+(153.7 against 153.4 mV), and its write-margin mean within 0.1 mV (245.0
+against 244.9 mV). Both sigmas are low, by 8 % (16.1 against 17.4 mV) and
+10 % (21.2 against 23.4 mV), so the model's tail probabilities are
+optimistic. The table's threshold sigmas come from 40 samples a size, which
+alone leaves about 11 % of uncertainty in each, and the kit's mismatch is
+not all in the threshold. No sample of either run fell below its limit.
 
-That run came before the controller's guard step and before the model took
-the replica's mismatch into its pick. Its samples picked code 3 in 958, code 2
-in 28 and code 4 in 14, and at the nominal pick (code 4) the model's mean was
-17 mV below theirs. The pick distribution of section 2.3 at sf, before the
-guard step, gives code 3 in 88.9 %, code 2 in 10.7 % and code 4 in 0.4 %
-(section 5). It sends more rows one code down than the samples did, as a trip
-at the DC fold would (section 4), and its mean lies 1.3 mV above the CI
-rows' (163.6 against 162.3 mV, with the guard step).
+The model's own pick distribution at sf (section 5) gives code 2 in 88.9 %,
+code 1 in 10.7 % and code 3 in 0.4 %. It sends more rows one code down than
+the samples did, as a trip at the DC fold would (section 4), and its mean
+over those codes lies 1.1 mV above the 200-sample row's (155.1 against
+154.0 mV).
 
 ## 7. Search interval from aging
 
