@@ -166,7 +166,7 @@ search is required when the supply has risen by more than 0.10 V or the
 temperature by more than 30 C since the last one. A search at the highest
 supply and temperature of use gives a code that holds at every lower supply
 and temperature. On a part that stays powered, a search is also required at
-least every 18 months, inside the 1.57 years that the model's aging rate
+least every 11 months, inside the 0.98 years that the model's aging rate
 gives for a fresh part to lose one code step of margin at sf (section 11).
 
 ## 7. Trim benefit
@@ -473,9 +473,9 @@ sigmas are 8 % (HS-SNM at sf) and 10 % (write margin at ss) low.
 The search interval rests on the power law of Low-Voltage Aging-Tolerant SRAM
 Designs, section 3.2.1, with an assumed exponent of 1/6 and a shift of 50 mV
 after ten years of static stress. At sf one code step of margin is lost to
-36.7 mV of shift at the controller's code (3), which such a part reaches
-1.57 years after a search when fresh. At fs a step takes 0.89 years, but
-that corner keeps 220 mV of mean - 4 sigma at code 6, so the step costs
+34.0 mV of shift at the controller's code (3), which such a part reaches
+0.98 years after a search when fresh. At fs a step takes 0.70 years, but
+that corner keeps 216 mV of mean - 4 sigma at code 6, so the step costs
 nothing that the limits judge (`doc/model.md`, section 7).
 
 ## 12. Corner crossings

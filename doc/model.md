@@ -332,25 +332,25 @@ over those codes lies 1.1 mV above the 200-sample row's (155.1 against
 
 ## 7. Search interval from aging
 
-At the assumed rate of section 2.6 the shift that costs one code step, and
-the time for a fresh part to age by it, are given below for each corner.
+At the assumed rate of section 2.6 the shift that costs one code step at the
+controller's code (one guard step below the nominal pick), and the time for a
+fresh part to age by it, are given below for each corner (model bench,
+`signoff sim` at each corner with static butterflies, the code of commit
+22b5b9e).
 
-| Corner | Step shift (mV) | Time from a fresh part (years) |
-|--------|-----------------|--------------------------------|
-| tt     | 50.2            | 10.3                           |
-| ss     | 54.2            | 16.2                           |
-| ff     | 42.5            | 3.8                            |
-| fs     | 34.7            | 1.1                            |
-| sf     | 38.2            | 2.0                            |
+| Corner | Code | Step shift (mV) | Time from a fresh part (years) |
+|--------|------|-----------------|--------------------------------|
+| tt     | 2    | 47.6            | 7.45                           |
+| ss     | 6    | 40.6            | 2.85                           |
+| ff     | 0    | 42.3            | 3.68                           |
+| fs     | 6    | 32.1            | 0.70                           |
+| sf     | 3    | 34.0            | 0.98                           |
 
-At sf, the half-select corner, one code step of margin (17.4 mV at code 4)
-is lost to 38.2 mV of shift, which the assumed law reaches 2.0 years after a
-search on a fresh part. A later step takes far longer, since the law slows
-with time (50 to 88 mV takes 290 years more). The shortest figure, 1.1 years
-at fs, belongs to a corner that keeps 203 mV of mean - 4 sigma at code 7, so
-a step there costs nothing that the rows judge. A part that stays powered
-for more than two years without a search should therefore be searched
-again. With the guard step the code at sf is 3, where the CI run of commit
-b8531fc gives 36.7 mV of shift for a step and 1.57 years, and the datasheet
-asks for a search at least every 18 months. The figure rests on the assumed K_DC and n, not on kit or measured
-aging data.
+At sf, the half-select corner, one code step of margin (16.6 mV at code 3)
+is lost to 34.0 mV of shift, which the assumed law reaches 0.98 years after
+a search on a fresh part. A later step takes far longer, since the law slows
+with time (34 to 68 mV takes 62 years more). The shortest figure, 0.70 years
+at fs, belongs to a corner that keeps 216 mV of mean - 4 sigma at code 6, so
+a step there costs nothing that the rows judge. The datasheet therefore asks
+for a search at least every 11 months on a part that stays powered. The
+figure rests on the assumed K_DC and n, not on kit or measured aging data.
