@@ -77,6 +77,21 @@ def test_monotonic_fails_on_a_rise_in_either_pair():
         drift.check_monotonic(nominal)
 
 
+def test_monotonic_skips_codes_without_a_lobe():
+    # Codes 6 and 7 have lost the held lobe: their negative squares may rise.
+    nominal = {code: {p: 120.0 - 20.0 * code for p in POINTS} for code in range(8)}
+    nominal[6][1.95, 85], nominal[7][1.95, 85] = -17.4, -16.8
+    drift.check_monotonic(nominal)
+    # A lobe that comes back at a higher code is a rise, whichever code lost it.
+    nominal[7][1.95, 85] = 5.0
+    with pytest.raises(DriftError):
+        drift.check_monotonic(nominal)
+    nominal[6][1.95, 85], nominal[7][1.95, 85] = 5.0, -16.8
+    nominal[5][1.95, 85] = -3.0
+    with pytest.raises(DriftError):
+        drift.check_monotonic(nominal)
+
+
 # ============================================================================
 # Highest holding code and windows
 # ============================================================================
