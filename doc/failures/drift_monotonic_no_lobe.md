@@ -7,8 +7,8 @@ With the static butterfly, `tools/drift.py` stopped after its nominal runs:
 ## Cause
 At the top of the grid the half-selected cell loses its held lobe at codes 6
 and 7, and the largest-square reader then returns a small negative number
-whose size means nothing. The 200 ns ramps had lagged enough to keep a thin
-lobe there, so the check had never met such a pair.
+whose size means nothing. The record's earlier run, with the 200 ns ramps,
+had passed the check there.
 
 ## Fix
 The check skips a pair whose higher code has no positive SNM, and still
