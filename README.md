@@ -65,7 +65,7 @@ OpenROAD flow's synthesis).
 ## 2. Results
 
 Every figure below comes from one CI run, `.ci/run` on a clean clone of
-commit 34795fb (8 cores, fixed seeds, 200 mismatch samples where a row asks
+commit d4b167a (8 cores, fixed seeds, 200 mismatch samples where a row asks
 for them), which ended in `SIGNOFF PASS` for both `signoff/row16.toml` and
 `signoff/sram.toml`. The pattern, read, early-write, standby and power rows
 simulate the drawn row16, extracted (capacitance only), in every row of the
@@ -83,15 +83,15 @@ Every other figure is from the schematic.
 | function_tt: pattern errors, fresh (0)         | tt                 | 0 of 272 bits, code 3               | extracted |
 | pattern_aged: errors at 50 mV (0)              | tt, ss, ff, fs, sf | 0 at each; codes 2, 6, 0, 6, 3      | extracted |
 | read_access, whole macro (<= 8 ns)             | ss                 | 2.56 ns (read 0; read 1 1.39 ns)    | extracted |
-| HS-SNM mean - 4 sigma at 50 mV (>= 40 mV)      | tt, ss, ff, fs, sf | 152.9, 161.6, 117.3, 220.3, 97.5 mV | schematic |
+| HS-SNM mean - 4 sigma at 50 mV (>= 40 mV)      | tt, ss, ff, fs, sf | 150.2, 134.5, 115.8, 214.0, 88.1 mV | schematic |
 | Write margin mean - 4 sigma, code 0 (>= 50 mV) | ss                 | 154.5 mV (mean 243.4, sigma 22.2)   | schematic |
 | monitor_settle (<= 16 cycles)                  | all                | 15 at worst (ff)                    | schematic |
 | monitor_monotonic (0 rises)                    | all                | 0                                   | schematic |
 | standby_leakage (<= 10 uA)                     | ff                 | 4.41 uA, with the controller on kit cells, the power-on reset and the timing columns | extracted |
 | supply_power (<= 0.25 mW)                      | tt                 | 0.133 mW, code 2, with the controller on kit cells | extracted |
-| model_hs_snm: model against transistors halfway between two codes' levels (<= 15 mV) | tt, ss, ff, fs, sf | 0.17, 0.36, 0.45, 0.18, 0.24 mV | model |
+| model_hs_snm: model against transistors halfway between two codes' levels (<= 15 mV) | tt, ss, ff, fs, sf | 0.41, 0.14, 0.35, 0.42, 0.34 mV | model |
 | vmin_tt (stretch)                              | tt                 | 1.112 V                             | model     |
-| yield_16kbit_1v4 (stretch)                     | ss, fs, sf         | 1, 1, 1                             | model     |
+| yield_16kbit_1v4 (stretch)                     | ss, fs, sf         | 1, 1, 0.99999997                    | model     |
 | logic_bench: failures (0)                      | -                  | 0 in 2,430 cases, 29.2 million checks | RTL     |
 | logic_reset: unknown outputs (0)               | -                  | 0 in 2,637 samples, 27 start sequences | RTL    |
 | flow_routed, flow_setup, flow_hold (0, >= 0 ns) | slow, slow_hot, fast Liberty | 0 violations; setup 2.209 ns, hold 0.215 ns | routed layout |
@@ -104,17 +104,18 @@ The project's own rows, all met in the same run, are listed below.
 
 | Project row (limit)                             | Corner             | Result                              | View      |
 |-------------------------------------------------|--------------------|-------------------------------------|-----------|
-| Joint drift: searched at 1.4 V 55 C fresh, used at 1.5 V 85 C, 50 mV, mean - 4 sigma (>= 40 mV) | sf | 49.8 mV (mean 125.3, sigma 18.9) | schematic |
+| Joint drift: searched at 1.4 V 55 C fresh, used at 1.5 V 85 C, 50 mV, mean - 4 sigma (>= 40 mV) | sf | 43.4 mV (mean 119.4, sigma 19.0) | schematic |
+| Half-select butterfly against DC sweeps of the same points, 50 mV, nominal (<= 1 mV) | every corner | 0.17 mV at worst (ss) | schematic |
 | Early write under the reset: errors (0), CODE before a search and after an aborted one (0) | sf, 50 mV | 0 of 24 bits; CODE 0 and 0, 6 in the search | extracted |
-| Two-phase write, phase-II half-select at 50 mV, mean - 4 sigma (goal, >= 40 mV) and the first 40 samples' mean - 3 sigma (>= 40 mV) | sf 1.95 V 85 C | 873.2 mV (mean 933.6, sigma 15.1); 894.4 mV | drawn row extracted |
+| Two-phase write, phase-II half-select at 50 mV, mean - 4 sigma (goal, >= 40 mV) and the first 40 samples' mean - 3 sigma (>= 40 mV) | sf 1.95 V 85 C | 873.1 mV (mean 933.5, sigma 15.1); 894.3 mV | drawn row extracted |
 | Power-on reset release level (1.0 to 1.35 V)    | every corner       | 1.081 (ff) to 1.234 V (ss)          | schematic |
 | Power-on reset delay (1 to 10 us), after a brown-out too (>= 1 us) | every corner | 1.38 (ff) to 5.04 us (ss); 1.42 us after a dip | schematic |
 | Power-on reset POR_N before release (<= 0.1 VDD), in a 0.5 V dip (low) | every corner | 0.0069 VDD at worst (ss); low at each | schematic |
 | Power-on reset current, released (<= 0.5 uA)    | every corner       | 0.072 uA at worst (ff)              | schematic |
 | WWL ladder: largest step over the mean (<= 1.5), code 7 below VDD (<= 10 mV), monotonic | every corner | 1.147 (ff); 0 mV; yes | schematic |
-| Model HS-SNM mean - 4 sigma over the replica's picks, 50 mV (>= 40 mV) | every corner | 98.99 mV at worst (sf) | model |
-| Model held lobe at its own 4-sigma point against transistors (<= 15 mV) | every corner | 1.79 mV at worst (tt) | model |
-| Model mean - 4 sigma against the hs_snm rows' (goal, within 15 mV) | every corner | -1.96 (tt) to +2.62 mV (ss) | model |
+| Model HS-SNM mean - 4 sigma over the replica's picks, 50 mV (>= 40 mV) | every corner | 88.93 mV at worst (sf) | model |
+| Model held lobe at its own 4-sigma point against transistors (<= 15 mV) | every corner | 0.30 mV at worst (ss) | model |
+| Model mean - 4 sigma against the hs_snm rows' (goal, within 15 mV) | every corner | -0.46 (tt) to +2.57 mV (ss) | model |
 | Drawn row extracted in the pattern and read decks (1) | every corner; ss | 1 at each                  | extracted |
 | RBL keeper: Q after a 2 us paused clock (>= 0.9 VDD) | ff           | 0.99996 VDD                         | schematic |
 | Monitor against the replica's pick less the guard (<= 1 step) | every corner | 0 steps                 | schematic |
@@ -137,23 +138,23 @@ below its replica's pick.
 The same run caught each of the five planted faults: the WWL driver's legs
 drawn too close (DRC, 8 poly spacing errors), the cell's read stack gated by
 Q in place of QB (keeper_hold, Q at -0.0012 VDD), core pass gates widened
-four times without the replica's (model_hs_m4s, -21.7 mV at ff, three
+four times without the replica's (model_hs_m4s, -28.0 mV at ff, three
 corners below 40 mV) and a flip at code 0 that wraps the code to 7
 (logic_bench, 16,090 failures), and the two-phase write's trip gate fed by
 the timing lines themselves, so phase II starts before any bitline has
-fallen (tpw_hs_3sigma_sf, -88.5 mV). With the guard step, the same slip at twice
+fallen (tpw_hs_3sigma_sf, -90.2 mV). With the guard step, the same slip at twice
 the width no longer breaks a row on transistors (`doc/design_review.rst`,
 section 4).
 
 At sf with a 50 mV shift, full WWL level (code 7) leaves a half-select
-mean - 4 sigma of 6.7 mV, and the code that the controller sets from the
-replica's pick leaves 97.5 mV (`make trim_benefit` on commit b8531fc,
+mean - 4 sigma of -2.4 mV, and the code that the controller sets from the
+replica's pick leaves 88.1 mV (`make trim_benefit` on commit 4ff8894,
 schematic, datasheet section 7). The crossings and the drift of a
 code over supply and temperature are in `doc/crossings.md` and
 `doc/drift.md`, the power-on reset in `doc/por.md`. The failure model's
-check against 1,000 transistor samples, made before the guard step, is in
-`doc/model_check.md`: means within 0.4 mV, sigmas 8 and 10 % low, and no
-sample below its limit, where the model expects 8e-8 and 2e-17 samples.
+check against 1,000 transistor samples is in `doc/model_check.md`: means
+within 0.3 mV, sigmas 8 and 10 % low, and no sample below its limit, where
+the model expects 6e-9 and 2e-17 samples.
 
 The CI run took 37 minutes on 8 cores. The sign-off summed 12,256 s of CPU
 (12,011 s for the macro, 245 s for the row), with 3.31 GB in its largest

@@ -213,7 +213,7 @@ together or apart) is the largest rise that was run. The full record is
 
 ## 9. Electrical characteristics
 
-The figures below come from the CI run of commit 34795fb (`.ci/run` on a clean
+The figures below come from the CI run of commit d4b167a (`.ci/run` on a clean
 clone, 8 cores, six jobs, fixed seeds), which ended in `SIGNOFF PASS` for
 both configurations, `signoff/sram.toml` and `signoff/row16.toml`. Rows with
 mismatch take 200 samples. The pattern, read, early-write, standby and power
@@ -231,19 +231,19 @@ below its replica's pick.
 | Pattern errors, fresh                            | tt                             | 0 of 272 bits, code 3  | 0         | extracted |
 | Pattern errors, 50 mV shift                      | tt, ss, ff, fs, sf             | 0 at each; codes 2, 6, 0, 6, 3 | 0 | extracted |
 | Read access, CLK to Q (read 0 / read 1)          | ss, 1.4 V, 0 C                 | 2.56 / 1.39 ns         | 8 ns      | extracted |
-| Half-select SNM, mean - 4 sigma, 50 mV           | tt                             | 152.9 mV (221.1, 17.1) | 40 mV     | schematic |
-|                                                  | ss                             | 161.6 mV (223.0, 15.3) | 40 mV     | schematic |
-|                                                  | ff                             | 117.3 mV (183.9, 16.7) | 40 mV     | schematic |
-|                                                  | fs                             | 220.3 mV (281.9, 15.4) | 40 mV     | schematic |
-|                                                  | sf                             | 97.5 mV (162.3, 16.2)  | 40 mV     | schematic |
+| Half-select SNM, mean - 4 sigma, 50 mV           | tt                             | 150.2 mV (218.6, 17.1) | 40 mV     | schematic |
+|                                                  | ss                             | 134.5 mV (199.3, 16.2) | 40 mV     | schematic |
+|                                                  | ff                             | 115.8 mV (182.4, 16.6) | 40 mV     | schematic |
+|                                                  | fs                             | 214.0 mV (276.5, 15.6) | 40 mV     | schematic |
+|                                                  | sf                             | 88.1 mV (154.0, 16.5)  | 40 mV     | schematic |
 | Write margin at code 0, mean - 4 sigma, 50 mV    | ss, 1.4 V, 0 C                 | 154.5 mV (243.4, 22.2) | 50 mV     | schematic |
 | Search settling                                  | every corner, 0 to 50 mV       | 15 cycles at worst (ff) | 16       | schematic |
 | Code rises with aging                            | every corner                   | 0                      | 0         | schematic |
 | Standby current                                  | ff, 1.95 V, 85 C               | 4.41 uA                | 10 uA     | extracted |
 | Supply power, 20 MHz read and write, 50 mV       | tt, 1.8 V, 27 C                | 0.133 mW, code 2       | 0.25 mW   | extracted |
-| Model against transistors, HS-SNM halfway between two codes' levels, 50 mV | tt, ss, ff, fs, sf | 0.17, 0.36, 0.45, 0.18, 0.24 mV | 15 mV | model |
+| Model against transistors, HS-SNM halfway between two codes' levels, 50 mV | tt, ss, ff, fs, sf | 0.41, 0.14, 0.35, 0.42, 0.34 mV | 15 mV | model |
 | Lowest supply of the pattern (stretch)           | tt                             | 1.112 V                | -         | model     |
-| 16 kbit yield at 1.4 V (stretch)                 | ss, fs, sf                     | 1, 1, 1                | -         | model     |
+| 16 kbit yield at 1.4 V (stretch)                 | ss, fs, sf                     | 1, 1, 0.99999997       | -         | model     |
 | Controller bench failures                        | RTL, 2,430 cases               | 0                      | 0         | RTL       |
 | Controller unknown outputs after start           | RTL, Icarus                    | 0                      | 0         | RTL       |
 | Controller route violations                      | stock flow, sky130_fd_sc_hd    | 0                      | 0         | routed layout |
@@ -251,9 +251,10 @@ below its replica's pick.
 | Drawn row pattern, alone, 50 mV                  | tt, ss, ff, fs, sf at codes 0 and 7 | 0 errors at each  | 0         | extracted |
 
 The butterfly below is the half-select of the first sf mismatch sample
-(hs_snm bench, schematic, CI run of commit b8531fc, which the plots were
-drawn from), at the code that the controller sets from its replica's pick
-and with the 50 mV shift on the cell holding 1. Its SNM is 184 mV.
+(hs_snm bench, schematic, CI run of commit d4b167a, which the plots were
+drawn from by `make plots`), at the code that the controller sets from its
+replica's pick and with the 50 mV shift on the cell holding 1. Its SNM is
+174 mV.
 
 ![Half-select butterfly at sf](plots/butterfly.png)
 
@@ -289,22 +290,23 @@ same run, as given in the following table.
 
 | Project row                                      | Conditions                     | Value                  | Limit     | View      |
 |--------------------------------------------------|--------------------------------|------------------------|-----------|-----------|
-| Joint drift, HS-SNM mean - 4 sigma, searched at 1.4 V 55 C fresh, used at 1.5 V 85 C, 50 mV | sf | 49.8 mV (125.3, 18.9) | 40 mV | schematic |
+| Joint drift, HS-SNM mean - 4 sigma, searched at 1.4 V 55 C fresh, used at 1.5 V 85 C, 50 mV | sf | 43.4 mV (119.4, 19.0) | 40 mV | schematic |
+| Half-select butterfly against DC sweeps of the same points, larger lobe gap, 50 mV, nominal | every corner | 0.17 mV (ss) | 1 mV | schematic |
 | Early write under the reset, then a write in the cycle after an aborted search | sf, 1.4 V, 85 C, 50 mV | 0 of 24 bits wrong | 0 | extracted |
 | CODE after the reset, before a search / after an aborted search | sf, 50 mV       | 0 / 0 (6 in the search) | 0        | extracted |
 | WWL ladder, largest step over the mean step      | every corner                   | 1.147 (ff)             | 1.5       | schematic |
 | WWL code 7 below VDD                             | every corner                   | 0 mV                   | 10 mV     | schematic |
 | WWL level rises with every code                  | every corner                   | yes                    | yes       | schematic |
-| Model HS-SNM mean - 4 sigma over the replica's picks, 50 mV | tt, ss, ff, fs, sf  | 150.9, 164.3, 119.0, 222.4, 99.0 mV | 40 mV | model |
-| Model held lobe at its own 4-sigma point against transistors, 50 mV | tt, ss, ff, fs, sf | 1.79, 0.73, 0.25, 0.05, 0.65 mV | 15 mV | model |
-| Model mean - 4 sigma less the hs_snm rows' (goals) | tt, ss, ff, fs, sf           | -1.96, +2.62, +1.70, +2.11, +1.48 mV | +/-15 mV | model |
+| Model HS-SNM mean - 4 sigma over the replica's picks, 50 mV | tt, ss, ff, fs, sf  | 149.7, 137.1, 117.7, 216.1, 88.9 mV | 40 mV | model |
+| Model held lobe at its own 4-sigma point against transistors, 50 mV | tt, ss, ff, fs, sf | 0.29, 0.30, 0.09, 0.15, 0.06 mV | 15 mV | model |
+| Model mean - 4 sigma less the hs_snm rows' (goals) | tt, ss, ff, fs, sf           | -0.46, +2.57, +1.88, +2.02, +0.85 mV | +/-15 mV | model |
 | Drawn row extracted in the deck                  | pattern at every corner, read at ss | 1 at each         | 1         | extracted |
 | Read of 1 through a 2 us paused clock, Q         | ff, 1.95 V, 85 C               | 0.99996 VDD            | 0.9 VDD   | schematic |
 | Monitor code against the replica's pick less the guard step | every corner, both starts | 0 steps     | 1 step    | schematic |
 | Flipped-start search rerun at tight numerics     | every corner, 0 to 50 mV       | same code and steps at each | 0 steps | schematic |
 | Code fall from 0 to 50 mV                        | tt, sf                         | 1 step at each         | 1 step    | schematic |
 | Write bitline at mid-disturb                     | every corner                   | 0.954 VDD (ss)         | 0.95 VDD  | schematic |
-| Replica Q after a rewrite                        | every corner                   | 0.0017 VDD (ff)        | 0.2 VDD   | schematic |
+| Replica Q after a rewrite                        | every corner                   | 0.0020 VDD (tt)        | 0.2 VDD   | schematic |
 | Pattern and power code against the monitor's     | every corner                   | 0 steps                | 0 steps   | schematic |
 
 The search ends at the following codes on the monitor bench, from the flipped
@@ -319,15 +321,16 @@ each flipped-start search ends at the same code with the same steps.
 | fs     | 6    | 6     | 6     |
 | sf     | 4    | 3     | 3     |
 
-The same run applied four planted faults, each a patch to a copy of the
+The same run applied five planted faults, each a patch to a copy of the
 project, and each was caught by the row that it aims at, as follows.
 
 | Fault                                               | Caught by        | Figure in the faulted copy       |
 |-----------------------------------------------------|------------------|----------------------------------|
 | WWL driver's shunt legs at 1.60 um pitch (row16)    | DRC poly.2       | 8 poly spacing errors            |
 | Cell's read stack gated by Q in place of QB         | keeper_hold      | Q at -0.0012 VDD (ff)            |
-| Core pass gates four times as wide, replica unchanged | model_hs_m4s   | -21.7 mV at ff, three corners below 40 mV |
+| Core pass gates four times as wide, replica unchanged | model_hs_m4s   | -28.0 mV at ff, three corners below 40 mV |
 | A flip at code 0 wraps the code to 7                | logic_bench      | 16,090 failures                  |
+| Two-phase trip gate fed by the timing lines themselves | tpw_hs_3sigma_sf | -90.2 mV (first 40 samples)   |
 
 ## 10. Level-search controller
 
@@ -402,7 +405,7 @@ of a bit and the yield of a memory from transistor runs at each corner
 replica driver's error is common to the row, so the model's half-select SNM
 is a mixture over the codes that the search can end at. The tables give its
 figures at a 50 mV shift from the model bench in the CI run of commit
-779642b.
+d4b167a, fitted to static butterflies.
 
 The first table compares the model with transistor butterflies at a level
 halfway between the controller's nominal code and the next code up, a point
@@ -411,11 +414,11 @@ own 4-sigma point, where every latch threshold and the level are moved.
 
 | Corner | Code | Level (V) | Transistor SNM (mV) | Model SNM (mV) | Error (mV) | Tail, transistor / model (mV) | Tail error (mV) | Limit | View  |
 |--------|------|-----------|---------------------|----------------|------------|-------------------------------|-----------------|-------|-------|
-| tt     | 2    | 1.6165    | 207.58              | 207.40         | 0.17       | 145.20 / 143.41               | 1.79            | 15 mV | model |
-| ss     | 6    | 1.3819    | 211.62              | 211.98         | 0.36       | 152.43 / 153.16               | 0.73            | 15 mV | model |
-| ff     | 0    | 1.7195    | 174.67              | 174.22         | 0.45       | 109.39 / 109.64               | 0.25            | 15 mV | model |
-| fs     | 6    | 1.3859    | 273.50              | 273.32         | 0.18       | 213.71 / 213.66               | 0.05            | 15 mV | model |
-| sf     | 3    | 1.2951    | 136.83              | 136.58         | 0.24       | 74.48 / 75.13                 | 0.65            | 15 mV | model |
+| tt     | 2    | 1.6165    | 205.77              | 205.35         | 0.41       | 142.38 / 142.09               | 0.29            | 15 mV | model |
+| ss     | 6    | 1.3819    | 188.54              | 188.40         | 0.14       | 125.71 / 126.00               | 0.30            | 15 mV | model |
+| ff     | 0    | 1.7195    | 172.98              | 172.62         | 0.35       | 108.31 / 108.22               | 0.09            | 15 mV | model |
+| fs     | 6    | 1.3859    | 268.07              | 267.64         | 0.42       | 207.24 / 207.39               | 0.15            | 15 mV | model |
+| sf     | 3    | 1.2951    | 128.51              | 128.17         | 0.34       | 65.05 / 64.99                 | 0.06            | 15 mV | model |
 
 The second table sets the model's mean - 4 sigma over its picks against the
 hs_snm rows of section 9 (200 samples, schematic). A goal at each corner
@@ -423,15 +426,15 @@ holds the two within 15 mV, and the design target is 8 mV.
 
 | Corner | Codes after the guard step      | Model mean - 4 sigma (mV) | hs_snm rows (mV) | Difference (mV) | 16 kbit yield |
 |--------|---------------------------------|---------------------------|------------------|-----------------|---------------|
-| tt     | 2: 85.7 %, 1: 14.3 %            | 150.90 (222.30, 17.85)    | 152.86           | -1.96           | 1.00000000    |
-| ss     | 6: 100 %                        | 164.25 (222.92, 14.67)    | 161.63           | +2.62           | 1.00000000    |
-| ff     | 0: 100 %                        | 118.96 (183.65, 16.17)    | 117.26           | +1.70           | 1.00000000    |
-| fs     | 6: 100 %                        | 222.36 (281.74, 14.85)    | 220.25           | +2.11           | 1.00000000    |
-| sf     | 2: 88.9 %, 1: 10.7 %, 3: 0.4 %  | 98.99 (163.58, 16.15)     | 97.51            | +1.48           | 1.00000000    |
+| tt     | 2: 85.7 %, 1: 14.3 %            | 149.71 (220.20, 17.62)    | 150.17           | -0.46           | 1.00000000    |
+| ss     | 6: 100 %                        | 137.09 (199.36, 15.57)    | 134.52           | +2.57           | 1.00000000    |
+| ff     | 0: 100 %                        | 117.72 (182.06, 16.08)    | 115.84           | +1.88           | 1.00000000    |
+| fs     | 6: 100 %                        | 216.05 (276.11, 15.02)    | 214.03           | +2.02           | 1.00000000    |
+| sf     | 2: 88.9 %, 1: 10.7 %, 3: 0.4 %  | 88.93 (155.14, 16.55)     | 88.08            | +0.85           | 0.99999997    |
 
 The yield counts 16,384 bits at the corner's supply, with HS-SNM over the
 replica's picks and the write at code 0. Where it is printed as 1, its
-shortfall is below 1e-14.
+shortfall is below 1e-14; at sf it is 3e-8.
 
 The lowest supply at which the model's 272-bit macro still reaches a 99 %
 pattern yield at typical is 1.112 V, set by the write at code 0. It covers
@@ -447,8 +450,8 @@ below 1.4 V is outside the specification.
 
 ![Half-select SNM against code, model and transistors](plots/model_hs_code.png)
 
-At tt and sf (above, model and schematic) the half-select SNM falls by 17
-to 24 mV a code step and by about 45 mV for 100 mV of shift. The lines are the model, the dots the transistor
+At tt and sf (above, model and schematic) the half-select SNM falls by 15
+to 27 mV a code step and by 45 to 50 mV for 100 mV of shift. The lines are the model, the dots the transistor
 butterflies that it was fitted to, and the cross the transistor butterfly at
 the controller's code and 50 mV, which the fit did not use.
 

@@ -243,13 +243,12 @@ only the goal, since the tail point tests the sensitivities, and only the
 
 ## 5. Results
 
-The figures below come from single `signoff sim` runs of the model bench on
-commit 55e866f, one a corner, fitted to schematic runs. The CPU column is
-the bench's own `cpu_s`, the ngspice sessions that it starts, and at tt
-includes the six further supplies of the vmin search. The five runs were
-made at the same time on eight cores. The model bench in the CI run of
-commit 779642b printed the same lines at every corner, cpu_s aside (122.3 s
-at tt and 16.0 to 20.4 s elsewhere, 195 s in all).
+The figures below come from the model bench in the CI run of commit
+d4b167a, one run a corner, fitted to schematic runs with static butterflies.
+The CPU column is the bench's own `cpu_s`, the ngspice sessions that it
+starts, and at tt includes the six further supplies of the vmin search; the
+CI run shared the machine with other runs, so its times are high by 10 to
+50 % against a quiet machine.
 
 The first table gives the replica's trip and the codes that its mismatch
 spreads the pick over, less the guard step.
@@ -268,29 +267,30 @@ model's 4-sigma point.
 
 | Corner | Level (V) | Transistor SNM (mV) | Model SNM (mV) | hs_error_mv | Transistor tail (mV) | Model tail (mV) | hs_tail_error_mv |
 |--------|-----------|---------------------|----------------|-------------|----------------------|-----------------|------------------|
-| tt     | 1.6165    | 207.58              | 207.40         | 0.17        | 145.20               | 143.41          | 1.79             |
-| ss     | 1.3819    | 211.62              | 211.98         | 0.36        | 152.43               | 153.16          | 0.73             |
-| ff     | 1.7195    | 174.67              | 174.22         | 0.45        | 109.39               | 109.64          | 0.25             |
-| fs     | 1.3859    | 273.50              | 273.32         | 0.18        | 213.71               | 213.66          | 0.05             |
-| sf     | 1.2951    | 136.83              | 136.58         | 0.24        | 74.48                | 75.13           | 0.65             |
+| tt     | 1.6165    | 205.77              | 205.35         | 0.41        | 142.38               | 142.09          | 0.29             |
+| ss     | 1.3819    | 188.54              | 188.40         | 0.14        | 125.71               | 126.00          | 0.30             |
+| ff     | 1.7195    | 172.98              | 172.62         | 0.35        | 108.31               | 108.22          | 0.09             |
+| fs     | 1.3859    | 268.07              | 267.64         | 0.42        | 207.24               | 207.39          | 0.15             |
+| sf     | 1.2951    | 128.51              | 128.17         | 0.34        | 65.05                | 64.99           | 0.06             |
 
 The third table sets the model's HS-SNM over its picks against the hs_snm
-rows (200 samples, schematic, CI run of commit b8531fc), with the goal's
-error, and gives the rest of the model's figures.
+rows (200 samples, schematic, the same CI run), with the goal's error, and
+gives the rest of the model's figures.
 
 | Corner | Model mean / sigma (mV) | Model mean - 4 sigma (mV) | Rows' mean - 4 sigma (mV) | Goal error (mV) | WM code 0 (mV) | WM sigma (mV) | yield_16kbit | CPU (s) |
 |--------|-------------------------|---------------------------|---------------------------|-----------------|----------------|---------------|--------------|---------|
-| tt     | 222.30 / 17.85          | 150.90                    | 152.86                    | -1.96           | 514.1          | 20.1          | 1.00000000   | 100.6   |
-| ss     | 222.92 / 14.67          | 164.25                    | 161.63                    | +2.62           | 245.0          | 21.2          | 1.00000000   | 15.2    |
-| ff     | 183.65 / 16.17          | 118.96                    | 117.26                    | +1.70           | 660.1          | 20.6          | 1.00000000   | 16.8    |
-| fs     | 281.74 / 14.85          | 222.36                    | 220.25                    | +2.11           | 222.3          | 19.3          | 1.00000000   | 14.8    |
-| sf     | 163.58 / 16.15          | 98.99                     | 97.51                     | +1.48           | 421.1          | 19.9          | 1.00000000   | 15.2    |
+| tt     | 220.20 / 17.62          | 149.71                    | 150.17                    | -0.46           | 514.1          | 20.1          | 1.00000000   | 128.7   |
+| ss     | 199.36 / 15.57          | 137.09                    | 134.52                    | +2.57           | 245.0          | 21.2          | 1.00000000   | 17.9    |
+| ff     | 182.06 / 16.08          | 117.72                    | 115.84                    | +1.88           | 660.1          | 20.6          | 1.00000000   | 20.6    |
+| fs     | 276.11 / 15.02          | 216.05                    | 214.03                    | +2.02           | 222.3          | 19.3          | 1.00000000   | 19.4    |
+| sf     | 155.14 / 16.55          | 88.93                     | 88.08                     | +0.85           | 421.1          | 19.9          | 0.99999997   | 21.7    |
 
-Every corner meets the 8 mV design target, with 2.62 mV at worst (ss). With
-the pick of nominal devices alone, the CI run of commit b8531fc gave 83.9 mV
-at sf against the rows' 97.5 mV, 13.6 mV apart. The largest misfit of a lobe
-surface at its own fit points is 0.35 mV (fs). Where the yield is printed as
-1, its shortfall is below 1e-14. At ss the model's write margin at code 0
+Every corner meets the 8 mV design target, with 2.57 mV at worst (ss). With
+the pick of nominal devices alone, the CI run of commit b8531fc (200 ns
+butterfly ramps) gave 83.9 mV at sf against the rows' 97.5 mV, 13.6 mV
+apart. The largest misfit of a lobe surface at its own fit points is
+0.05 mV (ss). Where the yield is printed as 1, its shortfall is below 1e-14;
+at sf it is 3e-8. At ss the model's write margin at code 0
 (245.0 mV, sigma 21.2 mV) matches the wm row's 200-sample figures of the CI
 run (243.4 mV, 22.2 mV).
 
@@ -334,9 +334,8 @@ over those codes lies 1.1 mV above the 200-sample row's (155.1 against
 
 At the assumed rate of section 2.6 the shift that costs one code step at the
 controller's code (one guard step below the nominal pick), and the time for a
-fresh part to age by it, are given below for each corner (model bench,
-`signoff sim` at each corner with static butterflies, the code of commit
-22b5b9e).
+fresh part to age by it, are given below for each corner (model bench in the
+CI run of commit d4b167a).
 
 | Corner | Code | Step shift (mV) | Time from a fresh part (years) |
 |--------|------|-----------------|--------------------------------|
