@@ -190,26 +190,27 @@ A searched code holds where the supply and temperature fall after the search
 and loses margin where they rise, because the half-select margin at a fixed
 code falls as either rises. The controller therefore takes one guard step off
 the replica's pick. The window was set from joint moves at the half-select
-corner (`make drift`, sf, schematic): from every point of a grid of 1.4 to
-1.95 V and 0 to 85 C, each mismatch sample searched fresh (0 mV) and was used
-aged (50 mV) at 0.05 V and at 0.10 V higher supply, each 30 C warmer (capped
-at 1.95 V and 85 C), at its own pick less the guard step. All 36 moves held.
-The table gives the lowest ones, rerun with 200 samples.
+corner (`make drift`, sf, schematic, static butterfly, commit 4ff8894): from
+every point of a grid of 1.4 to 1.95 V and 0 to 85 C, each mismatch sample
+searched fresh (0 mV) and was used aged (50 mV) at 0.05 V and at 0.10 V
+higher supply, each 30 C warmer (capped at 1.95 V and 85 C), at its own pick
+less the guard step. All 36 moves held. The table gives five of the lowest,
+rerun with 200 samples.
 
 | Searched    | Used        | Mean (mV) | Sigma (mV) | Mean - 4 sigma (mV) | Limit |
 |-------------|-------------|-----------|------------|---------------------|-------|
-| 1.40 V 55 C | 1.50 V 85 C | 125.3     | 18.9       | 49.8                | 40 mV |
-| 1.40 V 27 C | 1.50 V 57 C | 123.6     | 17.6       | 53.3                | 40 mV |
-| 1.55 V 55 C | 1.65 V 85 C | 130.7     | 17.9       | 59.3                | 40 mV |
-| 1.40 V 85 C | 1.50 V 85 C | 130.0     | 16.6       | 63.7                | 40 mV |
-| 1.40 V 0 C  | 1.50 V 30 C | 134.4     | 16.1       | 70.0                | 40 mV |
+| 1.40 V 55 C | 1.50 V 85 C | 119.4     | 19.0       | 43.4                | 40 mV |
+| 1.40 V 27 C | 1.50 V 57 C | 115.8     | 17.7       | 44.9                | 40 mV |
+| 1.55 V 55 C | 1.65 V 85 C | 126.8     | 18.0       | 54.9                | 40 mV |
+| 1.40 V 85 C | 1.50 V 85 C | 124.1     | 16.8       | 57.0                | 40 mV |
+| 1.40 V 0 C  | 1.50 V 30 C | 123.1     | 16.5       | 57.1                | 40 mV |
 
 The worst move, searched at 1.4 V 55 C and used at 1.5 V 85 C, is a CI row
-(section 9). Without the guard step the same samples leave 30.4 mV there, and
+(section 9). Without the guard step the same samples leave 24.2 mV there, and
 code 6, the pick of a fresh search at 1.4 V 0 C without mismatch, leaves
-31.0 mV at 1.45 V 30 C. The window of section 6.3 (0.10 V and 30 C of rise,
-together or apart) is the largest rise that was run. The full record is
-`doc/drift.md`.
+15.0 mV at 1.45 V 30 C. The window of section 6.3 (0.10 V and 30 C of rise,
+together or apart) is the largest rise that was run, and its tightest moves
+keep 3.4 and 4.9 mV above the limit. The full record is `doc/drift.md`.
 
 ## 9. Electrical characteristics
 

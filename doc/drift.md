@@ -171,41 +171,43 @@ their figures. Searched and used at 1.95 V 85 C is aging alone.
 
 ### 5.2 Worst joint point
 
-The lowest mean - 4 sigma of the sweep is the search at 1.4 V 55 C used at
-1.5 V 85 C (61.3 mV over 40 samples). Forty samples give sigma to about
-11 %, and the low-supply pairs mix two codes. The four lowest pairs and the
-point first chosen for the CI row were therefore run again with 200 samples
-each, with commands of the following form (runs kept under
-`build/drift_work/`).
+The lowest mean - 4 sigma of the sweep is the search at 1.4 V 27 C used at
+1.5 V 57 C (54.0 mV over 40 samples), with the search at 1.4 V 55 C used at
+1.5 V 85 C next (54.7 mV). Forty samples give sigma to about 11 %, and the
+low-supply pairs mix two codes. The five pairs below, the lowest four of the
+earlier record with the 200 ns ramps and the point first chosen for the CI
+row, were therefore run again with 200 samples each, on commit 4ff8894, with
+commands of the following form (runs kept under `build/drift_work/`).
 
 ```
-signoff sim signoff/sram.toml hs_snm --corner sf --samples 200 -j 3 --at vdd=1.5 --at temp=85 \
-    --at dvt_age=0.05 --at search_vdd=1.4 --at search_temp=55 --at search_dvt_age=0 \
-    --out build/drift_work/joint_row_55C
+signoff sim signoff/sram.toml hs_snm --corner sf --samples 200 -j 2 --at vdd=1.5 --at temp=57 \
+    --at dvt_age=0.05 --at search_vdd=1.4 --at search_temp=27 --at search_dvt_age=0 \
+    --out build/drift_work/joint_row_27C
 ```
 
-The table gives the 200-sample figures (mV, schematic).
+The table gives the 200-sample figures (mV, schematic, static butterfly). The
+search at 1.4 V 55 C is the CI row's own run (CI run of commit d4b167a).
 
 | Searched    | Used        | Picks (code: samples) | Mean  | Sigma | Mean - 4 sigma |
 |-------------|-------------|-----------------------|-------|-------|----------------|
-| 1.40 V 0 C  | 1.50 V 30 C | 5: 200                | 134.4 | 16.1  | 70.0           |
-| 1.40 V 27 C | 1.50 V 57 C | 4: 20, 5: 180         | 123.6 | 17.6  | 53.3           |
-| 1.40 V 55 C | 1.50 V 85 C | 4: 148, 5: 52         | 125.3 | 18.9  | 49.8           |
-| 1.40 V 85 C | 1.50 V 85 C | 3: 4, 4: 191, 5: 5    | 130.0 | 16.6  | 63.7           |
-| 1.55 V 55 C | 1.65 V 85 C | 2: 38, 3: 162         | 130.7 | 17.9  | 59.3           |
+| 1.40 V 0 C  | 1.50 V 30 C | 5: 200                | 123.1 | 16.5  | 57.1           |
+| 1.40 V 27 C | 1.50 V 57 C | 4: 21, 5: 179         | 115.8 | 17.7  | 44.9           |
+| 1.40 V 55 C | 1.50 V 85 C | 4: 148, 5: 52         | 119.4 | 19.0  | 43.4           |
+| 1.40 V 85 C | 1.50 V 85 C | 3: 4, 4: 191, 5: 5    | 124.1 | 16.8  | 57.0           |
+| 1.55 V 55 C | 1.65 V 85 C | 2: 38, 3: 162         | 126.8 | 18.0  | 54.9           |
 
 The worst joint point is the search at 1.4 V 55 C used at 1.5 V 85 C, with
-49.8 mV. It meets the 40 mV limit and falls 0.2 mV short of the 50 mV design
-target. Its sigma is the highest of the sweep, because about a quarter of
-the samples pick one code lower than the rest. This point is the CI row
-`hs_snm_mean_joint_sf` with `hs_snm_sigma_joint_sf` and the goal
-`hs_snm_m4s_joint_sf_mv` in `signoff/sram.toml`, which
-`signoff sim signoff/sram.toml hs_snm --corner sf -j 3` reproduced (the rows
-now belong to the bench `joint_drift`, the same command under its own name)
-(125.28 mV mean, 18.87 mV sigma, 200 samples, 2.2 s of ngspice CPU a sample,
-494 s for the row). Without the guard step the same samples give 106.5 mV
-mean, 19.0 mV sigma and 30.4 mV of mean - 4 sigma (a copy of the bench with
-the guard set to 0, `build/drift_work/joint_row_55C_noguard`).
+43.4 mV, and the search at 1.4 V 27 C used at 1.5 V 57 C is close behind
+with 44.9 mV. Both meet the 40 mV limit and miss the 50 mV design target by
+about 6 mV. The first point has the highest sigma of the sweep, because
+about a quarter of its samples pick one code lower than the rest. It is the
+CI row `hs_snm_mean_joint_sf` with `hs_snm_sigma_joint_sf` and the goal
+`hs_snm_m4s_joint_sf_mv` in `signoff/sram.toml` (the bench `joint_drift`,
+the hs_snm command under its own name; 3.5 s of ngspice CPU a sample and
+696 s for the row in that run, which shared the machine with other runs).
+Without the guard step the same samples give 100.6 mV mean, 19.1 mV sigma
+and 24.2 mV of mean - 4 sigma (a copy of the bench with the guard set to 0,
+`build/drift_work/joint_row_55C_noguard`).
 
 ### 5.3 Moving inside a session
 
@@ -228,15 +230,16 @@ during the butterfly, whose transients start with the replica's enable edge,
 and moves the SNM by 0.05 to 0.8 mV through the time steps (`proof_moved`
 against `proof_plain`). With the replica's enable held off during the
 butterfly, in copies of the decks of sample 3, the difference fell from 0.79
-mV to 0.03 mV. The checks of this section were made with the 200 ns butterfly ramps
-and were not run again with the static butterfly.
+mV to 0.03 mV. These proof runs were made with the 200 ns butterfly ramps and were
+not run again with the static butterfly.
 
 The point first chosen for the CI row, the search at 1.4 V 0 C used at 1.5 V
-30 C, gave (schematic) 134.4 mV mean, 16.1 mV sigma and 70.0 mV of mean - 4
-sigma with 200 samples (run `joint_row`), and 109.8 mV, 16.1 mV and 45.4 mV
-without the guard. With code 6, the nominal pick at 1.4 V 0 C fresh, forced at
-1.45 V 30 C and 50 mV, the core has 94.8 mV mean, 16.0 mV sigma and 31.0 mV of
-mean - 4 sigma (run `code6_1.45V_30C`, 200 samples).
+30 C, gave (schematic, static butterfly) 123.1 mV mean, 16.5 mV sigma and
+57.1 mV of mean - 4 sigma with 200 samples (run `joint_row`), and 98.7 mV,
+16.5 mV and 32.7 mV without the guard (`joint_row_noguard`). With code 6,
+the nominal pick at 1.4 V 0 C fresh, forced at 1.45 V 30 C and 50 mV, the
+core has 80.8 mV mean, 16.5 mV sigma and 15.0 mV of mean - 4 sigma (run
+`code6_1.45V_30C`, 200 samples).
 
 ### 5.4 Window and re-search rule
 
@@ -257,7 +260,7 @@ search at the highest supply and temperature of use gives a code that holds
 at every lower supply and temperature.
 Both bounds are the largest rises run. Searches were run at the grid's
 points only, and a search between them is covered by the smooth change of
-the pick and the margin, which was not run. The tightest margin, 49.8 mV at
+the pick and the margin, which was not run. The tightest margin, 43.4 mV at
 1.4 V 55 C to 1.5 V 85 C, leaves no room for a wider window.
 
 ### 5.5 One axis at a time, before the guard
