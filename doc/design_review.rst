@@ -406,11 +406,12 @@ where the code was searched. Each finding below is covered in CI.
 
 The guard step changed one planted fault. With the core's pass gates doubled
 and the replica's unchanged, the core at the guarded pick at sf keeps
-71.5 mV of half-select mean - 4 sigma on transistors (40 samples, schematic),
-so the slip no longer breaks a row, while the model gives 43.0 mV. The
-patch now widens the core's pass gates four times (3.36 um), which leaves
-35.5 mV on transistors (40 samples) and 8.3 mV in the model. These runs were
-made with ``signoff sim`` on copies of the project with the patch applied.
+58.0 mV of half-select mean - 4 sigma on transistors (40 samples, schematic,
+static butterfly), so the slip no longer breaks a row, while the model gives
+46.8 mV. The patch now widens the core's pass gates four times (3.36 um),
+which leaves 16.5 mV on transistors (40 samples) and 3.0 mV in the model at
+sf. These runs were made with ``signoff sim`` on copies of commit c390944
+with the pass gates widened.
 
 5. Findings on the model and the claims
 =======================================
@@ -442,7 +443,7 @@ finding below names the test or run that covers it.
        codes' levels; ``hs_tail_error_mv`` compares the held lobe at the
        model's 4-sigma point; a goal at each corner holds the model's mean -
        4 sigma within 15 mV of the locked hs_snm rows' (design target 8 mV).
-     - goals ``model_m4s_error_*_mv`` at five corners (CI, 2.62 mV at worst,
+     - goals ``model_m4s_error_*_mv`` at five corners (CI, 2.57 mV at worst,
        ss); rows model_hs_snm and model_hs_tail; tests in
        ``tests/test_model.py``: a model 30 mV off fails all three, a sigma
        halved through the sensitivities fails the tail row and the goal,

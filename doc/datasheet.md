@@ -656,10 +656,10 @@ named.
 
 | Parameter, 50 mV shift                         | Conditions               | Single phase (TPW = 0)                                      | Two phases (TPW = 1)                                  |
 |------------------------------------------------|--------------------------|-------------------------------------------------------------|-------------------------------------------------------|
-| Half-select SNM, mean - 4 sigma, searched code | sf, 1.4 V, 85 C          | 97.5 mV, hs_snm row, schematic                              | 97.5 mV in phase I, as single phase                   |
-| Half-select SNM, mean - 4 sigma, searched code | sf, 1.95 V, 85 C         | 69.4 mV, `make drift`, 40 samples, schematic                | 69.4 mV in phase I, as single phase                   |
+| Half-select SNM, mean - 4 sigma, searched code | sf, 1.4 V, 85 C          | 88.1 mV, hs_snm row, schematic                              | 88.1 mV in phase I, as single phase                   |
+| Half-select SNM, mean - 4 sigma, searched code | sf, 1.95 V, 85 C         | 67.1 mV, `make drift`, 40 samples, schematic                | 67.1 mV in phase I, as single phase                   |
 | Half-select SNM, mean - 4 sigma, phase II      | sf, 1.4 V, 85 C          | -                                                           | 573.0 mV, 200 samples, extracted                      |
-| Half-select SNM, mean - 4 sigma, phase II      | sf, 1.95 V, 85 C         | -                                                           | 873.2 mV, 200 samples, extracted (CI row tpw_hs_mean_sf) |
+| Half-select SNM, mean - 4 sigma, phase II      | sf, 1.95 V, 85 C         | -                                                           | 873.1 mV, 200 samples, extracted (CI row tpw_hs_mean_sf) |
 | Write margin at code 0, mean - 4 sigma         | ss, 1.4 V, 0 C           | 154.5 mV, wm row, schematic                                 | 414.1 mV at full level, schematic                     |
 | Write margin at code 0, mean - 4 sigma         | fs, 1.4 V, 0 C           | 140.8 mV, schematic                                         | 318.2 mV at full level, schematic                     |
 | First write, CLK edge to the cell at VDD/2     | tt, 1.8 V, 27 C          | 1.039 ns, extracted                                         | 1.044 ns, extracted                                   |
