@@ -487,6 +487,37 @@ pattern at tt with them took 825 s against 801 s for the same bench without
 them, run at the same time. The rest lies in the spread between runs, which
 was 10 % for the same work in sections 6.5 and 6.6.
 
+### 6.8 CI run with the static butterfly, on a shared machine
+
+The CI run of commit d4b167a (`.ci/run` on a clean clone, 8 cores, six jobs
+for the macro) has the static butterfly of section 3.9 and its row
+`hs_snm_static`. Two further hs_snm runs of two jobs each shared the machine
+for its whole length, so its eight cores were all busy, and it ran on a new
+machine of the same kind. It took 51 minutes and summed 16,309 s of CPU
+(15,962 s for the macro, 347 s for the row), with 3.31 GB in its largest
+process.
+
+| Run or bench                     | Runs  | CPU (s)        | Each                            |
+|----------------------------------|------:|---------------:|---------------------------------|
+| pattern                          | 6     | 6,048          | -                               |
+| monitor                          | 5     | 3,270          | -                               |
+| hs_snm (ngspice only)            | 1,000 | 2,805          | 2.81 s                          |
+| joint_drift (ngspice only)       | 200   | 696            | 3.48 s                          |
+| tpw (ngspice only)               | 200   | 479            | 2.40 s                          |
+| wm (ngspice only)                | 200   | 393            | 1.97 s                          |
+| power, read, leakage             | 3     | 730            | 434, 215 and 81 s               |
+| early_write                      | 1     | 190            | -                               |
+| model                            | 5     | 208            | -                               |
+| butterfly_static                 | 5     | 40             | 8 s                             |
+| flow, logic                      | 2     | 118            | 108 and 10 s                    |
+
+Benches that the change does not touch took more than in the run of commit
+34795fb: the row's configuration 42 % (347 against 245 s), the monitor 49 %,
+power 44 %, wm 26 % and the pattern 14 %. The machine, shared and new, thus
+accounts for most of the 4,053 s more, and this run does not measure the
+change. Section 3.9 measures it side by side: about 1,000 s for a whole
+sign-off.
+
 ## 7. Tried and not kept
 
 The following settings were tried on a 36-cycle pattern deck at tt (the search

@@ -18,15 +18,17 @@ point when the core cell's half-select SNM at that code, with a 50 mV aging
 shift, has mean - 4 sigma of at least 40 mV (the locked goal
 `hs_snm_m4s_sf_mv`). The design target is 50 mV.
 
-Every figure here is from the schematic. The grid runs of sections 3, 4 and
-6 were made by `make drift` before the guard step was added. Sections 3 and
-4 do not depend on it, because they give the replica's own pick and the SNM
-at forced codes. The joint runs of section 5 were made with the guard by
-`python3 tools/drift.py -j 3 --joint-only`, the joint part of `make drift`.
-Both keep their runs in `build/drift/`. Figures taken by interpolation
-between grid points say so. The joint runs stepped each replica disturb by
-0.5 ns. The bench now steps it by 1 ns, which left the pick and the SNM of
-70 samples at tt, ff and sf unchanged to 0.01 mV (`doc/cpu_budget.md`).
+Every figure here is from the schematic, with the static butterfly (a 1 ms
+forcing ramp read at 350 steps, within 0.19 mV of DC sweeps; see the
+failure note on butterfly ramp lag). The runs of sections 3, 4 and 5 were
+made on commit 4ff8894 (the drift tool's monotonic check as on commit
+c390944): the joint part by `python3 tools/drift.py -j 3 --joint-only`, the
+grid by `python3 tools/drift.py -j 4 --keep --no-monitor`, which read the
+joint runs' logs in place of new runs. Both are `make drift` with more
+cores and without the monitor, and keep their runs in `build/drift/`. The
+monitor runs of section 6 came from an earlier `make drift`, before the
+guard step, and do not depend on the butterfly. Figures taken by
+interpolation between grid points say so.
 
 ## 2. Method
 
@@ -59,9 +61,9 @@ the SNM falls with the code at every point, so every code below the highest
 holding code holds and every code above it fails. A draw in which any sample
 fails to simulate is drawn once more with seed 2 (see section 7).
 
-The grid sweep took about 8,000 s of CPU, 6,600 s of it in the 45 mismatch
-runs (1,796 samples). The joint sweep took 4,154 s of CPU (1,440 samples,
-1,463 s on three cores).
+The grid sweep took 5,447 s of ngspice CPU over 1,916 sessions, most of it
+in the 43 mismatch runs, and the joint sweep 5,635 s (1,440 samples), both
+while other runs shared the machine.
 
 ## 3. Codes searched
 
@@ -89,28 +91,30 @@ and 0 mV every one of 200 samples picked code 5 where the nominal pick is 6
 
 The table below gives, at each point with the 50 mV shift, the highest code
 that holds and the mean - 4 sigma (mV) of the codes run next to it, over 40
-samples. Sigma is 15.0 to 17.9 mV everywhere.
+samples. Sigma is 15.9 to 18.0 mV everywhere.
 
 | Supply (V) | 0 C                    | 27 C                   | 55 C                   | 85 C                   |
 |------------|------------------------|------------------------|------------------------|------------------------|
-| 1.40       | 6 (6: 65.7)            | 6 (6: 48.9)            | 5 (5: 59.3, 6: 38.0)   | 5 (5: 49.8, 6: 30.8)   |
-| 1.55       | 5 (5: 57.1, 6: 27.4)   | 5 (5: 42.3, 6: 16.2)   | 4 (4: 53.6, 5: 31.2)   | 4 (4: 41.9, 5: 21.9)   |
-| 1.70       | 4 (4: 62.7, 5: 30.9)   | 4 (4: 44.8, 5: 16.9)   | 3 (3: 45.6, 4: 21.6)   | 2 (2: 58.5, 3: 38.2)   |
-| 1.85       | 4 (4: 42.8, 5: 7.7)    | 3 (3: 53.5, 4: 22.9)   | 2 (2: 58.9, 3: 33.1)   | 1 (1: 59.7, 2: 38.1)   |
-| 1.95       | 3 (3: 66.9, 4: none)   | 3 (3: 41.1, 4: 8.2)    | 2 (2: 47.4, 3: 19.5)   | 1 (1: 48.6, 2: 25.3)   |
+| 1.40       | 5 (5: 58.0, 6: 29.9)   | 5 (5: 50.0, 6: 25.9)   | 5 (5: 44.3, 6: 23.2)   | 4 (4: 57.7, 5: 39.7)   |
+| 1.55       | 4 (4: 68.7, 5: 39.4)   | 4 (4: 56.1, 5: 30.8)   | 4 (4: 45.5, 5: 23.1)   | 3 (3: 55.1, 4: 35.9)   |
+| 1.70       | 4 (4: 53.9, 5: 22.4)   | 3 (3: 65.8, 4: 38.4)   | 3 (3: 40.4, 4: 16.6)   | 2 (2: 54.3, 3: 33.9)   |
+| 1.85       | 3 (3: 72.6, 4: 37.8)   | 3 (3: 49.2, 4: 18.7)   | 2 (2: 55.1, 3: 29.3)   | 1 (1: 56.3, 2: 34.8)   |
+| 1.95       | 3 (3: 63.1, 4: none)   | 2 (2: 69.4, 3: 37.7)   | 2 (2: 44.1, 3: 16.2)   | 1 (1: 45.5, 2: 22.2)   |
 
-At 1.4 V 0 C and 1.4 V 27 C code 6, the highest code ever searched, holds, so
-the runs stop there. At 1.7 V 55 C both figures come from the seed-2 draw. At
-1.95 V 0 C one sample of each draw of code 4 failed to simulate, so code 4
-counts as failing there. Its nominal SNM is 91.2 mV, which would leave about
-30 mV.
+At 1.7 V 55 C both figures come from the seed-2 draw. At 1.95 V 0 C one
+sample of each draw of code 4 failed to simulate, so code 4 counts as
+failing there. Its nominal SNM is 87.5 mV, which would leave about 23 mV.
+At the top of the grid codes 6 and 7 lose the held lobe altogether (nominal
+SNM of -17.4 and -16.8 mV at 1.95 V 85 C).
 
 A code holds at a point when it is no higher than the highest holding code
 there. The highest holding code never rises with supply or temperature, so
 a code that holds at a point holds at every lower supply and temperature.
-Without the guard, the code searched at 0 mV held at 50 mV at every point of
-the grid, with 49.8 mV at the tightest (code 5 at 1.4 V 85 C). With the
-guard the core sits one step lower, at a code that holds with more margin.
+Without the guard, the code searched at 0 mV does not hold at 50 mV at two
+points of the grid: code 6 at 1.4 V 0 C (29.9 mV) and code 5 at 1.4 V 85 C
+(39.7 mV). With the guard the core sits one step lower, and the searched
+code less the guard holds at every point of the grid, searched at 0 or at
+50 mV (58.0 and 57.7 mV at those two points).
 
 ## 5. Guard step and joint moves
 
@@ -264,6 +268,9 @@ the pick and the margin, which was not run. The tightest margin, 43.4 mV at
 1.4 V 55 C to 1.5 V 85 C, leaves no room for a wider window.
 
 ### 5.5 One axis at a time, before the guard
+
+The runs of this section came before the guard step and were made with the
+200 ns butterfly ramps; they were not run again.
 
 Before the guard the window was read from the grid one axis at a time. Over
 the grid's own spacings every code held within 0.1 V and 30 C of its search
