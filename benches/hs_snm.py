@@ -30,9 +30,9 @@ DISTURB_STEP_NS = 1.0
 # slow enough that no node lags it, which a 200 ns ramp did by up to 28 mV
 # at ss, where the subthreshold tails of the cell's curves settle in
 # microseconds. Row hs_snm_static holds it within 1 mV of DC sweeps of the
-# same points. A DC sweep here costs about 7 s a sample against 0.5 s,
-# since in the HSPICE mode that the kit's models need, ngspice solves every
-# DC point from a cold start.
+# same points. DC sweeps here cost about 7 s a sample against under 1 s
+# for the ramps, since in the HSPICE mode that the kit's models need,
+# ngspice solves every DC point from a cold start.
 RAMP_NS = 1e6
 RAMP_POINTS = 350
 # The DC sweep that the static check compares with, in the same steps
