@@ -24,30 +24,30 @@ in `build/tpw/NAME` and its command and output in `build/tpw/NAME.log`.
 
 | Run | Bench | Corner | What | Samples | View | Commit | Status |
 |-----|-------|--------|------|---------|------|--------|--------|
-| phase2_1v4 | tpw | sf | phase-II half-select, 1.4 V | 200 | drawn row extracted | 762b4af | complete |
-| phase2_1v95 | tpw | sf | phase-II half-select, 1.95 V (the CI row's setting) | 200 | drawn row extracted | ca23814 | complete |
-| wm_ss | wm | ss | write margin, ss | 200 | schematic | ca23814 | complete |
-| wm_fs | wm | fs | write margin, fs | 200 | schematic | ca23814 | complete |
-| held_1v4 | tpw | sf | held lobe at the trip level, 1.4 V | 200 | schematic | ca23814 | complete |
-| held_1v95 | tpw | sf | held lobe at the trip level, 1.95 V | 200 | schematic | ca23814 | complete |
-| band_1v4 | tpw | sf | sigma band, 1.4 V | 40 | schematic | ca23814 | complete |
-| band_1v95 | tpw | sf | sigma band, 1.95 V | 40 | schematic | ca23814 | complete |
-| start_tt | tpw | tt | phase-II start, tt | nominal | drawn row extracted | ca23814 | complete |
-| start_ss | tpw | ss | phase-II start, ss | nominal | drawn row extracted | ca23814 | complete |
-| start_ff | tpw | ff | phase-II start, ff | nominal | drawn row extracted | ca23814 | complete |
-| start_fs | tpw | fs | phase-II start, fs | nominal | drawn row extracted | ca23814 | complete |
-| start_sf | tpw | sf | phase-II start, sf | nominal | drawn row extracted | ca23814 | complete |
-| sweep_1v4 | tpw | sf | trip level sweep, 1.4 V | nominal | schematic | ca23814 | complete |
-| sweep_1v95 | tpw | sf | trip level sweep, 1.95 V | nominal | schematic | ca23814 | complete |
-| hammer_1v4 | pattern | sf | hammer, sf 1.4 V 85 C | nominal | drawn row extracted | ca23814 | complete |
-| hammer_1v95 | pattern | sf | hammer, sf 1.95 V 85 C | nominal | drawn row extracted | ca23814 | complete |
-| pattern_fs | pattern | fs | checkerboard, fs 1.4 V 0 C | nominal | drawn row extracted | ca23814 | complete |
-| power_tt | power | tt | supply power, tt 20 MHz | nominal | drawn row extracted | 6262447 | complete |
-| pattern_tt | pattern | tt | checkerboard, tt 1.8 V, single phase | nominal | drawn row extracted | 762b4af | complete |
-| pattern_tt_tpw | pattern | tt | checkerboard, tt 1.8 V | nominal | drawn row extracted | ca23814 | complete |
-| low_1v012_tpw | pattern | tt | checkerboard, tt 1.012 V | nominal | drawn row extracted | ca23814 | complete |
-| low_0v912 | pattern | tt | checkerboard, tt 0.912 V, single phase | nominal | drawn row extracted | 762b4af | complete |
-| low_0v912_tpw | pattern | tt | checkerboard, tt 0.912 V | nominal | - | ca23814 | failed |
+| phase2_1v4 | tpw | sf | phase-II half-select, 1.4 V | 200 | drawn row extracted | de1d29a | complete |
+| phase2_1v95 | tpw | sf | phase-II half-select, 1.95 V (the CI row's setting) | 200 | drawn row extracted | de1d29a | complete |
+| wm_ss | wm | ss | write margin, ss | 200 | schematic | ecc16a6 | complete |
+| wm_fs | wm | fs | write margin, fs | 200 | schematic | ecc16a6 | complete |
+| held_1v4 | tpw | sf | held lobe at the trip level, 1.4 V | 200 | schematic | ecc16a6 | complete |
+| held_1v95 | tpw | sf | held lobe at the trip level, 1.95 V | 200 | schematic | ecc16a6 | complete |
+| band_1v4 | tpw | sf | sigma band, 1.4 V | 40 | schematic | ecc16a6 | failed |
+| band_1v95 | tpw | sf | sigma band, 1.95 V | 40 | schematic | ecc16a6 | complete |
+| start_tt | tpw | tt | phase-II start, tt | nominal | drawn row extracted | ecc16a6 | complete |
+| start_ss | tpw | ss | phase-II start, ss | nominal | drawn row extracted | ecc16a6 | complete |
+| start_ff | tpw | ff | phase-II start, ff | nominal | drawn row extracted | ecc16a6 | complete |
+| start_fs | tpw | fs | phase-II start, fs | nominal | drawn row extracted | ecc16a6 | complete |
+| start_sf | tpw | sf | phase-II start, sf | nominal | drawn row extracted | ecc16a6 | complete |
+| sweep_1v4 | tpw | sf | trip level sweep, 1.4 V | nominal | schematic | ecc16a6 | complete |
+| sweep_1v95 | tpw | sf | trip level sweep, 1.95 V | nominal | schematic | ecc16a6 | complete |
+| hammer_1v4 | pattern | sf | hammer, sf 1.4 V 85 C | nominal | drawn row extracted | 4ff8894 | complete |
+| hammer_1v95 | pattern | sf | hammer, sf 1.95 V 85 C | nominal | drawn row extracted | 4ff8894 | complete |
+| pattern_fs | pattern | fs | checkerboard, fs 1.4 V 0 C | nominal | drawn row extracted | 4ff8894 | complete |
+| power_tt | power | tt | supply power, tt 20 MHz | nominal | drawn row extracted | 4ff8894 | complete |
+| pattern_tt | pattern | tt | checkerboard, tt 1.8 V, single phase | nominal | drawn row extracted | c390944 | complete |
+| pattern_tt_tpw | pattern | tt | checkerboard, tt 1.8 V | nominal | drawn row extracted | c390944 | complete |
+| low_1v012_tpw | pattern | tt | checkerboard, tt 1.012 V | nominal | drawn row extracted | c390944 | complete |
+| low_0v912 | pattern | tt | checkerboard, tt 0.912 V, single phase | nominal | drawn row extracted | de1d29a | complete |
+| low_0v912_tpw | pattern | tt | checkerboard, tt 0.912 V | nominal | - | de1d29a | failed |
 
 ## 2. Trip level
 
@@ -59,22 +59,22 @@ follows.
 
 | 0-side line (V) | 1.4 V (mV) | 1.95 V (mV) |
 |---|---|---|
-| 0 | 670.7 | 1016.8 |
-| 0.1 | 634.2 | 988.0 |
-| 0.2 | 600.7 | 960.5 |
-| 0.3 | 568.3 | 933.7 |
-| 0.4 | 533.6 | 907.0 |
-| 0.5 | 463.3 | 880.2 |
-| 0.6 | 248.2 | 853.0 |
-| 0.7 | 109.4 | 825.2 |
-| 0.8 | 101.2 | 793.6 |
-| 0.9 | 95.2 | 664.6 |
-| 1 | 89.9 | 407.3 |
-| 1.1 | 85.1 | 190.7 |
-| 1.2 | 80.5 | 86.6 |
-| 1.3 | 76.0 | 78.2 |
-| 1.4 | 71.8 | 75.0 |
-| 1.5 | - | 73.0 |
+| 0 | 670.4 | 1016.4 |
+| 0.1 | 634.0 | 987.6 |
+| 0.2 | 600.6 | 960.2 |
+| 0.3 | 568.2 | 933.4 |
+| 0.4 | 533.6 | 906.8 |
+| 0.5 | 463.2 | 880.1 |
+| 0.6 | 249.2 | 853.0 |
+| 0.7 | 101.2 | 825.0 |
+| 0.8 | 93.0 | 793.5 |
+| 0.9 | 87.0 | 665.2 |
+| 1 | 81.7 | 407.9 |
+| 1.1 | 76.9 | 191.3 |
+| 1.2 | 72.3 | 88.5 |
+| 1.3 | 67.8 | 81.1 |
+| 1.4 | 63.6 | 78.6 |
+| 1.5 | - | 76.6 |
 | 1.6 | - | 0.0 |
 | 1.7 | - | 0.0 |
 | 1.8 | - | 0.0 |
@@ -86,21 +86,25 @@ Mismatch runs at the chosen level and above it give the following spread. A
 
 | VDD (V) | 0-side line (V) | Samples | Mean (mV) | Sigma (mV) | Mean - 4 sigma (mV) | Limit 40 mV |
 |---------|-----------------|---------|-----------|------------|---------------------|-------|
-| 1.4 | 0.4 | 200 | 533.2 | 15.8 | 470.1 | met |
-| 1.4 | 0.6 | 40 | 260.8 | 46.3 | 75.4 | met |
-| 1.4 | 0.8 | 40 | 95.2 | 16.8 | 27.9 | missed |
-| 1.95 | 0.4 | 200 | 906.7 | 16.6 | 840.2 | met |
-| 1.95 | 0.8 | 40 | 795.3 | 15.7 | 732.7 | met |
-| 1.95 | 1 | 40 | 420.6 | 52.7 | 209.8 | met |
+| 1.4 | 0.4 | 200 | 533.1 | 15.8 | 470.1 | met |
+| 1.4 | 0.6 | 40 of 40, run failed | 261.8 | 46.3 | 76.5 | met |
+| 1.4 | 0.8 | 40 of 40, run failed | 87.1 | 17.1 | 18.7 | missed |
+| 1.95 | 0.4 | 200 | 906.7 | 16.6 | 840.1 | met |
+| 1.95 | 0.8 | 40 | 795.3 | 15.7 | 732.6 | met |
+| 1.95 | 1 | 40 | 421.2 | 52.7 | 210.5 | met |
 
-At the trip level of 0.4 V the held lobe keeps 470.1 mV at 1.4 V and 840.2 mV
+At the trip level of 0.4 V the held lobe keeps 470.1 mV at 1.4 V and 840.1 mV
 at 1.95 V of mean - 4 sigma. The lower is at 1.4 V. At 1.4 V the highest
 sampled level that meets 40 mV is 0.6 V and the lowest that misses it is
 0.8 V. With the line at 1.4 V, the single-phase stress at full level, the
-nominal lobe is 71.8 mV at 1.4 V. At 1.95 V the highest sampled level that
+nominal lobe is 63.6 mV at 1.4 V. At 1.95 V the highest sampled level that
 meets 40 mV is 1 V. With the line at 1.95 V, the single-phase stress at full
 level, the nominal lobe is 0.0 mV at 1.95 V. The nominal cell holds no 1 at
-1.95 V with the line at 1.6 V or above in the sweep.
+1.95 V with the line at 1.6 V or above in the sweep. Run band_1v4 failed:
+signoff sim exited with 1 (tpw sf bl_v=0.6 code=6 dvt_age=0.05 temp=85.0
+vdd=1.4 mismatch: cpu_s=0.26..0.38(sigma 0.0222), wwl_v=1.4, line_v=0.6, s
+...). Its figures here come from the points that printed them, marked as from
+a failed run.
 
 The plot below shows the nominal curves, the sample means and mean - 4 sigma
 at the sampled levels, the 40 mV limit (dashed) and the trip level (dotted).
@@ -118,8 +122,8 @@ other end of the supply range.
 
 | VDD (V) | Code | Samples | Tripped | Trip, mean / latest (ns) | Line at trip, mean / highest (V) | Mean (mV) | Sigma (mV) | Mean - 4 sigma (mV) | Limit |
 |---------|------|---------|---------|--------------------------|----------------------------------|-----------|------------|---------------------|-------|
-| 1.4 | 6 | 200 | 200 | 2.765 / 2.908 | 0.119 / 0.157 | 627.9 | 13.7 | 573.0 | 40 mV, met |
-| 1.95 | 6 | 200 | 200 | 1.405 / 1.474 | 0.300 / 0.346 | 933.6 | 15.1 | 873.2 | 40 mV, met |
+| 1.4 | 6 | 200 | 200 | 2.765 / 2.908 | 0.119 / 0.157 | 627.6 | 13.7 | 572.7 | 40 mV, met |
+| 1.95 | 6 | 200 | 200 | 1.405 / 1.474 | 0.300 / 0.346 | 933.5 | 15.1 | 873.1 | 40 mV, met |
 
 ## 4. Start of phase II
 
