@@ -525,7 +525,7 @@ covers it.
        against the 0-side bitline at sf 85 C, 50 mV (``make tpw``,
        ``doc/tpw.md``): with the line at 0.4 V it keeps 470 and 840 mV of
        mean - 4 sigma at 1.4 and 1.95 V (200 samples), while at 1.4 V a
-       line 0.1 V above VDD/2 keeps 28 mV (40 samples). The timing columns
+       line 0.1 V above VDD/2 keeps 19 mV (40 samples). The timing columns
        carry a core column's load and a trip inverter skewed low, and the
        gates after it add their delay, so phase II starts with the
        half-selected line at 0.30 V at sf 1.95 V (200 samples, highest

@@ -545,22 +545,22 @@ sample counts in parentheses. The full sweep is in `doc/tpw.md`.
 
 | 0-side bitline (V) | 1.4 V nominal (mV) | 1.4 V mean - 4 sigma (mV) | 1.95 V nominal (mV) | 1.95 V mean - 4 sigma (mV) |
 |--------------------|--------------------|---------------------------|---------------------|----------------------------|
-| 0.4                | 533.6              | 470.1 (200)               | 907.0               | 840.2 (200)                |
-| 0.6                | 248.2              | 75.4 (40)                 | 853.0               | -                          |
-| 0.7                | 109.4              | -                         | 825.2               | -                          |
-| 0.8                | 101.2              | 27.9 (40)                 | 793.6               | 732.7 (40)                 |
-| 1.0                | 89.9               | -                         | 407.3               | 209.8 (40)                 |
-| VDD                | 71.8               | -                         | 0                   | -                          |
+| 0.4                | 533.6              | 470.1 (200)               | 906.8               | 840.1 (200)                |
+| 0.6                | 249.2              | 76.5 (40)                 | 853.0               | -                          |
+| 0.7                | 101.2              | -                         | 825.0               | -                          |
+| 0.8                | 93.0               | 18.7 (40)                 | 793.5               | 732.6 (40)                 |
+| 1.0                | 81.7               | -                         | 407.9               | 210.5 (40)                 |
+| VDD                | 63.6               | -                         | 0                   | -                          |
 
 The lobe falls over a knee near half the supply (0.5 to 0.7 V at 1.4 V, 0.9
 to 1.2 V at 1.95 V), where its sigma rises to about 50 mV. Beyond the knee it
-approaches its value under the single-phase stress at full level, 71.8 mV at
+approaches its value under the single-phase stress at full level, 63.6 mV at
 1.4 V with the line at VDD. At 1.95 V the aged cell holds no 1 once the line
 is at 1.6 V or above. A second phase that started with the line at VDD/2 would leave it at 0.7 V
-at 1.4 V, at the foot of the knee, where the nominal lobe is 109.4 mV and 40
-samples only 0.1 V higher keep 27.9 mV of mean - 4 sigma, below the 40 mV
-limit. The design level is therefore 0.4 V at both supplies, about 0.3 VDD at
-1.4 V, which leaves 470.1 mV and 840.2 mV of mean - 4 sigma (200 samples).
+at 1.4 V, at the foot of the knee, where the nominal lobe is 101.2 mV and 40
+samples only 0.1 V higher keep 18.7 mV of mean - 4 sigma, below the 40 mV
+limit (and 35.8 mV of mean - 3 sigma, so that run ends with a missed row). The design level is therefore 0.4 V at both supplies, about 0.3 VDD at
+1.4 V, which leaves 470.1 mV and 840.1 mV of mean - 4 sigma (200 samples).
 The timing lines carry a core column's load, and each trip inverter is skewed
 low (a 1.68/0.15 nfet against a 0.42/0.15 pfet). With the delay of the gates
 after it, the half-selected line stands well below the 0.4 V level when TRIP
@@ -589,8 +589,8 @@ tpw_hs_mean_sf. The results are given below.
 
 | VDD (V) | Samples | Trip, mean / latest (ns) | Line at trip, mean / highest (V) | Mean (mV) | Sigma (mV) | Mean - 4 sigma (mV) | Limit | View      |
 |---------|---------|--------------------------|----------------------------------|-----------|------------|---------------------|-------|-----------|
-| 1.4     | 200     | 2.765 / 2.908            | 0.119 / 0.157                    | 627.9     | 13.7       | 573.0               | 40 mV | extracted |
-| 1.95    | 200     | 1.405 / 1.474            | 0.300 / 0.346                    | 933.6     | 15.1       | 873.2               | 40 mV | extracted |
+| 1.4     | 200     | 2.765 / 2.908            | 0.119 / 0.157                    | 627.6     | 13.7       | 572.7               | 40 mV | extracted |
+| 1.95    | 200     | 1.405 / 1.474            | 0.300 / 0.346                    | 933.5     | 15.1       | 873.1               | 40 mV | extracted |
 
 Every sample tripped. With its 0-side line that low the cell can hold only
 its own value, so the held lobe spans the whole butterfly, and 1.4 V keeps the
@@ -658,7 +658,7 @@ named.
 |------------------------------------------------|--------------------------|-------------------------------------------------------------|-------------------------------------------------------|
 | Half-select SNM, mean - 4 sigma, searched code | sf, 1.4 V, 85 C          | 88.1 mV, hs_snm row, schematic                              | 88.1 mV in phase I, as single phase                   |
 | Half-select SNM, mean - 4 sigma, searched code | sf, 1.95 V, 85 C         | 67.1 mV, `make drift`, 40 samples, schematic                | 67.1 mV in phase I, as single phase                   |
-| Half-select SNM, mean - 4 sigma, phase II      | sf, 1.4 V, 85 C          | -                                                           | 573.0 mV, 200 samples, extracted                      |
+| Half-select SNM, mean - 4 sigma, phase II      | sf, 1.4 V, 85 C          | -                                                           | 572.7 mV, 200 samples, extracted                      |
 | Half-select SNM, mean - 4 sigma, phase II      | sf, 1.95 V, 85 C         | -                                                           | 873.1 mV, 200 samples, extracted (CI row tpw_hs_mean_sf) |
 | Write margin at code 0, mean - 4 sigma         | ss, 1.4 V, 0 C           | 154.5 mV, wm row, schematic                                 | 414.1 mV at full level, schematic                     |
 | Write margin at code 0, mean - 4 sigma         | fs, 1.4 V, 0 C           | 140.8 mV, schematic                                         | 318.2 mV at full level, schematic                     |
