@@ -195,9 +195,10 @@ below in the same form.
      - Nothing repeats the search as cells age at a steady supply and
        temperature, so a code chosen at 0 mV is used at 50 mV.
      - serious
-     - The code searched at 0 mV holds at 50 mV at every point of the sf
-       grid, with 49.8 mV at the tightest (1.4 V 85 C), so aging alone needs
-       no new search.
+     - With the guard step the code searched at 0 mV holds at 50 mV at every
+       point of the sf grid, with 57.7 mV at the tightest run (1.4 V 85 C),
+       so aging alone needs no new search; without it, code 6 at 1.4 V 0 C
+       and code 5 at 1.4 V 85 C miss (29.9 and 39.7 mV).
      - ``make drift`` (``doc/drift.md``).
      - done
    * - R2-3
@@ -348,7 +349,7 @@ where the code was searched. Each finding below is covered in CI.
    * - DR-26
      - A search at sf 1.4 V 0 C on fresh cells picks code 6 without
        mismatch; used aged (50 mV) at 1.45 V 30 C, inside both bounds of the
-       window then given, it leaves 31.0 mV of half-select mean - 4 sigma
+       window then given, it leaves 15.0 mV of half-select mean - 4 sigma
        (200 samples). The window had been set one axis at a time.
      - serious
      - The controller takes one guard step off the pick, floored at code 0
@@ -371,7 +372,7 @@ where the code was searched. Each finding below is covered in CI.
    * - DR-28
      - The controller has no reset: CODE wakes in any state, and a TM fall
        in mid-search leaves the level it was passing through. At sf 1.4 V
-       85 C, 50 mV, code 7 leaves 7.2 mV of mean - 4 sigma.
+       85 C, 50 mV, code 7 leaves -2.4 mV of mean - 4 sigma.
      - serious
      - A power-on reset (``cells/por.spice``) holds the controller at code 0
        until a threshold release and a delay after it, and again after a
