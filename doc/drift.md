@@ -290,7 +290,7 @@ SIGNOFF_FORCE_CODE=5 signoff sim tools/crossings.toml hs_snm --corner sf --sampl
 That rule asked for a new search after a supply rise of 0.05 V or a
 temperature rise of 30 C. It rested on the nominal pick at each point and on
 one axis at a time. A joint move inside it fails with the nominal pick (code
-6 from 1.4 V 0 C used at 1.45 V 30 C, 31.0 mV in section 5.3). The guard step
+6 from 1.4 V 0 C used at 1.45 V 30 C, 15.0 mV in section 5.3). The guard step
 and the joint runs replace it.
 
 ## 6. Monitor at the grid's corners
