@@ -230,11 +230,10 @@ the plot of the sweep.
 
 `make crossings` runs each block's shortest bench at the corner crossings, and
 `make drift` sweeps the searched code over supply and temperature at sf and
-uses each code after joint rises of both. Both run outside CI on two cores,
-about 30 minutes for the crossings and 90 and 35 minutes for the drift's grid
-and joint parts (with the static butterfly the joint part took 28 minutes on
-three cores and the grid's mismatch runs 27 minutes on four, with other runs
-sharing the machine). Their results are in
+uses each code after joint rises of both. Both run outside CI: the
+crossings took about 30 minutes on two cores, and with the static butterfly
+the drift's joint part took 28 minutes on three cores and its grid about 40
+minutes on three to four, while other runs shared the machine. Their results are in
 `doc/crossings.md` and `doc/drift.md`. Single benches run while designing with
 `signoff sim signoff/sram.toml BENCH --corner tt`.
 
