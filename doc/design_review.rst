@@ -552,6 +552,7 @@ covers it.
        takes about 290 s off the hs_snm rows. The model's two-phase
        figures come from sessions the model bench already runs.
      - the CI log's summed CPU: 12,256 s in the run of commit 34795fb, with
-       325 s of ngspice for the new row and 74 s for its fault's rerun;
+       325 s of ngspice for the new row and 74 s for its fault's rerun, and
+       13,272 s in the run of commit 1214113 with the static butterfly;
        pending row ``budget_cpu``
      - open

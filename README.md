@@ -65,7 +65,7 @@ OpenROAD flow's synthesis).
 ## 2. Results
 
 Every figure below comes from one CI run, `.ci/run` on a clean clone of
-commit d4b167a (8 cores, fixed seeds, 200 mismatch samples where a row asks
+commit 1214113 (8 cores, fixed seeds, 200 mismatch samples where a row asks
 for them), which ended in `SIGNOFF PASS` for both `signoff/row16.toml` and
 `signoff/sram.toml`. The pattern, read, early-write, standby and power rows
 simulate the drawn row16, extracted (capacitance only), in every row of the
@@ -156,22 +156,21 @@ check against 1,000 transistor samples is in `doc/model_check.md`: means
 within 0.3 mV, sigmas 8 and 10 % low, and no sample below its limit, where
 the model expects 6e-9 and 2e-17 samples.
 
-The CI run took 37 minutes on 8 cores. The sign-off summed 12,256 s of CPU
-(12,011 s for the macro, 245 s for the row), with 3.31 GB in its largest
-process, 11 % over the 11,000 s budget, and the run is over the 30-minute
-aim. It adds the two-phase write's row (325 s of ngspice for 200 samples) and
-its planted fault (40 samples, 74 s), and the replica search by halves took
-200 s off the hs_snm rows (1,830 s against 2,030 s in the previous run of
-commit 6014127, which summed 11,389 s). The pattern runs took 5,287 s against
-4,663 s there; side by side, the timing columns add 3 % to a pattern run, and
-the rest is the spread between runs. Earlier runs of nearly the same work
-summed 10,991 to 13,116 s, so the budget stays open (`doc/cpu_budget.md`).
-At the 117 s of CPU a minute that a 2-core machine gives, this sum implies
-about 105 of the 120 minutes that CI allows.
+The CI run took 43 minutes on 8 cores. The sign-off summed 13,272 s of CPU
+(13,040 s for the macro, 232 s for the row), with 3.31 GB in its largest
+process, 21 % over the 11,000 s budget, and the run is over the 30-minute
+aim. The static butterfly, which the half-select figures need for their
+accuracy (the 200 ns ramps it replaces read up to 28 mV high at ss), added
+about 880 s against the run of commit 34795fb (12,256 s): hs_snm 2,236 s
+against 1,830 s, joint_drift 616 s against 379 s, and the rest in the
+two-phase, model and new rows. Earlier runs of nearly the same work summed
+10,991 to 13,116 s, so the budget stays open (`doc/cpu_budget.md`). At the
+117 s of CPU a minute that a 2-core machine gives, this sum implies about 113
+of the 120 minutes that CI allows.
 
-Later commits share one gap computation between the two lobe readers and one
-reader of the pattern bench's 0-or-1 settings, with the same figures on the
-kept curves and the same tests, and change documents.
+An earlier CI run of commit d4b167a, on a machine that other runs shared,
+gave the same figures and summed 16,309 s. Later commits change documents
+only.
 
 Rows that are not met, and parts of the specification that are not built yet,
 are listed with their reasons in `signoff/pending`, which CI prints. It holds

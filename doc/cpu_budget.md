@@ -518,6 +518,35 @@ accounts for most of the 4,053 s more, and this run does not measure the
 change. Section 3.9 measures it side by side: about 1,000 s for a whole
 sign-off.
 
+### 6.9 CI run with the static butterfly
+
+The CI run of commit 1214113 (`.ci/run` on a clean clone, 8 cores, six jobs
+for the macro, nothing else running) printed the same figures as that of
+commit d4b167a. It took 43 minutes and summed 13,272 s of CPU (13,040 s for
+the macro, 232 s for the row), 21 % over the budget, with 3.31 GB in its
+largest process.
+
+| Run or bench                     | Runs  | CPU (s)        | Each                            |
+|----------------------------------|------:|---------------:|---------------------------------|
+| pattern                          | 6     | 4,853          | -                               |
+| monitor                          | 5     | 2,597          | -                               |
+| hs_snm (ngspice only)            | 1,000 | 2,236          | 2.24 s                          |
+| joint_drift (ngspice only)       | 200   | 616            | 3.08 s                          |
+| tpw (ngspice only)               | 200   | 412            | 2.06 s                          |
+| wm (ngspice only)                | 200   | 382            | 1.91 s                          |
+| power, read, leakage             | 3     | 593            | 345, 177 and 71 s               |
+| model                            | 5     | 200            | -                               |
+| early_write                      | 1     | 135            | -                               |
+| butterfly_static                 | 5     | 37             | 7 s                             |
+| flow, logic                      | 2     | 97             | 85 and 12 s                     |
+
+The five planted faults' reruns took 209 s of wall time. Against the run of
+commit 34795fb the butterfly's benches took about 880 s more: hs_snm 406 s,
+joint_drift 237 s, tpw 87 s, model 55 s, the new row 37 s and the model and
+two-phase faults about 60 s. The benches that the change leaves alone moved
+by -8 to +22 % (pattern 4,853 against 5,287 s, monitor 2,597 against
+2,201 s), the spread between runs of section 6.7.
+
 ## 7. Tried and not kept
 
 The following settings were tried on a 36-cycle pattern deck at tt (the search
@@ -585,22 +614,23 @@ fail CI where it moved.
 
 ## 8. Standing of the budget
 
-Seven changes were made and measured (section 3: the `.ic` start, the
+Eight changes were made and measured (section 3: the `.ic` start, the
 butterfly ramps, the job count, the inputs at the falling edge, the replica
-disturbs in 1 ns steps, the monitor's shorter reruns and the replica search
-by halves), and four studies were made and not kept (sections 3.7 and 7,
-looser tolerances among them), together with the include of only the
-standard cells in use. The new rows of the power-on reset, the joint drift
-and the early write cost about 1,000 s, the model's comparisons and the
-row's two corners about 100 s more, and the two-phase write's row and fault
-about 450 s, of which the search by halves pays about 200 to 290 s. Five CI
-runs of nearly the same work before the two-phase write summed 10,991 to
-13,116 s on eight cores, and the run of commit 34795fb with it summed
-12,256 s, so the budget is met in one run of six and stays open on the
-pending list. At the 117 s of CPU a minute that a two-core machine gives,
-12,256 s implies about 105 of the 120 minutes that CI allows, as the run of
-commit fbeee45 with 12,097 s took 102.9 minutes there. The pattern bench is
-43 % of the sum, and its cost is the time points of its 157 cycles, at 5
-Newton iterations a point and about 12 ms of device evaluation and solution
-an iteration; the hs_snm, joint-drift and tpw samples and the monitor are
-21 % and 18 %.
+disturbs in 1 ns steps, the monitor's shorter reruns, the replica search by
+halves and the static butterfly), and four studies were made and not kept
+(sections 3.7 and 7, looser tolerances among them), together with the
+include of only the standard cells in use. The new rows of the power-on
+reset, the joint drift and the early write cost about 1,000 s, the model's
+comparisons and the row's two corners about 100 s more, the two-phase
+write's row and fault about 450 s, of which the search by halves pays about
+200 to 290 s, and the static butterfly, which the half-select figures need
+for their accuracy, about 900 s. Five CI runs of nearly the same work before
+the two-phase write summed 10,991 to 13,116 s on eight cores, the run of
+commit 34795fb with it summed 12,256 s, and the run of commit 1214113 with
+the static butterfly 13,272 s, so the budget stays open on the pending list.
+At the 117 s of CPU a minute that a two-core machine gives, 13,272 s implies
+about 113 of the 120 minutes that CI allows, as the run of commit fbeee45
+with 12,097 s took 102.9 minutes there. The pattern bench is 37 % of the sum,
+and its cost is the time points of its 157 cycles, at 5 Newton iterations a
+point and about 12 ms of device evaluation and solution an iteration; the
+hs_snm, joint-drift and tpw samples and the monitor are 25 % and 20 %.

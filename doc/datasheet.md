@@ -214,7 +214,7 @@ keep 3.4 and 4.9 mV above the limit. The full record is `doc/drift.md`.
 
 ## 9. Electrical characteristics
 
-The figures below come from the CI run of commit d4b167a (`.ci/run` on a clean
+The figures below come from the CI run of commit 1214113 (`.ci/run` on a clean
 clone, 8 cores, six jobs, fixed seeds), which ended in `SIGNOFF PASS` for
 both configurations, `signoff/sram.toml` and `signoff/row16.toml`. Rows with
 mismatch take 200 samples. The pattern, read, early-write, standby and power
@@ -252,7 +252,7 @@ below its replica's pick.
 | Drawn row pattern, alone, 50 mV                  | tt, ss, ff, fs, sf at codes 0 and 7 | 0 errors at each  | 0         | extracted |
 
 The butterfly below is the half-select of the first sf mismatch sample
-(hs_snm bench, schematic, CI run of commit d4b167a, which the plots were
+(hs_snm bench, schematic, CI run of commit 1214113, which the plots were
 drawn from by `make plots`), at the code that the controller sets from its
 replica's pick and with the 50 mV shift on the cell holding 1. Its SNM is
 174 mV.
@@ -406,7 +406,7 @@ of a bit and the yield of a memory from transistor runs at each corner
 replica driver's error is common to the row, so the model's half-select SNM
 is a mixture over the codes that the search can end at. The tables give its
 figures at a 50 mV shift from the model bench in the CI run of commit
-d4b167a, fitted to static butterflies.
+1214113, fitted to static butterflies.
 
 The first table compares the model with transistor butterflies at a level
 halfway between the controller's nominal code and the next code up, a point

@@ -190,7 +190,7 @@ signoff sim signoff/sram.toml hs_snm --corner sf --samples 200 -j 2 --at vdd=1.5
 ```
 
 The table gives the 200-sample figures (mV, schematic, static butterfly). The
-search at 1.4 V 55 C is the CI row's own run (CI run of commit d4b167a).
+search at 1.4 V 55 C is the CI row's own run (CI run of commit 1214113).
 
 | Searched    | Used        | Picks (code: samples) | Mean  | Sigma | Mean - 4 sigma |
 |-------------|-------------|-----------------------|-------|-------|----------------|
@@ -207,8 +207,8 @@ about 6 mV. The first point has the highest sigma of the sweep, because
 about a quarter of its samples pick one code lower than the rest. It is the
 CI row `hs_snm_mean_joint_sf` with `hs_snm_sigma_joint_sf` and the goal
 `hs_snm_m4s_joint_sf_mv` in `signoff/sram.toml` (the bench `joint_drift`,
-the hs_snm command under its own name; 3.5 s of ngspice CPU a sample and
-696 s for the row in that run, which shared the machine with other runs).
+the hs_snm command under its own name; 3.1 s of ngspice CPU a sample and
+616 s for the row in that run).
 Without the guard step the same samples give 100.6 mV mean, 19.1 mV sigma
 and 24.2 mV of mean - 4 sigma (a copy of the bench with the guard set to 0,
 `build/drift_work/joint_row_55C_noguard`).

@@ -244,11 +244,11 @@ only the goal, since the tail point tests the sensitivities, and only the
 ## 5. Results
 
 The figures below come from the model bench in the CI run of commit
-d4b167a, one run a corner, fitted to schematic runs with static butterflies.
+1214113, one run a corner, fitted to schematic runs with static butterflies.
 The CPU column is the bench's own `cpu_s`, the ngspice sessions that it
-starts, and at tt includes the six further supplies of the vmin search; the
-CI run shared the machine with other runs, so its times are high by 10 to
-50 % against a quiet machine.
+starts, and at tt includes the six further supplies of the vmin search. The
+CI run of commit d4b167a, on a machine shared with other runs, printed the
+same figures, cpu_s aside.
 
 The first table gives the replica's trip and the codes that its mismatch
 spreads the pick over, less the guard step.
@@ -279,11 +279,11 @@ gives the rest of the model's figures.
 
 | Corner | Model mean / sigma (mV) | Model mean - 4 sigma (mV) | Rows' mean - 4 sigma (mV) | Goal error (mV) | WM code 0 (mV) | WM sigma (mV) | yield_16kbit | CPU (s) |
 |--------|-------------------------|---------------------------|---------------------------|-----------------|----------------|---------------|--------------|---------|
-| tt     | 220.20 / 17.62          | 149.71                    | 150.17                    | -0.46           | 514.1          | 20.1          | 1.00000000   | 128.7   |
-| ss     | 199.36 / 15.57          | 137.09                    | 134.52                    | +2.57           | 245.0          | 21.2          | 1.00000000   | 17.9    |
-| ff     | 182.06 / 16.08          | 117.72                    | 115.84                    | +1.88           | 660.1          | 20.6          | 1.00000000   | 20.6    |
-| fs     | 276.11 / 15.02          | 216.05                    | 214.03                    | +2.02           | 222.3          | 19.3          | 1.00000000   | 19.4    |
-| sf     | 155.14 / 16.55          | 88.93                     | 88.08                     | +0.85           | 421.1          | 19.9          | 0.99999997   | 21.7    |
+| tt     | 220.20 / 17.62          | 149.71                    | 150.17                    | -0.46           | 514.1          | 20.1          | 1.00000000   | 126.3   |
+| ss     | 199.36 / 15.57          | 137.09                    | 134.52                    | +2.57           | 245.0          | 21.2          | 1.00000000   | 16.9    |
+| ff     | 182.06 / 16.08          | 117.72                    | 115.84                    | +1.88           | 660.1          | 20.6          | 1.00000000   | 18.8    |
+| fs     | 276.11 / 15.02          | 216.05                    | 214.03                    | +2.02           | 222.3          | 19.3          | 1.00000000   | 17.4    |
+| sf     | 155.14 / 16.55          | 88.93                     | 88.08                     | +0.85           | 421.1          | 19.9          | 0.99999997   | 20.4    |
 
 Every corner meets the 8 mV design target, with 2.57 mV at worst (ss). With
 the pick of nominal devices alone, the CI run of commit b8531fc (200 ns
@@ -335,7 +335,7 @@ over those codes lies 1.1 mV above the 200-sample row's (155.1 against
 At the assumed rate of section 2.6 the shift that costs one code step at the
 controller's code (one guard step below the nominal pick), and the time for a
 fresh part to age by it, are given below for each corner (model bench in the
-CI run of commit d4b167a).
+CI run of commit 1214113).
 
 | Corner | Code | Step shift (mV) | Time from a fresh part (years) |
 |--------|------|-----------------|--------------------------------|
