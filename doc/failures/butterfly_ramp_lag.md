@@ -6,8 +6,8 @@ held lobe of 222.5 mV. The same deck with a 4 us ramp gave 201.5 mV, and DC
 sweeps of the forced nodes gave 199.6 mV. The model's comparison butterfly at
 ss was 23.4 mV above a DC sweep, against the 15 mV that the model must hold,
 while the model bench printed 0.36 mV: it compared ramps with ramps. The
-mean - 4 sigma of the half-select rows read 34 mV high at ss and 17 mV high
-at sf, and the worst joint move of the drift record 7 mV high.
+mean - 4 sigma of the half-select rows read 27 mV high at ss and 9 mV high
+at sf, and the worst joint move of the drift record 6 mV high.
 
 ## Cause
 Each butterfly curve came from a 200 ns ramp on the forced node, 2 ns a
