@@ -170,7 +170,7 @@ of the 120 minutes that CI allows.
 
 An earlier CI run of commit d4b167a, on a machine that other runs shared,
 gave the same figures and summed 16,309 s. Later commits change documents
-only.
+and the reasons in the pending list only.
 
 Rows that are not met, and parts of the specification that are not built yet,
 are listed with their reasons in `signoff/pending`, which CI prints. It holds
