@@ -372,17 +372,6 @@ def session(env, vdd, dvt_age, name, forced=None, search=None, temp=None, check=
     return log, code, values
 
 
-def switch(name):
-    """A run's 0 or 1 setting, as signoff passes it in `name`; 0 where unset."""
-    value = os.environ.get(name)
-    if value is None or value == "":
-        return 0
-    number = setting(name)
-    if number not in (0.0, 1.0):
-        raise macro.BenchError(f"{name} is not 0 or 1: {value!r}")
-    return int(number)
-
-
 def ramp_scale():
     """How many times slower than RAMP_NS the butterfly's ramps run
     (SIGNOFF_RAMP_SCALE, 1 where unset), for the rate check."""
@@ -409,7 +398,7 @@ def main():
     forced = forced_code()
     search = search_point()
     temp = setting("SIGNOFF_TEMP") if search is not None else None
-    check = switch("SIGNOFF_STATIC_CHECK")
+    check = macro.switch("SIGNOFF_STATIC_CHECK")
     RAMP_NS *= ramp_scale()
     log, pick, values = session(env, vdd, dvt_age, "hs_snm", forced, search, temp, check)
     forward, backward = ramped = curves(folder, "forward.txt", "backward.txt")
@@ -420,8 +409,8 @@ def main():
     print(f"code = {int(values['core'])}")
     print(f"replica_level_v = {values['level']:.4f}")
     print(f"core_level_v = {core_level:.4f}")
-    print(f"snm_mv = {1000 * butterfly.snm(forward, backward):.2f}")
     q_low, q_high = butterfly.lobes(forward, backward)
+    print(f"snm_mv = {1000 * min(q_low, q_high):.2f}")
     print(f"lobe_q0_mv = {1000 * q_low:.2f}")
     print(f"lobe_q1_mv = {1000 * q_high:.2f}")
     if check:

@@ -192,6 +192,20 @@ def aging_shift():
         raise BenchError(f"SIGNOFF_DVT_AGE is not a number: {value!r}") from None
 
 
+def switch(name):
+    """A run's 0 or 1 setting, as signoff passes it in `name`; 0 where unset."""
+    value = os.environ.get(name)
+    if value is None:
+        return 0
+    try:
+        number = float(value)
+    except ValueError:
+        raise BenchError(f"{name} is not 0 or 1: {value!r}") from None
+    if number not in (0.0, 1.0):
+        raise BenchError(f"{name} is not 0 or 1: {value!r}")
+    return int(number)
+
+
 def cell_states(vdd, start, aged_for=None):
     """Initial voltages of every core, replica and timing-cell storage node,
     and the (node, value) pairs to age. `start` and `aged_for` map (row,

@@ -44,29 +44,15 @@ def clock_period():
     return period
 
 
-def switch(name):
-    """A run's 0 or 1 setting, as signoff passes it in `name`; 0 where unset."""
-    value = os.environ.get(name)
-    if value is None:
-        return 0
-    try:
-        number = float(value)
-    except ValueError:
-        raise macro.BenchError(f"{name} is not 0 or 1: {value!r}") from None
-    if number not in (0.0, 1.0):
-        raise macro.BenchError(f"{name} is not 0 or 1: {value!r}")
-    return int(number)
-
-
 def tpw_mode():
     """1 where the run writes in the two-phase mode (SIGNOFF_TPW), else 0."""
-    return switch("SIGNOFF_TPW")
+    return macro.switch("SIGNOFF_TPW")
 
 
 def stimulus():
     """The run's stimulus: the hammer where the run sets hammer = 1
     (SIGNOFF_HAMMER), else the checkerboard."""
-    return STIMULI[switch("SIGNOFF_HAMMER")]
+    return STIMULI[macro.switch("SIGNOFF_HAMMER")]
 
 
 def checkerboard(row, column):

@@ -336,14 +336,14 @@ def test_static_check_switch(monkeypatch, value, expected):
         monkeypatch.delenv("SIGNOFF_STATIC_CHECK", raising=False)
     else:
         monkeypatch.setenv("SIGNOFF_STATIC_CHECK", value)
-    assert hs_snm.switch("SIGNOFF_STATIC_CHECK") == expected
+    assert hs_snm.macro.switch("SIGNOFF_STATIC_CHECK") == expected
 
 
 @pytest.mark.parametrize("value", ["2", "yes", "nan", "-1"])
 def test_static_check_switch_garbled(monkeypatch, value):
     monkeypatch.setenv("SIGNOFF_STATIC_CHECK", value)
     with pytest.raises(BenchError):
-        hs_snm.switch("SIGNOFF_STATIC_CHECK")
+        hs_snm.macro.switch("SIGNOFF_STATIC_CHECK")
 
 
 def test_ramp_scale(monkeypatch):
