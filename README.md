@@ -169,8 +169,11 @@ two-phase, model and new rows. Earlier runs of nearly the same work summed
 of the 120 minutes that CI allows.
 
 An earlier CI run of commit d4b167a, on a machine that other runs shared,
-gave the same figures and summed 16,309 s. Later commits change documents
-and the reasons in the pending list only.
+gave the same figures and summed 16,309 s. A run of commit b202e0b, which
+moved the benches' reader of 0-or-1 settings into `benches/macro.py`, gave
+the same figures again in 40 minutes and summed 12,307 s (12,096 s macro,
+211 s row), so the spread between runs is about 8 %. Later commits change
+documents and the reasons in the pending list only.
 
 Rows that are not met, and parts of the specification that are not built yet,
 are listed with their reasons in `signoff/pending`, which CI prints. It holds

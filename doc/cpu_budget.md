@@ -547,6 +547,11 @@ two-phase faults about 60 s. The benches that the change leaves alone moved
 by -8 to +22 % (pattern 4,853 against 5,287 s, monitor 2,597 against
 2,201 s), the spread between runs of section 6.7.
 
+A further run, of commit b202e0b (the benches' reader of 0-or-1 settings
+moved into `benches/macro.py`, the decks unchanged), printed the same
+figures in 40 minutes and summed 12,307 s (12,096 s for the macro, 211 s
+for the row), 7 % below the run of commit 1214113 for the same work.
+
 ## 7. Tried and not kept
 
 The following settings were tried on a 36-cycle pattern deck at tt (the search
