@@ -40,6 +40,24 @@ CHECK_POINTS = RAMP_POINTS
 # Code steps that the controller takes off the replica's pick, floored at
 # code 0. It must equal GUARD_STEPS in rtl/level_ctrl.sv.
 GUARD_STEPS = 1
+# Power-up of the replica row: every supply-following source ramps from 0
+# over POWERUP_NS with the replica wordline low, and each replica cell's
+# state is read POWERUP_SETTLE_NS later.
+POWERUP_NS = 1000.0
+POWERUP_SETTLE_NS = 200.0
+# A 5 ns step limit gave every cell of 40 sf samples the power-up state that
+# 0.25 and 1 ns gave it; at 50 ns, 34 of the 40 came up otherwise.
+POWERUP_STEP_NS = 5.0
+# The sources that follow the supply, as the top writes them. The enable's
+# source follows the supply too through the power-up, so the replica
+# wordline stays low.
+SUPPLY_SOURCES = {
+    "vdd": "VDD vdd 0 {vdd}",
+    "vbl": "VBL wbl 0 {vdd}",
+    "vcen": "VCEN cen 0 {vdd}",
+    "vrbl": "VRBL rbl 0 {vdd}",
+}
+ENABLE_SOURCE = "VEN en_src 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)"
 Point = namedtuple("Point", "vdd temp dvt_age")
 SEARCH_KEYS = ("SIGNOFF_SEARCH_VDD", "SIGNOFF_SEARCH_TEMP", "SIGNOFF_SEARCH_DVT_AGE")
 
@@ -113,15 +131,50 @@ def legs(prefix, code, vdd):
     return [f"V{prefix}{i} {prefix}{i} 0 {vdd if i >= code else 0}" for i in range(7)]
 
 
-def top_text(vdd):
+def top_text(vdd, powerup=False):
+    """The bench's circuit. With `powerup`, the supply-following sources
+    start at 0 and ramp up, as powerup_lines expects."""
     replicas = [f"XR{c} wbl wbl rwwl rq{c} rqb{c} vdd 0 replica_cell" for c in range(16)]
-    return TOP % {
+    text = TOP % {
         "replica_legs": "\n".join(legs("rleg", 7, vdd)),
         "replicas": "\n".join(replicas),
         "replica_q": " ".join(f"rq{c}" for c in range(16)),
         "core_legs": "\n".join(legs("cleg", 7, vdd)),
         "ramp": f"{RAMP_NS}n",
     }
+    if powerup:
+        ramp = f"PWL(0 0 {POWERUP_NS:g}n {{vdd}})"
+        for line in SUPPLY_SOURCES.values():
+            text = replace_line(text, line, " ".join(line.split()[:3] + [ramp]))
+        text = replace_line(text, ENABLE_SOURCE,
+                            f"VEN en_src 0 PWL(0 0 {POWERUP_NS:g}n {{vdd}} {POWERUP_NS + 1:g}n {{vdd}})")
+    return text
+
+
+def replace_line(text, old, new):
+    lines = text.splitlines()
+    if lines.count(old) != 1:
+        raise macro.BenchError(f"the top holds {lines.count(old)} lines {old!r}")
+    lines[lines.index(old)] = new
+    return "\n".join(lines) + "\n"
+
+
+def powerup_lines(vdd, held, fresh):
+    """Control lines that power the replica row up from 0 V, read which value
+    each replica cell holds, and age each cell for that value. `held[c]` and
+    `fresh[c]` are cell c's aging alters for holding 1 and 0. The transient
+    starts from 0 V everywhere (uic); afterwards the sources stand at the
+    supply and the enable pulses as in a plain session."""
+    stop = POWERUP_NS + POWERUP_SETTLE_NS
+    lines = [f"tran {POWERUP_STEP_NS:g}n {stop:g}n 0 {POWERUP_STEP_NS:g}n uic"]
+    lines += [f"meas tran up{c} find v(rq{c}) at={stop:g}n" for c in range(16)]
+    lines += [f"alter @{name}[pwl] = [ 0 {vdd:g} 1 {vdd:g} ]" for name in SUPPLY_SOURCES]
+    lines += [f"alter @ven[pwl] = [ 0 {vdd:g} 1e-09 {vdd:g} 1.1e-09 0 ]"]
+    lines += ["let ones = 0"]
+    for c in range(16):
+        lines += [f"if up{c} > half", *(f"  {line}" for line in held[c]), "  let ones = ones + 1",
+                  "else", *(f"  {line}" for line in fresh[c]), "end"]
+    return lines + ["print ones"]
 
 
 def probe(low, high):
@@ -167,15 +220,21 @@ def search_lines(vdd, low=-1, high=8, indent=""):
             f"{indent}end"]
 
 
-def control(vdd, reads, alters, dvt_age, forced=None, guard=0, temp=None, use=None, check=False):
+def control(vdd, reads, alters, dvt_age, forced=None, guard=0, temp=None, use=None, check=False,
+            powerup=None):
     """The replica search, then the butterfly at its pick less `guard` steps
     (floored at 0), or at `forced` where it is given. The search runs inside
     the session, at `temp` where it is given; with `use`, the butterfly runs
-    at that point. With `check`, the butterfly is also taken by DC sweeps."""
+    at that point. With `check`, the butterfly is also taken by DC sweeps.
+    With `powerup`, a pair of per-cell alters as powerup_lines takes them,
+    the replica row is first powered up and each cell aged for the value it
+    came up holding."""
     lines = ["set num_threads=1", *reads]
     if temp is not None:
         lines += [f"option temp={temp:g}"]
     lines += [f"let dvt_age = {dvt_age}", *alters, f"let half = {vdd / 2}"]
+    if powerup is not None:
+        lines += powerup_lines(vdd, *powerup)
 
     # Replica search
     # The pick is the highest code whose disturb leaves the detector clear,
@@ -321,38 +380,60 @@ def search_point():
 
 
 def deck_text(env, top, supply, dvt_age, title, forced=None, guard=0, temp=None, use=None,
-              check=False):
-    """Deck of one session searching at `supply`, with `top` as its circuit."""
+              check=False, powerup=False):
+    """Deck of one session searching at `supply`, with `top` as its circuit.
+    With `powerup`, each replica cell is aged for the value that it holds
+    after the session's own power-up, which `top` must ramp."""
     fets = age.load([env["SIGNOFF_NETLIST"]], top)
     # Replicas are rewritten to 0 before a disturb. The core cell holds 1,
     # the value its aging weakened.
-    holds = [(f"rq{c}", 0) for c in range(16)] + [("q", 1)]
-    reads, alters = age.alter_lines(fets, holds)
-    ic = [f".ic v(rq{c})=0 v(rqb{c})={supply:g}" for c in range(16)]
+    if not powerup:
+        holds = [(f"rq{c}", 0) for c in range(16)] + [("q", 1)]
+        reads, alters = age.alter_lines(fets, holds)
+        ic = [f".ic v(rq{c})=0 v(rqb{c})={supply:g}" for c in range(16)]
+        cells = None
+    else:
+        # The power-up starts with every node at 0 V, so the rewrite's .ic
+        # holds Q alone, and QB settles from it in each disturb's operating
+        # point.
+        reads, alters = age.alter_lines(fets, [("q", 1)])
+        held, fresh = [], []
+        for c in range(16):
+            for value, alters_of in ((1, held), (0, fresh)):
+                cell_reads, cell_alters = age.alter_lines(fets, [(f"rq{c}", value)],
+                                                          prefix=f"up{value}base{c}_")
+                reads += cell_reads
+                alters_of.append(cell_alters)
+        ic = [f".ic v(rq{c})=0" for c in range(16)]
+        cells = (held, fresh)
     return "\n".join([
         f"* {title}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {macro.STDCELLS}",
         f".include {env['SIGNOFF_NETLIST']}",
         top, *ic, ".control",
-        *control(supply, reads, alters, dvt_age, forced, guard, temp, use, check),
+        *control(supply, reads, alters, dvt_age, forced, guard, temp, use, check, cells),
         ".endc", ".end"]) + "\n"
 
 
-def session(env, vdd, dvt_age, name, forced=None, search=None, temp=None, check=False):
+def session(env, vdd, dvt_age, name, forced=None, search=None, temp=None, check=False,
+            powerup=False):
     """One ngspice session: the replica pick and the core butterfly at the
     guarded pick. With `search`, the pick runs there and the butterfly at
     `vdd`, `temp` and `dvt_age`, with the same mismatch draw. With `check`,
-    the butterfly is also taken by DC sweeps."""
+    the butterfly is also taken by DC sweeps. With `powerup`, the replica
+    cells are aged for the values they power up holding."""
     folder = env["SIGNOFF_DIR"]
     title = "hs_snm bench, replica pick and core butterfly"
     if search is None:
-        text = deck_text(env, top_text(vdd), vdd, dvt_age, title, forced, GUARD_STEPS,
-                         check=check)
+        text = deck_text(env, top_text(vdd, powerup), vdd, dvt_age, title, forced, GUARD_STEPS,
+                         check=check, powerup=powerup)
         supply = vdd
     else:
         if temp is None:
             raise macro.BenchError("a search point needs the use temperature")
+        if powerup:
+            raise macro.BenchError("the power-up aging has no second point")
         # Sources start at the search supply; the session moves them.
         top = top_text(vdd).replace("{vdd}", f"{search.vdd:g}")
         text = deck_text(env, top, search.vdd, search.dvt_age, title + " at two points", forced,
@@ -365,7 +446,7 @@ def session(env, vdd, dvt_age, name, forced=None, search=None, temp=None, check=
     log = macro.run_deck(folder, path)
 
     code, _, level = checked_pick(log, supply)
-    values = {"level": level, **macro.measured(log, ["core"])}
+    values = {"level": level, **macro.measured(log, ["core"] + (["ones"] if powerup else []))}
     core = guarded(code) if forced is None else forced
     if values["core"] != core:
         raise macro.BenchError(f"session set the core to code {values['core']:g}, not {core}")
@@ -399,8 +480,9 @@ def main():
     search = search_point()
     temp = setting("SIGNOFF_TEMP") if search is not None else None
     check = macro.switch("SIGNOFF_STATIC_CHECK")
+    powerup = macro.switch("SIGNOFF_POWERUP_AGE")
     RAMP_NS *= ramp_scale()
-    log, pick, values = session(env, vdd, dvt_age, "hs_snm", forced, search, temp, check)
+    log, pick, values = session(env, vdd, dvt_age, "hs_snm", forced, search, temp, check, powerup)
     forward, backward = ramped = curves(folder, "forward.txt", "backward.txt")
     core_level = macro.measured(log, ["v(cwwl)"])["v(cwwl)"]
 
@@ -409,6 +491,8 @@ def main():
     print(f"code = {int(values['core'])}")
     print(f"replica_level_v = {values['level']:.4f}")
     print(f"core_level_v = {core_level:.4f}")
+    if powerup:
+        print(f"replica_ones = {int(values['ones'])}")
     q_low, q_high = butterfly.lobes(forward, backward)
     print(f"snm_mv = {1000 * min(q_low, q_high):.2f}")
     print(f"lobe_q0_mv = {1000 * q_low:.2f}")

@@ -267,19 +267,24 @@ def control(reads, alters, dvt_age, measures, stop_ns, tmax_ns):
             *measures]
 
 
-def deck_text(env, start, dvt_age, vdd, numerics="loose", edges=SEARCH_EDGES):
+def netlists(env):
+    return [env["SIGNOFF_NETLIST"]] + [os.path.join(ROOT, "cells", f"{u}.spice")
+                                       for u in ("replica_row", "level_ctrl_cosim")]
+
+
+def deck_text(env, start, dvt_age, vdd, numerics="loose", edges=SEARCH_EDGES, states=None):
     """One session for each start and shift. The controller's outputs are
     stale in a second transient of a session and reset crashes it, so no
     session runs more than one. The transient ends a period after edge
-    `edges`."""
+    `edges`. Each replica cell c is aged for holding states[c], 0 where
+    `states` is not given: the value it is rewritten to."""
     cycles = schedule()
     waves = macro.waveforms(cycles, PERIOD_NS, vdd)
     supply = f"PWL(0 0 {RAMP_NS}n {vdd})" if start == "ramp" else f"{vdd}"
     top = top_text(int(env["SIGNOFF_SEED"]), supply, waves)
-    netlists = [env["SIGNOFF_NETLIST"]] + [os.path.join(ROOT, "cells", f"{u}.spice")
-                                           for u in ("replica_row", "level_ctrl_cosim")]
-    fets = age.load(netlists, top)
-    reads, alters = age.alter_lines(fets, [(f"rq{c}", 0) for c in COLUMNS])
+    fets = age.load(netlists(env), top)
+    states = states or [0] * len(COLUMNS)
+    reads, alters = age.alter_lines(fets, [(f"rq{c}", states[c]) for c in COLUMNS])
     setting = NUMERICS[numerics]
     probe = Probe(f"{start}{round(1000 * dvt_age)}{'' if numerics == 'loose' else numerics}", edges)
     measures, names = probe.lines()
@@ -290,7 +295,7 @@ def deck_text(env, start, dvt_age, vdd, numerics="loose", edges=SEARCH_EDGES):
         f"* monitor bench, {start} start, {1000 * dvt_age:.0f} mV",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {macro.STDCELLS}",
-        *[f".include {n}" for n in netlists],
+        *[f".include {n}" for n in netlists(env)],
         top,
         *[f".ic v({node})={volts:.4g}" for node, volts in initial.items()],
         "* KLU and device bypass take two fifths off each run; the sampled levels",
@@ -299,6 +304,46 @@ def deck_text(env, start, dvt_age, vdd, numerics="loose", edges=SEARCH_EDGES):
         "",
         ".control", *lines, ".endc", ".end"]) + "\n"
     return text, probe, names
+
+
+def powerup_text(env, vdd):
+    """The same circuit from 0 V: supply and inputs ramp up together over
+    the hs_snm bench's power-up time with every input low, so the clock
+    stays low, the write-bitline precharge is on and the replica wordline
+    is low. Each replica's Q is read once the ramp has settled."""
+    ramp = f"0 0 {hs_snm.POWERUP_NS:g}n {vdd}"
+    top = top_text(int(env["SIGNOFF_SEED"]), f"PWL({ramp})", {name: ramp for name in macro.INPUTS})
+    stop = hs_snm.POWERUP_NS + hs_snm.POWERUP_SETTLE_NS
+    names = [f"up{c}" for c in COLUMNS]
+    lines = ["set num_threads=1",
+             "set xtrtol=7",
+             f"shell ln -sf {macro.LIBRARY} level_ctrl.so",
+             "save " + " ".join(f"v(rq{c})" for c in COLUMNS),
+             f"tran 0.1n {stop:g}n 0 {hs_snm.POWERUP_STEP_NS:g}n",
+             *[f"meas tran up{c} find v(rq{c}) at={stop:g}n" for c in COLUMNS]]
+    text = "\n".join([
+        "* monitor bench, power-up",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {macro.STDCELLS}",
+        *[f".include {n}" for n in netlists(env)],
+        top,
+        ".option klu bypass=1",
+        "",
+        ".control", *lines, ".endc", ".end"]) + "\n"
+    return text, names
+
+
+def powerup_states(values, names, vdd):
+    """The value each replica cell holds after the power-up."""
+    states = []
+    for name in names:
+        level = values.get(name)
+        if level is None or not math.isfinite(level):
+            raise macro.BenchError(f"replica {name} not read after the power-up")
+        if LOW_PIN * vdd < level < HIGH_PIN * vdd:
+            raise macro.BenchError(f"replica {name} at {level:.3f} V after the power-up")
+        states.append(int(level > vdd / 2))
+    return states
 
 
 # ============================================================================
@@ -352,7 +397,7 @@ def main():
     folder = env["SIGNOFF_DIR"]
     macro.spiceinit(folder)
 
-    runs, cpu = {}, 0.0
+    runs, decks, cpu = {}, {}, 0.0
     for numerics, setting in NUMERICS.items():
         for start in setting["starts"]:
             for dvt_age in SHIFTS:
@@ -370,8 +415,34 @@ def main():
                 log = macro.run_deck(folder, path)
                 cpu += macro.cpu_seconds(log)
                 runs[numerics, start, dvt_age] = evaluate(macro.measured(log, names), probe, vdd)
+                decks[text] = runs[numerics, start, dvt_age]
                 print(f"{numerics} numerics, ", end="")
                 report(start, dvt_age, runs[numerics, start, dvt_age])
+
+    # Searches with each replica cell aged in the state it powers up in. A
+    # deck that equals one already run is not run again: where every cell
+    # comes up holding 0, these are the flipped-start runs.
+    text, names = powerup_text(env, vdd)
+    path = os.path.join(folder, "monitor_powerup.sp")
+    with open(path, "w") as f:
+        f.write(text)
+    log = macro.run_deck(folder, path)
+    cpu += macro.cpu_seconds(log)
+    states = powerup_states(macro.measured(log, names), names, vdd)
+    print("replica states after the power-up: " + " ".join(str(s) for s in states))
+    powerup = {}
+    for dvt_age in SHIFTS:
+        text, probe, names = deck_text(env, "flipped", dvt_age, vdd, states=states)
+        if text not in decks:
+            path = os.path.join(folder, f"monitor_powerup_{probe.tag}.sp")
+            with open(path, "w") as f:
+                f.write(text)
+            log = macro.run_deck(folder, path)
+            cpu += macro.cpu_seconds(log)
+            decks[text] = evaluate(macro.measured(log, names), probe, vdd)
+        powerup[dvt_age] = decks[text]
+        print("aged as powered up, ", end="")
+        report("flipped", dvt_age, powerup[dvt_age])
 
     # The code that the replica row, its driver and the detector pick for the
     # same corner and shift, disturbed code by code as in hs_snm, and the
@@ -390,6 +461,10 @@ def main():
     for dvt_age in SHIFTS:
         print(f"code_{1000 * dvt_age:.0f}mv = {loose['flipped', dvt_age]['final']}")
     print(f"code_fall_steps = {code_fall(loose, SHIFTS[0], SHIFTS[-1])}")
+    print(f"powerup_ones = {sum(states)}")
+    for dvt_age in SHIFTS:
+        print(f"powerup_code_{1000 * dvt_age:.0f}mv = {powerup[dvt_age]['final']}")
+    print(f"powerup_code_rises = {code_rises([powerup[a]['final'] for a in SHIFTS])}")
     print(f"numerics_code_steps = {numerics_steps(runs)}")
     print(f"rewrite_q_max_v = {max(max(step['replica']) for step in steps):.4f}")
     print(f"rewrite_q_max_frac = {max(max(step['replica']) for step in steps) / vdd:.4f}")

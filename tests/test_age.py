@@ -122,3 +122,10 @@ def test_shift_is_exact_and_draws_differ():
         assert moved == pytest.approx(holding.get(fet.path, 0.0), abs=1e-9), fet.path
     assert shift1 == pytest.approx(shift2, abs=1e-9)
     assert max(abs(a - b) for a, b in zip(base1, base2)) > 1e-3
+
+
+def test_prefixes_keep_two_calls_apart():
+    first, _ = age.alter_lines(fets(), [("qa", 0)])
+    second, alters = age.alter_lines(fets(), [("qa", 1)], prefix="heldbase")
+    assert first[0].startswith("let agebase0 =") and second[0].startswith("let heldbase0 =")
+    assert alters[0].endswith("= heldbase0 + dvt_age")

@@ -355,3 +355,62 @@ def test_ramp_scale(monkeypatch):
         monkeypatch.setenv("SIGNOFF_RAMP_SCALE", bad)
         with pytest.raises(BenchError):
             hs_snm.ramp_scale()
+
+
+# ============================================================================
+# Power-up aging
+# ============================================================================
+HELD = [[f"alter held{c}"] for c in range(16)]
+FRESH = [[f"alter fresh{c}"] for c in range(16)]
+
+
+def test_powerup_top_ramps_every_supply_source():
+    plain, ramped = hs_snm.top_text(1.4), hs_snm.top_text(1.4, powerup=True)
+    ramp = f"PWL(0 0 {hs_snm.POWERUP_NS:g}n {{vdd}})"
+    for line in hs_snm.SUPPLY_SOURCES.values():
+        assert line in plain.splitlines() and line not in ramped.splitlines()
+        assert " ".join(line.split()[:3] + [ramp]) in ramped.splitlines()
+    # The enable follows the supply, so the replica wordline stays low.
+    assert hs_snm.ENABLE_SOURCE in plain.splitlines()
+    assert f"VEN en_src 0 PWL(0 0 {hs_snm.POWERUP_NS:g}n {{vdd}} {hs_snm.POWERUP_NS + 1:g}n {{vdd}})" \
+        in ramped.splitlines()
+    # Nothing else changes.
+    assert len(plain.splitlines()) == len(ramped.splitlines())
+
+
+def test_replace_line_needs_exactly_one():
+    with pytest.raises(BenchError):
+        hs_snm.replace_line("a\nb\n", "c", "d")
+    with pytest.raises(BenchError):
+        hs_snm.replace_line("a\na\n", "a", "d")
+    assert hs_snm.replace_line("a\nb\n", "b", "d") == "a\nd\n"
+
+
+def test_powerup_ages_each_cell_for_the_value_it_holds():
+    lines = hs_snm.powerup_lines(1.4, HELD, FRESH)
+    stop = hs_snm.POWERUP_NS + hs_snm.POWERUP_SETTLE_NS
+    assert lines[0].startswith("tran ") and lines[0].endswith(" uic") and f" {stop:g}n " in lines[0]
+    assert f"meas tran up15 find v(rq15) at={stop:g}n" in lines
+    # Held 1 above half supply, 0 below, one branch each
+    branch = lines.index("if up3 > half")
+    assert lines[branch:branch + 6] == ["if up3 > half", "  alter held3", "  let ones = ones + 1",
+                                        "else", "  alter fresh3", "end"]
+    # The sources stand at the supply again before any aging.
+    first_alter = lines.index("  alter held0")
+    assert lines.index("alter @vdd[pwl] = [ 0 1.4 1 1.4 ]") < first_alter
+    assert lines.index("alter @ven[pwl] = [ 0 1.4 1e-09 1.4 1.1e-09 0 ]") < first_alter
+    assert lines[-1] == "print ones"
+
+
+def test_powerup_session_ages_after_the_power_up():
+    lines = hs_snm.control(1.4, READS, ALTERS, 0.05, guard=1, powerup=(HELD, FRESH))
+    up = next(i for i, line in enumerate(lines) if line.endswith(" uic"))
+    assert lines.index("let half = 0.7") < up < lines.index("  alter held0")
+    assert up < next(i for i, line in enumerate(lines) if line.startswith("tran 1n 51.0n"))
+    assert not any(line.endswith(" uic") for line in hs_snm.control(1.4, READS, ALTERS, 0.05, guard=1))
+
+
+def test_powerup_has_no_second_point():
+    env = {"SIGNOFF_DIR": "/nonexistent"}
+    with pytest.raises(BenchError):
+        hs_snm.session(env, 1.5, 0.05, "x", search=hs_snm.Point(1.4, 55, 0.0), temp=85.0, powerup=True)

@@ -212,3 +212,23 @@ def test_numerics_missing_twin_fails():
         monitor.numerics_steps({("tight", "flipped", 0.0): searched(5, [1, 3], 5)})
     with pytest.raises(BenchError):
         monitor.numerics_steps({("loose", "flipped", 0.0): searched(5, [1, 3])})
+
+
+# ============================================================================
+# Power-up states
+# ============================================================================
+def test_powerup_states_known_answer():
+    names = ["up0", "up1", "up2"]
+    assert monitor.powerup_states({"up0": 1.39, "up1": 0.01, "up2": 1.2}, names, VDD) == [1, 0, 1]
+
+
+def test_powerup_state_between_levels_fails():
+    with pytest.raises(BenchError):
+        monitor.powerup_states({"up0": 0.7}, ["up0"], VDD)
+
+
+def test_powerup_state_missing_fails():
+    with pytest.raises(BenchError):
+        monitor.powerup_states({"up0": 0.0}, ["up0", "up1"], VDD)
+    with pytest.raises(BenchError):
+        monitor.powerup_states({"up0": float("nan")}, ["up0"], VDD)

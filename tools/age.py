@@ -38,16 +38,17 @@ def holding_devices(fets, node, value):
     return pull_down[0], pull_up[0]
 
 
-def alter_lines(fets, holds, dvt_name="dvt_age"):
+def alter_lines(fets, holds, dvt_name="dvt_age", prefix="agebase"):
     """Control lines: read each delvto once, then add the shift to it.
 
     The reads are kept apart from the alters so that a bench can repeat the
     alters after a reset, or with another shift, from the same base values.
+    Calls whose lines go into one session need prefixes of their own.
     """
     reads, alters = [], []
     for index, (node, value) in enumerate(holds):
         for fet in holding_devices(fets, node, value):
-            base = f"agebase{len(reads)}"
+            base = f"{prefix}{len(reads)}"
             sign = "+" if fet.kind == "nfet" else "-"
             reads.append(f"let {base} = @{fet.device}[delvto]")
             alters.append(f"alter @{fet.device}[delvto] = {base} {sign} {dvt_name}")
