@@ -58,6 +58,9 @@ SUPPLY_SOURCES = {
     "vrbl": "VRBL rbl 0 {vdd}",
 }
 ENABLE_SOURCE = "VEN en_src 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)"
+# The replica reset is high through the power-up, as the controller holds it
+# in reset, and low through the search.
+RESET_SOURCE = "VRST rrst 0 0"
 Point = namedtuple("Point", "vdd temp dvt_age")
 SEARCH_KEYS = ("SIGNOFF_SEARCH_VDD", "SIGNOFF_SEARCH_TEMP", "SIGNOFF_SEARCH_DVT_AGE")
 
@@ -66,8 +69,9 @@ TOP = """\
 VDD vdd 0 {vdd}
 VBL wbl 0 {vdd}
 
-* replica row on held bitlines, with the detector
+* replica row on held bitlines, with the detector, reset off
 VEN en_src 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)
+VRST rrst 0 0
 XEN en_src 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
 VCLR clr_src 0 PWL(0 0 0.5n 0 0.6n {vdd})
 XCLR clr_src 0 0 vdd vdd clr sky130_fd_sc_hd__inv_2
@@ -134,7 +138,7 @@ def legs(prefix, code, vdd):
 def top_text(vdd, powerup=False):
     """The bench's circuit. With `powerup`, the supply-following sources
     start at 0 and ramp up, as powerup_lines expects."""
-    replicas = [f"XR{c} wbl wbl rwwl rq{c} rqb{c} vdd 0 replica_cell" for c in range(16)]
+    replicas = [f"XR{c} wbl wbl rwwl rrst rq{c} rqb{c} vdd 0 replica_cell" for c in range(16)]
     text = TOP % {
         "replica_legs": "\n".join(legs("rleg", 7, vdd)),
         "replicas": "\n".join(replicas),
@@ -148,6 +152,7 @@ def top_text(vdd, powerup=False):
             text = replace_line(text, line, " ".join(line.split()[:3] + [ramp]))
         text = replace_line(text, ENABLE_SOURCE,
                             f"VEN en_src 0 PWL(0 0 {POWERUP_NS:g}n {{vdd}} {POWERUP_NS + 1:g}n {{vdd}})")
+        text = replace_line(text, RESET_SOURCE, f"VRST rrst 0 {ramp}")
     return text
 
 
@@ -164,12 +169,13 @@ def powerup_lines(vdd, held, fresh):
     each replica cell holds, and age each cell for that value. `held[c]` and
     `fresh[c]` are cell c's aging alters for holding 1 and 0. The transient
     starts from 0 V everywhere (uic); afterwards the sources stand at the
-    supply and the enable pulses as in a plain session."""
+    supply, the enable pulses and the reset is off as in a plain session."""
     stop = POWERUP_NS + POWERUP_SETTLE_NS
     lines = [f"tran {POWERUP_STEP_NS:g}n {stop:g}n 0 {POWERUP_STEP_NS:g}n uic"]
     lines += [f"meas tran up{c} find v(rq{c}) at={stop:g}n" for c in range(16)]
     lines += [f"alter @{name}[pwl] = [ 0 {vdd:g} 1 {vdd:g} ]" for name in SUPPLY_SOURCES]
-    lines += [f"alter @ven[pwl] = [ 0 {vdd:g} 1e-09 {vdd:g} 1.1e-09 0 ]"]
+    lines += [f"alter @ven[pwl] = [ 0 {vdd:g} 1e-09 {vdd:g} 1.1e-09 0 ]",
+              "alter @vrst[pwl] = [ 0 0 1 0 ]"]
     lines += ["let ones = 0"]
     for c in range(16):
         lines += [f"if up{c} > half", *(f"  {line}" for line in held[c]), "  let ones = ones + 1",

@@ -207,10 +207,11 @@ def switch(name):
 
 
 def cell_states(vdd, start, aged_for=None):
-    """Initial voltages of every core, replica and timing-cell storage node,
-    and the (node, value) pairs to age. `start` and `aged_for` map (row,
-    column) to a cell's value; replicas start at 0 and are aged for 0, and
-    the timing cells hold 0 always."""
+    """Initial voltages of every core, replica and timing-cell storage node
+    and of the flip detector's latch, and the (node, value) pairs to age.
+    `start` and `aged_for` map (row, column) to a cell's value; replicas
+    start at 0 and are aged for 0, the timing cells hold 0 always, and the
+    detector starts clear."""
     initial, holds = {}, []
     for row in range(16):
         for column in range(16):
@@ -228,7 +229,15 @@ def cell_states(vdd, start, aged_for=None):
         if aged_for:
             holds.append((q, 0))
     initial.update(timing_state(vdd))
+    initial.update(detector_state(vdd))
     return initial, holds
+
+
+def detector_state(vdd):
+    """The flip detector's latch clear. Left to the operating point, the
+    leakage deck's latch can settle at its balance point, and with the clock
+    stopped nothing moves it off (80 uA through its two gates at ff)."""
+    return {"xmacro.xdet.flip_i": 0.0, "xmacro.xdet.flip_n": vdd}
 
 
 # The power-on reset's delay capacitor just below its Schmitt trigger's
@@ -294,7 +303,7 @@ VBENCH vbench 0 {vdd}
 
 * macro
 XMACRO clk we tm tpw a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3
-+ code0 code1 code2 code3 code4 code5 code6 flip rr_en rr_write det_clr por_n tm_hold vdd 0 sram16x16
++ code0 code1 code2 code3 code4 code5 code6 flip rr_en rr_write det_clr por_n tm_hold rr_reset vdd 0 sram16x16
 
 * output loads
 %(loads)s
@@ -303,8 +312,8 @@ XMACRO clk we tm tpw a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3
 
 CONTROLLER = """\
 * controller
-XCTL clk tm flip por_n code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_clr tm_hold vdd 0
-+ level_ctrl_cosim
+XCTL clk tm flip por_n code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_clr tm_hold rr_reset
++ vdd 0 level_ctrl_cosim
 + seed="+verilator+seed+%d"
 """
 
@@ -313,17 +322,18 @@ XCTL clk tm flip por_n code0 code1 code2 code3 code4 code5 code6 rr_en rr_write 
 GATES_CONTROLLER = """\
 * controller on kit cells
 VCTL vctl 0 {vdd}
-XCTL clk tm flip por_n code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_clr tm_hold vctl 0
-+ level_ctrl_gates
+XCTL clk tm flip por_n code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_clr tm_hold rr_reset
++ vctl 0 level_ctrl_gates
 """
 
 # The controller's outputs held through the same kit buffers that follow its
-# bridges: code 7, replica controls and access hold low.
+# bridges: code 7, replica controls and access hold low, replica reset high.
 HELD_CONTROLLER = "\n".join(
     ["* controller outputs held, code 7"]
     + [f"VH{pin} {pin}_held 0 {level}\nXH{pin} {pin}_held 0 0 vdd vdd {pin} sky130_fd_sc_hd__buf_2"
        for pin, level in [(f"code{i}", "{vdd}") for i in range(7)]
-       + [("rr_en", "0"), ("rr_write", "0"), ("det_clr", "0"), ("tm_hold", "0")]]) + "\n"
+       + [("rr_en", "0"), ("rr_write", "0"), ("det_clr", "0"), ("tm_hold", "0"),
+          ("rr_reset", "{vdd}")]]) + "\n"
 
 
 def top_text(seed, controller="cosim"):

@@ -176,10 +176,12 @@ REPLICA_TOP = """\
 VDD vdd 0 %(supply)s
 VBL wbl 0 %(supply)s
 
-* replica cell holding 0 on a swept wordline, the ramp 0 V in a DC sweep
+* replica cell holding 0 on a swept wordline, the ramp 0 V in a DC sweep,
+* its reset off as in a search
 VWWL wwl_dc 0 DC 0
 VRAMP wwl wwl_dc PWL(0 0 %(ramp)sn %(span)s)
-XREP wbl wbl wwl q qb vdd 0 replica_cell
+VRST rst 0 0
+XREP wbl wbl wwl rst q qb vdd 0 replica_cell
 """
 
 

@@ -86,6 +86,21 @@ def code_fall(finals, fresh, aged):
     return min(finals[s, fresh]["final"] - finals[s, aged]["final"] for s in starts)
 
 
+def idle_q_max(runs):
+    """Highest replica Q outside a search: just before edge 1 of every run,
+    and at the end of each run whose search ended at least a period before.
+    A search ends at the edge that samples its last rewrite's disturb, two
+    edges after the rewrite; a tight run cut short may still be in it."""
+    levels = []
+    for run in runs:
+        levels += run["first"]["replica"]
+        if max(run["rewrites"], default=0) + 2 <= run["edges"]:
+            levels += run["idle"]
+    if not levels or any(q is None or not math.isfinite(q) for q in levels):
+        raise macro.BenchError("replica levels outside the search missing")
+    return max(levels)
+
+
 def numerics_steps(runs):
     """Largest difference between the loose and tight final codes of the same
     start and shift. `runs` maps (numerics, start, shift) to a run. The guard
@@ -141,7 +156,8 @@ def top_text(seed, supply, waves):
         "* controller",
         "* Its reset input is tied to the supply, so on the ramp start it is",
         "* released as the supply rises. The power-on reset itself has its own bench.",
-        "XCTL clk tm flip vdd code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_clr tm_hold vdd 0",
+        "XCTL clk tm flip vdd code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_clr tm_hold rr_reset",
+        "+ vdd 0",
         f'+ level_ctrl_cosim seed="+verilator+seed+{seed}"',
         "",
         "* control",
@@ -156,7 +172,7 @@ def top_text(seed, supply, waves):
         "",
         "* replica row and detector",
         f"XREP {bitlines}",
-        "+ rwwl_en rleg0 rleg1 rleg2 rleg3 rleg4 rleg5 rleg6 rwwl",
+        "+ rwwl_en rleg0 rleg1 rleg2 rleg3 rleg4 rleg5 rleg6 rwwl rr_reset",
         "+ " + " ".join(f"rq{c}" for c in COLUMNS),
         "+ " + " ".join(f"rqb{c}" for c in COLUMNS) + " vdd 0 replica_row",
         "XDET " + " ".join(f"rq{c}" for c in COLUMNS) + " dclr flip vdd 0 flip_detector",
@@ -175,7 +191,7 @@ def top_text(seed, supply, waves):
     lines += ["", "* wires"]
     for c in COLUMNS:
         lines += [f"CWB{c} wbl{c} 0 13f", f"CWBB{c} wblb{c} 0 13f", f"CRB{c} rbl{c} 0 13f"]
-    lines += ["CPCH pch_n 0 25f", "CQEN qen 0 10f", "CRWW rwwl 0 14f"]
+    lines += ["CPCH pch_n 0 25f", "CQEN qen 0 10f", "CRWW rwwl 0 14f", "CRRS rr_reset 0 14f"]
     lines += [f"CWS{j} wsel{j} 0 12f" for j in range(4)] + [f"CRS{j} rsel{j} 0 12f" for j in range(4)]
     lines += [f"CLG{i} legon{i} 0 15f" for i in range(7)]
     lines += ["", "* output loads"]
@@ -218,10 +234,15 @@ class Probe:
     def flip(self, n):
         return f"{self.tag}_flip_{n}"
 
+    def idle(self, c):
+        return f"{self.tag}_idle{c}"
+
     def lines(self):
         """Replica Q and FLIP just before edge 1; code after every edge;
         rewrite flag and replica Q late in the high phase; WBL at mid-disturb
-        (the next rising edge); FLIP just before the edge that samples it."""
+        (the next rising edge); FLIP just before the edge that samples it;
+        replica Q just before the transient ends, a period after edge
+        `edges`."""
         measures, names = [], []
 
         def find(name, node, t):
@@ -242,6 +263,8 @@ class Probe:
             for c in COLUMNS:
                 find(self.bitline(c, n), f"wbl{c}", edge_ns(n + 1))
             find(self.flip(n), "flip", edge_ns(n + 2) - 1.0)
+        for c in COLUMNS:
+            find(self.idle(c), f"rq{c}", edge_ns(self.edges) + PERIOD_NS - 1.0)
         return measures, names
 
 
@@ -375,7 +398,8 @@ def evaluate(values, probe, vdd):
     first = {"replica": [values[probe.replica(c, 0)] for c in COLUMNS],
              "flip": int(values[probe.flip(0)] > vdd / 2)}
     return {"codes": codes, "final": codes[-1], "settle": settle_edge(codes), "steps": steps,
-            "first": first, "rewrites": rewrites, "edges": probe.edges}
+            "first": first, "rewrites": rewrites, "edges": probe.edges,
+            "idle": [values[probe.idle(c)] for c in COLUMNS]}
 
 
 def report(start, dvt_age, run):
@@ -387,6 +411,7 @@ def report(start, dvt_age, run):
         print(f"  edge {step['edge']:2d} code {step['code']}: flip {step['flip']}, "
               f"wbl mid-disturb {step['bitline']:.4f} V, replica q after rewrite (V) "
               + " ".join(f"{q:.3f}" for q in step["replica"]))
+    print("  at the end: replica q (V) " + " ".join(f"{q:.3f}" for q in run["idle"]))
 
 
 def main():
@@ -462,6 +487,9 @@ def main():
         print(f"code_{1000 * dvt_age:.0f}mv = {loose['flipped', dvt_age]['final']}")
     print(f"code_fall_steps = {code_fall(loose, SHIFTS[0], SHIFTS[-1])}")
     print(f"powerup_ones = {sum(states)}")
+    idle = idle_q_max(runs.values())
+    print(f"idle_q_max_v = {idle:.4f}")
+    print(f"idle_q_max_frac = {idle / vdd:.4f}")
     for dvt_age in SHIFTS:
         print(f"powerup_code_{1000 * dvt_age:.0f}mv = {powerup[dvt_age]['final']}")
     print(f"powerup_code_rises = {code_rises([powerup[a]['final'] for a in SHIFTS])}")

@@ -8,7 +8,7 @@
 * the random flop states at power-up, and supply sets the output high level.
 * The bridges refer to ground, so VSS must be node 0.
 .subckt level_ctrl_cosim CLK TM FLIP POR_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
-+ CODE6 RR_EN RR_WRITE DET_CLR TM_HOLD VDD VSS
++ CODE6 RR_EN RR_WRITE DET_CLR TM_HOLD RR_RESET VDD VSS
 + library="./level_ctrl.so" seed="+verilator+seed+1" supply={vdd}
 
 * input bridges
@@ -16,12 +16,15 @@ Ain [CLK TM FLIP POR_N] [clk_d tm_d flip_d por_n_d] level_ctrl_in
 
 * controller, vectors from the top bit down
 Actrl [clk_d tm_d flip_d por_n_d]
-+ [code6_d code5_d code4_d code3_d code2_d code1_d code0_d rr_en_d rr_write_d det_clr_d tm_hold_d]
++ [code6_d code5_d code4_d code3_d code2_d code1_d code0_d rr_en_d rr_write_d det_clr_d tm_hold_d
++  rr_reset_d]
 + level_ctrl_sim
 
 * output bridges
-Aout [code0_d code1_d code2_d code3_d code4_d code5_d code6_d rr_en_d rr_write_d det_clr_d tm_hold_d]
-+ [code0_a code1_a code2_a code3_a code4_a code5_a code6_a rr_en_a rr_write_a det_clr_a tm_hold_a]
+Aout [code0_d code1_d code2_d code3_d code4_d code5_d code6_d rr_en_d rr_write_d det_clr_d tm_hold_d
++      rr_reset_d]
++ [code0_a code1_a code2_a code3_a code4_a code5_a code6_a rr_en_a rr_write_a det_clr_a tm_hold_a
++  rr_reset_a]
 + level_ctrl_out
 
 * output buffers
@@ -36,6 +39,7 @@ Xrr_en    rr_en_a    VSS VSS VDD VDD RR_EN    sky130_fd_sc_hd__buf_2  $ buf_2: a
 Xrr_write rr_write_a VSS VSS VDD VDD RR_WRITE sky130_fd_sc_hd__buf_2  $ buf_2: as Xcode0
 Xdet_clr  det_clr_a  VSS VSS VDD VDD DET_CLR  sky130_fd_sc_hd__buf_2  $ buf_2: as Xcode0
 Xtm_hold  tm_hold_a  VSS VSS VDD VDD TM_HOLD  sky130_fd_sc_hd__buf_2  $ buf_2: as Xcode0
+Xrr_reset rr_reset_a VSS VSS VDD VDD RR_RESET sky130_fd_sc_hd__buf_2  $ buf_2: as Xcode0
 
 * bridge models
 * Inputs between the two thresholds read as unknown, which the controller

@@ -6,7 +6,7 @@
 * under d_cosim. CODE, FLIP, the replica controls, the access hold and the
 * power-on reset are its pins here.
 .subckt sram16x16 CLK WE TM TPW A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 FLIP RR_EN RR_WRITE DET_CLR POR_N TM_HOLD VDD VSS
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 FLIP RR_EN RR_WRITE DET_CLR POR_N TM_HOLD RR_RESET VDD VSS
 
 * power-on reset
 XPOR POR_N VDD VSS por
@@ -33,7 +33,7 @@ XARR WBL0 WBLB0 WBL1 WBLB1 WBL2 WBLB2 WBL3 WBLB3 WBL4 WBLB4 WBL5 WBLB5 WBL6 WBLB
 
 * replica row and detector
 XREP WBL0 WBLB0 WBL1 WBLB1 WBL2 WBLB2 WBL3 WBLB3 WBL4 WBLB4 WBL5 WBLB5 WBL6 WBLB6 WBL7 WBLB7 WBL8 WBLB8 WBL9 WBLB9 WBL10 WBLB10 WBL11 WBLB11 WBL12 WBLB12 WBL13 WBLB13 WBL14 WBLB14 WBL15 WBLB15
-+ RWWL_EN RLEG0 RLEG1 RLEG2 RLEG3 RLEG4 RLEG5 RLEG6 RWWL
++ RWWL_EN RLEG0 RLEG1 RLEG2 RLEG3 RLEG4 RLEG5 RLEG6 RWWL RR_RESET
 + RQ0 RQ1 RQ2 RQ3 RQ4 RQ5 RQ6 RQ7 RQ8 RQ9 RQ10 RQ11 RQ12 RQ13 RQ14 RQ15
 + RQB0 RQB1 RQB2 RQB3 RQB4 RQB5 RQB6 RQB7 RQB8 RQB9 RQB10 RQB11 RQB12 RQB13 RQB14 RQB15 VDD VSS replica_row
 XDET RQ0 RQ1 RQ2 RQ3 RQ4 RQ5 RQ6 RQ7 RQ8 RQ9 RQ10 RQ11 RQ12 RQ13 RQ14 RQ15 DCLR FLIP VDD VSS flip_detector
@@ -70,6 +70,7 @@ CLG4 LEGON4 VSS 15f
 CLG5 LEGON5 VSS 15f
 CLG6 LEGON6 VSS 15f
 CRWW RWWL VSS 14f
+CRRS RR_RESET VSS 14f
 CPOR POR_N VSS 5f
 CTMH TM_HOLD VSS 5f
 

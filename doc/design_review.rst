@@ -493,6 +493,12 @@ finding below names the test or run that covers it.
      - 1 ms ramps, read at 350 steps; model refitted.
      - row hs_snm_static (CI)
      - done
+   * - DR-39
+     - The replica powers up holding 1 and ages in that state, so the code rises with aging.
+     - serious
+     - RR_RESET nfet holds replica Q at 0 outside a search.
+     - rows monitor_powerup_aged, monitor_replica_powerup, monitor_replica_idle, hs_snm_powerup (CI)
+     - done
 
 The runs below 1.4 V start with the power-on reset released. A part powered
 up to 1.012 V never releases it (nor one powered up to 1.112 V at tt, ss or

@@ -11,7 +11,8 @@ module level_ctrl (
     output logic       rr_en,
     output logic       rr_write,
     output logic       det_clr,
-    output logic       tm_hold
+    output logic       tm_hold,
+    output logic       rr_reset
 );
 
     localparam int GUARD_STEPS = 1;
@@ -118,5 +119,8 @@ module level_ctrl (
     assign rr_write = released & rewrite & ~disturb & tm;
     assign det_clr  = rr_write;
     assign tm_hold  = released & tm_held;
+
+    // rr_reset holds the replica at Q = 0 outside a search
+    assign rr_reset = ~(released & running & tm);
 
 endmodule

@@ -7,7 +7,7 @@
 // index 0 of each XSPICE port list is the vector's most significant bit.
 module level_ctrl_cosim (
     input  logic [3:0]  din,
-    output logic [10:0] dout
+    output logic [11:0] dout
 );
 
     level_ctrl controller (
@@ -15,11 +15,12 @@ module level_ctrl_cosim (
         .tm       (din[2]),
         .flip     (din[1]),
         .por_n    (din[0]),
-        .code     (dout[10:4]),
-        .rr_en    (dout[3]),
-        .rr_write (dout[2]),
-        .det_clr  (dout[1]),
-        .tm_hold  (dout[0])
+        .code     (dout[11:5]),
+        .rr_en    (dout[4]),
+        .rr_write (dout[3]),
+        .det_clr  (dout[2]),
+        .tm_hold  (dout[1]),
+        .rr_reset (dout[0])
     );
 
 endmodule

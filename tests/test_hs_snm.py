@@ -374,6 +374,10 @@ def test_powerup_top_ramps_every_supply_source():
     assert hs_snm.ENABLE_SOURCE in plain.splitlines()
     assert f"VEN en_src 0 PWL(0 0 {hs_snm.POWERUP_NS:g}n {{vdd}} {hs_snm.POWERUP_NS + 1:g}n {{vdd}})" \
         in ramped.splitlines()
+    # The reset holds the replica through the power-up and lets go after it.
+    assert hs_snm.RESET_SOURCE in plain.splitlines()
+    assert f"VRST rrst 0 {ramp}" in ramped.splitlines()
+    assert "alter @vrst[pwl] = [ 0 0 1 0 ]" in hs_snm.powerup_lines(1.4, HELD, FRESH)
     # Nothing else changes.
     assert len(plain.splitlines()) == len(ramped.splitlines())
 

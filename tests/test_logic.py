@@ -23,8 +23,8 @@ failures = 3
 """
 
 RESET_OUTPUT = """\
-unknown lane=search_7 time=1000 edges=0 code=xxxxxxx rr_en=x rr_write=0 det_clr=0 tm_hold=0
-wrong lane=tm_high_-1 time=576000 edges=12 code=1111111 rr_en=0 rr_write=1 det_clr=1 tm_hold=1
+unknown lane=search_7 time=1000 edges=0 code=xxxxxxx rr_en=x rr_write=0 det_clr=0 tm_hold=0 rr_reset=1
+wrong lane=tm_high_-1 time=576000 edges=12 code=1111111 rr_en=0 rr_write=1 det_clr=1 tm_hold=1 rr_reset=0
 lane search holds_from=7 release_ns=30.0 samples=97 unknowns=1 wrong=0 code=0111111
 lane tm_high holds_from=-1 release_ns=326.8 samples=95 unknowns=0 wrong=2 code=0000000
 lanes = 2
@@ -34,7 +34,8 @@ lanes = 2
 RTL_HEAD = """\
 module level_ctrl (
     input  logic       clk,
-    output logic       tm_hold
+    output logic       tm_hold,
+    output logic       rr_reset
 );
 
     localparam int GUARD_STEPS = 2;

@@ -232,3 +232,33 @@ def test_powerup_state_missing_fails():
         monitor.powerup_states({"up0": 0.0}, ["up0", "up1"], VDD)
     with pytest.raises(BenchError):
         monitor.powerup_states({"up0": float("nan")}, ["up0"], VDD)
+
+
+# ============================================================================
+# Replica outside a search
+# ============================================================================
+def idle_run(first, end, rewrites=(1, 3), edges=17):
+    return {"first": {"replica": first}, "idle": end, "rewrites": list(rewrites), "edges": edges}
+
+
+def test_idle_q_known_answer_and_order():
+    low, high = idle_run([0.0] * 16, [0.01] * 16), idle_run([0.7] + [0.0] * 15, [0.0] * 16)
+    assert monitor.idle_q_max([low, high]) == 0.7
+    assert monitor.idle_q_max([high, low]) == 0.7
+    assert monitor.idle_q_max([low]) == 0.01
+
+
+def test_idle_q_missing_fails():
+    with pytest.raises(BenchError):
+        monitor.idle_q_max([])
+    with pytest.raises(BenchError):
+        monitor.idle_q_max([idle_run([0.0] * 16, [None] * 16)])
+
+
+def test_idle_q_skips_a_run_cut_short_in_its_search():
+    # Last rewrite at edge 15: the search ends at edge 17, after a run that
+    # stops a period past edge 15.
+    searching = idle_run([0.0] * 16, [0.9] * 16, rewrites=(1, 13, 15), edges=15)
+    assert monitor.idle_q_max([searching]) == 0.0
+    ended = idle_run([0.0] * 16, [0.9] * 16, rewrites=(1, 13), edges=15)
+    assert monitor.idle_q_max([ended]) == 0.9

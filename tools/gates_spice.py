@@ -19,9 +19,10 @@ CELL_PREFIX = "sky130_fd_sc_hd__"
 SUBCKT = "level_ctrl_gates"
 # Ports in the order of level_ctrl_cosim, and the Verilog bit of each
 PORTS = (["CLK", "TM", "FLIP", "POR_N"] + [f"CODE{i}" for i in range(7)]
-         + ["RR_EN", "RR_WRITE", "DET_CLR", "TM_HOLD"])
+         + ["RR_EN", "RR_WRITE", "DET_CLR", "TM_HOLD", "RR_RESET"])
 VERILOG_PORTS = {"clk": "CLK", "tm": "TM", "flip": "FLIP", "por_n": "POR_N", "rr_en": "RR_EN",
                  "rr_write": "RR_WRITE", "det_clr": "DET_CLR", "tm_hold": "TM_HOLD",
+                 "rr_reset": "RR_RESET",
                  **{f"code[{i}]": f"CODE{i}" for i in range(7)}}
 SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 CONSTANTS = {"1'b0": "VSS", "1'h0": "VSS", "1'b1": "VDD", "1'h1": "VDD"}

@@ -48,7 +48,8 @@ constexpr int REPORTED_MISMATCHES = 10;
 // POR_N low clears everything at once. Its release is counted in rising edges
 // that see it high: after the second, the outputs follow the search, and the
 // search acts from the third on. tm_hold is the tm of the last acting rising
-// edge, taken over at each falling edge.
+// edge, taken over at each falling edge. rr_reset is high except while a
+// search runs with tm high.
 class SearchModel {
   public:
     void power(bool por_n) {
@@ -106,6 +107,7 @@ class SearchModel {
         return released() && tm && (half_ == rewrite_half_ + 1 || half_ == rewrite_half_ + 2);
     }
     bool tm_hold() const { return released() && tm_held_; }
+    bool rr_reset(bool tm) const { return !(released() && searching_ && tm); }
 
   private:
     bool por_n_ = false;
@@ -183,6 +185,7 @@ class Bench {
         apply();
         last_code_ = dut_->code;
         last_tm_hold_ = dut_->tm_hold;
+        last_rr_reset_ = dut_->rr_reset;
     }
 
     ~Bench() { dut_->final(); }
@@ -214,6 +217,10 @@ class Bench {
     // Rising edge, counted from a search's start edge as 1, of the last change
     // of the code
     long code_change_edge(long start) const { return last_code_change_ - start + 1; }
+    int rr_reset() const { return dut_->rr_reset; }
+    // Ticks of the last fall and the last rise of rr_reset
+    long rr_reset_fall_tick() const { return last_rr_reset_fall_; }
+    long rr_reset_rise_tick() const { return last_rr_reset_rise_; }
 
     void check(const char* output, long got, long expected) {
         ++checks_;
@@ -248,20 +255,23 @@ class Bench {
 
     void compare(int tick) {
         long rr_en = dut_->rr_en, rr_write = dut_->rr_write, det_clr = dut_->det_clr;
-        long tm_hold = dut_->tm_hold;
+        long tm_hold = dut_->tm_hold, rr_reset = dut_->rr_reset;
 
         // invariants that hold in any state
         check("det_clr_is_rr_write", det_clr, rr_write);
         check("rr_en_and_rr_write", rr_en && rr_write, 0);
+        check("rr_reset_in_disturb_or_rewrite", rr_reset && (rr_en || rr_write), 0);
         if (!tm) {
             check("rr_en_tm_low", rr_en, 0);
             check("rr_write_tm_low", rr_write, 0);
+            check("rr_reset_tm_low", rr_reset, 1);
         }
         if (!por_n) {
             check("code_in_reset", dut_->code, 0);
             check("rr_en_in_reset", rr_en, 0);
             check("rr_write_in_reset", rr_write, 0);
             check("tm_hold_in_reset", tm_hold, 0);
+            check("rr_reset_in_reset", rr_reset, 1);
         }
 
         // tm_hold moves at falling edges, or falls with POR_N
@@ -280,11 +290,15 @@ class Bench {
         check("rr_write", rr_write, model.rewriting(tm));
         check("rr_en", rr_en, model.disturbing(tm));
         check("tm_hold", tm_hold, model.tm_hold());
+        check("rr_reset", rr_reset, model.rr_reset(tm));
         check("code", dut_->code, model.code());
 
         if (dut_->code != last_code_) last_code_change_ = cycle();
+        if (rr_reset && !last_rr_reset_) last_rr_reset_rise_ = tick_;
+        if (!rr_reset && last_rr_reset_) last_rr_reset_fall_ = tick_;
         last_code_ = dut_->code;
         last_tm_hold_ = tm_hold;
+        last_rr_reset_ = rr_reset;
     }
 
     std::string name_;
@@ -296,6 +310,9 @@ class Bench {
     long last_code_ = 0;
     long last_code_change_ = 0;
     long last_tm_hold_ = 0;
+    long last_rr_reset_ = 0;
+    long last_rr_reset_fall_ = NEVER;
+    long last_rr_reset_rise_ = NEVER;
     long released_edges_ = 0;
 };
 
@@ -338,6 +355,10 @@ long search(Bench& bench, int low_edges, long after, long high = SEARCH_CYCLES) 
     return start;
 }
 
+// Rising edge, counted from the start edge as 1, that ends a search with TM
+// still high: the sample edge after the last level that flips
+int end_edge(int holds_from) { return 2 * (7 - std::max(holds_from, 0)) + 3; }
+
 // ============================================================================
 // Cases
 // ============================================================================
@@ -349,7 +370,9 @@ struct Suite {
     bool coin() { return random() & 1U; }
 
     // A search that ends at each code, and one that flips at code 0 too; the
-    // final code carries the guard band and is in place by edge 15
+    // final code carries the guard band and is in place by edge 15. rr_reset
+    // falls at the start edge and rises at the end edge, or with TM if that
+    // falls first.
     void every_level(FlipTime time, const char* label, long high) {
         for (int holds_from = 7; holds_from >= -1; --holds_from) {
             std::string name = std::string(label) + "_" +
@@ -362,6 +385,11 @@ struct Suite {
             bench.check("final_code", bench.code(), (1 << bench.replica.final_level()) - 1);
             bench.check("settle_edge_within_limit",
                         bench.code_change_edge(start) <= SETTLE_LIMIT_EDGE, 1);
+            long tm_fall = (start + high - 1) * PERIOD + TM_RISE;
+            long end = (start + end_edge(holds_from) - 1) * PERIOD;
+            bench.check("rr_reset_fall_at_start", bench.rr_reset_fall_tick(), start * PERIOD);
+            bench.check("rr_reset_rise_at_end", bench.rr_reset_rise_tick(), std::min(end, tm_fall));
+            bench.check("rr_reset_after_search", bench.rr_reset(), 1);
             bench.add_to(totals);
         }
     }
@@ -442,7 +470,8 @@ struct Suite {
     // the high phase before it or in the low phase; then a fresh search. A
     // replica that flips at every level keeps the search running to edge 17,
     // so every fall returns code 0; one that holds from level 3 ends the
-    // search at edge 11 and later falls keep its code.
+    // search at edge 11 and later falls keep its code. rr_reset rises with a
+    // fall that ends the search, and at the end edge otherwise.
     void tm_dropped() {
         for (int holds_from : {-1, 3}) {
             for (int edge = 2; edge <= SEARCH_CYCLES; ++edge) {
@@ -465,10 +494,14 @@ struct Suite {
                         replica_only(b, cycle, tick);
                     });
                     // search over only if its last sample edge came before
-                    int end_edge = 2 * (7 - std::max(holds_from, 0)) + 3;
-                    int expected = holds_from >= 0 && edge > end_edge
+                    int last = end_edge(holds_from);
+                    int expected = holds_from >= 0 && edge > last
                                        ? (1 << bench.replica.final_level()) - 1 : 0;
                     bench.check("code_after_tm_fall", bench.code(), expected);
+                    long tm_fall = (start + edge - 2) * PERIOD + fall;
+                    long rise = edge > last ? (start + last - 1) * PERIOD : tm_fall;
+                    bench.check("rr_reset_rise_after_tm_fall", bench.rr_reset_rise_tick(), rise);
+                    bench.check("rr_reset_after_tm_fall", bench.rr_reset(), 1);
                     bench.run(start + edge + 2, replica_only);
                     bench.replica = {4, FlipTime::early};
                     search(bench, 1, 3);

@@ -44,6 +44,7 @@ module reset_lane #(
     logic       rr_write;
     logic       det_clr;
     logic       tm_hold;
+    logic       rr_reset;
 
     level_ctrl dut (
         .clk      (clk),
@@ -54,7 +55,8 @@ module reset_lane #(
         .rr_en    (rr_en),
         .rr_write (rr_write),
         .det_clr  (det_clr),
-        .tm_hold  (tm_hold)
+        .tm_hold  (tm_hold),
+        .rr_reset (rr_reset)
     );
 
     int edges         = 0;
@@ -73,7 +75,7 @@ module reset_lane #(
 
     // Icarus 13 gives $isunknown of a concatenation as 1 even when every bit
     // is known, so unknowns are found by reduction instead.
-    function automatic bit unknown(logic [10:0] value);
+    function automatic bit unknown(logic [11:0] value);
         return (^value) === 1'bx;
     endfunction
 
@@ -117,7 +119,7 @@ module reset_lane #(
     always @(negedge clk) begin
         #5;
         if (rr_en === 1'b1) begin
-            if (unknown({4'b0, code}))
+            if (unknown({5'b0, code}))
                 flip = 1'bx;
             else if ($countones(code) > HOLDS_FROM)
                 flip = 1'b1;
@@ -127,26 +129,28 @@ module reset_lane #(
 
     // Sampling
     // Every output must be known at every sample. In reset every output is
-    // low; out of reset and before the search's start edge the code is 0 and
-    // the replica is left alone; from the search's edge 15 on the code is the
-    // final one.
+    // low but rr_reset, which is high; out of reset and before the search's
+    // start edge the code is 0 and the replica is held at 0; from the
+    // search's edge 15 on the code is the final one, and rr_reset is high
+    // once TM is low.
     task automatic sample();
         logic in_reset, quiet, final_code;
         in_reset   = por_n !== 1'b1 || release_edges < 2;
         quiet      = edges < START_EDGE && (KIND != 2 || $realtime > BROWN_NS);
         final_code = edges >= FINAL_EDGE;
         samples++;
-        if (unknown({code, rr_en, rr_write, det_clr, tm_hold})) begin
+        if (unknown({code, rr_en, rr_write, det_clr, tm_hold, rr_reset})) begin
             if (unknowns < REPORTED)
-                $display("unknown lane=%s_%0d time=%0t edges=%0d code=%b rr_en=%b rr_write=%b det_clr=%b tm_hold=%b",
-                         name(), HOLDS_FROM, $time, edges, code, rr_en, rr_write, det_clr, tm_hold);
+                $display("unknown lane=%s_%0d time=%0t edges=%0d code=%b rr_en=%b rr_write=%b det_clr=%b tm_hold=%b rr_reset=%b",
+                         name(), HOLDS_FROM, $time, edges, code, rr_en, rr_write, det_clr, tm_hold, rr_reset);
             unknowns++;
-        end else if ((in_reset && {code, rr_en, rr_write, det_clr, tm_hold} !== 11'b0)
-                     || (quiet && {code, rr_en, rr_write, det_clr} !== 10'b0)
-                     || (final_code && code !== 7'((1 << FINAL_LEVEL) - 1))) begin
+        end else if ((in_reset && {code, rr_en, rr_write, det_clr, tm_hold, rr_reset} !== 12'b1)
+                     || (quiet && {code, rr_en, rr_write, det_clr, rr_reset} !== 11'b1)
+                     || (final_code && code !== 7'((1 << FINAL_LEVEL) - 1))
+                     || (final_code && tm === 1'b0 && rr_reset !== 1'b1)) begin
             if (wrong < REPORTED)
-                $display("wrong lane=%s_%0d time=%0t edges=%0d code=%b rr_en=%b rr_write=%b det_clr=%b tm_hold=%b",
-                         name(), HOLDS_FROM, $time, edges, code, rr_en, rr_write, det_clr, tm_hold);
+                $display("wrong lane=%s_%0d time=%0t edges=%0d code=%b rr_en=%b rr_write=%b det_clr=%b tm_hold=%b rr_reset=%b",
+                         name(), HOLDS_FROM, $time, edges, code, rr_en, rr_write, det_clr, tm_hold, rr_reset);
             wrong++;
         end
     endtask

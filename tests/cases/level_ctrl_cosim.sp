@@ -39,7 +39,7 @@ Xflip flip_n 0 0 vdd vdd flip  sky130_fd_sc_hd__inv_2
 * ----------------------------------------------------------------------------
 
 Xdut clk tm flip por_n code0 code1 code2 code3 code4 code5 code6 rr_en rr_write det_clr tm_hold
-+ vdd 0 level_ctrl_cosim
++ rr_reset vdd 0 level_ctrl_cosim
 
 Xload0 code0    0 0 vdd vdd load0 sky130_fd_sc_hd__inv_1
 Xload1 code1    0 0 vdd vdd load1 sky130_fd_sc_hd__inv_1
@@ -52,6 +52,7 @@ Xload7 rr_en    0 0 vdd vdd load7 sky130_fd_sc_hd__inv_1
 Xload8 rr_write 0 0 vdd vdd load8 sky130_fd_sc_hd__inv_1
 Xload9 det_clr  0 0 vdd vdd load9 sky130_fd_sc_hd__inv_1
 Xloada tm_hold  0 0 vdd vdd loada sky130_fd_sc_hd__inv_1
+Xloadb rr_reset 0 0 vdd vdd loadb sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
 * Run and measurements

@@ -10,7 +10,9 @@ slow-pfet corner, so the level is trimmed. A replica row of core cells with
 pass gates five times wider sits on the core's write bitlines and fails
 first, a flip detector reports it, and a level-search controller in
 SystemVerilog lowers the WWL level of every driver until the replica holds,
-then one guard step more. A production tester reads the chosen thermometer
+then one guard step more. Outside a search the controller holds every
+replica cell at 0, the value that a search disturbs, so the replica ages as
+the core's weakest cells do. A production tester reads the chosen thermometer
 code on seven CODE pins. From power-up until the first search, a power-on
 reset inside the macro holds the controller at code 0, the lowest level,
 which meets every row without a search. Beyond the specification, a TPW pin
@@ -28,9 +30,9 @@ full level for the rest of the write phase.
         | control: input latches,      |<------------------| level_ctrl |<--------| por |
         | phases, column selects,      |   DET_CLR, CODE,  | (d_cosim)  |         +-----+
         | CODE -> LEGON, replica force |   TM_HOLD         +------------+
-        +------------------------------+                         ^ FLIP
-           |WPH/RPH      |LEGON     |RWWL_EN, RLEG               |
-           v             v          v                            |
+        +------------------------------+                    |    ^ FLIP
+           |WPH/RPH      |LEGON     |RWWL_EN, RLEG  RR_RESET|    |
+           v             v          v                       v    |
      +-----------+  +-----------------------+  +-------------+   |
      |row_decoder|->| array: 16 x row16     |  | replica_row |-->flip_detector
      | 4 -> 16   |  | (16 bitcell8t,        |  | 16 cells,   |

@@ -115,7 +115,10 @@ schematic), and a supply that falls below 0.63 to 0.91 V re-arms the reset
 
 The controller leaves reset two rising edges of CLK after the reset lets go.
 CODE reads 0 while the reset is held, whatever state the controller's flops
-woke in. A part powered up to a supply below the release level stays in
+woke in. The replica cells power up in any state, so RR_RESET pulls each
+replica's Q to 0 from power-up on, and again whenever no search runs. The
+replica then ages holding the value that a search disturbs, as the core's
+most-aged cells do, also on a part that is used with no search. A part powered up to a supply below the release level stays in
 reset, with CODE at 0, and a TM rise starts no search there; reads and
 writes are not gated by the reset.
 
@@ -144,17 +147,18 @@ as follows at 20 MHz, with times from the first rising edge that sees TM high
 
 | Edge        | Time (ns) | Controller                                   | Replica row                                        |
 |-------------|-----------|----------------------------------------------|----------------------------------------------------|
-| 0           | -50       | sees TM low, arms the search                 | idle                                               |
-| 1 rise      | 0         | CODE = 7, RR_WRITE and DET_CLR high          | rewritten to 0 at full level in the high phase, detector cleared |
+| 0           | -50       | sees TM low, arms the search                 | idle, held at Q = 0 by RR_RESET                    |
+| 1 rise      | 0         | CODE = 7, RR_WRITE and DET_CLR high, RR_RESET low | rewritten to 0 at full level in the high phase, detector cleared |
 | 1 fall      | 25        | RR_WRITE low, RR_EN high                     | disturb at the CODE level, write-bitline precharge held on |
 | 2 fall      | 75        | RR_EN low                                    | disturb ends                                       |
-| 3 rise      | 100       | FLIP sampled                                 | no flip: search done, CODE one step lower (not below 0); a flip: CODE - 1 and rewrite as at edge 1 |
+| 3 rise      | 100       | FLIP sampled                                 | no flip: search done, CODE one step lower (not below 0), RR_RESET high; a flip: CODE - 1 and rewrite as at edge 1 |
 | 5, 7, ... 15 | 200, 300, ... 700 | as edge 3                          | as edge 3                                          |
 | 16          | 750       | CODE final since edge 15 at the latest       | TM may be lowered after this edge                  |
 
 A flip seen at code 0 ends the search at code 0. The replica controls
-(RR_EN, RR_WRITE, DET_CLR) are gated by TM, so lowering TM in mid-search stops
-the disturb at once, and the controller then returns CODE to 0. Each disturb
+(RR_EN, RR_WRITE, DET_CLR, RR_RESET) are gated by TM, so lowering TM in
+mid-search stops the disturb and resets the replica at once, and the
+controller then returns CODE to 0. Each disturb
 lasts a whole clock period, twice the core's write pulse.
 
 ### 6.3 When to search again
@@ -340,10 +344,10 @@ sky130_fd_sc_hd. It holds eleven flip-flops, each cleared by the power-on
 reset. Two of them synchronise the reset's release to CLK, so every flop of
 the search leaves reset just after the same rising edge, and CODE, the
 replica controls and TM_HOLD are gated by the reset as well, so they read
-low whatever state the flops woke in. The whole-macro pattern, early-write
+low (RR_RESET high) whatever state the flops woke in. The whole-macro pattern, early-write
 and monitor benches run it inside the transient through d_cosim with
 Verilator. The leakage and power benches run its synthesized netlist on the
-kit's cell transistors (`cells/level_ctrl_gates.spice`, 51 cells, 592
+kit's cell transistors (`cells/level_ctrl_gates.spice`, 52 cells, 602
 transistors), so their figures include its current.
 
 The controller has the following ports.
@@ -359,6 +363,7 @@ The controller has the following ports.
 | rr_write  | out | replica rewrite and detector clear, in the high phase            |
 | det_clr   | out | as rr_write                                                      |
 | tm_hold   | out | TM of the previous rising edge, moved at falling edges; blocks the core for the cycle after TM falls |
+| rr_reset  | out | holds the replica cells at Q = 0, high in reset and whenever no search runs with TM high |
 
 The self-checking bench compares the RTL with a cycle model written from the
 search sequence, on every output at 40 points a clock period, from ten
