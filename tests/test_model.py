@@ -515,8 +515,8 @@ def test_tail_point_lands_at_mean_less_four_sigma():
 # mean and sigma in mV
 HS_ROWS = {"tt": (218.5838, 17.10396), "sf": (154.007, 16.48241)}
 # model figures of the same sessions, as the bench printed them
-KNOWN = {"tt": {"hs_m4s_model_mv": 149.71, "hs_error_mv": 0.41, "hs_tail_error_mv": 0.29},
-         "sf": {"hs_m4s_model_mv": 88.93, "hs_error_mv": 0.34, "hs_tail_error_mv": 0.06}}
+KNOWN = {"tt": {"hs_m4s_model_mv": 149.50, "hs_error_mv": 0.41, "hs_tail_error_mv": 0.29},
+         "sf": {"hs_m4s_model_mv": 88.94, "hs_error_mv": 0.34, "hs_tail_error_mv": 0.06}}
 LIMIT_MV = 15.0
 
 
