@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/cosim.mk
 
-.PHONY: all deps test unit signoff gds gates gates-commit layout-plot demo tables plots trim_benefit crossings drift vmin_pattern pattern_40mhz tpw model_check model_cases clean
+.PHONY: all deps test unit signoff gds gates gates-commit layout-plot demo tables plots trim_benefit powerup_margin crossings drift vmin_pattern pattern_40mhz tpw model_check model_cases clean
 
 all: cosim gds gates
 
@@ -101,6 +101,12 @@ trim_benefit: deps cosim
 	$(SIGNOFF) sim signoff/sram.toml hs_snm --corner sf --at dvt_age=0.05 --at force_code=7 --out build/trim/forced
 	$(SIGNOFF) sim signoff/sram.toml hs_snm --corner sf --at dvt_age=0.05 --out build/trim/picked
 	$(PYTHON) tools/trim_benefit.py build/trim/forced/spec/values.csv build/trim/picked/spec/values.csv
+
+# hs_snm at sf, 50 mV, 200 samples, each replica cell aged for the value it
+# holds after a 1 us supply ramp (the hs_snm bench's power-up mode); the
+# printed mean and sigma are the rows hs_snm_mean_sf and hs_snm_sigma_sf
+powerup_margin: deps
+	$(SIGNOFF) sim signoff/sram.toml hs_snm --corner sf --at dvt_age=0.05 --at powerup_age=1 --out build/powerup_margin
 
 # Outside CI, two cores; results in build/crossings and build/drift
 crossings: deps cosim gds

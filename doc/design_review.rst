@@ -497,7 +497,7 @@ finding below names the test or run that covers it.
      - The replica powers up holding 1 and ages in that state, so the code rises with aging.
      - serious
      - RR_RESET nfet holds replica Q at 0 outside a search.
-     - rows monitor_powerup_aged, monitor_replica_powerup, monitor_replica_idle, hs_snm_powerup (CI)
+     - rows monitor_powerup_aged, monitor_replica_powerup, monitor_replica_idle, replica_powerup_ones (CI); ``make powerup_margin``
      - done
 
 The runs below 1.4 V start with the power-on reset released. A part powered

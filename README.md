@@ -219,6 +219,12 @@ of the hs_snm bench at sf and of the wm bench at ss, on three cores in about
 bench at tt and sf and copies its kept sessions into `tests/cases/`, where the
 model's tests read them.
 
+`make powerup_margin` runs the hs_snm bench at sf with 200 samples, each
+replica cell aged 50 mV for the value that it holds after a 1 us supply
+ramp, as a part used with no search ages it (about 13 minutes of CPU, 2 on
+eight cores). Its mean and sigma are printed as the rows hs_snm_mean_sf and
+hs_snm_sigma_sf.
+
 `make vmin_pattern` runs the transistor pattern at tt at the model's lowest
 supply (1.112 V) and 0.1 V below it, and `make pattern_40mhz` runs it with a
 25 ns clock at ss and sf, all with a 50 mV shift and two runs at a time (about

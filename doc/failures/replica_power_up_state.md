@@ -17,9 +17,10 @@ rewrites and then disturbs, so an older part searched higher: the opposite
 of tracking. Every bench aged the replica holding 0 and none read the state
 it powered up in, so the rows passed.
 
-At sf the half-select margin stayed inside its limit (row hs_snm_powerup,
-200 samples, same commit): mean - 4 sigma 55.0 mV, against 88.1 mV with the
-replica aged holding 0 in CI run 1214113. The cells that power up holding 0
+At sf the half-select margin stayed inside its limit (the hs_snm bench in
+its power-up mode, 200 samples, same commit, now `make powerup_margin`): mean
+- 4 sigma 55.0 mV, against 88.1 mV with the replica aged holding 0 in the CI
+run of commit 1214113. The cells that power up holding 0
 age for 0 and flip first, so the pick rose less than it would with all 16
 aged holding 1.
 
@@ -28,6 +29,12 @@ Each replica cell has an nfet from Q to VSS (0.42/0.15), gated by the
 controller's new output RR_RESET, which is high in reset and whenever no
 search runs with TM high. The replica now powers up holding 0 and returns to
 0 as soon as a search ends or TM falls. The monitor codes no longer rise
-(tt 3/3/2, sf 4/3/3, ff 0/0/0), and hs_snm_powerup at sf reads 87.5 mV. Rows
-monitor_replica_powerup and monitor_replica_idle hold the replica at 0 after
-power-up and outside each search.
+(tt 3/3/2, sf 4/3/3, ff 0/0/0). The power-up mode of the hs_snm bench at sf
+read 87.55 mV (mean 153.68, sigma 16.53; the CI run of commit 2318cbe, and
+`make powerup_margin` on the same commit), the same as the hs_snm row at sf,
+with no replica cell at 1 in any sample. Rows monitor_replica_powerup and
+monitor_replica_idle hold the nominal replica at 0 after power-up and outside
+each search at every corner, and row replica_powerup_ones holds every cell of
+the 200 sf samples at 0 after the ramp. Those are the hs_snm rows' own draws,
+so each ages as that row ages it, and the row costs a power-up transient a
+sample in place of the whole search and butterfly.
