@@ -494,10 +494,16 @@ finding below names the test or run that covers it.
      - row hs_snm_static (CI)
      - done
    * - DR-39
-     - The replica powers up holding 1 and ages in that state, so the code rises with aging.
+     - The replica powers up holding 1 and, on a part used with no search,
+       ages in that state, so the searched code rises with aging (by one
+       step at tt, sf and ff on the monitor bench).
      - serious
-     - RR_RESET nfet holds replica Q at 0 outside a search.
-     - rows monitor_powerup_aged, monitor_replica_powerup, monitor_replica_idle, replica_powerup_ones (CI); ``make powerup_margin``
+     - An nfet from Q to VSS in each replica cell (0.42/0.15), gated by the
+       controller's new output RR_RESET, holds the replica at 0 from
+       power-up and whenever no search runs with TM high.
+     - rows monitor_powerup_aged, monitor_replica_powerup,
+       monitor_replica_idle and replica_powerup_ones (CI);
+       ``make powerup_margin`` (87.55 mV at sf on commit 2318cbe)
      - done
 
 The runs below 1.4 V start with the power-on reset released. A part powered
@@ -558,7 +564,8 @@ covers it.
        takes about 290 s off the hs_snm rows. The model's two-phase
        figures come from sessions the model bench already runs.
      - the CI log's summed CPU: 12,256 s in the run of commit 34795fb, with
-       325 s of ngspice for the new row and 74 s for its fault's rerun, and
-       13,272 s in the run of commit 1214113 with the static butterfly;
-       pending row ``budget_cpu``
+       325 s of ngspice for the new row and 74 s for its fault's rerun,
+       13,272 s in the run of commit 1214113 with the static butterfly, and
+       15,396 s in the run of commit 0c14eb7 with the replica's reset
+       device; pending row ``budget_cpu``
      - open

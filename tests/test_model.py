@@ -510,10 +510,10 @@ def test_tail_point_lands_at_mean_less_four_sigma():
 # ============================================================================
 # The model against the transistors, from kept sessions
 # ============================================================================
-# hs_snm rows at 50 mV, 200 samples, static butterfly (signoff sim of the
-# hs_snm bench at tt and at sf on commit 4ff8894, the seeds of the CI rows):
-# mean and sigma in mV
-HS_ROWS = {"tt": (218.5838, 17.10396), "sf": (154.007, 16.48241)}
+# hs_snm rows at 50 mV, 200 samples, static butterfly (the CI run of commit
+# 0c14eb7, whose circuits the kept sessions were made with): mean and sigma
+# in mV
+HS_ROWS = {"tt": (218.21145, 16.79036), "sf": (153.6761, 16.53151)}
 # model figures of the same sessions, as the bench printed them
 KNOWN = {"tt": {"hs_m4s_model_mv": 149.50, "hs_error_mv": 0.41, "hs_tail_error_mv": 0.29},
          "sf": {"hs_m4s_model_mv": 88.94, "hs_error_mv": 0.34, "hs_tail_error_mv": 0.06}}

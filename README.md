@@ -67,7 +67,7 @@ OpenROAD flow's synthesis).
 ## 2. Results
 
 Every figure below comes from one CI run, `.ci/run` on a clean clone of
-commit 1214113 (8 cores, fixed seeds, 200 mismatch samples where a row asks
+commit 0c14eb7 (8 cores, fixed seeds, 200 mismatch samples where a row asks
 for them), which ended in `SIGNOFF PASS` for both `signoff/row16.toml` and
 `signoff/sram.toml`. The pattern, read, early-write, standby and power rows
 simulate the drawn row16, extracted (capacitance only), in every row of the
@@ -85,18 +85,18 @@ Every other figure is from the schematic.
 | function_tt: pattern errors, fresh (0)         | tt                 | 0 of 272 bits, code 3               | extracted |
 | pattern_aged: errors at 50 mV (0)              | tt, ss, ff, fs, sf | 0 at each; codes 2, 6, 0, 6, 3      | extracted |
 | read_access, whole macro (<= 8 ns)             | ss                 | 2.56 ns (read 0; read 1 1.39 ns)    | extracted |
-| HS-SNM mean - 4 sigma at 50 mV (>= 40 mV)      | tt, ss, ff, fs, sf | 150.2, 134.5, 115.8, 214.0, 88.1 mV | schematic |
+| HS-SNM mean - 4 sigma at 50 mV (>= 40 mV)      | tt, ss, ff, fs, sf | 151.0, 135.5, 116.3, 214.8, 87.6 mV | schematic |
 | Write margin mean - 4 sigma, code 0 (>= 50 mV) | ss                 | 154.5 mV (mean 243.4, sigma 22.2)   | schematic |
 | monitor_settle (<= 16 cycles)                  | all                | 15 at worst (ff)                    | schematic |
 | monitor_monotonic (0 rises)                    | all                | 0                                   | schematic |
-| standby_leakage (<= 10 uA)                     | ff                 | 4.41 uA, with the controller on kit cells, the power-on reset and the timing columns | extracted |
-| supply_power (<= 0.25 mW)                      | tt                 | 0.133 mW, code 2, with the controller on kit cells | extracted |
+| standby_leakage (<= 10 uA)                     | ff                 | 4.42 uA, with the controller on kit cells, the power-on reset and the timing columns | extracted |
+| supply_power (<= 0.25 mW)                      | tt                 | 0.1325 mW, code 2, with the controller on kit cells | extracted |
 | model_hs_snm: model against transistors halfway between two codes' levels (<= 15 mV) | tt, ss, ff, fs, sf | 0.41, 0.14, 0.35, 0.42, 0.34 mV | model |
 | vmin_tt (stretch)                              | tt                 | 1.112 V                             | model     |
 | yield_16kbit_1v4 (stretch)                     | ss, fs, sf         | 1, 1, 0.99999997                    | model     |
-| logic_bench: failures (0)                      | -                  | 0 in 2,430 cases, 29.2 million checks | RTL     |
+| logic_bench: failures (0)                      | -                  | 0 in 2,430 cases, 38.6 million checks | RTL     |
 | logic_reset: unknown outputs (0)               | -                  | 0 in 2,637 samples, 27 start sequences | RTL    |
-| flow_routed, flow_setup, flow_hold (0, >= 0 ns) | slow, slow_hot, fast Liberty | 0 violations; setup 2.209 ns, hold 0.215 ns | routed layout |
+| flow_routed, flow_setup, flow_hold (0, >= 0 ns) | slow, slow_hot, fast Liberty | 0 violations; setup 2.074 ns, hold 0.212 ns | routed layout |
 | row_pattern, drawn row alone (0)               | tt, ss, ff, fs, sf | 0 at codes 0 and 7, 50 mV           | extracted |
 
 The drawn row's configuration also passes DRC (KLayout deck and Magic's full
@@ -106,7 +106,7 @@ The project's own rows, all met in the same run, are listed below.
 
 | Project row (limit)                             | Corner             | Result                              | View      |
 |-------------------------------------------------|--------------------|-------------------------------------|-----------|
-| Joint drift: searched at 1.4 V 55 C fresh, used at 1.5 V 85 C, 50 mV, mean - 4 sigma (>= 40 mV) | sf | 43.4 mV (mean 119.4, sigma 19.0) | schematic |
+| Joint drift: searched at 1.4 V 55 C fresh, used at 1.5 V 85 C, 50 mV, mean - 4 sigma (>= 40 mV) | sf | 43.7 mV (mean 118.6, sigma 18.7) | schematic |
 | Half-select butterfly against DC sweeps of the same points, 50 mV, nominal (<= 1 mV) | every corner | 0.17 mV at worst (ss) | schematic |
 | Early write under the reset: errors (0), CODE before a search and after an aborted one (0) | sf, 50 mV | 0 of 24 bits; CODE 0 and 0, 6 in the search | extracted |
 | Two-phase write, phase-II half-select at 50 mV, mean - 4 sigma (goal, >= 40 mV) and the first 40 samples' mean - 3 sigma (>= 40 mV) | sf 1.95 V 85 C | 873.1 mV (mean 933.5, sigma 15.1); 894.3 mV | drawn row extracted |
@@ -115,16 +115,19 @@ The project's own rows, all met in the same run, are listed below.
 | Power-on reset POR_N before release (<= 0.1 VDD), in a 0.5 V dip (low) | every corner | 0.0069 VDD at worst (ss); low at each | schematic |
 | Power-on reset current, released (<= 0.5 uA)    | every corner       | 0.072 uA at worst (ff)              | schematic |
 | WWL ladder: largest step over the mean (<= 1.5), code 7 below VDD (<= 10 mV), monotonic | every corner | 1.147 (ff); 0 mV; yes | schematic |
-| Model HS-SNM mean - 4 sigma over the replica's picks, 50 mV (>= 40 mV) | every corner | 88.93 mV at worst (sf) | model |
+| Model HS-SNM mean - 4 sigma over the replica's picks, 50 mV (>= 40 mV) | every corner | 88.94 mV at worst (sf) | model |
 | Model held lobe at its own 4-sigma point against transistors (<= 15 mV) | every corner | 0.30 mV at worst (ss) | model |
-| Model mean - 4 sigma against the hs_snm rows' (goal, within 15 mV) | every corner | -0.46 (tt) to +2.57 mV (ss) | model |
+| Model mean - 4 sigma against the hs_snm rows' (goal, within 15 mV) | every corner | -1.55 (tt) to +1.58 mV (ss) | model |
 | Drawn row extracted in the pattern and read decks (1) | every corner; ss | 1 at each                  | extracted |
 | RBL keeper: Q after a 2 us paused clock (>= 0.9 VDD) | ff           | 0.99996 VDD                         | schematic |
 | Monitor against the replica's pick less the guard (<= 1 step) | every corner | 0 steps                 | schematic |
 | Flipped-start searches rerun at tight numerics (0 steps) | every corner | 0 steps                         | schematic |
 | Code fall from 0 to 50 mV (>= 1 step)           | tt, sf             | 1 step at each                      | schematic |
-| Write bitline at mid-disturb (>= 0.95 VDD), replica Q after a rewrite (<= 0.2 VDD) | every corner | 0.954 VDD (ss); 0.0020 VDD (tt) | schematic |
+| Write bitline at mid-disturb (>= 0.95 VDD), replica Q after a rewrite (<= 0.2 VDD) | every corner | 0.954 VDD (ss); 0.0016 VDD (sf) | schematic |
 | Pattern and power code against the monitor's (0 steps) | every corner | 0 steps                       | schematic |
+| Replica cells at 1 after a 1 us supply ramp (0), nominal; the same in 200 samples | every corner; sf | 0 cells; 0 in each sample | schematic |
+| Replica Q outside a search, highest (<= 0.1 VDD) | every corner      | 0.0000 VDD                          | schematic |
+| Code rise from 0 to 50 mV with the replica aged in its power-up state (0 steps) | every corner | 0 steps | schematic |
 
 The monitor settled on these codes in the same run, each one guard step
 below its replica's pick.
@@ -142,15 +145,15 @@ drawn too close (DRC, 8 poly spacing errors), the cell's read stack gated by
 Q in place of QB (keeper_hold, Q at -0.0012 VDD), core pass gates widened
 four times without the replica's (model_hs_m4s, -28.0 mV at ff, three
 corners below 40 mV) and a flip at code 0 that wraps the code to 7
-(logic_bench, 16,090 failures), and the two-phase write's trip gate fed by
+(logic_bench, 24,550 failures), and the two-phase write's trip gate fed by
 the timing lines themselves, so phase II starts before any bitline has
 fallen (tpw_hs_3sigma_sf, -90.2 mV). With the guard step, the same slip at twice
 the width no longer breaks a row on transistors (`doc/design_review.rst`,
 section 4).
 
 At sf with a 50 mV shift, full WWL level (code 7) leaves a half-select
-mean - 4 sigma of -2.4 mV, and the code that the controller sets from the
-replica's pick leaves 88.1 mV (`make trim_benefit` on commit 4ff8894,
+mean - 4 sigma of -1.3 mV, and the code that the controller sets from the
+replica's pick leaves 87.6 mV (`make trim_benefit` on commit 2318cbe,
 schematic, datasheet section 7). The crossings and the drift of a
 code over supply and temperature are in `doc/crossings.md` and
 `doc/drift.md`, the power-on reset in `doc/por.md`. The failure model's
@@ -158,24 +161,21 @@ check against 1,000 transistor samples is in `doc/model_check.md`: means
 within 0.3 mV, sigmas 8 and 10 % low, and no sample below its limit, where
 the model expects 6e-9 and 2e-17 samples.
 
-The CI run took 43 minutes on 8 cores. The sign-off summed 13,272 s of CPU
-(13,040 s for the macro, 232 s for the row), with 3.31 GB in its largest
-process, 21 % over the 11,000 s budget, and the run is over the 30-minute
-aim. The static butterfly, which the half-select figures need for their
-accuracy (the 200 ns ramps it replaces read up to 28 mV high at ss), added
-about 880 s against the run of commit 34795fb (12,256 s): hs_snm 2,236 s
-against 1,830 s, joint_drift 616 s against 379 s, and the rest in the
-two-phase, model and new rows. Earlier runs of nearly the same work summed
-10,991 to 13,116 s, so the budget stays open (`doc/cpu_budget.md`). At the
-117 s of CPU a minute that a 2-core machine gives, this sum implies about 113
-of the 120 minutes that CI allows.
+The CI run took 46 minutes on 8 cores. The sign-off summed 15,396 s of CPU
+(15,121 s for the macro, 274 s for the row), with 3.32 GB in its largest
+process, 40 % over the 11,000 s budget, and the run is over the 30-minute
+aim. The rows that came with the replica's reset device cost about 300 s
+(the replica's power-up under mismatch, about 340 s with its Python, and
+the monitor's power-up decks about 55 s). The rest of the rise against the
+run of commit 1214113 (13,272 s, with the same benches otherwise) is in
+benches that the change leaves alone or barely touches, and runs side by
+side on this machine put the reset device's own cost in the hs_snm decks at
+a few percent at most (`doc/cpu_budget.md`, section 6.10). Earlier runs of
+nearly the same work summed 10,991 to 13,272 s, so the budget stays open.
 
-An earlier CI run of commit d4b167a, on a machine that other runs shared,
-gave the same figures and summed 16,309 s. A run of commit b202e0b, which
-moved the benches' reader of 0-or-1 settings into `benches/macro.py`, gave
-the same figures again in 40 minutes and summed 12,307 s (12,096 s macro,
-211 s row), so the spread between runs is about 8 %. Later commits change
-documents and the reasons in the pending list only.
+A CI run of commit 2318cbe, with the power-up rows as whole hs_snm samples
+(763 s), gave the same figures in 48 minutes and summed 16,197 s. Later
+commits change documents and the reasons in the pending list only.
 
 Rows that are not met, and parts of the specification that are not built yet,
 are listed with their reasons in `signoff/pending`, which CI prints. It holds
@@ -244,7 +244,11 @@ uses each code after joint rises of both. Both run outside CI: the
 crossings took about 30 minutes on two cores, and with the static butterfly
 the drift's joint part took 28 minutes on three cores and its grid about 40
 minutes on three to four, while other runs shared the machine. Their results are in
-`doc/crossings.md` and `doc/drift.md`. Single benches run while designing with
+`doc/crossings.md` and `doc/drift.md`. The records of `make crossings`, `make drift`, `make tpw`,
+`make vmin_pattern` and `make pattern_40mhz` come from commits before the
+replica's reset device, each named in its record, and were not run again
+with it. That device adds an nfet to every replica cell, so every mismatch
+sample is drawn anew; the CI rows and `make trim_benefit` were run with it. Single benches run while designing with
 `signoff sim signoff/sram.toml BENCH --corner tt`.
 
 ## 4. Contents

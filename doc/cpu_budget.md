@@ -552,6 +552,58 @@ moved into `benches/macro.py`, the decks unchanged), printed the same
 figures in 40 minutes and summed 12,307 s (12,096 s for the macro, 211 s
 for the row), 7 % below the run of commit 1214113 for the same work.
 
+### 6.10 CI run with the replica's reset device
+
+The replica's reset device (an nfet in each replica cell, driven by RR_RESET)
+came with three rows on the monitor bench, which run one more macro deck a
+corner (the power-up, 10 to 12 s), and with the rows on the replica's power-up
+state under mismatch. Those were first the hs_snm bench's power-up mode at sf,
+200 samples, a whole search and butterfly a sample after the power-up. In the
+CI run of commit 2318cbe (8 cores, six jobs, nothing else running) they took
+763 s, and the sign-off summed 16,197 s (15,898 s for the macro, 299 s for
+the row) in 48 minutes. With the reset in place their margin equalled the
+hs_snm row's at sf to 0.001 mV, so they were replaced by row
+replica_powerup_ones: the power-up transient alone on the same 200 draws,
+which fails on any replica cell that powers up holding 1. The margin itself
+is `make powerup_margin`.
+
+The CI run of commit 0c14eb7 (`.ci/run` on a clean clone, 8 cores, six jobs
+for the macro, nothing else running) printed the same figures as that of
+commit 2318cbe, apart from the replaced rows. It took 46 minutes and summed
+15,396 s of CPU (15,121 s for the macro, 274 s for the row), 40 % over the
+budget, with 3.32 GB in its largest process.
+
+| Run or bench                     | Runs  | CPU (s)        | Each                            |
+|----------------------------------|------:|---------------:|---------------------------------|
+| pattern                          | 6     | 5,512          | -                               |
+| hs_snm (ngspice only)            | 1,000 | 2,976          | 2.98 s                          |
+| monitor                          | 5     | 2,683          | -                               |
+| joint_drift (ngspice only)       | 200   | 716            | 3.58 s                          |
+| tpw (ngspice only)               | 200   | 486            | 2.43 s                          |
+| wm (ngspice only)                | 200   | 380            | 1.90 s                          |
+| replica_powerup (ngspice only)   | 200   | 237            | 1.18 s                          |
+| power, read, leakage             | 3     | 604            | 349, 211 and 44 s               |
+| model                            | 5     | 225            | -                               |
+| early_write                      | 1     | 162            | -                               |
+| butterfly_static                 | 5     | 37             | 7 s                             |
+| flow, logic                      | 2     | 86             | 74 and 11 s                     |
+
+The five planted faults' reruns took 226 s of wall time. Against the run of
+commit 1214113 (13,272 s) the sum rose by 2,124 s, of which the new rows
+account for about 300 s (replica_powerup 237 s of ngspice, about 340 s
+with its Python, and the monitor's power-up decks about 55 s). The rest is
+in benches whose decks the change leaves alone or barely touches: hs_snm
+740 s more, pattern 659 s, joint_drift 100 s, while wm, which holds no
+replica, took 380 against 382 s. Run side by side on this machine, with two
+jobs each, 24 hs_snm samples at tt took 3.72 s a sample on commit 0c14eb7
+and 3.48 s on commit 7aea8e5, before the reset device (different draws, as
+the added devices draw every sample anew), and 200 samples at sf of commit
+7aea8e5, run alone with six jobs, took 3.01 s a sample against 2.79 and
+3.18 s in the CI runs of commits 2318cbe and 0c14eb7. So the reset device
+costs the hs_snm decks a few percent at most, and most of the rise came from
+the machine on the day; no run of commit 1214113 was repeated on it to
+measure that directly.
+
 ## 7. Tried and not kept
 
 The following settings were tried on a 36-cycle pattern deck at tt (the search

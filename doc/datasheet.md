@@ -178,15 +178,15 @@ gives for a fresh part to lose one code step of margin at sf (section 11).
 The core cell's pull-down is weak enough that full WWL level (code 7) does not
 hold an aged, half-selected cell at the half-select corner. The table gives
 the half-select noise margin at sf (1.4 V, 85 C, 50 mV shift, 200 mismatch
-samples, schematic, the two runs of `make trim_benefit` on commit 4ff8894),
+samples, schematic, the two runs of `make trim_benefit` on commit 2318cbe),
 with each sample's core cell at code 7 and at the code that the controller
 sets from its own replica row's pick (the pick less one guard step: code 2
-in 193 samples, 1 in 5 and 3 in 2).
+in 192 samples, 1 in 4 and 3 in 4).
 
 | Core code  | Mean (mV) | Sigma (mV) | Mean - 4 sigma (mV) | Limit 40 mV |
 |------------|-----------|------------|---------------------|-------------|
-| 7 (forced) | 63.5      | 16.5       | -2.4                | missed      |
-| searched   | 154.0     | 16.5       | 88.1                | met         |
+| 7 (forced) | 63.3      | 16.1       | -1.3                | missed      |
+| searched   | 153.7     | 16.5       | 87.6                | met         |
 
 ## 8. Code window over supply and temperature
 
@@ -199,26 +199,27 @@ every point of a grid of 1.4 to 1.95 V and 0 to 85 C, each mismatch sample
 searched fresh (0 mV) and was used aged (50 mV) at 0.05 V and at 0.10 V
 higher supply, each 30 C warmer (capped at 1.95 V and 85 C), at its own pick
 less the guard step. All 36 moves held. The table gives five of the lowest,
-rerun with 200 samples.
+rerun with 200 samples on the same commit, before the replica's reset
+device; the first row is the CI row of section 9, run with it.
 
 | Searched    | Used        | Mean (mV) | Sigma (mV) | Mean - 4 sigma (mV) | Limit |
 |-------------|-------------|-----------|------------|---------------------|-------|
-| 1.40 V 55 C | 1.50 V 85 C | 119.4     | 19.0       | 43.4                | 40 mV |
+| 1.40 V 55 C | 1.50 V 85 C | 118.6     | 18.7       | 43.7                | 40 mV |
 | 1.40 V 27 C | 1.50 V 57 C | 115.8     | 17.7       | 44.9                | 40 mV |
 | 1.55 V 55 C | 1.65 V 85 C | 126.8     | 18.0       | 54.9                | 40 mV |
 | 1.40 V 85 C | 1.50 V 85 C | 124.1     | 16.8       | 57.0                | 40 mV |
 | 1.40 V 0 C  | 1.50 V 30 C | 123.1     | 16.5       | 57.1                | 40 mV |
 
 The worst move, searched at 1.4 V 55 C and used at 1.5 V 85 C, is a CI row
-(section 9). Without the guard step the same samples leave 24.2 mV there, and
+(section 9). Without the guard step the samples of commit 4ff8894 left 24.2 mV there, and
 code 6, the pick of a fresh search at 1.4 V 0 C without mismatch, leaves
 15.0 mV at 1.45 V 30 C. The window of section 6.3 (0.10 V and 30 C of rise,
 together or apart) is the largest rise that was run, and its tightest moves
-keep 3.4 and 4.9 mV above the limit. The full record is `doc/drift.md`.
+keep 3.7 and 4.9 mV above the limit. The full record is `doc/drift.md`.
 
 ## 9. Electrical characteristics
 
-The figures below come from the CI run of commit 1214113 (`.ci/run` on a clean
+The figures below come from the CI run of commit 0c14eb7 (`.ci/run` on a clean
 clone, 8 cores, six jobs, fixed seeds), which ended in `SIGNOFF PASS` for
 both configurations, `signoff/sram.toml` and `signoff/row16.toml`. Rows with
 mismatch take 200 samples. The pattern, read, early-write, standby and power
@@ -236,35 +237,35 @@ below its replica's pick.
 | Pattern errors, fresh                            | tt                             | 0 of 272 bits, code 3  | 0         | extracted |
 | Pattern errors, 50 mV shift                      | tt, ss, ff, fs, sf             | 0 at each; codes 2, 6, 0, 6, 3 | 0 | extracted |
 | Read access, CLK to Q (read 0 / read 1)          | ss, 1.4 V, 0 C                 | 2.56 / 1.39 ns         | 8 ns      | extracted |
-| Half-select SNM, mean - 4 sigma, 50 mV           | tt                             | 150.2 mV (218.6, 17.1) | 40 mV     | schematic |
-|                                                  | ss                             | 134.5 mV (199.3, 16.2) | 40 mV     | schematic |
-|                                                  | ff                             | 115.8 mV (182.4, 16.6) | 40 mV     | schematic |
-|                                                  | fs                             | 214.0 mV (276.5, 15.6) | 40 mV     | schematic |
-|                                                  | sf                             | 88.1 mV (154.0, 16.5)  | 40 mV     | schematic |
+| Half-select SNM, mean - 4 sigma, 50 mV           | tt                             | 151.0 mV (218.2, 16.8) | 40 mV     | schematic |
+|                                                  | ss                             | 135.5 mV (199.2, 15.9) | 40 mV     | schematic |
+|                                                  | ff                             | 116.3 mV (182.1, 16.5) | 40 mV     | schematic |
+|                                                  | fs                             | 214.8 mV (276.3, 15.4) | 40 mV     | schematic |
+|                                                  | sf                             | 87.6 mV (153.7, 16.5)  | 40 mV     | schematic |
 | Write margin at code 0, mean - 4 sigma, 50 mV    | ss, 1.4 V, 0 C                 | 154.5 mV (243.4, 22.2) | 50 mV     | schematic |
 | Search settling                                  | every corner, 0 to 50 mV       | 15 cycles at worst (ff) | 16       | schematic |
 | Code rises with aging                            | every corner                   | 0                      | 0         | schematic |
-| Standby current                                  | ff, 1.95 V, 85 C               | 4.41 uA                | 10 uA     | extracted |
-| Supply power, 20 MHz read and write, 50 mV       | tt, 1.8 V, 27 C                | 0.133 mW, code 2       | 0.25 mW   | extracted |
+| Standby current                                  | ff, 1.95 V, 85 C               | 4.42 uA                | 10 uA     | extracted |
+| Supply power, 20 MHz read and write, 50 mV       | tt, 1.8 V, 27 C                | 0.1325 mW, code 2      | 0.25 mW   | extracted |
 | Model against transistors, HS-SNM halfway between two codes' levels, 50 mV | tt, ss, ff, fs, sf | 0.41, 0.14, 0.35, 0.42, 0.34 mV | 15 mV | model |
 | Lowest supply of the pattern (stretch)           | tt                             | 1.112 V                | -         | model     |
 | 16 kbit yield at 1.4 V (stretch)                 | ss, fs, sf                     | 1, 1, 0.99999997       | -         | model     |
 | Controller bench failures                        | RTL, 2,430 cases               | 0                      | 0         | RTL       |
 | Controller unknown outputs after start           | RTL, Icarus                    | 0                      | 0         | RTL       |
 | Controller route violations                      | stock flow, sky130_fd_sc_hd    | 0                      | 0         | routed layout |
-| Controller setup / hold slack, 25 ns, 5 % derate | slow, slow_hot, fast views     | 2.209 / 0.215 ns       | 0 ns      | routed layout |
+| Controller setup / hold slack, 25 ns, 5 % derate | slow, slow_hot, fast views     | 2.074 / 0.212 ns       | 0 ns      | routed layout |
 | Drawn row pattern, alone, 50 mV                  | tt, ss, ff, fs, sf at codes 0 and 7 | 0 errors at each  | 0         | extracted |
 
 The butterfly below is the half-select of the first sf mismatch sample
-(hs_snm bench, schematic, CI run of commit 1214113, which the plots were
+(hs_snm bench, schematic, CI run of commit 0c14eb7, which the plots were
 drawn from by `make plots`), at the code that the controller sets from its
-replica's pick and with the 50 mV shift on the cell holding 1. Its SNM is
-174 mV.
+replica's pick (code 2) and with the 50 mV shift on the cell holding 1. Its
+SNM is 162.6 mV.
 
 ![Half-select butterfly at sf](plots/butterfly.png)
 
 The standby current and the supply power include the controller as its
-synthesized netlist on kit cells (51 cells, 592 transistors), which draws
+synthesized netlist on kit cells (52 cells, 602 transistors), which draws
 0.006 uA of the standby current and 0.0038 mW of the supply power (the
 benches' own prints in the same run), and the standby current includes the
 power-on reset (0.072 uA at ff on its own bench). In the power bench the
@@ -295,24 +296,28 @@ same run, as given in the following table.
 
 | Project row                                      | Conditions                     | Value                  | Limit     | View      |
 |--------------------------------------------------|--------------------------------|------------------------|-----------|-----------|
-| Joint drift, HS-SNM mean - 4 sigma, searched at 1.4 V 55 C fresh, used at 1.5 V 85 C, 50 mV | sf | 43.4 mV (119.4, 19.0) | 40 mV | schematic |
+| Joint drift, HS-SNM mean - 4 sigma, searched at 1.4 V 55 C fresh, used at 1.5 V 85 C, 50 mV | sf | 43.7 mV (118.6, 18.7) | 40 mV | schematic |
 | Half-select butterfly against DC sweeps of the same points, larger lobe gap, 50 mV, nominal | every corner | 0.17 mV (ss) | 1 mV | schematic |
 | Early write under the reset, then a write in the cycle after an aborted search | sf, 1.4 V, 85 C, 50 mV | 0 of 24 bits wrong | 0 | extracted |
 | CODE after the reset, before a search / after an aborted search | sf, 50 mV       | 0 / 0 (6 in the search) | 0        | extracted |
 | WWL ladder, largest step over the mean step      | every corner                   | 1.147 (ff)             | 1.5       | schematic |
 | WWL code 7 below VDD                             | every corner                   | 0 mV                   | 10 mV     | schematic |
 | WWL level rises with every code                  | every corner                   | yes                    | yes       | schematic |
-| Model HS-SNM mean - 4 sigma over the replica's picks, 50 mV | tt, ss, ff, fs, sf  | 149.7, 137.1, 117.7, 216.1, 88.9 mV | 40 mV | model |
+| Model HS-SNM mean - 4 sigma over the replica's picks, 50 mV | tt, ss, ff, fs, sf  | 149.5, 137.1, 117.7, 216.1, 88.9 mV | 40 mV | model |
 | Model held lobe at its own 4-sigma point against transistors, 50 mV | tt, ss, ff, fs, sf | 0.29, 0.30, 0.09, 0.15, 0.06 mV | 15 mV | model |
-| Model mean - 4 sigma less the hs_snm rows' (goals) | tt, ss, ff, fs, sf           | -0.46, +2.57, +1.88, +2.02, +0.85 mV | +/-15 mV | model |
+| Model mean - 4 sigma less the hs_snm rows' (goals) | tt, ss, ff, fs, sf           | -1.55, +1.58, +1.43, +1.24, +1.39 mV | +/-15 mV | model |
 | Drawn row extracted in the deck                  | pattern at every corner, read at ss | 1 at each         | 1         | extracted |
 | Read of 1 through a 2 us paused clock, Q         | ff, 1.95 V, 85 C               | 0.99996 VDD            | 0.9 VDD   | schematic |
 | Monitor code against the replica's pick less the guard step | every corner, both starts | 0 steps     | 1 step    | schematic |
 | Flipped-start search rerun at tight numerics     | every corner, 0 to 50 mV       | same code and steps at each | 0 steps | schematic |
 | Code fall from 0 to 50 mV                        | tt, sf                         | 1 step at each         | 1 step    | schematic |
 | Write bitline at mid-disturb                     | every corner                   | 0.954 VDD (ss)         | 0.95 VDD  | schematic |
-| Replica Q after a rewrite                        | every corner                   | 0.0020 VDD (tt)        | 0.2 VDD   | schematic |
+| Replica Q after a rewrite                        | every corner                   | 0.0016 VDD (sf)        | 0.2 VDD   | schematic |
 | Pattern and power code against the monitor's     | every corner                   | 0 steps                | 0 steps   | schematic |
+| Replica cells at 1 after a 1 us supply ramp, controller in reset | every corner, nominal | 0 | 0 | schematic |
+| Replica cells at 1 after the same ramp, hs_snm bench's replica row | sf, 200 samples | 0 in each sample | 0 | schematic |
+| Replica Q outside a search, highest              | every corner                   | 0.0000 VDD             | 0.1 VDD   | schematic |
+| Code rise from 0 to 50 mV, replica aged in its power-up state | every corner, flipped start | 0 steps      | 0 steps   | schematic |
 
 The search ends at the following codes on the monitor bench, from the flipped
 start. The ramp start ends at the same codes, and the tight-numerics rerun of
@@ -334,7 +339,7 @@ project, and each was caught by the row that it aims at, as follows.
 | WWL driver's shunt legs at 1.60 um pitch (row16)    | DRC poly.2       | 8 poly spacing errors            |
 | Cell's read stack gated by Q in place of QB         | keeper_hold      | Q at -0.0012 VDD (ff)            |
 | Core pass gates four times as wide, replica unchanged | model_hs_m4s   | -28.0 mV at ff, three corners below 40 mV |
-| A flip at code 0 wraps the code to 7                | logic_bench      | 16,090 failures                  |
+| A flip at code 0 wraps the code to 7                | logic_bench      | 24,550 failures                  |
 | Two-phase trip gate fed by the timing lines themselves | tpw_hs_3sigma_sf | -90.2 mV (first 40 samples)   |
 
 ## 10. Level-search controller
@@ -377,29 +382,29 @@ in its start sequences, including TM held high from power-up.
 
 The controller was placed and routed by the kit's stock OpenROAD flow at a
 25 ns clock, with a 5 % derate, timed at each Liberty view in its own corner
-(`doc/flow.md`). The table gives the figures of the CI run of commit b8531fc
+(`doc/flow.md`). The table gives the figures of the CI run of commit 0c14eb7
 (logic and flow benches, `signoff run signoff/sram.toml`).
 
 | Figure                         | Conditions                          | Value      | Limit |
 |--------------------------------|-------------------------------------|------------|-------|
-| Bench failures                 | 2,430 cases, ten power-up states, 29.2 million output checks | 0 | 0 |
+| Bench failures                 | 2,430 cases, ten power-up states, 38.6 million output checks | 0 | 0 |
 | Unknown outputs after start    | Icarus, 27 start sequences, 2,637 samples | 0    | 0     |
 | Route violations               | routed layout                       | 0          | 0     |
-| Worst setup slack              | ss_n40C_1v40 (slow)                 | 2.209 ns   | 0 ns  |
-| Worst hold slack               | ff_n40C_1v95 (fast)                 | 0.215 ns   | 0 ns  |
+| Worst setup slack              | ss_n40C_1v40 (slow)                 | 2.074 ns   | 0 ns  |
+| Worst hold slack               | ff_n40C_1v95 (fast)                 | 0.212 ns   | 0 ns  |
 
-The worst setup path ends at the RR_WRITE output, within half a period. At
-each view the slacks are as follows (`signoff sim signoff/sram.toml flow` on
-the same RTL, whose worst figures equal the CI run's). The reset pins' recovery
+The worst setup path ends at the DET_CLR output, within half a period. At
+each view the slacks are as follows (the flow's corner report in the same CI
+run). The reset pins' recovery
 and removal checks are timed too and are listed in `doc/flow.md`.
 
 | View                  | Setup slack (ns) | Hold slack (ns) |
 |-----------------------|------------------|-----------------|
-| ss_n40C_1v40 (slow)    | 2.209            | 1.250           |
-| ss_100C_1v40 (slow_hot) | 4.004           | 1.012           |
-| ff_n40C_1v95 (fast)    | 6.711            | 0.215           |
+| ss_n40C_1v40 (slow)    | 2.074            | 1.233           |
+| ss_100C_1v40 (slow_hot) | 3.932           | 1.002           |
+| ff_n40C_1v95 (fast)    | 6.694            | 0.212           |
 
-The placed controller holds 81 cells (674 um2) with its taps, port buffers
+The placed controller holds 83 cells (692 um2) with its taps, port buffers
 and clock tree.
 
 ## 11. Failure model
@@ -411,7 +416,7 @@ of a bit and the yield of a memory from transistor runs at each corner
 replica driver's error is common to the row, so the model's half-select SNM
 is a mixture over the codes that the search can end at. The tables give its
 figures at a 50 mV shift from the model bench in the CI run of commit
-1214113, fitted to static butterflies.
+0c14eb7, fitted to static butterflies.
 
 The first table compares the model with transistor butterflies at a level
 halfway between the controller's nominal code and the next code up, a point
@@ -432,11 +437,11 @@ holds the two within 15 mV, and the design target is 8 mV.
 
 | Corner | Codes after the guard step      | Model mean - 4 sigma (mV) | hs_snm rows (mV) | Difference (mV) | 16 kbit yield |
 |--------|---------------------------------|---------------------------|------------------|-----------------|---------------|
-| tt     | 2: 85.7 %, 1: 14.3 %            | 149.71 (220.20, 17.62)    | 150.17           | -0.46           | 1.00000000    |
-| ss     | 6: 100 %                        | 137.09 (199.36, 15.57)    | 134.52           | +2.57           | 1.00000000    |
-| ff     | 0: 100 %                        | 117.72 (182.06, 16.08)    | 115.84           | +1.88           | 1.00000000    |
-| fs     | 6: 100 %                        | 216.05 (276.11, 15.02)    | 214.03           | +2.02           | 1.00000000    |
-| sf     | 2: 88.9 %, 1: 10.7 %, 3: 0.4 %  | 88.93 (155.14, 16.55)     | 88.08            | +0.85           | 0.99999997    |
+| tt     | 2: 84.5 %, 1: 15.5 %            | 149.50 (220.47, 17.74)    | 151.05           | -1.55           | 1.00000000    |
+| ss     | 6: 100 %                        | 137.09 (199.36, 15.57)    | 135.51           | +1.58           | 1.00000000    |
+| ff     | 0: 100 %                        | 117.72 (182.06, 16.08)    | 116.29           | +1.43           | 1.00000000    |
+| fs     | 6: 100 %                        | 216.05 (276.11, 15.02)    | 214.81           | +1.24           | 1.00000000    |
+| sf     | 2: 89.4 %, 1: 10.2 %, 3: 0.4 %, 0: 0.01 % | 88.94 (155.05, 16.53)     | 87.55            | +1.39           | 0.99999997    |
 
 The yield counts 16,384 bits at the corner's supply, with HS-SNM over the
 replica's picks and the write at code 0. Where it is printed as 1, its
@@ -492,7 +497,8 @@ nothing that the limits judge (`doc/model.md`, section 7).
 Each block's shortest bench was also run at the crossings that the supply and
 temperature ranges allow (`make crossings` on commit f4170aa, 40 mismatch
 samples where a row takes 200; the half-select cases again on commit
-4ff8894, with the guard step and the static butterfly). The main figures are
+4ff8894, with the guard step and the static butterfly; both before the
+replica's reset device, and not run again with it). The main figures are
 given in the table below. The read and pattern runs simulate the extracted row, the rest the
 schematic.
 
@@ -656,12 +662,13 @@ The two modes compare as follows. A two-phase write runs phase I at the
 searched code, so the cell's half-select margin in phase I is that of the
 single-phase write, and phase II adds the margin of section 13.2. The
 whole-macro figures come from `make tpw` (one nominal sample each, drawn row
-extracted, 50 mV shift, runs recorded in `doc/tpw.md`), unless a CI row is
+extracted, 50 mV shift, runs recorded in `doc/tpw.md` on commits before the
+replica's reset device, and not run again with it), unless a CI row is
 named.
 
 | Parameter, 50 mV shift                         | Conditions               | Single phase (TPW = 0)                                      | Two phases (TPW = 1)                                  |
 |------------------------------------------------|--------------------------|-------------------------------------------------------------|-------------------------------------------------------|
-| Half-select SNM, mean - 4 sigma, searched code | sf, 1.4 V, 85 C          | 88.1 mV, hs_snm row, schematic                              | 88.1 mV in phase I, as single phase                   |
+| Half-select SNM, mean - 4 sigma, searched code | sf, 1.4 V, 85 C          | 87.6 mV, hs_snm row, schematic                              | 87.6 mV in phase I, as single phase                   |
 | Half-select SNM, mean - 4 sigma, searched code | sf, 1.95 V, 85 C         | 67.1 mV, `make drift`, 40 samples, schematic                | 67.1 mV in phase I, as single phase                   |
 | Half-select SNM, mean - 4 sigma, phase II      | sf, 1.4 V, 85 C          | -                                                           | 572.7 mV, 200 samples, extracted                      |
 | Half-select SNM, mean - 4 sigma, phase II      | sf, 1.95 V, 85 C         | -                                                           | 873.1 mV, 200 samples, extracted (CI row tpw_hs_mean_sf) |

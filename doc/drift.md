@@ -190,18 +190,21 @@ signoff sim signoff/sram.toml hs_snm --corner sf --samples 200 -j 2 --at vdd=1.5
 ```
 
 The table gives the 200-sample figures (mV, schematic, static butterfly). The
-search at 1.4 V 55 C is the CI row's own run (CI run of commit 1214113).
+search at 1.4 V 55 C is the CI row's own run (CI run of commit 0c14eb7, with
+the replica's reset device, whose added devices draw every sample anew); the
+other rows are from commit 4ff8894, before that device, and were not run
+again.
 
 | Searched    | Used        | Picks (code: samples) | Mean  | Sigma | Mean - 4 sigma |
 |-------------|-------------|-----------------------|-------|-------|----------------|
 | 1.40 V 0 C  | 1.50 V 30 C | 5: 200                | 123.1 | 16.5  | 57.1           |
 | 1.40 V 27 C | 1.50 V 57 C | 4: 21, 5: 179         | 115.8 | 17.7  | 44.9           |
-| 1.40 V 55 C | 1.50 V 85 C | 4: 148, 5: 52         | 119.4 | 19.0  | 43.4           |
+| 1.40 V 55 C | 1.50 V 85 C | 4: 141, 5: 59         | 118.6 | 18.7  | 43.7           |
 | 1.40 V 85 C | 1.50 V 85 C | 3: 4, 4: 191, 5: 5    | 124.1 | 16.8  | 57.0           |
 | 1.55 V 55 C | 1.65 V 85 C | 2: 38, 3: 162         | 126.8 | 18.0  | 54.9           |
 
 The worst joint point is the search at 1.4 V 55 C used at 1.5 V 85 C, with
-43.4 mV, and the search at 1.4 V 27 C used at 1.5 V 57 C is close behind
+43.7 mV, and the search at 1.4 V 27 C used at 1.5 V 57 C is close behind
 with 44.9 mV. Both meet the 40 mV limit and miss the 50 mV design target by
 about 6 mV. The first point has the highest sigma of the sweep, because
 about a quarter of its samples pick one code lower than the rest. It is the
@@ -264,7 +267,7 @@ search at the highest supply and temperature of use gives a code that holds
 at every lower supply and temperature.
 Both bounds are the largest rises run. Searches were run at the grid's
 points only, and a search between them is covered by the smooth change of
-the pick and the margin, which was not run. The tightest margin, 43.4 mV at
+the pick and the margin, which was not run. The tightest margin, 43.7 mV at
 1.4 V 55 C to 1.5 V 85 C, leaves no room for a wider window.
 
 ### 5.5 One axis at a time, before the guard

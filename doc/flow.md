@@ -61,37 +61,36 @@ detailed router's DRC errors plus the nets that break the antenna rule
 (`5_2_route.json`). The bench also checks that the flow's logs read each
 Liberty file of section 2 into its corner and no other Liberty.
 
-The following figures come from the flow bench run alone on the controller
-with its power-on reset, guard step and access hold (`signoff sim
-signoff/sram.toml flow --out build/rtl_work/flow`), on the routed layout. The
-whole sign-off has not been rerun on this controller.
+The following figures come from the flow bench in the CI run of commit
+0c14eb7, on the controller with its power-on reset, guard step, access hold
+and replica reset output (RR_RESET), on the routed layout.
 
 | Figure                                   | Value        | Corner   |
 |------------------------------------------|--------------|----------|
 | Route violations                         | 0            | -        |
-| Worst setup slack (rr_write output)      | 2.209 ns     | slow     |
-| Worst hold slack (release_sync[1] flop)  | 0.215 ns     | fast     |
-| Standard cells, taps and buffers included| 81           | -        |
-| Standard-cell area                       | 674 um2      | -        |
-| CPU time of the bench                    | 84 s         | -        |
+| Worst setup slack (det_clr output)       | 2.074 ns     | slow     |
+| Worst hold slack (release_sync[1] flop)  | 0.212 ns     | fast     |
+| Standard cells, taps and buffers included| 83           | -        |
+| Standard-cell area                       | 692 um2      | -        |
+| CPU time of the bench                    | 82 s         | -        |
 
 The slacks at each corner are given below. Recovery and removal are the
 checks on the flops' reset pins.
 
 | Corner   | Setup (ns) | Hold (ns) | Recovery (ns) | Removal (ns) |
 |----------|------------|-----------|---------------|--------------|
-| slow     | 2.209      | 1.250     | 11.891        | 2.163        |
-| slow_hot | 4.004      | 1.012     | 12.036        | 1.861        |
-| fast     | 6.711      | 0.215     | 12.376        | 0.507        |
+| slow     | 2.074      | 1.233     | 11.678        | 2.316        |
+| slow_hot | 3.932      | 1.002     | 11.922        | 1.952        |
+| fast     | 6.694      | 0.212     | 12.344        | 0.530        |
 
-The synthesized netlist holds 51 cells: 11 flip-flops with an asynchronous
+The synthesized netlist holds 52 cells: 11 flip-flops with an asynchronous
 reset (nine on the rising edge, and `disturb` and `tm_held` on the falling
-edge), a tie cell for the synchroniser's input, and 39 gates and buffers. The
-placed design holds 81 cells: 16 tap cells, 15 port and repair buffers, 4
-clock buffers, 2 inverters, the 11 flip-flops and 33 gates. The flow runs on
+edge), a tie cell for the synchroniser's input, and 40 gates and buffers. The
+placed design holds 83 cells: 16 tap cells, 16 port and repair buffers, 4
+clock buffers, 2 inverters, the 11 flip-flops and 34 gates. The flow runs on
 one thread.
 
-The setup path runs from the falling-edge flop `disturb` to the rr_write
+The setup path runs from the falling-edge flop `disturb` to the det_clr
 output, so it has half a period. A run by hand of the same tree with the
 period cut to 10 ns (`LEVEL_CTRL_PERIOD_NS=10 flow/run.sh
 build/rtl_work/period10`) gave a setup slack of -1.155 ns at slow, 0.055 ns

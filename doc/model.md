@@ -205,18 +205,18 @@ inside 3 minutes a corner (about 60 samples) mean - 4 sigma scatters by about
 
 The tests in `tests/test_model.py` change the kept sessions of tt and sf
 (`tests/cases/model_tt.json` and `model_sf.json`, written by the bench and
-copied by `make model_cases`, here on commit 4ff8894) and read the figures
+copied by `make model_cases`, here on commit 2318cbe) and read the figures
 that the bench would print. The goal error sets them against the hs_snm
-rows at tt and sf (200 samples, `signoff sim` of the hs_snm bench on the same
-commit, the CI rows' seeds). Their results against the limit of 15 mV are
+rows at tt and sf (200 samples, the CI run of commit 0c14eb7, whose circuits
+are those of commit 2318cbe). Their results against the limit of 15 mV are
 given below.
 
 | Change to the model                        | hs_error_mv (tt / sf) | hs_tail_error_mv | Goal error      |
 |--------------------------------------------|-----------------------|------------------|-----------------|
-| None                                       | 0.41 / 0.34           | 0.29 / 0.06      | -0.46 / +0.85   |
-| Both lobes 30 mV high                      | 29.59 / 29.66         | 29.71 / 29.94    | +29.54 / +30.85 |
-| Every sensitivity halved (sigma halved)    | 0.41 / 0.34           | 31.15 / 31.41    | +25.83 / +29.79 |
-| Every threshold sigma halved               | 0.41 / 0.34           | 0.29 / 0.06      | +35.22 / +28.43 |
+| None                                       | 0.41 / 0.34           | 0.29 / 0.06      | -1.55 / +1.39   |
+| Both lobes 30 mV high                      | 29.59 / 29.66         | 29.71 / 29.94    | +28.45 / +31.39 |
+| Every sensitivity halved (sigma halved)    | 0.41 / 0.34           | 31.15 / 31.41    | +24.46 / +30.42 |
+| Every threshold sigma halved               | 0.41 / 0.34           | 0.29 / 0.06      | +34.34 / +28.13 |
 
 A mean 30 mV off fails all three. A sigma halved through the sensitivities
 fails the tail comparison and the goal; the nominal comparison holds no sigma
@@ -244,22 +244,21 @@ only the goal, since the tail point tests the sensitivities, and only the
 ## 5. Results
 
 The figures below come from the model bench in the CI run of commit
-1214113, one run a corner, fitted to schematic runs with static butterflies.
-The CPU column is the bench's own `cpu_s`, the ngspice sessions that it
-starts, and at tt includes the six further supplies of the vmin search. The
-CI run of commit d4b167a, on a machine shared with other runs, printed the
-same figures, cpu_s aside.
+0c14eb7, one run a corner, fitted to schematic runs with static butterflies,
+with the replica's reset device in its replica session. The CPU column is the
+bench's own `cpu_s`, the ngspice sessions that it starts, and at tt includes
+the six further supplies of the vmin search.
 
 The first table gives the replica's trip and the codes that its mismatch
 spreads the pick over, less the guard step.
 
 | Corner | Nominal pick | Trip (V) | Trip sigma (mV) | Ramp lag (mV) | Code shares after the guard step |
 |--------|--------------|----------|-----------------|---------------|----------------------------------|
-| tt     | 3            | 1.668    | 13.9            | 3.4           | 2: 85.7 %, 1: 14.3 %             |
-| ss     | 7            | 1.477    | 13.7            | 19.9          | 6: 100 %                         |
-| ff     | 0            | 1.706    | 13.5            | 2.7           | 0: 100 %                         |
-| fs     | 7            | 1.591    | 14.0            | 7.0           | 6: 100 %                         |
-| sf     | 4            | 1.317    | 14.4            | 7.9           | 2: 88.9 %, 1: 10.7 %, 3: 0.4 %   |
+| tt     | 3            | 1.6675   | 13.89           | 3.85          | 2: 84.5 %, 1: 15.5 %             |
+| ss     | 7            | 1.4769   | 13.72           | 19.42         | 6: 100 %                         |
+| ff     | 0            | 1.7064   | 13.54           | 2.65          | 0: 100 %                         |
+| fs     | 7            | 1.5909   | 13.98           | 7.02          | 6: 100 %                         |
+| sf     | 4            | 1.3167   | 14.35           | 7.68          | 2: 89.4 %, 1: 10.2 %, 3: 0.4 %, 0: 0.01 % |
 
 The second table gives the comparisons. Transistor and model SNM are at the
 comparison level and 50 mV; the tail columns are the held lobe at the
@@ -279,13 +278,13 @@ gives the rest of the model's figures.
 
 | Corner | Model mean / sigma (mV) | Model mean - 4 sigma (mV) | Rows' mean - 4 sigma (mV) | Goal error (mV) | WM code 0 (mV) | WM sigma (mV) | yield_16kbit | CPU (s) |
 |--------|-------------------------|---------------------------|---------------------------|-----------------|----------------|---------------|--------------|---------|
-| tt     | 220.20 / 17.62          | 149.71                    | 150.17                    | -0.46           | 514.1          | 20.1          | 1.00000000   | 126.3   |
-| ss     | 199.36 / 15.57          | 137.09                    | 134.52                    | +2.57           | 245.0          | 21.2          | 1.00000000   | 16.9    |
-| ff     | 182.06 / 16.08          | 117.72                    | 115.84                    | +1.88           | 660.1          | 20.6          | 1.00000000   | 18.8    |
-| fs     | 276.11 / 15.02          | 216.05                    | 214.03                    | +2.02           | 222.3          | 19.3          | 1.00000000   | 17.4    |
-| sf     | 155.14 / 16.55          | 88.93                     | 88.08                     | +0.85           | 421.1          | 19.9          | 0.99999997   | 20.4    |
+| tt     | 220.47 / 17.74          | 149.50                    | 151.05                    | -1.55           | 514.1          | 20.1          | 1.00000000   | 128.2   |
+| ss     | 199.36 / 15.57          | 137.09                    | 135.51                    | +1.58           | 245.0          | 21.2          | 1.00000000   | 17.8    |
+| ff     | 182.06 / 16.08          | 117.72                    | 116.29                    | +1.43           | 660.1          | 20.6          | 1.00000000   | 20.0    |
+| fs     | 276.11 / 15.02          | 216.05                    | 214.81                    | +1.24           | 222.3          | 19.3          | 1.00000000   | 17.5    |
+| sf     | 155.05 / 16.53          | 88.94                     | 87.55                     | +1.39           | 421.1          | 19.9          | 0.99999997   | 17.3    |
 
-Every corner meets the 8 mV design target, with 2.57 mV at worst (ss). With
+Every corner meets the 8 mV design target, with 1.58 mV at worst (ss). With
 the pick of nominal devices alone, the CI run of commit b8531fc (200 ns
 butterfly ramps) gave 83.9 mV at sf against the rows' 97.5 mV, 13.6 mV
 apart. The largest misfit of a lobe surface at its own fit points is
@@ -324,18 +323,18 @@ optimistic. The table's threshold sigmas come from 40 samples a size, which
 alone leaves about 11 % of uncertainty in each, and the kit's mismatch is
 not all in the threshold. No sample of either run fell below its limit.
 
-The model's own pick distribution at sf (section 5) gives code 2 in 88.9 %,
-code 1 in 10.7 % and code 3 in 0.4 %. It sends more rows one code down than
-the samples did, as a trip at the DC fold would (section 4), and its mean
-over those codes lies 1.1 mV above the 200-sample row's (155.1 against
-154.0 mV).
+The model's own pick distribution at sf (section 5) gives code 2 in 89.4 %,
+code 1 in 10.2 %, code 3 in 0.4 % and code 0 in 0.01 %. It sends more rows
+one code down than the samples did, as a trip at the DC fold would (section
+4), and its mean over those codes lies 1.4 mV above the 200-sample row's in
+the same CI run (155.1 against 153.7 mV).
 
 ## 7. Search interval from aging
 
 At the assumed rate of section 2.6 the shift that costs one code step at the
 controller's code (one guard step below the nominal pick), and the time for a
 fresh part to age by it, are given below for each corner (model bench in the
-CI run of commit 1214113).
+CI run of commit 0c14eb7).
 
 | Corner | Code | Step shift (mV) | Time from a fresh part (years) |
 |--------|------|-----------------|--------------------------------|

@@ -29,12 +29,16 @@ Each replica cell has an nfet from Q to VSS (0.42/0.15), gated by the
 controller's new output RR_RESET, which is high in reset and whenever no
 search runs with TM high. The replica now powers up holding 0 and returns to
 0 as soon as a search ends or TM falls. The monitor codes no longer rise
-(tt 3/3/2, sf 4/3/3, ff 0/0/0). The power-up mode of the hs_snm bench at sf
+(tt 3/3/2, sf 4/3/3, ff 0/0/0, ss and fs 6/6/6; row monitor_powerup_aged in
+the CI run of commit 0c14eb7). The power-up mode of the hs_snm bench at sf
 read 87.55 mV (mean 153.68, sigma 16.53; the CI run of commit 2318cbe, and
-`make powerup_margin` on the same commit), the same as the hs_snm row at sf,
+`make powerup_margin` on commit 0c14eb7), the same as the hs_snm row at sf,
 with no replica cell at 1 in any sample. Rows monitor_replica_powerup and
 monitor_replica_idle hold the nominal replica at 0 after power-up and outside
 each search at every corner, and row replica_powerup_ones holds every cell of
 the 200 sf samples at 0 after the ramp. Those are the hs_snm rows' own draws,
 so each ages as that row ages it, and the row costs a power-up transient a
-sample in place of the whole search and butterfly.
+sample in place of the whole search and butterfly. Every replica Q of those
+samples ended below 1 uV (CI run of commit 0c14eb7), and so did 20 samples at
+fs, where a slow nfet resets against a fast pull-up (`signoff sim` of the
+replica_powerup bench on the same sources).
