@@ -157,9 +157,10 @@ replica's pick leaves 87.6 mV (`make trim_benefit` on commit 2318cbe,
 schematic, datasheet section 7). The crossings and the drift of a
 code over supply and temperature are in `doc/crossings.md` and
 `doc/drift.md`, the power-on reset in `doc/por.md`. The failure model's
-check against 1,000 transistor samples is in `doc/model_check.md`: means
-within 0.3 mV, sigmas 8 and 10 % low, and no sample below its limit, where
-the model expects 6e-9 and 2e-17 samples.
+check against 1,000 transistor samples is in `doc/model_check.md` (commit
+d36db2d, with the replica's reset device): means within 0.6 mV, sigmas 3
+and 10 % low, and no sample below its limit, where the model expects 4e-9
+and 2e-17 samples.
 
 The CI run took 46 minutes on 8 cores. The sign-off summed 15,396 s of CPU
 (15,121 s for the macro, 274 s for the row), with 3.32 GB in its largest

@@ -479,10 +479,11 @@ tt with a 50 mV shift, and the code that the replica picks there. Below
 1.2 V the lowest codes fail the write, and at 1.8 V code 7 fails the
 half-select.
 
-Against 1,000 transistor samples (`make model_check`, `doc/model_check.md`,
-schematic, with the guard step and the static butterfly) the model's means
-agree within 0.3 mV, each sample weighted at its own replica's code, and its
-sigmas are 8 % (HS-SNM at sf) and 10 % (write margin at ss) low.
+Against 1,000 transistor samples (`make model_check` on commit d36db2d,
+`doc/model_check.md`, schematic, with the guard step, the static butterfly
+and the replica's reset device) the model's means agree within 0.6 mV, each
+sample weighted at its own replica's code, and its sigmas are 3 % (HS-SNM at
+sf) and 10 % (write margin at ss) low.
 
 The search interval rests on the power law of Low-Voltage Aging-Tolerant SRAM
 Designs, section 3.2.1, with an assumed exponent of 1/6 and a shift of 50 mV

@@ -312,14 +312,14 @@ that mode lies below 1.0 V, the lowest fit supply, and the bench prints no
 
 `make model_check` compares the model with 1,000 transistor samples of the
 hs_snm bench at sf and of the wm bench at ss, and its record is
-`doc/model_check.md` (static butterflies, with the guard step; the hs_snm
-run on commit 4ff8894). The samples' own replica rows, less the guard step,
-put the core at code 2 in 958, code 1 in 28 and code 3 in 14. Weighted by
-those codes, the model's HS-SNM mean is within 0.3 mV of the transistors'
-(153.7 against 153.4 mV), and its write-margin mean within 0.1 mV (245.0
-against 244.9 mV). Both sigmas are low, by 8 % (16.1 against 17.4 mV) and
-10 % (21.2 against 23.4 mV), so the model's tail probabilities are
-optimistic. The table's threshold sigmas come from 40 samples a size, which
+`doc/model_check.md` (static butterflies, with the guard step and the
+replica's reset device, on commit d36db2d). The samples' own replica rows,
+less the guard step, put the core at code 2 in 959, code 1 in 32 and code 3
+in 9. Weighted by those codes, the model's HS-SNM mean is within 0.6 mV of
+the transistors' (153.9 against 154.4 mV), and its write-margin mean within
+0.1 mV (245.0 against 244.9 mV). Both sigmas are low, by 3 % (16.1 against
+16.5 mV) and 10 % (21.2 against 23.4 mV), so the model's tail probabilities
+are optimistic. The table's threshold sigmas come from 40 samples a size, which
 alone leaves about 11 % of uncertainty in each, and the kit's mismatch is
 not all in the threshold. No sample of either run fell below its limit.
 
