@@ -502,7 +502,8 @@ finding below names the test or run that covers it.
        controller's new output RR_RESET, holds the replica at 0 from
        power-up and whenever no search runs with TM high.
      - rows monitor_powerup_aged, monitor_replica_powerup,
-       monitor_replica_idle and replica_powerup_ones (CI);
+       monitor_replica_idle and replica_powerup_ones (CI); planted fault
+       ``rr_reset_only_on_tm`` (logic_bench);
        ``make powerup_margin`` (87.55 mV at sf on commit 2318cbe)
      - done
 

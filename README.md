@@ -175,8 +175,13 @@ a few percent at most (`doc/cpu_budget.md`, section 6.10). Earlier runs of
 nearly the same work summed 10,991 to 13,272 s, so the budget stays open.
 
 A CI run of commit 2318cbe, with the power-up rows as whole hs_snm samples
-(763 s), gave the same figures in 48 minutes and summed 16,197 s. Later
-commits change documents and the reasons in the pending list only.
+(763 s), gave the same figures in 48 minutes and summed 16,197 s. A CI run
+of commit d36db2d pinned to two cores (`taskset -c 0,1`, so two jobs; three
+other cores ran `make model_check` for its first 25 minutes) gave the same
+figures in 111.4 of the 120 minutes that CI allows, summed 13,149 s (12,918 s
+macro, 231 s row), and also caught a sixth planted fault, RR_RESET released
+whenever TM is high (logic_bench, 1,783,784 failures). Later commits change
+documents and the reasons in the pending list only.
 
 Rows that are not met, and parts of the specification that are not built yet,
 are listed with their reasons in `signoff/pending`, which CI prints. It holds

@@ -604,6 +604,17 @@ costs the hs_snm decks a few percent at most, and most of the rise came from
 the machine on the day; no run of commit 1214113 was repeated on it to
 measure that directly.
 
+The same `.ci/run` was then made on a clean clone of commit d36db2d (a
+sixth planted fault, on the controller's RR_RESET, and documents after
+0c14eb7), pinned to two cores with `taskset -c 0,1`, so that `signoff run`
+took two jobs. For its first 25 minutes `make model_check` ran on three of
+the other cores. It printed the same figures in every row, caught all six
+faults (201 s of wall time for their reruns) and took 111.4 minutes, 8.6
+inside the 120 that CI allows. It summed 13,149 s of CPU (12,918 s for the
+macro, 231 s for the row), 15 % below the eight-core run of the same work,
+as in section 6.3. That is 118 s of CPU a minute, so a sum 7 % higher on two
+cores would reach the limit.
+
 ## 7. Tried and not kept
 
 The following settings were tried on a 36-cycle pattern deck at tt (the search
@@ -684,10 +695,12 @@ write's row and fault about 450 s, of which the search by halves pays about
 for their accuracy, about 900 s. Five CI runs of nearly the same work before
 the two-phase write summed 10,991 to 13,116 s on eight cores, the run of
 commit 34795fb with it summed 12,256 s, and the run of commit 1214113 with
-the static butterfly 13,272 s, so the budget stays open on the pending list.
-At the 117 s of CPU a minute that a two-core machine gives, 13,272 s implies
-about 113 of the 120 minutes that CI allows, as the run of commit fbeee45
-with 12,097 s took 102.9 minutes there. The pattern bench is 37 % of the sum,
+the static butterfly 13,272 s, and the run of commit 0c14eb7 with the
+replica's reset device 15,396 s, so the budget stays open on the pending
+list. Pinned to two cores, the run of commit fbeee45 with 12,097 s took 102.9
+minutes and the run of commit d36db2d with 13,149 s took 111.4 of the 120
+minutes that CI allows (section 6.10), so the margin left is about 7 % of
+CPU. The pattern bench is 37 % of the sum,
 and its cost is the time points of its 157 cycles, at 5 Newton iterations a
 point and about 12 ms of device evaluation and solution an iteration; the
 hs_snm, joint-drift and tpw samples and the monitor are 25 % and 20 %.

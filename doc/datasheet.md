@@ -340,6 +340,7 @@ project, and each was caught by the row that it aims at, as follows.
 | Cell's read stack gated by Q in place of QB         | keeper_hold      | Q at -0.0012 VDD (ff)            |
 | Core pass gates four times as wide, replica unchanged | model_hs_m4s   | -28.0 mV at ff, three corners below 40 mV |
 | A flip at code 0 wraps the code to 7                | logic_bench      | 24,550 failures                  |
+| RR_RESET released whenever TM is high (CI run of commit d36db2d, two cores) | logic_bench | 1,783,784 failures |
 | Two-phase trip gate fed by the timing lines themselves | tpw_hs_3sigma_sf | -90.2 mV (first 40 samples)   |
 
 ## 10. Level-search controller
