@@ -70,7 +70,7 @@ CLG4 LEGON4 VSS 15f
 CLG5 LEGON5 VSS 15f
 CLG6 LEGON6 VSS 15f
 CRWW RWWL VSS 14f
-CRRS RR_RESET VSS 14f
+CRRS RR_RESET VSS 14f  $ 14f: runs the replica row's length to 16 reset gates, as RWWL
 CPOR POR_N VSS 5f
 CTMH TM_HOLD VSS 5f
 
