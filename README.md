@@ -171,7 +171,7 @@ the monitor's power-up decks about 55 s). The rest of the rise against the
 run of commit 1214113 (13,272 s, with the same benches otherwise) is in
 benches that the change leaves alone or barely touches, and runs side by
 side on this machine put the reset device's own cost in the hs_snm decks at
-a few percent at most (`doc/cpu_budget.md`, section 6.10). Earlier runs of
+7 % or less (`doc/cpu_budget.md`, section 6.10). Earlier runs of
 nearly the same work summed 10,991 to 13,272 s, so the budget stays open.
 
 A CI run of commit 2318cbe, with the power-up rows as whole hs_snm samples

@@ -600,7 +600,8 @@ and 3.48 s on commit 7aea8e5, before the reset device (different draws, as
 the added devices draw every sample anew), and 200 samples at sf of commit
 7aea8e5, run alone with six jobs, took 3.01 s a sample against 2.79 and
 3.18 s in the CI runs of commits 2318cbe and 0c14eb7. So the reset device
-costs the hs_snm decks a few percent at most, and most of the rise came from
+costs the hs_snm decks 7 % or less in these comparisons (7 % in the pair at
+tt, none seen at sf), and most of the rise came from
 the machine on the day; no run of commit 1214113 was repeated on it to
 measure that directly.
 

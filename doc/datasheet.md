@@ -332,7 +332,9 @@ each flipped-start search ends at the same code with the same steps.
 | sf     | 4    | 3     | 3     |
 
 The same run applied five planted faults, each a patch to a copy of the
-project, and each was caught by the row that it aims at, as follows.
+project, and each was caught by the row that it aims at, as follows. The
+sixth, on RR_RESET, came in a later commit and was caught in the two-core CI
+run of commit d36db2d, which gave the same figures for the other five.
 
 | Fault                                               | Caught by        | Figure in the faulted copy       |
 |-----------------------------------------------------|------------------|----------------------------------|
